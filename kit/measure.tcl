@@ -1,0 +1,104 @@
+# Measures: what a deck's measures.txt says, checked, merged over Monte Carlo chunks, with statistics.
+package require math::statistics
+namespace eval ::tuvk::measure {}
+
+# Read measures.txt as dict name -> list of values (a name echoed on several lines collects them all).
+proc ::tuvk::measure::read {file} {
+    set values [dict create]
+    set f [open $file]
+    foreach line [split [::read $f] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {$words eq ""} continue
+        dict lappend values [lindex $words 0] {*}[lrange $words 1 end]
+        if {[llength $words] == 1} { dict lappend values [lindex $words 0] "" }
+    }
+    close $f
+    return $values
+}
+
+# Outcome of one deck: dict ok, reason, values; every failure names the deck folder.
+proc ::tuvk::measure::deck {deck rc} {
+    set dir [dict get $deck dir]
+    set why [::tuvk::measure::problem $deck $rc]
+    if {$why ne ""} {
+        return [dict create ok 0 reason "$why in $dir (see ngspice.log)" values {}]
+    }
+    dict create ok 1 reason "" values [::tuvk::measure::read [file join $dir measures.txt]]
+}
+
+# What is wrong with a finished deck ("" if nothing): time-out, crash, aborted analysis, missing values.
+proc ::tuvk::measure::problem {deck rc} {
+    set dir [dict get $deck dir]
+    if {$rc in {124 137}} { return "timed out after [dict get $deck timeout] s" }
+    if {$rc != 0} { return "ngspice exited with status $rc" }
+    set abort [::tuvk::measure::aborted $dir]
+    if {$abort ne ""} { return "simulation did not converge or failed ('$abort')" }
+    set file [file join $dir measures.txt]
+    if {![file isfile $file]} { return "no measures.txt written" }
+    set v [::tuvk::measure::read $file]
+    set why [::tuvk::measure::missing $v [dict get $deck bench] [dict get $deck runs]]
+    if {$why eq "" && ![dict exists $v tuvk_done]} { set why "deck stopped before its end" }
+    return $why
+}
+
+# The first declared measure that is absent, empty or not numeric ("" if all are good).
+proc ::tuvk::measure::missing {v b runs} {
+    foreach m [dict get $b measures] {
+        if {![dict exists $v $m] || [llength [dict get $v $m]] != 1 || ![string is double -strict [dict get $v $m]]} {
+            return "measure '$m' missing or not one number"
+        }
+    }
+    foreach m [dict get $b permeasures] {
+        set got [expr {[dict exists $v $m] ? [dict get $v $m] : {}}]
+        if {[llength $got] != $runs || [lsearch -not -all [lmap x $got {string is double -strict $x}] 1] ne ""} {
+            return "per-run measure '$m' has [llength $got] numbers, expected $runs"
+        }
+    }
+    return ""
+}
+
+# The console line where ngspice gave up on an analysis ("" if none): its measures would read 0, not empty.
+proc ::tuvk::measure::aborted {dir} {
+    set f [open [file join $dir ngspice.log]]
+    set log [::read $f]
+    close $f
+    if {[regexp -line -nocase {^.*(simulation\(s\) aborted|fatal error).*$} $log line]} { return [string trim $line] }
+    return ""
+}
+
+# Merge the chunks of one bench run: any failing chunk fails it; per-run lists are joined, stats added.
+proc ::tuvk::measure::merge {decks outcomes} {
+    set values [dict create]
+    foreach deck $decks o $outcomes {
+        if {![dict get $o ok]} { return $o }
+        set v [dict get $o values]
+        foreach m [dict get $deck bench measures] {
+            if {![dict exists $values $m]} { dict set values $m [dict get $v $m] }
+        }
+        foreach m [dict get $deck bench permeasures] { dict lappend values $m {*}[dict get $v $m] }
+        lappend seeds [dict get $deck seed]
+    }
+    foreach m [dict get [lindex $decks 0] bench permeasures] {
+        set values [dict merge $values [::tuvk::measure::stats $m [dict get $values $m]]]
+    }
+    dict create ok 1 reason "" values $values seeds $seeds
+}
+
+# n, mean, sigma (sample), min and max of per-run values, by math::statistics.
+proc ::tuvk::measure::stats {name list} {
+    set n [llength $list]
+    dict create ${name}_n $n ${name}_mean [::math::statistics::mean $list] \
+        ${name}_sigma [expr {$n > 1 ? [::math::statistics::stdev $list] : ""}] \
+        ${name}_min [::math::statistics::min $list] ${name}_max [::math::statistics::max $list]
+}
+
+# A producer step's single value (e.g. layout): build/<name>/<step>/measures.txt, or an error outcome.
+proc ::tuvk::measure::producer {d step measure} {
+    set file [file join [dict get $d build] $step measures.txt]
+    if {![file isfile $file]} { return [dict create ok 0 reason "no $file (run: tuvk $step)" values {}] }
+    set v [::tuvk::measure::read $file]
+    if {![dict exists $v $measure] || [llength [dict get $v $measure]] != 1 || ![string is double -strict [dict get $v $measure]]} {
+        return [dict create ok 0 reason "measure '$measure' missing or not one number in $file" values {}]
+    }
+    dict create ok 1 reason "" values $v
+}

@@ -1,0 +1,251 @@
+# tuvk pex: Magic extraction with R and C (extract, extresist, ext2spice with the kit's
+# extraction rules) of the cells `tuvk layout` saved, wrapped as the design's top subckt with
+# the schematic's pins (build/<d>/pex/<top>.spice, a view a bench can include instead), then
+# checked: no floating node, device values beside the schematic's, and an ngspice .op.
+source [file join [file dirname [file normalize [info script]]] phys common.tcl]
+namespace eval ::tuvk::cmd {}
+namespace eval ::tuvk::pex {}
+
+# Entry point: tclsh kit/tuvk.tcl pex -design designs/<d> ?-build root?
+proc ::tuvk::cmd::pex {args} {
+    set d [::tuvk::phys::context pex $args]
+    set top [dict get $d top]
+    set mag [file join [dict get $d build] layout mag]
+    if {![file isfile [file join $mag $top.mag]]} { ::tuvk::fail "pex: $mag/$top.mag missing (run layout first)" }
+    set out [file join [dict get $d build] pex]
+    file delete -force $out
+    file mkdir $out
+    set raw [file join $out raw ${top}_flat.spice]
+    set t1 [::tuvk::phys::magic 900 [file join $out magic.log] magic_extract.tcl [dict create \
+        TUVK_TOP $top TUVK_MAG $mag TUVK_MODE pex TUVK_SPICE $raw]]
+
+    lassign [::tuvk::pex::wrap $d $raw [file join $out raw ${top}_flat.ext] [file join $out $top.spice]] net stats
+    set lines [list [format "pex %s: %s (Magic %.1f s)" $top [file join $out $top.spice] $t1] \
+        [format "  %d nodes, %d parasitic C, %d parasitic R, %d devices; %d resistor body cap(s): to other nets split onto the resistor's ends (pi model), to its own bulk (%s fF) left to the device model" \
+            {*}[dict values $stats]]]
+    lappend lines {*}[::tuvk::pex::compare $d $net $out]
+    lassign [::tuvk::pex::opcheck $d [file join $out $top.spice] $out] ok oplines
+    lappend lines {*}$oplines
+    set f [open [file join $out summary.txt] w]; puts $f [join $lines \n]; close $f
+    puts [join $lines \n]
+    ::tuvk::phys::measures [file join $out measures.txt] [list pex_nodes [dict get $stats nodes] \
+        pex_caps [dict get $stats caps] pex_res [dict get $stats res] pex_op $ok pex_seconds $t1]
+    return [expr {$ok ? 0 : 1}]
+}
+
+# Rewrite Magic's flat netlist as `.subckt <top> <design pins>`. Magic 8.3.629 leaves a resistor's
+# body as a node no device touches: its coupling to other nets goes half to each end (the "pi"
+# model newer Magic writes), its capacitance to the resistor's own bulk net is dropped because the
+# kit's rppd/rsil/rhigh models already include it. Any other floating node is refused.
+# Returns {net stats}: net = {nodes {..} caps {{a b F} ..} res {..} devs {{model nodes params} ..}}.
+proc ::tuvk::pex::wrap {d raw ext dst} {
+    set top [dict get $d top]
+    set text [regsub -all {\n\+} [::tuvk::phys::slurp $raw] " "]
+    set bodies [dict create]
+    foreach {- model q} [regexp -all -inline -line {^device rsubckt (\S+) (.*)$} [::tuvk::phys::slurp $ext]] {
+        set names [lmap {- n} [regexp -all -inline {"([^"]*)"} $q] {set n}]
+        dict set bodies [lindex $names 1] [list $model [lsort [lrange $names 2 3]]]
+    }
+    set body {}; set ports {}; set net [dict create caps {} res {} devs {}]
+    set split 0
+    set dropped 0.0
+    foreach line [split $text \n] {
+        set w [regexp -all -inline {\S+} $line]
+        switch -regexp -- [lindex $w 0] {
+            {^\.subckt$} { set ports [lrange $w 2 end] }
+            {^[Xx]} {
+                set params [lmap p [lrange $w 1 end] { if {![string match *=* $p]} continue; set p }]
+                set nodes [lrange $w 1 end-[expr {[llength $params] + 1}]]
+                dict lappend net devs [list [lindex $w [expr {[llength $nodes] + 1}]] $nodes $params]
+                lappend body $line
+            }
+            {^[Rr]} { dict lappend net res [lrange $w 1 3]; lappend body $line }
+            {^[Cc]} {
+                lassign $w name a b f
+                set val [::tuvk::spice::num $f]
+                set ra [::tuvk::pex::resistor $net $bodies $a]
+                set rb [::tuvk::pex::resistor $net $bodies $b]
+                if {$ra eq "" && $rb eq ""} {
+                    dict lappend net caps [list $a $b $val]
+                    lappend body $line
+                    continue
+                }
+                incr split
+                # Body to the resistor's own bulk net: the kit's model already holds it (ca, cp).
+                if {($ra ne "" && [::tuvk::pex::nets $b] eq [::tuvk::pex::nets [lindex $ra 2]])
+                    || ($rb ne "" && [::tuvk::pex::nets $a] eq [::tuvk::pex::nets [lindex $rb 2]])} {
+                    set dropped [expr {$dropped + $val}]
+                    continue
+                }
+                set ea [expr {$ra eq "" ? [list $a] : [lrange $ra 0 1]}]
+                set eb [expr {$rb eq "" ? [list $b] : [lrange $rb 0 1]}]
+                set k 0
+                foreach x $ea {
+                    foreach y $eb {
+                        if {$x eq $y} continue
+                        set v [expr {$val / [llength $ea] / [llength $eb]}]
+                        lappend body "${name}_[incr k] $x $y [format %.6g $v]"
+                        dict lappend net caps [list $x $y $v]
+                    }
+                }
+            }
+        }
+    }
+    if {[lsort [dict get $d pins]] ne [lsort $ports]} {
+        error "pex: extracted ports {$ports} differ from design pins {[dict get $d pins]}"
+    }
+    # A node no device or resistor touches only floats: that is a layout bug, not something to hide.
+    set conducting [dict create]
+    foreach p $ports { dict set conducting $p 1 }
+    foreach dv [dict get $net devs] { foreach n [lindex $dv 1] { dict set conducting $n 1 } }
+    foreach r [dict get $net res] { foreach n [lrange $r 0 1] { dict set conducting $n 1 } }
+    set nodes [dict keys $conducting]
+    foreach c [dict get $net caps] {
+        foreach n [lrange $c 0 1] {
+            if {![dict exists $conducting $n]} { error "pex: node $n has only capacitors (floating) in $raw" }
+        }
+    }
+    dict set net nodes $nodes
+    set f [open $dst w]
+    puts $f "* $top extracted by tuvk pex (Magic: extract, extresist, ext2spice) from [dict get $d build]/layout"
+    puts $f ".subckt $top [dict get $d pins]"
+    puts $f [join $body \n]
+    puts $f ".ends $top"
+    close $f
+    return [list $net [dict create nodes [llength $nodes] caps [llength [dict get $net caps]] \
+        res [llength [dict get $net res]] devs [llength [dict get $net devs]] split $split \
+        dropped [format %.3g [expr {$dropped * 1e15}]]]]
+}
+
+# For a resistor body node (named in the .ext device record, no device terminal in the netlist):
+# the resistor's {end1 end2 bulk} nodes; "" for any other node.
+proc ::tuvk::pex::resistor {net bodies n} {
+    if {![dict exists $bodies $n]} { return "" }
+    lassign [dict get $bodies $n] model ends
+    foreach dv [dict get $net devs] {
+        set t [lrange [lindex $dv 1] 0 2]
+        if {[lindex $dv 0] eq $model && [::tuvk::pex::nets [lrange $t 0 1]] eq $ends} { return $t }
+    }
+    error "pex: no resistor found for body node $n"
+}
+
+# Device values beside the schematic's (R and C devices valued by the kit's own models in
+# ngspice), and the parasitic capacitance on each pin net.
+proc ::tuvk::pex::compare {d net out} {
+    set ckts [::tuvk::spice::parse [dict get $d netlist]]
+    set lines {}
+    set deck {}
+    foreach inst [::tuvk::spice::flatten $ckts [dict get $d top]] {
+        lassign $inst path model nodes params
+        if {$model ni {rppd rsil rhigh cap_cmim}} continue
+        set ends [lsort [lrange $nodes 0 1]]
+        set ext {}
+        foreach dv [dict get $net devs] {
+            if {[lindex $dv 0] eq $model && [::tuvk::pex::nets [lrange [lindex $dv 1] 0 1]] eq $ends} {
+                lappend ext [join [lindex $dv 2]]
+            }
+        }
+        set between 0.0
+        foreach c [dict get $net caps] {
+            if {[::tuvk::pex::nets [lrange $c 0 1]] eq $ends} { set between [expr {$between + [lindex $c 2]}] }
+        }
+        set sp [join [lmap {a b} $params {string cat $a = [format %.6g $b]}]]
+        lappend deck [list "$path schematic" $model $sp]
+        foreach e $ext { lappend deck [list "$path extracted" $model $e] }
+        lappend lines [format "  %s %s %s: schematic %s | extracted %s | parasitic C between its nets %.3g fF" \
+            $path $model [join $ends -] $sp [expr {[llength $ext] ? [join $ext " + "] : "NOT FOUND"}] \
+            [expr {$between * 1e15}]]
+    }
+    lappend lines {*}[::tuvk::pex::values $deck [file join $out values]]
+    set pinc {}
+    foreach p [dict get $d pins] {
+        set sum 0.0
+        foreach c [dict get $net caps] {
+            if {$p in [::tuvk::pex::nets [lrange $c 0 1]]} { set sum [expr {$sum + [lindex $c 2]}] }
+        }
+        lappend pinc "$p [format %.2f [expr {$sum * 1e15}]]"
+    }
+    lappend lines "  parasitic C per pin net (fF): [join $pinc {, }]"
+    return $lines
+}
+
+# Net names of extracted nodes (extresist's inp.t0 / inp.n3 are pieces of net inp), sorted.
+proc ::tuvk::pex::nets {nodes} {
+    lsort [lmap n $nodes {regsub {\.[tn][0-9]+$} $n {}}]
+}
+
+# Value of each R/C device by the kit's typical models: R from an .op at 1 V, C from the
+# current at 1 MHz; one ngspice run for all.
+proc ::tuvk::pex::values {devs dir} {
+    if {![llength $devs]} { return {} }
+    set cards {}; set ctl {}; set iv {}; set cv {}
+    set k 0
+    foreach dv $devs {
+        lassign $dv label model params
+        incr k
+        if {$model eq "cap_cmim"} {
+            lappend cards "V$k a$k 0 dc 0 ac 1" "X$k a$k 0 cap_cmim $params"
+            lappend ctl "let c$k = abs(imag(i(v$k))) / (2 * 3.14159265358979 * 1e6)"
+            lappend cv c$k
+        } else {
+            lappend cards "V$k a$k 0 dc 1 ac 0" "X$k a$k 0 0 $model $params"
+            lappend iv i(v$k)
+        }
+    }
+    set control "op\n[expr {[llength $iv] ? "print $iv" : ""}]\nac lin 1 1e6 1e6\n[join $ctl \n]\n[expr {[llength $cv] ? "print $cv" : ""}]"
+    set text [::tuvk::pex::ngspice $dir [join $cards \n] $control]
+    set lines {}
+    set k 0
+    foreach dv $devs {
+        lassign $dv label model
+        incr k
+        if {$model eq "cap_cmim" && [regexp -line "^c$k\\s*=\\s*(\\S+)" $text -> c]} {
+            lappend lines [format "  value %s: %.4g fF" $label [expr {$c * 1e15}]]
+        } elseif {[regexp -line "^i\\(v$k\\)\\s*=\\s*(\\S+)" $text -> i]} {
+            lappend lines [format "  value %s: %.5g ohm" $label [expr {1.0 / abs($i)}]]
+        } else {
+            lappend lines "  value $label: not obtained (see $dir/ngspice.log)"
+        }
+    }
+    return $lines
+}
+
+# Operating point of the extracted view and of the schematic with the same biases (design.tcl
+# key pex_bias: pin -> volts); a failing .op or a missing result fails pex.
+proc ::tuvk::pex::opcheck {d pex out} {
+    if {![dict exists $d pex_bias]} { return [list 0 [list "  .op check: FAIL, design.tcl has no pex_bias (pin -> volts)"]] }
+    set bias [dict get $d pex_bias]
+    set top [dict get $d top]
+    set cards [list "X1 [dict get $d pins] $top"]
+    dict for {p v} $bias { lappend cards "V$p $p 0 dc $v" }
+    set show [join [lmap p [dict keys $bias] {string cat i(v $p )}]]
+    set ok 1
+    set res {}
+    foreach {view files} [list extracted [list $pex] schematic [dict get $d netlist]] {
+        set deck [join [concat [lmap f $files {string cat ".include " $f}] $cards] \n]
+        set text [::tuvk::pex::ngspice [file join $out op_$view] $deck "op\nprint $show"]
+        set vals {}
+        foreach p [dict keys $bias] {
+            if {![regexp -line "^i\\(v$p\\)\\s*=\\s*(\\S+)" $text -> i]} { set ok 0; lappend vals "$p ?"; continue }
+            lappend vals [format "%s %.4g uA" $p [expr {-$i * 1e6}]]
+        }
+        if {[regexp -nocase {singular matrix|no convergence|timestep too small|error} $text]} { set ok 0 }
+        dict set res $view $vals
+    }
+    return [list $ok [list "  .op check: [expr {$ok ? "PASS" : "FAIL"}] (pin currents, into the pins)" \
+        "    extracted: [join [dict get $res extracted] {, }]" "    schematic: [join [dict get $res schematic] {, }]"]]
+}
+
+# Run one ngspice deck in its own folder with the kit's typical model sections and .spiceinit.
+proc ::tuvk::pex::ngspice {dir cards control} {
+    file mkdir $dir
+    set models [file join [::tuvk::pdk::ngspice_dir] models]
+    set f [open [file join $dir deck.spice] w]
+    puts $f "* tuvk pex check\n.lib [file join $models cornerMOShv.lib] mos_tt\n.lib [file join $models cornerRES.lib] res_typ"
+    puts $f ".lib [file join $models cornerCAP.lib] cap_typ\n$cards\n.control\n$control\n.endc\n.end"
+    close $f
+    file copy -force [file join [::tuvk::pdk::ngspice_dir] .spiceinit] $dir
+    set log [file join $dir ngspice.log]
+    catch {exec env -C $dir {*}[::tuvk::pdk::child_env] timeout 300 ngspice -b deck.spice >& $log}
+    return [::tuvk::phys::slurp $log]
+}

@@ -1,0 +1,70 @@
+# GDS step after Magic (run by `tuvk layout` as: klayout -zz -r gds_post.py -rd key=value ...):
+# adds what Magic 8.3.629 does not write, enforces labels-at-top-only, applies optional
+# KLayout fault patches, writes the final GDS, the size measures and a PNG.
+# Parameters: src, dst, top, measures, png, lyp, patches (space-separated .py files, may be empty).
+import pya
+
+PSD, SALBLOCK, POLYRES, EXTBLOCK = (14, 0), (28, 0), (128, 0), (111, 0)
+TEXT_DATATYPES = (25, 2)
+
+
+def add_extblock(layout):
+    """EXTBlock (111/0) over each rppd, as the kit's KLayout PCell draws it (pSD heads + SalBlock body),
+    because Magic leaves it out and KLayout's LVS needs it to recognise the resistor."""
+    li = {k: layout.layer(*k) for k in (PSD, SALBLOCK, POLYRES, EXTBLOCK)}
+    count = 0
+    for cell in layout.each_cell():
+        body = pya.Region(cell.shapes(li[POLYRES])) & pya.Region(cell.shapes(li[PSD])) \
+            & pya.Region(cell.shapes(li[SALBLOCK]))
+        if body.is_empty():
+            continue
+        ext = (pya.Region(cell.shapes(li[PSD])) + pya.Region(cell.shapes(li[SALBLOCK]))).interacting(body)
+        cell.shapes(li[EXTBLOCK]).insert(ext.merged())
+        count += 1
+    return count
+
+
+def check_labels_at_top(layout, top):
+    """Pins are labelled in the top cell only: a label in a child cell makes KLayout name nets
+    like B|S|vss and breaks strict top-port matching, so refuse it here."""
+    bad = []
+    for cell in layout.each_cell():
+        if cell.cell_index() == top.cell_index():
+            continue
+        for li in layout.layer_indexes():
+            if layout.get_info(li).datatype not in TEXT_DATATYPES:
+                continue
+            for s in cell.shapes(li).each(pya.Shapes.STexts):
+                bad.append(f"{cell.name}:{s.text.string}")
+    if bad:
+        raise RuntimeError("labels inside child cells (label the top cell only): " + ", ".join(bad))
+
+
+def main():
+    layout = pya.Layout()
+    layout.read(src)
+    top = layout.cell(globals()["top"])
+    if top is None:
+        raise RuntimeError(f"top cell {globals()['top']} not in {src}")
+    n = add_extblock(layout)
+    check_labels_at_top(layout, top)
+    for patch in patches.split():
+        exec(open(patch).read(), {"pya": pya, "layout": layout, "top": top})
+    layout.write(dst)
+
+    box = top.dbbox()
+    w, h = box.width(), box.height()
+    with open(measures, "w") as f:  # SI (m, m2) like every measure the kit reads; a spec row's unit scales it
+        f.write(f"bbox_w {w * 1e-6:.6e}\nbbox_h {h * 1e-6:.6e}\nbbox_side {max(w, h) * 1e-6:.6e}\n"
+                f"area {w * h * 1e-12:.6e}\n")
+
+    view = pya.LayoutView()
+    view.load_layout(dst, False)
+    view.load_layer_props(lyp)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 1200, int(1200 * max(h, 1) / max(w, 1)))
+    print(f"bbox {w:.3f} x {h:.3f} um, side {max(w, h):.3f} um, area {w * h:.1f} um2; EXTBlock on {n} rppd cell(s)")
+
+
+main()

@@ -1,0 +1,87 @@
+# Parallel runner: ngspice decks in their own folders, at most N at once, each under a time-out.
+namespace eval ::tuvk::run {
+    variable S
+    variable wake 0
+}
+
+# Refuse to start when a tool the runner calls is missing, naming the tool.
+proc ::tuvk::run::require_tools {} {
+    foreach tool {ngspice timeout env} {
+        if {[auto_execok $tool] eq ""} { ::tuvk::fail "$tool not found on PATH (needed to run ngspice decks)" }
+    }
+}
+
+# Number of cores, the default for parallel jobs.
+proc ::tuvk::run::nproc {} {
+    if {[catch {exec nproc} n] || ![string is integer -strict $n]} { return 1 }
+    return $n
+}
+
+# Run jobs (dicts with dir and timeout), at most $maxjobs at once; returns dict dir -> {rc seconds}.
+proc ::tuvk::run::all {jobs maxjobs} {
+    variable S
+    variable wake
+    set dirs [lmap j $jobs {dict get $j dir}]
+    if {[llength [lsort -unique $dirs]] != [llength $dirs]} { error "tuvk runner: two jobs share a deck folder" }
+    array unset S
+    array set S [list queue $jobs running 0 done 0 total [llength $jobs] results {} \
+                     t0 [clock milliseconds] shown 0 max [expr {max(1, $maxjobs)}]]
+    ::tuvk::run::fill
+    while {$S(done) < $S(total)} { vwait ::tuvk::run::wake }
+    return $S(results)
+}
+
+# Start queued jobs while fewer than the maximum are running.
+proc ::tuvk::run::fill {} {
+    variable S
+    while {$S(running) < $S(max) && [llength $S(queue)]} {
+        set S(queue) [lassign $S(queue) job]
+        incr S(running)
+        ::tuvk::run::start $job
+    }
+}
+
+# Start ngspice in the deck's folder with the kit's environment, its console going to ngspice.log.
+proc ::tuvk::run::start {job} {
+    set dir [dict get $job dir]
+    set cmd [list | env -C $dir {*}[::tuvk::pdk::child_env] \
+                 timeout -k 5 [dict get $job timeout] ngspice -b deck.spice < /dev/null 2>@1]
+    set log [open [file join $dir ngspice.log] w]
+    set ch [open $cmd r]
+    fconfigure $ch -blocking 0 -translation binary
+    fconfigure $log -translation binary
+    fileevent $ch readable [list ::tuvk::run::pump $ch $log $dir [clock milliseconds]]
+}
+
+# Copy console output to the log; at end of file collect the exit status and start the next job.
+proc ::tuvk::run::pump {ch log dir t0} {
+    variable S
+    variable wake
+    puts -nonewline $log [read $ch]
+    if {![eof $ch]} return
+    close $log
+    fconfigure $ch -blocking 1
+    set rc 0
+    try {
+        close $ch
+    } trap {CHILDSTATUS} {- opts} {
+        set rc [lindex [dict get $opts -errorcode] 2]
+    } trap {CHILDKILLED} {} {
+        set rc 137
+    }
+    dict set S(results) $dir [list $rc [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    incr S(running) -1
+    incr S(done)
+    ::tuvk::run::progress
+    ::tuvk::run::fill
+    set wake 1
+}
+
+# Show done/total once a run has taken more than a few seconds, at most every two seconds (and at the end).
+proc ::tuvk::run::progress {} {
+    variable S
+    set now [clock milliseconds]
+    if {$now - $S(t0) < 3000 || ($now - $S(shown) < 2000 && $S(done) < $S(total))} return
+    set S(shown) $now
+    puts stderr [format "tuvk: %d/%d decks done (%.0f s)" $S(done) $S(total) [expr {($now - $S(t0)) / 1000.0}]]
+}

@@ -1,0 +1,79 @@
+# The runner and the verdicts: parallel speed-up, ERROR paths, FAIL path, missing views.
+
+# Decks of the RC 'slow' bench (about 1 s each) in folders under build/tests/runner/<tag>/.
+proc ::tt::slow_decks {tag n} {
+    set d [::tuvk::design::load [::tt::design rc] $::tt::build]
+    set c [::tt::corner [::tt::design rc]/corners.tsv tt]
+    set b [::tuvk::deck::parse [::tuvk::deck::bench_file $d slow]]
+    lmap i [lsearch -all [lrepeat $n x] x] {
+        set deck [dict create bench $b corner $c view schematic netlist [::tuvk::design::netlist $d schematic] \
+            seed 1 runs 1 timeout 120 dir [file join $::tt::build runner $tag d$i]]
+        ::tuvk::deck::write $deck
+        set deck
+    }
+}
+
+# Run decks with k jobs; returns {seconds number-of-good-results}.
+proc ::tt::time_runner {decks k} {
+    set t0 [clock milliseconds]
+    set ran [::tuvk::run::all [lmap x $decks {dict create dir [dict get $x dir] timeout 120}] $k]
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set good 0
+    foreach deck $decks {
+        incr good [dict get [::tuvk::measure::deck $deck [lindex [dict get $ran [dict get $deck dir]] 0]] ok]
+    }
+    list $secs $good
+}
+
+tcltest::test runner-1 {N decks: every result comes back, and nproc jobs beat one job on the same decks} -body {
+    set k [::tuvk::run::nproc]
+    set n [expr {max(4, 2 * $k)}]
+    lassign [::tt::time_runner [::tt::slow_decks one $n] 1] t1 good1
+    lassign [::tt::time_runner [::tt::slow_decks all $n] $k] tk goodk
+    set speedup [expr {$t1 / $tk}]
+    set note [format "runner: %d decks, 1 job %.1f s, %d jobs %.1f s, speed-up %.2f" $n $t1 $k $tk $speedup]
+    puts $note
+    set f [open [file join $::tt::build runner speedup.txt] w]
+    puts $f $note
+    close $f
+    # With k cores the ideal is k; demand at least 60 % of min(k, 4) so a busy CI machine does not flake.
+    list [expr {$good1 == $n}] [expr {$goodk == $n}] [expr {$k == 1 || $speedup >= 0.6 * min($k, 4)}]
+} -result {1 1 1}
+
+tcltest::test runner-2 {two jobs writing one folder are refused} -body {
+    catch {::tuvk::run::all [list [dict create dir /tmp/x timeout 1] [dict create dir /tmp/x timeout 1]] 2} msg
+    set msg
+} -result {tuvk runner: two jobs share a deck folder}
+
+tcltest::test error-1 {non-convergence, time-out and a missing measure are ERROR rows naming their deck; no row is lost} -body {
+    set t0 [clock seconds]
+    set r [::tt::tuvk run -design [::tt::design rc] -spec tests/cases/spec_errors.tsv -corners tt]
+    set secs [expr {[clock seconds] - $t0}]
+    set res {}
+    foreach {row why} {nonconv "did not converge" hang "timed out after 2 s" ghost "measure 'ghost' missing"} {
+        set v [::tt::verdict rc $row tt]
+        lappend res [dict get $v verdict] [string match "*$why*build/tests/rc/schematic/tt/$row*" [dict get $v note]]
+    }
+    list [dict get $r rc] [llength [::tt::verdicts rc]] [dict get [::tt::verdict rc t50 tt] verdict] {*}$res [expr {$secs < 30}]
+} -result {1 4 PASS ERROR 1 ERROR 1 ERROR 1 1}
+
+tcltest::test fail-1 {a limit the stage cannot meet is a FAIL with a negative margin and a non-zero exit} -body {
+    set r [::tt::tuvk run -design [::tt::design nmosamp] -spec tests/cases/spec_fail.tsv -set test]
+    set v [::tt::verdicts nmosamp]
+    list [dict get $r rc] [lsort -unique [lmap x $v {dict get $x verdict}]] [lsort -unique [lmap x $v {expr {[dict get $x margin] < 0}}]]
+} -result {1 FAIL 1}
+
+tcltest::test view-1 {a requested view whose netlist is missing gives ERROR rows, not silence} -body {
+    set r [::tt::tuvk run -design [::tt::design nmosamp] -rows current -set test -views schematic,extracted]
+    set v [::tt::verdicts nmosamp]
+    list [dict get $r rc] [llength $v] \
+        [lsort -unique [lmap x $v { if {[dict get $x view] eq "extracted"} {dict get $x verdict} else continue }]] \
+        [lsort -unique [lmap x $v { if {[dict get $x view] eq "schematic"} {dict get $x verdict} else continue }]] \
+        [string match *pex/nmosamp.spice*missing* [dict get [::tt::verdict nmosamp current tt extracted] note]]
+} -result {1 6 ERROR PASS 1}
+
+tcltest::test table-1 {the run prints the brief figure beside our limit on every row} -body {
+    set r [::tt::tuvk run -design [::tt::design nmosamp] -rows current,gain -set test]
+    set lines [lmap l [split [dict get $r out] \n] { if {[regexp {^(current|gain) } $l]} { set l } else continue }]
+    list [llength $lines] [llength [lsearch -all $lines {*<=0.5*≤ 0.5 mA*}]] [llength [lsearch -all $lines {*>=10*≥ 10 dB*}]]
+} -result {6 3 3}
