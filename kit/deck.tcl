@@ -59,11 +59,11 @@ proc ::tuvk::deck::is_mc {b} {
     expr {[dict get $b permeasures] ne ""}
 }
 
-# Names a bench can answer: its measures, and n/mean/sigma/min/max of each per-run measure.
+# Names a bench can answer: its measures, and n/mean/sigma/rms/min/max of each per-run measure.
 proc ::tuvk::deck::answers {b} {
     set names [dict get $b measures]
     foreach p [dict get $b permeasures] {
-        foreach s {n mean sigma min max} { lappend names ${p}_$s }
+        foreach s {n mean sigma rms min max} { lappend names ${p}_$s }
     }
     return $names
 }

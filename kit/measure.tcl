@@ -84,11 +84,15 @@ proc ::tuvk::measure::merge {decks outcomes} {
     dict create ok 1 reason "" values $values seeds $seeds
 }
 
-# n, mean, sigma (sample), min and max of per-run values, by math::statistics.
+# n, mean, sigma (sample), rms about zero, min and max of per-run values, by math::statistics.
+# rms = sqrt(mean^2 + sigma_pop^2) lets a row judge a systematic shift and the spread together.
 proc ::tuvk::measure::stats {name list} {
     set n [llength $list]
-    dict create ${name}_n $n ${name}_mean [::math::statistics::mean $list] \
+    set mean [::math::statistics::mean $list]
+    set sq [::math::statistics::mean [lmap x $list {expr {$x * $x}}]]
+    dict create ${name}_n $n ${name}_mean $mean \
         ${name}_sigma [expr {$n > 1 ? [::math::statistics::stdev $list] : ""}] \
+        ${name}_rms [expr {sqrt($sq)}] \
         ${name}_min [::math::statistics::min $list] ${name}_max [::math::statistics::max $list]
 }
 

@@ -44,7 +44,8 @@ proc ::tuvk::pex::wrap {d raw ext dst} {
     set bodies [dict create]
     foreach {- model q} [regexp -all -inline -line {^device rsubckt (\S+) (.*)$} [::tuvk::phys::slurp $ext]] {
         set names [lmap {- n} [regexp -all -inline {"([^"]*)"} $q] {set n}]
-        dict set bodies [lindex $names 1] [list $model [lsort [lrange $names 2 3]]]
+        # ends: extresist renames a split net a_1_2# as a_1_2.t0 .., so compare without the #
+        dict set bodies [lindex $names 1] [list $model [lsort [lmap n [lrange $names 2 3] {string trimright $n #}]]]
     }
     set body {}; set ports {}; set net [dict create caps {} res {} devs {}]
     set split 0
@@ -135,19 +136,51 @@ proc ::tuvk::pex::compare {d net out} {
     set ckts [::tuvk::spice::parse [dict get $d netlist]]
     set lines {}
     set deck {}
-    foreach inst [::tuvk::spice::flatten $ckts [dict get $d top]] {
-        lassign $inst path model nodes params
-        if {$model ni {rppd rsil rhigh cap_cmim}} continue
+    set devs [dict get $net devs]
+    set used {}
+    set map [dict create]   ;# schematic net -> extracted net, learnt from the devices matched so far
+    set pins [dict get $d pins]
+    foreach p $pins { dict set map $p $p }
+    # devices with more pin-named ends first, so that they pin down the others
+    set todo [lsort -integer -decreasing -index 0 [lmap i [::tuvk::spice::flatten $ckts [dict get $d top]] {
+        if {[lindex $i 1] ni {rppd rsil rhigh cap_cmim}} continue
+        list [llength [lmap n [lrange [lindex $i 2] 0 1] { if {$n ni $pins} continue; set n }]] $i
+    }]]
+    foreach item $todo {
+        lassign [lindex $item 1] path model nodes params
         set ends [lsort [lrange $nodes 0 1]]
-        set ext {}
-        foreach dv [dict get $net devs] {
-            if {[lindex $dv 0] eq $model && [::tuvk::pex::nets [lrange [lindex $dv 1] 0 1]] eq $ends} {
-                lappend ext [join [lindex $dv 2]]
+        # The extracted device on the same nets; nets inside the top cell carry Magic's generated
+        # names (only pins are labelled), so else the unused one of the same model and size that
+        # shares most pin-named ends (identical devices on unnamed nets are interchangeable here).
+        set hits {}
+        set best ""; set score -1
+        for {set k 0} {$k < [llength $devs]} {incr k} {
+            lassign [lindex $devs $k] m en ep
+            if {$m ne $model || $k in $used} continue
+            set enets [::tuvk::pex::nets [lrange $en 0 1]]
+            if {$enets eq $ends} { lappend hits $k; continue }
+            if {![::tuvk::pex::same_size $params $ep]} continue
+            set sc [llength [lmap e $ends { if {![dict exists $map $e] || [dict get $map $e] ni $enets} continue; set e }]]
+            if {$sc > $score} { set best $k; set score $sc }
+        }
+        if {![llength $hits] && $best ne ""} { set hits [list $best] }
+        lappend used {*}$hits
+        if {[llength $hits] == 1} {
+            # learn the net names: an end already known fixes the other one
+            set en [::tuvk::pex::nets [lrange [lindex $devs [lindex $hits 0] 1] 0 1]]
+            foreach e $ends {
+                if {[dict exists $map $e] && [dict get $map $e] in $en} {
+                    set other [lindex $ends [expr {1 - [lsearch $ends $e]}]]
+                    set eo [lindex $en [expr {1 - [lsearch $en [dict get $map $e]]}]]
+                    if {![dict exists $map $other]} { dict set map $other $eo }
+                }
             }
         }
+        set ext [lmap k $hits {join [lindex $devs $k 2]}]
+        set enets [expr {[llength $hits] ? [::tuvk::pex::nets [lrange [lindex $devs [lindex $hits 0] 1] 0 1]] : $ends}]
         set between 0.0
         foreach c [dict get $net caps] {
-            if {[::tuvk::pex::nets [lrange $c 0 1]] eq $ends} { set between [expr {$between + [lindex $c 2]}] }
+            if {[::tuvk::pex::nets [lrange $c 0 1]] eq $enets} { set between [expr {$between + [lindex $c 2]}] }
         }
         set sp [join [lmap {a b} $params {string cat $a = [format %.6g $b]}]]
         lappend deck [list "$path schematic" $model $sp]
@@ -167,6 +200,16 @@ proc ::tuvk::pex::compare {d net out} {
     }
     lappend lines "  parasitic C per pin net (fF): [join $pinc {, }]"
     return $lines
+}
+
+# Same w and l (within 1 %) in schematic params (dict, SI) and extracted ones ({l=6u w=0.5u}).
+proc ::tuvk::pex::same_size {params ext} {
+    foreach p $ext {
+        if {![regexp {^([wl])=(.*)$} $p -> k v] || ![dict exists $params $k]} continue
+        set a [dict get $params $k]
+        if {abs([::tuvk::spice::num $v] - $a) > 0.01 * abs($a)} { return 0 }
+    }
+    return 1
 }
 
 # Net names of extracted nodes (extresist's inp.t0 / inp.n3 are pieces of net inp), sorted.
@@ -211,14 +254,18 @@ proc ::tuvk::pex::values {devs dir} {
 }
 
 # Operating point of the extracted view and of the schematic with the same biases (design.tcl
-# key pex_bias: pin -> volts); a failing .op or a missing result fails pex.
+# keys pex_bias: pin -> volts, and optional pex_isrc: pin -> amps into the pin); a failing .op or a
+# missing result fails pex. Prints the held pins' currents and the other pins' voltages.
 proc ::tuvk::pex::opcheck {d pex out} {
     if {![dict exists $d pex_bias]} { return [list 0 [list "  .op check: FAIL, design.tcl has no pex_bias (pin -> volts)"]] }
     set bias [dict get $d pex_bias]
+    set isrc [expr {[dict exists $d pex_isrc] ? [dict get $d pex_isrc] : {}}]
     set top [dict get $d top]
     set cards [list "X1 [dict get $d pins] $top"]
     dict for {p v} $bias { lappend cards "V$p $p 0 dc $v" }
-    set show [join [lmap p [dict keys $bias] {string cat i(v $p )}]]
+    dict for {p a} $isrc { lappend cards "I$p 0 $p dc $a" }
+    set free [lmap p [dict get $d pins] { if {[dict exists $bias $p]} continue; set p }]
+    set show [join [concat [lmap p [dict keys $bias] {string cat i(v $p )}] [lmap p $free {string cat v( $p )}]]]
     set ok 1
     set res {}
     foreach {view files} [list extracted [list $pex] schematic [dict get $d netlist]] {
@@ -229,10 +276,15 @@ proc ::tuvk::pex::opcheck {d pex out} {
             if {![regexp -line "^i\\(v$p\\)\\s*=\\s*(\\S+)" $text -> i]} { set ok 0; lappend vals "$p ?"; continue }
             lappend vals [format "%s %.4g uA" $p [expr {-$i * 1e6}]]
         }
+        foreach p $free {
+            if {![regexp -line "^v\\($p\\)\\s*=\\s*(\\S+)" $text -> v]} { set ok 0; lappend vals "$p ?"; continue }
+            lappend vals [format "%s %.4g V" $p $v]
+        }
         if {[regexp -nocase {singular matrix|no convergence|timestep too small|error} $text]} { set ok 0 }
         dict set res $view $vals
     }
-    return [list $ok [list "  .op check: [expr {$ok ? "PASS" : "FAIL"}] (pin currents, into the pins)" \
+    set held [expr {[dict size $isrc] ? " with [join [lmap {p a} $isrc {format "%s %g A" $p $a}] {, }] in" : ""}]
+    return [list $ok [list "  .op check: [expr {$ok ? "PASS" : "FAIL"}] (currents into the held pins, voltages of the others$held)" \
         "    extracted: [join [dict get $res extracted] {, }]" "    schematic: [join [dict get $res schematic] {, }]"]]
 }
 

@@ -9,12 +9,14 @@
 XMB0 ibias ibias vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1
 * NMOS mirror into the PMOS reference diode
 XMB1 pd ibias vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1
-XMP0 pd pd vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XMP0 pd pd vdd vdd sg13_hv_pmos w=1u l=4u ng=1 m=1
 * pbias filter: rppd 0.5 x 96 um (about 50 kOhm), cap_cmim 36 x 36 um (about 2 pF) to vdd
 XRF pd pbias vss rppd w=0.5u l=96u b=0 m=1
 XCF pbias vdd cap_cmim w=36u l=36u m=1
 * cascode gate: 10 uA from the PMOS mirror into a long NMOS diode
-XMP1 vcas pbias vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-XMC vcas vcas vss vss sg13_hv_nmos w=1u l=4u ng=1 m=1
+XMP1 vcasr pbias vdd vdd sg13_hv_pmos w=1u l=4u ng=1 m=1
+XMC vcasr vcasr vss vss sg13_hv_nmos w=1u l=4u ng=1 m=1
+* vcas filter: rppd about 50 kOhm, cap_cmim about 0.4 pF (8 MHz) against the diode's noise
+XRV vcasr vcas vss rppd w=0.5u l=96u b=0 m=1
 XCC vcas vss cap_cmim w=16u l=16u m=1
 .ends refchan_bias

@@ -5,5 +5,5 @@
 .subckt refchan in out vref ibias vdd vss
 Xbias ibias pbias vcas vdd vss refchan_bias
 Xcsa in csa_out pbias vcas ibias vdd vss refchan_csa
-Xgmc csa_out out vref pbias vdd vss refchan_gmc
+Xgmc csa_out out vref pbias ibias vdd vss refchan_gmc
 .ends refchan

@@ -6,10 +6,10 @@
 .subckt refchan_csa in csa_out pbias vcas ibias vdd vss
 XM1 n1 in vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=96
 XM2 n2 vcas n1 vss sg13_hv_nmos w=10u l=0.45u ng=1 m=16
-XM3 n2 pbias vdd vdd sg13_hv_pmos w=10u l=0.5u ng=1 m=10
+XM3 n2 pbias vdd vdd sg13_hv_pmos w=1u l=4u ng=1 m=100
 XM4 vdd n2 csa_out vss sg13_hv_nmos w=10u l=0.45u ng=1 m=8
 XM5 csa_out ibias vss vss sg13_hv_nmos w=4u l=2u ng=1 m=10
 * Rf: rppd 0.5 x 38.5 um (about 20 kOhm); Cf: cap_cmim 10 x 10 um (about 150 fF)
-XRf csa_out in vss rppd w=0.5u l=38.5u b=0 m=1
+XRf csa_out in vss rppd w=0.5u l=31u b=0 m=1
 XCf csa_out in cap_cmim w=10u l=10u m=1
 .ends refchan_csa

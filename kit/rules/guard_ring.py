@@ -4,7 +4,10 @@
 # For each guarded device (an instance path from the top cell, names as Magic writes them
 # in GDS property 61) the rule passes only if a closed p+ substrate-tap ring (Activ & pSD
 # outside NWell) has a hole that holds the device's whole active area, and that ring is
-# contacted to the net labelled <ground>. It writes one line per device: PASS or FAIL why.
+# contacted to the net labelled <ground>. A folded device (rows <name>_r0, <name>_r1, ...) counts
+# as one: all its rows must sit in the hole. It writes one line per device: PASS or FAIL why.
+import re
+
 import pya
 
 L = {
@@ -20,20 +23,22 @@ INST_NAME = 61  # GDS property Magic uses for instance names
 
 
 def find_instance(layout, top, path):
-    """Cell and accumulated transformation of an instance path like Xcsa/X1."""
-    cell, trans = top, pya.ICplxTrans()
-    for name in path.split("/"):
-        hit = None
-        for inst in cell.each_inst():
-            props = dict(layout.properties(inst.prop_id)) if inst.prop_id else {}
-            if props.get(INST_NAME) == name:
-                hit = inst
-                break
-        if hit is None:
-            return None, None
-        trans = trans * hit.cplx_trans
-        cell = hit.cell
-    return cell, trans
+    """Cells and accumulated transformations of an instance path like Xcsa/X1: a list of
+    (cell, trans). The last name also matches the rows a folded device is drawn as
+    (<name>_r0, <name>_r1, ... by the kit's mosarray), which together are that device."""
+    parts = path.split("/")
+    found = [(top, pya.ICplxTrans())]
+    for depth, name in enumerate(parts):
+        last = depth == len(parts) - 1
+        nxt = []
+        for cell, trans in found:
+            for inst in cell.each_inst():
+                props = dict(layout.properties(inst.prop_id)) if inst.prop_id else {}
+                got = props.get(INST_NAME)
+                if got == name or (last and isinstance(got, str) and re.fullmatch(re.escape(name) + r"_r\d+", got)):
+                    nxt.append((inst.cell, trans * inst.cplx_trans))
+        found = nxt
+    return found
 
 
 def build_nets(layout, top):
@@ -56,10 +61,12 @@ def build_nets(layout, top):
 
 
 def check(layout, top, path, ground, l2n, ptap):
-    cell, trans = find_instance(layout, top, path)
-    if cell is None:
+    parts = find_instance(layout, top, path)
+    if not parts:
         return f"FAIL {path}: no such instance path in {top.name}"
-    dev = pya.Region(cell.begin_shapes_rec(layout.layer(*L["activ"]))).transformed(trans)
+    dev = pya.Region()
+    for cell, trans in parts:
+        dev += pya.Region(cell.begin_shapes_rec(layout.layer(*L["activ"]))).transformed(trans)
     if dev.is_empty():
         return f"FAIL {path}: instance has no active area"
     flat = {k: pya.Region(top.begin_shapes_rec(layout.layer(*L[k]))) for k in ("activ", "psd", "nwell")}

@@ -1,0 +1,90 @@
+# refchan: the channel's top cell (subckt refchan: in out vref ibias vdd vss).
+#
+# The CSA runs along the bottom; above it a channel of metal4 tracks joins the blocks (ibias,
+# pbias, vcas, csa_out, vdd, vss); above the channel the bias block on the left and the gm-C
+# stage on the right, under the right part of the bias block's resistor strip. Every block ends
+# the nets it shares as metal3 stubs on its edge facing the channel; pins are labelled here only:
+# in at the CSA's shielded input run on the left edge, ibias vdd vss at the channel tracks' left
+# ends, out and vref at the gm-C stage's right edge.
+namespace eval ::refchan {
+    namespace path ::tuvk::lay
+    begin refchan
+
+    set gap 1.5
+    set csa [place refchan_csa Xcsa 0 0]
+    set ych [lindex $::refchan_csa::bbox 3]
+
+    # Channel tracks (metal4), one per net, 0.7 um apart, the supplies 3 um wide (the CSA draws
+    # about 1 mA); their order is chosen below.
+    set nets {vss vdd csa_out vcas pbias ibias}
+    set width [dict create vss 3.0 vdd 3.0]
+    proc tw {net} { upvar width width; expr {[dict exists $width $net] ? [dict get $width $net] : 0.5} }
+    set yb [expr {$ych + 0.7 * ([llength $nets] + 1) + [tcl::mathop::+ {*}[lmap n $nets {tw $n}]] + 0.3}]   ;# blocks above start here
+
+    # gm-C stage drawn first: the bias block's resistor strip must clear its top.
+    draw refchan_gmc
+    namespace eval ::refchan_bias {}
+    set ::refchan_bias::strip_min [expr {[lindex $::refchan_gmc::bbox 3] + $gap}]
+    place refchan_bias Xbias 0 $yb
+    set xg [expr {$::refchan_bias::body_right + $gap}]
+    place refchan_gmc Xgmc $xg $yb
+
+    # Stubs: CSA's from below, the others' from above. A stub from below and one from above at
+    # nearly the same x must not overlap: the lower one's track must lie under the upper one's.
+    # Track order: the default order above, changed only as these pairs demand.
+    set pinned {ibias vdd vss}
+    set below {}; set above {}
+    foreach {inst nets_} {Xcsa {vcas ibias csa_out pbias vdd vss} Xbias {ibias pbias vcas vdd vss} Xgmc {csa_out pbias ibias vdd vss}} {
+        foreach net $nets_ {
+            lassign [at $inst $net] layer x y
+            if {$inst eq "Xcsa"} { lappend below [list $net $x $y] } else { lappend above [list $net $x $y] }
+        }
+    }
+    set after [dict create]   ;# net -> nets whose track must lie under it
+    foreach b $below {
+        lassign $b n1 x1
+        foreach a $above {
+            lassign $a n2 x2
+            if {$n1 ne $n2 && abs($x1 - $x2) < 1.2} { dict lappend after $n2 $n1 }
+        }
+    }
+    set order {}
+    while {[llength $order] < [llength $nets]} {
+        set pick ""
+        foreach net $nets {
+            if {$net in $order} continue
+            set ok 1
+            foreach m [expr {[dict exists $after $net] ? [dict get $after $net] : {}}] { if {$m ni $order} { set ok 0 } }
+            if {$ok} { set pick $net; break }
+        }
+        if {$pick eq ""} { error "refchan: channel stubs cross both ways, no track order fits" }
+        lappend order $pick
+    }
+    set tracks [dict create]
+    set y [expr {$ych + 0.7}]
+    foreach net $order { dict set tracks $net [expr {$y + [tw $net] / 2}]; set y [expr {$y + [tw $net] + 0.7}] }
+    foreach s [concat $below $above] {
+        lassign $s net x y
+        set ty [dict get $tracks $net]
+        set h [expr {([tw $net] - 0.5) / 2}]   ;# a supply stub lands on its wide track with a cut array
+        rect m3 [expr {$x - 0.15}] [expr {min($y, $ty)}] [expr {$x + 0.15}] [expr {max($y, $ty)}]
+        if {$h > 0} { viarect m3 m4 [expr {$x - 0.3}] [expr {$ty - $h}] [expr {$x + 0.3}] [expr {$ty + $h}] } else { via m3 m4 $x $ty }
+        dict lappend span $net $x
+    }
+    dict for {net xs} $span {
+        set ty [dict get $tracks $net]
+        set h [expr {[tw $net] / 2}]
+        set lo [expr {$net in $pinned ? 0 : [tcl::mathfunc::min {*}$xs] - 0.3}]
+        rect m4 $lo [expr {$ty - $h}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$ty + $h}]
+        if {$net in $pinned} { pin $net m4 0 [expr {$ty - $h}] 0.5 [expr {$ty + $h}] }
+    }
+
+    # in: the CSA's input run reaches the left edge on metal3.
+    lassign [at Xcsa in] layer x y
+    pin in m3 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
+    # out, vref: the gm-C stage's metal4 stubs end on its right edge, the cell's right edge.
+    foreach net {out vref} {
+        lassign [at Xgmc $net] layer x y
+        pin $net m4 [expr {$x - 0.5}] [expr {$y - 0.25}] $x [expr {$y + 0.25}]
+    }
+}

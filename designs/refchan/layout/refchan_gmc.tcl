@@ -1,0 +1,152 @@
+# refchan_gmc: the gm-C stage (subckt refchan_gmc). Sizes come from the netlist.
+#
+# A column of metal3 bus lines on the right (one per net) joins everything; out and vref leave
+# it on metal4 to the cell's right edge, the nets the top cell joins from below (csa_out pbias
+# ibias vdd vss) end as metal3 stubs on the bottom edge (y = 0). Left of the bus, bottom up:
+# channel T1 (metal4 tracks of the NMOS terminals), the NMOS row (XMTN, XM6, XMA3, XMA4, ptap
+# rings), the PMOS row (XMP, XMTP, XMAT, ntap rings), channel T2 (tracks of the PMOS terminals
+# and of the matched pair, refchan_gmc_pair, which sits above T2) with Rs and RL beside the pair. The caps sit over MOS rows to save area: Cs (bottom plate vss) over the right part of the
+# NMOS row, Cc (bottom plate g, the integrating node) over the left of the PMOS row and T2, whose
+# metal there is bias and supply wiring plus single metal4 tracks (a few fF at most on g, seen by
+# pex); the matched pair sits right of Cc, nothing over it.
+namespace eval ::refchan_gmc {
+    namespace path ::tuvk::lay
+    begin refchan_gmc
+
+    variable gap 1.5
+    variable t1 {vss 1.0 pt 2.0 ibias 3.0 out 4.0 g 5.0 s6 6.0 da 7.0}
+    variable order {csa_out pbias ibias vdd vss out vref g s6 da pt tail}
+    variable bus [dict create]   ;# net -> x, set once the devices are placed
+    variable reach [dict create] ;# net -> heights where something joins its bus line
+    variable pend {}             ;# metal4 joins waiting for the bus x: {net y x}
+
+    # metal3 from p {x y} to height y2, via3 there, metal4 on to the bus line of net.
+    proc tobus {p y2 net} {
+        lassign $p x y
+        rect m3 [expr {$x - 0.15}] [expr {min($y, $y2)}] [expr {$x + 0.15}] [expr {max($y, $y2)}]
+        via m3 m4 $x $y2
+        busvia $net $y2 $x
+    }
+    proc busvia {net y x} {
+        variable pend
+        lappend pend [list $net $y $x]
+    }
+
+    # NMOS row.
+    set nbase 8.5
+    set x 0.0
+    foreach i {XMTN XM6 XMA3 XMA4} {
+        set a($i) [mosring $i ptap $x $nbase -maxw 14 -gate right]
+        set x [expr {[lindex [dict get $a($i) ring] 2] + $gap}]
+    }
+    foreach i {XMTN XMA3 XMA4} { tie $a($i) S }
+    foreach {i t net} {XMTN D pt XMTN G ibias XM6 D out XM6 G g XM6 S s6 XMA3 D da XMA3 G da XMA4 D g XMA4 G da} {
+        tobus [term $a($i) $t bottom] [dict get $t1 $net] $net
+    }
+    foreach i {XMTN XM6 XMA3 XMA4} {
+        set ring [dict get $a($i) ring]
+        tobus [ringvia $ring bottom [expr {([lindex $ring 0] + [lindex $ring 2]) / 2}]] [dict get $t1 vss] vss
+    }
+    set ntop [tcl::mathfunc::max {*}[lmap i {XMTN XM6 XMA3 XMA4} {lindex [dict get $a($i) ring] 3}]]
+    set nright [expr {$x - $gap}]
+
+    # PMOS row and channel T2.
+    set x 0.0
+    foreach {i w} {XMP 36 XMTP 22 XMAT 22} {
+        set a($i) [mosring $i ntap $x [expr {$ntop + $gap + 0.6}] -maxw $w -gate right]
+        tie $a($i) S
+        set x [expr {[lindex [dict get $a($i) ring] 2] + $gap + 0.6}]
+    }
+    set ptop [tcl::mathfunc::max {*}[lmap i {XMP XMTP XMAT} {lindex [dict get $a($i) ring] 3}]]
+    set t2 [dict create]
+    set k 0
+    foreach net {out pbias pt tail vdd da g vref} { dict set t2 $net [expr {$ptop + 1.6 + 1.0 * $k}]; incr k }
+    foreach {i t net} {XMP D out XMP G pbias XMTP D pt XMTP G pt XMAT D tail XMAT G pt} {
+        tobus [term $a($i) $t top] [dict get $t2 $net] $net
+    }
+    foreach i {XMP XMTP XMAT} {
+        set ring [dict get $a($i) ring]
+        tobus [ringvia $ring top [expr {([lindex $ring 0] + [lindex $ring 2]) / 2}]] [dict get $t2 vdd] vdd
+    }
+    set t2top [expr {[dict get $t2 vref] + 1.0}]
+
+    # Caps: TopMetal1 stub from the top plate to a stack right of it, bottom plate by a via4 in
+    # the plate's right margin; both joined to the bus on metal4.
+    proc cap {inst cx cy top bot} {
+        set c [device $inst $cx $cy]
+        lassign [dict get $c bbox] x1 y1 x2 y2
+        set sx [expr {$x2 + 1.5}]
+        set sy [expr {$y1 + 4.0}]
+        via m4 m6 $sx $sy
+        rect m6 [expr {$x2 - 3.0}] [expr {$sy - 0.82}] [expr {$sx + 0.82}] [expr {$sy + 0.82}]
+        busvia $top $sy $sx
+        set by [expr {$y1 + 2.0}]
+        via m4 m5 [expr {$x2 - 0.5}] $by
+        busvia $bot $by [expr {$x2 - 0.5}]
+        return [dict get $c bbox]
+    }
+    set hc [expr {([dict get [params XCc] w] * 1e6 + 1.2) / 2}]
+    set hs [expr {([dict get [params XCs] w] * 1e6 + 1.2) / 2}]
+    # Cc over the PMOS row's left end (bias and supply nets there, deep in metal1/2) and T2
+    set pbase [expr {$ntop + $gap}]
+    set cc [cap XCc $hc [expr {$pbase + $hc}] csa_out g]
+
+    # The matched pair above T2, right of Cc's stack; its conns (bottom edge) down to the tracks.
+    set py [expr {$t2top + 0.5}]
+    set pb [place refchan_gmc_pair Xpair [expr {[lindex $cc 2] + 3.0}] $py]
+    foreach net {tail da g out vref vdd} {
+        tobus [lrange [at Xpair $net] 1 2] [dict get $t2 $net] $net
+    }
+    lassign $pb - - pairx2 pairy2
+    # Cs over the right end of the NMOS and PMOS rows, level with the NMOS row's bottom
+    set cs [cap XCs [expr {$nright - $hs}] [expr {$nbase + $hs}] s6 vss]
+
+    # Rs and RL upright, one above the other right of the pair (so each end's metal4 join to the
+    # bus passes no other resistor end).
+    set rx [expr {$pairx2 + 1.5}]
+    set ry [expr {$py + 1.0}]
+    foreach {inst lo hi} {XRs vss s6 XRL vref out} {
+        set r [device $inst $rx 0]
+        lassign [dict get $r bbox] - ry1 - ry2
+        select cell $inst; delete
+        set r [device $inst $rx [expr {$ry + ($ry2 - $ry1) / 2}]]
+        set e [resends $r]
+        foreach {k net} [list bot $lo top $hi] {
+            lassign [dict get $e $k] ex ey
+            via m2 m4 $ex $ey
+            busvia $net $ey $ex
+        }
+        set ry [expr {[lindex [dict get $e top] 1] + 1.5}]
+    }
+    set rx [expr {$rx + 1.0}]
+
+    # Bus column right of everything; joins drawn now that its x is known.
+    set xb [expr {max($nright, [lindex $cs 2] + 3.0, $rx) + 1.0}]
+    foreach net $order { dict set bus $net $xb; set xb [expr {$xb + 1.2}] }
+    set right [expr {$xb + 0.3}]
+    foreach j $pend {
+        lassign $j net y x
+        set b [dict get $bus $net]
+        rect m4 [expr {min($x, $b) - 0.25}] [expr {$y - 0.25}] [expr {max($x, $b) + 0.25}] [expr {$y + 0.25}]
+        via m3 m4 $b $y
+        dict lappend reach $net $y
+    }
+    set celltop [expr {max($pairy2, [lindex $cc 3]) + 0.5}]
+    foreach net $order {
+        set b [dict get $bus $net]
+        set ys [dict get $reach $net]
+        set lo [expr {$net in {csa_out pbias ibias vdd vss} ? 0 : [tcl::mathfunc::min {*}$ys] - 0.25}]
+        set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+        if {$net in {out vref}} {
+            # to the right edge on metal4 above everything else on the bus
+            set y [expr {$celltop - 1.0 - ($net eq "out" ? 0 : 1.2)}]
+            set hi [expr {max($hi, $y + 0.25)}]
+            via m3 m4 $b $y
+            rect m4 [expr {$b - 0.25}] [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+            conn $net m4 $right $y
+        }
+        rect m3 [expr {$b - 0.15}] $lo [expr {$b + 0.15}] $hi
+        if {$net in {csa_out pbias ibias vdd vss}} { conn $net m3 $b 0 }
+    }
+    variable bbox [list 0 0 $right $celltop]
+}

@@ -39,7 +39,7 @@ Tab-separated, `#` starts a comment line, first non-comment line is the header:
   missing. A bench that is neither is bad input (one line); leave such a row
   out with `-rows id,id,…` until its bench exists.
 - `measure` is the name the bench echoes; for a Monte Carlo bench's per-run
-  measure `x` the kit offers `x_n`, `x_mean`, `x_sigma` (sample), `x_min`, `x_max`
+  measure `x` the kit offers `x_n`, `x_mean`, `x_sigma` (sample), `x_rms` (sqrt of the mean square: a systematic shift and the spread together), `x_min`, `x_max`
   (computed with math::statistics over all chunks).
 
 ## Corner list (`corners.tsv`)
@@ -122,3 +122,73 @@ note` — `limit` written `>=4`, `<=1.5` or `1..3` in `unit`; `margin` is the
 distance to the nearest bound in `unit`, negative when outside; `note` holds
 the ERROR reason or the Monte Carlo seeds. `run` deletes the old
 `verdicts.tsv` before reading any input and writes the new one by rename.
+
+## Hand analysis (`hand`, kit/hand.tcl)
+
+`tclsh kit/hand.tcl gm … RD … Rf … Cf … Cin … CL … gamma … T … Q …` (any
+order, SI) prints the CS-TIA figures of seed 000 (`wn zeta tau gain slope
+noise noise_m1 jitter`, then `wn_approx`); bad input is one line, exit 2.
+`tuvk hand -design designs/<name> ?-corners a,b?` (default: set `test`) runs
+`benches/hand.spice` per corner through the kit's decks and runner. The bench
+declares the model inputs `hand_gm hand_RD hand_Rf hand_Cf hand_Cin hand_CL
+hand_gamma hand_Q` (T is the corner's) and the ngspice figures `sim_wn
+sim_zeta sim_gain sim_slope sim_noise sim_jitter`, all SI. The report (also
+`build/<name>/hand/report.txt` and `report.tsv`) sets hand beside ngspice with
+their ratio; a figure off by more than 30 % prints its reason from
+`<design>/hand_notes.tsv` (`figure explanation`, tab-separated) or `(no
+explanation written)`. Exit 1 on such a gap or on any ERROR (a missing
+measure).
+
+## Layout, DRC, LVS, PEX (`layout`, `drc`, `lvs`, `pex`)
+
+`make layout drc lvs pex` (or `tclsh kit/tuvk.tcl <step> -design designs/<name>`) draws
+the design with Magic from `layout/<cell>.tcl`, checks it with the process kit's KLayout
+decks and extracts it with Magic. Every output goes under `build/<name>/<step>/`.
+
+| step | writes | passes when |
+|---|---|---|
+| `layout` | `layout/<top>.gds`, `<top>.png`, `mag/*.mag`, `measures.txt` (`bbox_w`, `bbox_h`, `bbox_side`, `area`, SI) | Magic and KLayout ran; the spec row with bench `layout` judges the size |
+| `drc` | `drc/summary.txt`, `measures.txt` (`drc_errors`, `guard_ring`, `drc_seconds`) | the full deck (`--no_density --antenna`, nothing else off) reports 0 errors and the guard-ring rule passes |
+| `lvs` | `lvs/summary.txt`, `measures.txt` | KLayout LVS (flat, strict pins) and netgen both match, sizes included |
+| `pex` | `pex/<top>.spice` (`.subckt <top> <pins>`), `summary.txt`, `measures.txt` (`pex_nodes`, `pex_caps`, `pex_res`, `pex_op`, `pex_seconds`) | no floating node and the `.op` check converges |
+
+Keys of `design.tcl` for these steps:
+
+- `ground` — the net the guard rings must be tied to (default `vss`);
+- `guarded` — instance paths of devices that need a closed ptap guard ring, e.g.
+  `{Xcsa/XM1}`; the last name also matches the rows of a folded device
+  (`XM1_r0`, `XM1_r1`, … as `mosarray` names them);
+- `pex_bias` — pin → DC volts for the `.op` check of the extracted view against
+  the schematic (the other pins float);
+- `pex_isrc` — optional pin → DC amps into the pin for that check (e.g.
+  `{ibias 10e-6}`, a bias current without which the circuit is off).
+
+### Layout scripts
+
+One Magic Tcl script per cell, `layout/<cell>.tcl`, in its own namespace with
+`namespace path ::tuvk::lay` (do not `set` names that exist globally in Magic's
+interpreter, e.g. `top`). The top cell is `layout/<top>.tcl`; children are
+drawn when first placed. Sizes are never typed: every device comes from the
+schematic instance of the same name. Helpers (kit/phys/magic_lib.tcl):
+
+- `begin cell ?subckt?` — start a cell whose devices are the instances of
+  `subckt` (default: the cell's own name; a leaf cell such as a matched pair
+  names its block's subckt);
+- `device inst x y ?-name n? ?-orient 90|180|270? ?gencell params?` — one
+  generator device centred at x y, terminal rectangles returned;
+- `mosarray inst x y ?-maxw um? ?-rows n? ?-gate right|left? ?-left um?` — a
+  multi-finger MOS folded into rows (`<inst>_r<k>`), with S/D/G spines;
+  `mosring inst ptap|ntap left bottom ...` puts it in a closed tap ring;
+  `tie arr S` straps a spine to the ring, `term arr S|D|G top|bottom` brings a
+  spine end up to metal3, `strap arr y` lays a low-resistance metal3 strap over
+  the S spine (supply currents);
+- `resends geo` — rppd terminals with the metal1 enclosure KLayout's CntB.h1
+  needs; `ringvia ring side t` — metal1→metal3 on a tap ring;
+  `shield shapes s g holes clip` — grounded metal3 guards and metal4 cover round
+  a net drawn on metal3; `wire`, `via`, `viarect`, `rect`, `tapring`;
+- `draw child` / `place child inst x y` / `conn net layer x y` / `at inst net`
+  — hierarchy and connection points; `pin net layer x1 y1 x2 y2` labels a pin
+  (top cell only: labels in child cells break KLayout's strict pin matching).
+
+A cap_cmim larger than the Magic generator's default 30 µm clamp is drawn at its
+schematic size (the deck's only MIM size limit is the area rule Mim.g).
