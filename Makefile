@@ -1,19 +1,21 @@
 # tuvk: `make` runs the main job, `make test` is the CI check. Run from the repository root.
 # DESIGN picks the design folder: make DESIGN=designs/<name> <target>.
 DESIGN      ?= designs/refchan
-# Design whose benches `make test` runs at the corners of set `test`. The placeholder stage stands in
-# until designs/refchan has its benches and design.tcl; then set it to $(DESIGN).
-TEST_DESIGN ?= tests/cases/designs/nmosamp
-# Monte Carlo runs of `make mc-full` (split over nproc decks, seeds base+k).
-MC_RUNS     ?= 1000
-# Steps of `make test`, run in this order, all of them even when one fails; append layout, faults, ...
-TEST_STEPS  ?= kit-test phys-test bench-test
+# Monte Carlo runs of the per-row yield: `make test` and `make` use YIELD_RUNS, `make mc-full` MC_RUNS
+# (split over the cores, seeds base+k; the offset bench runs the same counts).
+YIELD_RUNS  ?= 40
+MC_RUNS     ?= 500
+# Steps of `make test`, run in this order, all of them even when one fails.
+TEST_STEPS  ?= kit-test phys-test physical signoff-test faults yield-test datasheet-test
 # Debian packages the kit needs beyond ngspice and the PDK (tcllib: csv, statistics, option parsing;
 # gnuplot-nox: datasheet plots). Installed by the first step when absent.
 DEBS        := tcllib gnuplot-nox
 TUVK        := tclsh kit/tuvk.tcl
+# Where `make test` writes the datasheet it checks (the committed one is written by `make` only).
+TEST_SHEET  := build/test-datasheet
 
-.PHONY: all main test kit-test phys-test bench-test mc-full deps layout drc lvs pex faults clean
+.PHONY: all main test kit-test phys-test physical signoff-test yield-test datasheet-test mc-full \
+        deps layout drc lvs pex faults hand clean
 
 all: main
 
@@ -27,14 +29,21 @@ deps:
 	  $$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
 	fi
 
-# Main job: every bench at every corner of set main, then the datasheet once that command exists.
+# Main job: draw and check the layout, extract it, run every bench at every corner of set main in
+# both views, the hand analysis, the per-row yield, then write designs/<name>/datasheet.md.
 main: deps
-	@status=0; $(TUVK) run -design $(DESIGN) -set main || status=$$?; \
-	if $(TUVK) commands | grep -qx datasheet; then $(TUVK) datasheet -design $(DESIGN) || status=1; fi; \
+	@status=0; $(MAKE) --no-print-directory physical || status=1; \
+	$(TUVK) run -design $(DESIGN) -set main -views schematic,extracted -runs $(YIELD_RUNS) || status=1; \
+	$(TUVK) hand -design $(DESIGN) -corners tt || status=1; \
+	$(TUVK) yield -design $(DESIGN) -runs $(YIELD_RUNS) || status=1; \
+	$(TUVK) datasheet -design $(DESIGN) || status=1; \
 	exit $$status
 
+# The CI check: every step runs even when an earlier one fails; each prints its own count line.
 test: deps
-	@status=0; for step in $(TEST_STEPS); do $(MAKE) --no-print-directory $$step || status=1; done; exit $$status
+	@status=0; for step in $(TEST_STEPS); do \
+	  $(MAKE) --no-print-directory $$step || { status=1; echo "check: $$step FAIL"; }; \
+	done; exit $$status
 
 kit-test: deps
 	tclsh tests/run.tcl
@@ -42,13 +51,32 @@ kit-test: deps
 phys-test: deps
 	tclsh tests/phys/run.tcl
 
-bench-test: deps
-	$(TUVK) run -design $(TEST_DESIGN) -set test
+# Layout, DRC (with the guard-ring rule), LVS (KLayout and netgen) and extraction of $(DESIGN).
+physical: deps
+	@status=0; for step in layout drc lvs pex; do \
+	  if $(TUVK) $$step -design $(DESIGN); then echo "check: $$step PASS"; else echo "check: $$step FAIL"; status=1; fi; \
+	done; exit $$status
 
+# Every bench at the corners of set test (typical and both extremes), schematic and extracted,
+# the offset Monte Carlo with YIELD_RUNS runs, then the hand analysis beside ngspice.
+signoff-test: deps
+	@status=0; $(TUVK) run -design $(DESIGN) -set test -views schematic,extracted -runs $(YIELD_RUNS) || status=1; \
+	if $(TUVK) hand -design $(DESIGN); then echo "check: hand PASS"; else echo "check: hand FAIL"; status=1; fi; \
+	exit $$status
+
+yield-test: deps
+	$(TUVK) yield -design $(DESIGN) -runs $(YIELD_RUNS)
+
+datasheet-test: deps
+	$(TUVK) datasheet -design $(DESIGN) -out $(TEST_SHEET)
+
+# The long Monte Carlo: offset and per-row yield with MC_RUNS runs, then the datasheet.
 mc-full: deps
-	$(TUVK) run -design $(DESIGN) -set mc -runs $(MC_RUNS)
+	@status=0; $(TUVK) run -design $(DESIGN) -set mc -views schematic -runs $(MC_RUNS) || status=1; \
+	$(TUVK) yield -design $(DESIGN) -runs $(MC_RUNS) || status=1; \
+	exit $$status
 
-layout drc lvs pex faults: deps
+layout drc lvs pex faults hand: deps
 	$(TUVK) $@ -design $(DESIGN)
 
 clean:

@@ -118,7 +118,7 @@ proc ::tuvk::core::decks {o view c bench} {
     }
     set runs [expr {[dict get $o runs] ? [dict get $o runs] : ([dict get $b runs] ne "" ? [dict get $b runs] : 100)}]
     set k -1
-    lmap share [::tuvk::deck::shares $runs [dict get $o jobs]] {
+    lmap share [::tuvk::deck::shares $runs] {
         incr k
         dict merge $base [dict create chunk $k seed [expr {[dict get $o seed] + $k}] runs $share \
                     dir [::tuvk::deck::dir $d $view [dict get $c name] $bench $k]]

@@ -24,9 +24,16 @@ proc ::tuvk::corners::check {c where} {
     variable libs
     if {![regexp {^[A-Za-z0-9_]+$} [dict get $c name]]} { ::tuvk::fail "$where: name must be letters, digits or _" }
     dict for {col lib} $libs {
-        set s [dict get $c $col]
-        if {[string tolower $s] ni [::tuvk::pdk::sections $lib]} {
-            ::tuvk::fail "$where: '$s' is not a section of $lib (has: [join [::tuvk::pdk::sections $lib] {, }])"
+        set s [string tolower [dict get $c $col]]
+        set has [join [::tuvk::pdk::sections $lib] {, }]
+        set base [::tuvk::corners::statmm_base $s]
+        if {$base eq "" && $s ni [::tuvk::pdk::sections $lib]} {
+            ::tuvk::fail "$where: '[dict get $c $col]' is not a section of $lib (has: $has; or <section>_stat+mismatch)"
+        }
+        foreach n [expr {$base eq "" ? {} : [list $base ${base}_stat ${base}_mismatch]}] {
+            if {$n ni [::tuvk::pdk::sections $lib]} {
+                ::tuvk::fail "$where: '[dict get $c $col]' needs section '$n', which $lib lacks (has: $has)"
+            }
         }
     }
     foreach col {vdd temp} {
@@ -50,5 +57,44 @@ proc ::tuvk::corners::select {corners set names file} {
 # The .lib lines a deck at this corner starts with (absolute paths into the PDK).
 proc ::tuvk::corners::lib_lines {c} {
     variable libs
-    lmap {col lib} $libs { format ".lib %s %s" [::tuvk::pdk::corner_lib $lib] [dict get $c $col] }
+    set lines {}
+    dict for {col lib} $libs {
+        set s [string tolower [dict get $c $col]]
+        set base [::tuvk::corners::statmm_base $s]
+        if {$base eq ""} {
+            lappend lines [format ".lib %s %s" [::tuvk::pdk::corner_lib $lib] [dict get $c $col]]
+        } else {
+            lappend lines {*}[::tuvk::corners::statmm_lines $lib $base]
+        }
+    }
+    return $lines
+}
+
+# The base section of a column value '<base>_stat+mismatch', or "" for a plain section name.
+proc ::tuvk::corners::statmm_base {s} {
+    if {[regexp {^(\S+)_stat\+mismatch$} $s -> base]} { return $base }
+    return ""
+}
+
+# Global process variation and per-instance mismatch together. Loading both PDK sections does not
+# work: the second redefines the device subcircuits (ignored by ngspice) or resets the process
+# parameters to nominal. So: the _stat section's parameters and statistics files, then the model
+# files of the _mismatch section in place of the _stat section's nominal model files.
+proc ::tuvk::corners::statmm_lines {lib base} {
+    set dir [file dirname [::tuvk::pdk::corner_lib $lib]]
+    set nominal [::tuvk::corners::includes [::tuvk::pdk::section_lines $lib $base]]
+    set lines [list "* tuvk: $lib ${base}_stat with the model files of ${base}_mismatch"]
+    foreach l [::tuvk::pdk::section_lines $lib ${base}_stat] {
+        set inc [::tuvk::corners::includes [list $l]]
+        if {$inc eq ""} { lappend lines $l } elseif {$inc ni $nominal} { lappend lines ".include [file join $dir $inc]" }
+    }
+    foreach inc [::tuvk::corners::includes [::tuvk::pdk::section_lines $lib ${base}_mismatch]] {
+        lappend lines ".include [file join $dir $inc]"
+    }
+    return $lines
+}
+
+# File names of the .include lines among section lines.
+proc ::tuvk::corners::includes {lines} {
+    lmap l $lines { if {[regexp -nocase {^\.include\s+(\S+)} $l -> f]} { set f } else continue }
 }

@@ -68,9 +68,10 @@ proc ::tuvk::deck::answers {b} {
     return $names
 }
 
-# Split N runs into at most $n nearly equal chunks (one deck each).
-proc ::tuvk::deck::shares {runs n} {
-    set k [expr {max(1, min($n, $runs))}]
+# Split N runs into chunks of at most 10 (one deck each): the chunks, and so the seeds, do not
+# depend on the machine's core count, so a run repeats exactly on any machine.
+proc ::tuvk::deck::shares {runs} {
+    set k [expr {max(1, ($runs + 9) / 10)}]
     lmap i [lsearch -all [lrepeat $k x] x] { expr {$runs / $k + ($i < $runs % $k)} }
 }
 
@@ -80,9 +81,13 @@ proc ::tuvk::deck::dir {d view corner bench chunk} {
     expr {$chunk eq "" ? $dir : [file join $dir chunk$chunk]}
 }
 
-# Write one deck and the PDK's .spiceinit into its own folder, removing the last run's results.
+# Write one deck and the PDK's .spiceinit into its own folder, removing the last run's results
+# (for a Monte Carlo bench every chunk of the last run, so a smaller run leaves no stale chunk).
 proc ::tuvk::deck::write {deck} {
     set dir [dict get $deck dir]
+    if {[dict exists $deck chunk] && [dict get $deck chunk] eq "0"} {
+        file delete -force {*}[glob -nocomplain -type d -directory [file dirname $dir] chunk*]
+    }
     file mkdir $dir
     file delete [file join $dir measures.txt] [file join $dir ngspice.log]
     set f [open [file join $dir deck.spice] w]

@@ -32,7 +32,25 @@ proc ::tuvk::pdk::sections {name} {
     return $cache($name)
 }
 
-# Environment every ngspice child gets: the login shell may name another PDK.
+# Lines of one .lib section of a corner library, comments and blank lines dropped (a statistical
+# corner is assembled from the PDK's own sections instead of a copied list of parameters).
+proc ::tuvk::pdk::section_lines {name section} {
+    set f [open [::tuvk::pdk::corner_lib $name]]
+    set lines [split [read $f] \n]
+    close $f
+    set out {}
+    set inside 0
+    foreach l $lines {
+        set l [string trim $l]
+        if {[regexp -nocase {^\.lib\s+(\S+)$} $l -> s]} { set inside [string equal -nocase $s $section]; continue }
+        if {[regexp -nocase {^\.endl} $l]} { set inside 0; continue }
+        if {$inside && $l ne "" && ![string match {\**} $l]} { lappend out $l }
+    }
+    return $out
+}
+
+# Environment every ngspice child gets: the login shell may name another PDK; one thread per deck
+# (ngspice opens a second OpenMP thread even with OMP_NUM_THREADS=1; the runner fills the cores).
 proc ::tuvk::pdk::child_env {} {
-    list PDK=ihp-sg13g2 PDK_ROOT=[::tuvk::pdk::root] OMP_NUM_THREADS=1
+    list PDK=ihp-sg13g2 PDK_ROOT=[::tuvk::pdk::root] OMP_NUM_THREADS=1 OMP_THREAD_LIMIT=1
 }

@@ -17,15 +17,16 @@ proc ::tuvk::run::nproc {} {
     return $n
 }
 
-# Run jobs (dicts with dir and timeout), at most $maxjobs at once; returns dict dir -> {rc seconds}.
-proc ::tuvk::run::all {jobs maxjobs} {
+# Run jobs (dicts with dir and timeout, optionally cmd and log for a child other than ngspice), at most
+# $maxjobs at once; returns dict dir -> {rc seconds}. noun names the jobs in the progress lines.
+proc ::tuvk::run::all {jobs maxjobs {noun decks}} {
     variable S
     variable wake
     set dirs [lmap j $jobs {dict get $j dir}]
     if {[llength [lsort -unique $dirs]] != [llength $dirs]} { error "tuvk runner: two jobs share a deck folder" }
     array unset S
     array set S [list queue $jobs running 0 done 0 total [llength $jobs] results {} \
-                     t0 [clock milliseconds] shown 0 max [expr {max(1, $maxjobs)}]]
+                     t0 [clock milliseconds] shown 0 max [expr {max(1, $maxjobs)}] noun $noun]
     ::tuvk::run::fill
     while {$S(done) < $S(total)} { vwait ::tuvk::run::wake }
     return $S(results)
@@ -41,12 +42,14 @@ proc ::tuvk::run::fill {} {
     }
 }
 
-# Start ngspice in the deck's folder with the kit's environment, its console going to ngspice.log.
+# Start the job's child (default: ngspice on the folder's deck) in its folder with the kit's
+# environment, its console going to the job's log (default ngspice.log).
 proc ::tuvk::run::start {job} {
+    set job [dict merge {cmd {ngspice -b deck.spice} log ngspice.log} $job]
     set dir [dict get $job dir]
     set cmd [list | env -C $dir {*}[::tuvk::pdk::child_env] \
-                 timeout -k 5 [dict get $job timeout] ngspice -b deck.spice < /dev/null 2>@1]
-    set log [open [file join $dir ngspice.log] w]
+                 timeout -k 5 [dict get $job timeout] {*}[dict get $job cmd] < /dev/null 2>@1]
+    set log [open [file join $dir [dict get $job log]] w]
     set ch [open $cmd r]
     fconfigure $ch -blocking 0 -translation binary
     fconfigure $log -translation binary
@@ -83,5 +86,5 @@ proc ::tuvk::run::progress {} {
     set now [clock milliseconds]
     if {$now - $S(t0) < 3000 || ($now - $S(shown) < 2000 && $S(done) < $S(total))} return
     set S(shown) $now
-    puts stderr [format "tuvk: %d/%d decks done (%.0f s)" $S(done) $S(total) [expr {($now - $S(t0)) / 1000.0}]]
+    puts stderr [format "tuvk: %d/%d %s done (%.0f s)" $S(done) $S(total) $S(noun) [expr {($now - $S(t0)) / 1000.0}]]
 }

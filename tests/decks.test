@@ -61,9 +61,9 @@ tcltest::test rc-t50-1 {RC step: measured 50 % delay equals RC ln 2 within 1 %} 
     list [dict get $r rc] [expr {abs($t50 - $want) / $want < 0.01}]
 } -result {0 1}
 
-tcltest::test shares-1 {N runs split into at most k nearly equal chunks that add up to N} -body {
-    list [::tuvk::deck::shares 10 4] [::tuvk::deck::shares 3 8] [::tuvk::deck::shares 1000 2]
-} -result {{3 3 2 2} {1 1 1} {500 500}}
+tcltest::test shares-1 {N runs split into chunks of at most 10, nearly equal, adding up to N} -body {
+    list [::tuvk::deck::shares 10] [::tuvk::deck::shares 3] [::tuvk::deck::shares 25] [llength [::tuvk::deck::shares 500]]
+} -result {10 3 {9 8 8} 50}
 
 # Per-run values of every chunk of a Monte Carlo bench in a test build, one list per chunk.
 proc ::tt::chunk_values {name corner bench measure} {
@@ -72,8 +72,8 @@ proc ::tt::chunk_values {name corner bench measure} {
     }
 }
 
-tcltest::test mc-1 {-runs 12 -jobs 3: three decks, seeds base+k, four runs each, all distinct, sigma from all 12} -body {
-    set r [::tt::tuvk run -design [::tt::design nmosamp] -rows offset -runs 12 -jobs 3 -seed 100]
+tcltest::test mc-1 {-runs 25: three decks of at most 10, seeds base+k, all runs distinct, sigma from all 25} -body {
+    set r [::tt::tuvk run -design [::tt::design nmosamp] -rows offset -runs 25 -jobs 2 -seed 100]
     set decks [::tuvk::table::read [file join $::tt::build nmosamp decks.tsv] {deck seed runs rc seconds}]
     set chunks [::tt::chunk_values nmosamp mc mc vout]
     set all [concat {*}$chunks]
@@ -81,14 +81,14 @@ tcltest::test mc-1 {-runs 12 -jobs 3: three decks, seeds base+k, four runs each,
     list [dict get $r rc] [lmap d $decks {dict get $d seed}] [lmap d $decks {dict get $d runs}] \
         [llength [lsort -unique $all]] \
         [expr {abs([dict get [::tt::verdict nmosamp offset mc] value] - $sigma) <= 1e-3 * $sigma}]
-} -result {0 {100 101 102} {4 4 4} 12 1}
+} -result {0 {100 101 102} {9 8 8} 25 1}
 
-tcltest::test mc-2 {fixed seeds: the same run repeats exactly, another base seed gives other samples} -body {
-    ::tt::tuvk run -design [::tt::design nmosamp] -rows offset -runs 6 -jobs 2 -seed 5
+tcltest::test mc-2 {fixed seeds: the same run repeats exactly (also with another -jobs), another base seed gives other samples} -body {
+    ::tt::tuvk run -design [::tt::design nmosamp] -rows offset -runs 12 -jobs 2 -seed 5
     set a [::tt::chunk_values nmosamp mc mc vout]
-    ::tt::tuvk run -design [::tt::design nmosamp] -rows offset -runs 6 -jobs 2 -seed 5
+    ::tt::tuvk run -design [::tt::design nmosamp] -rows offset -runs 12 -jobs 1 -seed 5
     set b [::tt::chunk_values nmosamp mc mc vout]
-    ::tt::tuvk run -design [::tt::design nmosamp] -rows offset -runs 6 -jobs 2 -seed 6
+    ::tt::tuvk run -design [::tt::design nmosamp] -rows offset -runs 12 -jobs 2 -seed 6
     set c [::tt::chunk_values nmosamp mc mc vout]
     list [expr {$a eq $b}] [expr {$a ne $c}] [expr {[lindex $c 0] eq [lindex $a 1]}]
 } -result {1 1 1}

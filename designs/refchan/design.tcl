@@ -10,3 +10,17 @@ pex_bias {vdd 3.3 vss 0 vref 1.5}
 # pex .op check: DC currents into pins (A): the 10 uA reference, else every bias is off
 pex_isrc {ibias 10e-6}
 views    {extracted pex/refchan.spice}
+# tuvk yield: rows re-run in every Monte Carlo run (cheap benches); every other row is taken from
+# the main run at corner yield_typical (jitter: 2-4 min per deck, too slow to repeat per run)
+yield_rows    {current gain rise noise highpass undershoot walk psrr offset}
+yield_typical tt
+# tuvk datasheet: plots as name kind spec (kit/README.md: datasheet), data from this run at yield_typical
+datasheet_plots {
+    waveform wave   {walk wave_3e-15.txt "3 fC" gain wave_9e-15.txt "9 fC" gain wave_10e-15.txt "10 fC"}
+    noise    noise  {noise onoise.txt}
+    jitter   jitter {jitter {jit9 9e-15 jitter9} {jit3 3e-15 jitter3}}
+    walk     walk   {walk walk_q.txt}
+    ac       ac     {ac ac.txt f_hp}
+    offset   hist   offset
+    layout   layout {}
+}

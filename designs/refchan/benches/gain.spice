@@ -10,7 +10,9 @@ refchan bench: charge gain, 10-90 % rise, undershoot and recovery
 * the 10 fC pulse (a latched bias would show here).
 * Each charge runs twice: the edge at 10 ps steps, the slow tail at 1 ns;
 * values cross plots as control variables (set), made vectors at the end.
+* Writes wave_<q>.txt (time, v(out) of the edge run) for the datasheet.
 * @measures gain rise undershoot t_rec10 ibias_drift
+* @timeout 900
 .param q=9f t0=20n tc=1.2n
 Vdd vdd 0 {vdd}
 Vref vref 0 1.5
@@ -28,6 +30,7 @@ foreach qq 9e-15 10e-15
   alterparam q = $qq
   reset
   tran 10p 60n
+  wrdata wave_{$qq}.txt v(out)
   meas tran qin integ i(Vsns) from=0 to=60n
   if abs(qin/$qq - 1) > 0.01
     echo "tuvk bench: sensor pulse carries $&qin C, not $qq C"
@@ -37,7 +40,7 @@ foreach qq 9e-15 10e-15
   meas tran ib0 find i(Vdd) at=19n
   let dev = vb - v(out)
   meas tran amp max dev from=19n to=60n
-  meas tran tpk when dev=amp
+  meas tran tpk max_at dev from=19n to=60n
   let l10 = 0.1*amp
   let l90 = 0.9*amp
   meas tran t10 when dev=l10 rise=1

@@ -6,24 +6,24 @@ refchan bench: jitter at 9 fC and 3 fC from noisy transients
 * a white current In across the detector (a) and a white voltage Vn in
 * series with the detector capacitance, e^2 = b / (2 pi Cd)^2, so that its
 * current through Cd has density b f^2. trnoise: rms = sqrt(PSD / (2 NT)),
-* NT = 50 ps (white to 10 GHz).
+* NT = 200 ps (white to 2.5 GHz, ten times the channel's bandwidth).
 * Check (tolerance 15 %): the rms of out with noise and no signal over
-* 4 us agrees with .noise (1 kHz - 10 GHz); otherwise no jitter is written.
+* 3 us agrees with .noise (1 kHz - 10 GHz); otherwise no jitter is written.
 * Signal: a train of sensor pulses (triangle, 450 ps rise, 1.2 ns; pulse()
 * with a 1 ps top, peak q/0.601 ns so the area is q), 9 fC at
-* t0 + k*200 ns and 3 fC 100 ns later, 80 pairs after 1 us of settling.
+* t0 + k*100 ns and 3 fC 50 ns later, 80 pairs after 1 us of settling.
 * Threshold: half of each charge's noiseless amplitude (in the train's
 * steady state). jit9, jit3 = sigma of the threshold-crossing times;
 * jit9_est, jit3_est = sigma_V / (dV/dt at the threshold) (seed 000, 5.3).
 * @measures jit9 jit3 jit9_est jit3_est vn_tran vn_ratio
 * @timeout 1200
-.param t0=20n per=200n na_i=0 na_e=0 qa=9f qb=3f
+.param t0=20n per=100n na_i=0 na_e=0 qa=9f qb=3f
 Vdd vdd 0 {vdd}
 Vref vref 0 1.5
 Ib 0 ib 10u
 Cd sns 0 6p
-Vn sns in dc 0 trnoise({na_e} 50p 0 0)
-In in 0 dc 0 trnoise({na_i} 50p 0 0)
+Vn sns in dc 0 trnoise({na_e} 200p 0 0)
+In in 0 dc 0 trnoise({na_i} 200p 0 0)
 Ia in 0 pulse(0 {qa/0.601n} {t0} 450p 750p 1p {per})
 Ib3 in 0 pulse(0 {qb/0.601n} {t0+per/2} 450p 750p 1p {per})
 Iac in 0 dc 0 ac 1
@@ -40,22 +40,22 @@ let i1 = inoise_spectrum[86]
 let i2 = inoise_spectrum[110]
 let bfit = (i2^2 - i1^2)/(f2^2 - f1^2)
 let afit = i1^2 - bfit*f1^2
-let nai = sqrt(afit/(2*50p))
-let nae = sqrt(bfit)/(2*pi*6p)*sqrt(1/(2*50p))
+let nai = sqrt(afit/(2*200p))
+let nae = sqrt(bfit)/(2*pi*6p)*sqrt(1/(2*200p))
 set nai_s = $&nai
 set nae_s = $&nae
 setplot noise2
 set vn_ac = $&onoise_total
 * 2. noiseless train: baseline, amplitudes, thresholds and slopes
-tran 20p 1.5u
-meas tran vb find v(out) at=1.219u
+tran 20p 1.1u
+meas tran vb find v(out) at=1.019u
 let dev = vb - v(out)
-meas tran a9 max dev from=1.22u to=1.3u
-meas tran a3 max dev from=1.32u to=1.4u
+meas tran a9 max dev from=1.02u to=1.06u
+meas tran a3 max dev from=1.07u to=1.1u
 let th9 = vb - 0.5*a9
 let th3 = vb - 0.5*a3
-meas tran c9 when v(out)=th9 fall=1 from=1.22u
-meas tran c3 when v(out)=th3 fall=1 from=1.32u
+meas tran c9 when v(out)=th9 fall=1 from=1.02u
+meas tran c3 when v(out)=th3 fall=1 from=1.07u
 let sl = deriv(v(out))
 meas tran s9 find sl at=c9
 meas tran s3 find sl at=c3
@@ -69,10 +69,10 @@ alterparam na_e = $nae_s
 alterparam qa = 0
 alterparam qb = 0
 reset
-tran 50p 5u 0 50p
-meas tran vavg avg v(out) from=1u to=5u
-meas tran vrms rms v(out) from=1u to=5u
-let vn_tran = sqrt(vrms^2 - vavg^2)
+tran 200p 4u 0 200p
+meas tran vavg avg v(out) from=1u to=4u
+let vz = v(out) - vavg
+meas tran vn_tran rms vz from=1u to=4u
 let vn_ratio = vn_tran/$vn_ac
 set vn_tran_s = $&vn_tran
 set vn_ratio_s = $&vn_ratio
@@ -80,24 +80,24 @@ set vn_ratio_s = $&vn_ratio
 alterparam qa = 9f
 alterparam qb = 3f
 reset
-tran 50p 17.1u 0 50p
+tran 200p 9.1u 0 200p
 let np = 80
 let t9 = vector(80)
 let t3 = vector(80)
 let k = 0
 while k < np
-  let w9 = 1u + 20n + k*200n
-  let w9b = w9 + 60n
-  let w3 = w9 + 100n
-  let w3b = w3 + 60n
+  let w9 = 1u + 10n + k*100n
+  let w9b = w9 + 40n
+  let w3 = w9 + 50n
+  let w3b = w3 + 40n
   set w9_s = $&w9
   set w9b_s = $&w9b
   set w3_s = $&w3
   set w3b_s = $&w3b
   meas tran x9 when v(out)=$th9_s fall=1 from=$w9_s to=$w9b_s
   meas tran x3 when v(out)=$th3_s fall=1 from=$w3_s to=$w3b_s
-  let t9[k] = x9 - k*200n
-  let t3[k] = x3 - k*200n
+  let t9[k] = x9 - k*100n
+  let t3[k] = x3 - k*100n
   let k = k + 1
 end
 let m9 = mean(t9)

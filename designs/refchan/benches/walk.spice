@@ -5,7 +5,9 @@ refchan bench: time walk over 3-10 fC, leading edge and CFD
 * where 0.4 dev(t) = dev(t - 0.8 ns), with dev = baseline - out. The delay
 * line is test equipment of the bench (ideal buffer into a matched 50 Ohm
 * line), not part of the channel. walk = latest minus earliest crossing.
+* Writes walk_q.txt (charge, both crossings) and wave_<q>.txt (time, v(out)).
 * @measures walk_le walk_cfd
+* @timeout 900
 .param q=9f t0=20n tc=1.2n
 Vdd vdd 0 {vdd}
 Vref vref 0 1.5
@@ -20,6 +22,7 @@ Rcfd cfb 0 50
 .control
 set tle = ( )
 set tcf = ( )
+echo "# q t_le t_cfd (C, s, s)" > walk_q.txt
 foreach qq 3e-15 4e-15 6e-15 8e-15 10e-15
   alterparam q = $qq
   reset
@@ -30,6 +33,8 @@ foreach qq 3e-15 4e-15 6e-15 8e-15 10e-15
   let cfd = 0.4*dev - devd
   meas tran t_le when dev=6m rise=1
   meas tran t_cf when cfd=0 fall=1 from=20.2n
+  echo "$qq $&t_le $&t_cf" >> walk_q.txt
+  wrdata wave_{$qq}.txt v(out)
   set tle = ( $tle $&t_le )
   set tcf = ( $tcf $&t_cf )
 end

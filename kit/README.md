@@ -50,6 +50,16 @@ comma list of the runs that use the corner (`test`, `main`, `mc`). `reason`
 says why the corner is worst for something. Section names are checked
 against the PDK's corner files.
 
+A column may also read `<section>_stat+mismatch` (e.g. `mos_tt_stat+mismatch`,
+`res_typ_stat+mismatch`, `cap_typ_stat+mismatch`): global process variation
+and per-instance mismatch together, both redrawn by every `reset`. Loading the
+PDK's `_stat` and `_mismatch` sections both does not work (the second one
+resets the process parameters to nominal, or its device subcircuits are
+ignored as redefinitions, so nothing varies); the kit instead writes the
+`_stat` section's `.param` lines and statistics file, then the model files of
+the `_mismatch` section in place of the nominal ones, all read from the PDK's
+corner files. The set `yield` names the one corner `tuvk yield` runs at.
+
 Which corners a row runs at: ordinary benches at the corners of the chosen
 set (`-set test|main`, or an explicit `-corners a,b`); Monte Carlo benches
 (those with `@permeasures`) at the corners of set `mc`. `-set mc` runs the
@@ -84,10 +94,10 @@ and declares them with `* @permeasures name …` (the template does not echo
 those again). Each run of the loop must start with `reset`: that is what
 draws new mismatch values from the seeded generator (the first parse is not
 seeded). `-runs N` (else the bench's `* @runs N`, else 100) is split into
-`-jobs` chunks (default `nproc`), one deck each in `<bench>/chunk<k>/`, with
+chunks of at most 10 runs, one deck each in `<bench>/chunk<k>/`, with
 seed = base (`-seed`, default 1) + k; the seeds are in `build/<name>/decks.tsv`
-and in the verdict's note. The same `-runs`, `-jobs` and `-seed` repeat a run
-exactly.
+and in the verdict's note. The chunks do not depend on `-jobs` (how many run
+at once), so the same `-runs` and `-seed` repeat a run exactly on any machine.
 
 Optional `* @timeout S` sets the deck's time-out (default `-timeout`, 300 s).
 The bench must not `quit`, and may not carry `.lib`, `.include` or `.temp`.
@@ -112,6 +122,8 @@ own deck folder, by relative name: no two jobs share a folder.
 | `decks` | writes the decks of a run without simulating (paths printed) |
 | `run` | writes, simulates (parallel, `-jobs`, default nproc) and judges; prints the table; writes `build/<name>/verdicts.tsv` and `decks.tsv`; exit 1 on any FAIL/ERROR, 2 on bad input |
 | `commands` | lists the commands the kit knows |
+| `yield` | Monte Carlo (process and mismatch) per spec row: see Yield below |
+| `datasheet` | writes `<design>/datasheet.md` and its plots: see Datasheet below |
 
 Options: `-set test|main|mc`, `-corners a,b`, `-rows id,id`, `-views
 schematic,extracted`, `-jobs N`, `-timeout S`, `-runs N`, `-seed N`, `-spec
@@ -122,6 +134,65 @@ note` — `limit` written `>=4`, `<=1.5` or `1..3` in `unit`; `margin` is the
 distance to the nearest bound in `unit`, negative when outside; `note` holds
 the ERROR reason or the Monte Carlo seeds. `run` deletes the old
 `verdicts.tsv` before reading any input and writes the new one by rename.
+
+## Yield (`yield`, kit/yield.tcl)
+
+`tclsh kit/tuvk.tcl yield -design designs/<name> -runs N -seed S ?-jobs J?`
+runs a Monte Carlo with process and mismatch at the corner of set `yield` and
+judges every spec row per run. design.tcl keys: `yield_rows` (rows re-run in
+every run, cheap benches) and `yield_typical` (corner whose main-run verdict
+stands in for every other row, e.g. a slow jitter bench; such rows show N = 1
+and their source). An ordinary bench gives one value per deck, so the kit
+loops its control body `tuvk_runs` times: each run starts with `setseed
+1000*s+r; reset` (s the chunk seed, r the run) and every `reset` of the bench
+body is preceded by the same `setseed`, so all analyses of one run (e.g. the
+9 fC and 10 fC pulses of a bench) see the same device draw, and run r of
+chunk s is the same device in every looped bench; the measures are echoed per
+run and the run's plots destroyed. A Monte Carlo bench (`@permeasures`) runs
+its own loop; its row `x_rms` is judged per run on |x|. Chunks, seeds and the
+strict deck checks are the kit's (`-runs` split into decks of at most 10 runs, seed
+base+k). Progress: runs done / total every
+few seconds.
+
+Writes `build/<name>/yield.tsv` (`row quantity unit limit source n pass
+pass_pct ci95_lo ci95_hi mean sigma cpk seeds note`: pass percentage with its
+95 % Wilson interval, mean and sample sigma in the row's unit, Cpk one-sided
+for `min`/`max` and the worse side for `range`), `yield/<row>.dat` (chunk
+seed, run, judged value, measure) and `yield/run.tsv`. Exit 1 when a row is an
+ERROR (it needs the main run's verdicts.tsv for the `yield_typical` rows).
+
+## Datasheet (`datasheet`, kit/datasheet.tcl, kit/plots/*.gp)
+
+`tclsh kit/tuvk.tcl datasheet -design designs/<name> ?-out dir?` writes
+`<design>/datasheet.md` and `<design>/datasheet/*.png` from this run only:
+`build/<name>/verdicts.tsv`, `decks.tsv`, `yield.tsv` and the files the
+benches wrote in their deck folders at `yield_typical` (schematic view). The
+table shows every spec row: brief figure, our limit (with the reason when
+revised), the value per corner as `schematic / extracted`, worst margin and
+verdict; then the yield table, the plots and the provenance (git revision and
+dirty flag, ngspice / Magic / KLayout / netgen / gnuplot versions as the tools
+report them, the process kit's CHANGELOG head and a sha256 of its ngspice
+models, seeds, dates, wall times).
+
+Plots come from design.tcl key `datasheet_plots`, triples `name kind spec`:
+
+| kind | spec | draws |
+|---|---|---|
+| `wave` | `bench file title …` | `wrdata` files (time, v) of benches, one trace each |
+| `noise` | `bench file` | a `wrdata` of `onoise_spectrum`, log-log |
+| `ac` | `bench file measure` | a `wrdata` of the transfer magnitude, the measure (a corner, Hz) marked |
+| `jitter` | `bench {measure charge row} …` | the bench's jitter measures at their charges, the rows' limits, and kit/hand.tcl's jitter swept in charge with the inputs of `benches/hand.spice` at `yield_typical` (run `tuvk hand -corners <it>` after `run`) |
+| `walk` | `bench file` | lines `charge t_le t_cfd`, relative to the largest charge |
+| `hist` | `row` | `yield/<row>.dat` with the row's limit (±limit for an `x_rms` row) |
+| `layout` | `{}` | `build/<name>/layout/<top>.png`, downscaled to 480 px |
+
+Data must come from this run: a deck folder listed in decks.tsv with exit 0,
+the file no older than its deck; yield and hand results no older than the main
+run. A plot without such data is left out and named. Any FAIL, ERROR, row not
+run, missing view, yield ERROR or missing plot puts a **NOT SIGNED OFF**
+banner with the reasons at the top and exits 1. A missing or stale table
+(verdicts, decks, yield) is one line, exit 2, and the old datasheet is removed
+(said in that line). The datasheet and the plot folder are written by rename.
 
 ## Hand analysis (`hand`, kit/hand.tcl)
 
@@ -192,3 +263,27 @@ schematic instance of the same name. Helpers (kit/phys/magic_lib.tcl):
 
 A cap_cmim larger than the Magic generator's default 30 µm clamp is drawn at its
 schematic size (the deck's only MIM size limit is the area rule Mim.g).
+
+## Planted faults (`faults`, kit/faults.tcl)
+
+`make faults` (`tclsh kit/tuvk.tcl faults -design designs/<name> ?-faults dir? ?-jobs N? ?-build root?`)
+plants each fault of `tests/cases/faults/<name>/*.fault` (or `-faults dir`) in a copy of the design
+and runs only the check that should catch it; a fault is caught only when that check fails for
+the fault's reason. A designer adds a fault by adding a file. A `.fault` file is a Tcl dict (`#`
+comment lines):
+
+| key | meaning |
+|---|---|
+| `what` | what is planted (text for people) |
+| `check` | `spec`, `lvs`, `drc` or `guard_ring` |
+| `expect` | what must fire: `FAIL` (spec: a FAIL of the row and no ERROR), `mismatch` (KLayout LVS reports the netlists differ, not a tool error), a rule name of the KLayout deck (drc), a device of `guarded` (guard_ring: its line says no closed ptap ring) |
+| `row`, `set`, `corners`, `runs` | spec only: the row id and `tuvk run` options (e.g. `set mc`, `runs 40`) |
+| `plant` | `{file <spice> inst <instance> from <token> to <token>}`: the token replaced on that instance's line of the copy |
+| `patch` | Magic `.tcl` / KLayout `.py` files beside the fault file, given to `tuvk layout -patch` |
+
+Each fault works in `<build>/faults/<fault>/`: the design copied to `src/<name>/` (plant made
+there), results of `layout` and the check under `<name>/`, consoles in `<step>.log`. The patched
+layouts run first, then every check, both through the kit's parallel runner (`-jobs` at once,
+default nproc). The command prints the table fault / catcher / what fired / caught, writes
+`<build>/<name>/faults.tsv` (`fault check expect fired caught`) and exits 1 if any fault slips
+through, 2 on a bad fault file (one line naming it).
