@@ -15,9 +15,12 @@ proc ::tuvk::cmd::drc {args} {
     file mkdir $out
 
     set deck [file join [::tuvk::phys::pdk] libs.tech klayout tech drc run_drc.py]
+    # --density_thr=1: run_drc.py passes it as the thread count of every deck it runs; KLayout
+    # 0.30.8 segfaulted (exit 11) in 3 of 6 runs of the sg13g2_maximal deck on refchan at 8 threads,
+    # in none of 10 at 1 or 2, and took the same 21-24 s either way.
     set t1 [::tuvk::phys::run 1800 [file join $out deck.log] [list $::env(PYTHON_EXE) $deck \
-        --path=$gds --topcell=$top --run_dir=[file join $out deck] --no_density --antenna --mp=[dict get $d jobs]] {0 1}]
-    set counts [::tuvk::drc::counts [glob -nocomplain -directory [file join $out deck] *.lyrdb]]
+        --path=$gds --topcell=$top --run_dir=[file join $out deck] --no_density --antenna --density_thr=1 --mp=[dict get $d jobs]] {0 1}]
+    set counts [::tuvk::drc::counts [file join $out deck]]
 
     set guarded [expr {[dict exists $d guarded] ? [dict get $d guarded] : ""}]
     set t2 [::tuvk::phys::run 300 [file join $out guard_ring.log] [list klayout -b \
@@ -27,7 +30,7 @@ proc ::tuvk::cmd::drc {args} {
 
     set errors [tcl::mathop::+ 0 {*}[dict values $counts]]
     set ringok [expr {![regexp -line {^FAIL} $ring]}]
-    set lines [list "drc $top: [expr {$errors ? "FAIL" : "PASS"}] $errors error(s), deck [format %.1f $t1] s (--no_density --antenna, -mp [dict get $d jobs])"]
+    set lines [list "drc $top: [expr {$errors ? "FAIL" : "PASS"}] $errors error(s), deck [format %.1f $t1] s (--no_density --antenna, one thread per deck part, -mp [dict get $d jobs])"]
     dict for {rule n} $counts { lappend lines "  $rule $n" }
     lappend lines "guard ring: [expr {$ringok ? "PASS" : "FAIL"}] ([format %.1f $t2] s)"
     foreach l [split $ring \n] { lappend lines "  $l" }
@@ -40,12 +43,13 @@ proc ::tuvk::cmd::drc {args} {
 
 namespace eval ::tuvk::drc {}
 
-# Rule -> violation count from the deck's report database; no readable report is an error,
+# Rule -> violation count from the deck's one report database in dir (its parts merged); no readable report is an error,
 # never a pass.
-proc ::tuvk::drc::counts {files} {
-    if {[llength $files] != 1} { error "drc: expected one .lyrdb report, found [llength $files]" }
+proc ::tuvk::drc::counts {dir} {
+    set files [glob -nocomplain -directory $dir *.lyrdb]
+    if {[llength $files] != 1} { ::tuvk::fail "drc: [llength $files] .lyrdb reports in $dir where the deck merges its parts into one: a part did not finish (see [file dirname $dir]/deck.log)" }
     set xml [::tuvk::phys::slurp [lindex $files 0]]
-    if {![regexp {<report-database>.*</report-database>} $xml]} { error "drc: [lindex $files 0] is not a complete report" }
+    if {![regexp {<report-database>.*</report-database>} $xml]} { ::tuvk::fail "drc: [lindex $files 0] is not a complete report" }
     regexp {<items>(.*)</items>} $xml -> items
     set counts [dict create]
     foreach {- rule} [regexp -all -inline {<category>'?([^<']+)'?</category>} [expr {[info exists items] ? $items : ""}]] {

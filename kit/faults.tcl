@@ -183,7 +183,7 @@ proc ::tuvk::faults::judge_lvs {d f out} {
 
 # drc: the expected rule is among those the deck's report flags.
 proc ::tuvk::faults::judge_drc {d f out} {
-    set counts [::tuvk::drc::counts [glob -nocomplain -directory [file join $out drc deck] *.lyrdb]]
+    set counts [::tuvk::drc::counts [file join $out drc deck]]
     if {![dict size $counts]} { return [list 0 "DRC clean"] }
     list [dict exists $counts [dict get $f expect]] [join [lmap {k n} $counts {string cat $k " " $n}] ", "]
 }

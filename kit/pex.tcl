@@ -3,6 +3,7 @@
 # the schematic's pins (build/<d>/pex/<top>.spice, a view a bench can include instead), then
 # checked: no floating node, device values beside the schematic's, and an ngspice .op.
 source [file join [file dirname [file normalize [info script]]] phys common.tcl]
+source [file join [file dirname [file normalize [info script]]] phys reduce.tcl]
 namespace eval ::tuvk::cmd {}
 namespace eval ::tuvk::pex {}
 
@@ -16,81 +17,99 @@ proc ::tuvk::cmd::pex {args} {
     file delete -force $out
     file mkdir $out
     set raw [file join $out raw ${top}_flat.spice]
+    set rawc [file join $out raw ${top}_flat_c.spice]
     set t1 [::tuvk::phys::magic 900 [file join $out magic.log] magic_extract.tcl [dict create \
-        TUVK_TOP $top TUVK_MAG $mag TUVK_MODE pex TUVK_SPICE $raw]]
-
-    lassign [::tuvk::pex::wrap $d $raw [file join $out raw ${top}_flat.ext] [file join $out $top.spice]] net stats
-    set lines [list [format "pex %s: %s (Magic %.1f s)" $top [file join $out $top.spice] $t1] \
-        [format "  %d nodes, %d parasitic C, %d parasitic R, %d devices; %d resistor body cap(s): to other nets split onto the resistor's ends (pi model), to its own bulk (%s fF) left to the device model" \
-            {*}[dict values $stats]]]
+        TUVK_TOP $top TUVK_MAG $mag TUVK_MODE pex TUVK_SPICE $raw TUVK_SPICE_C $rawc \
+        TUVK_LABELS [file join [dict get $d build] layout netlabels.txt]]]
+    # TUVK_PEX_FULL=1: no reduction (every finger, every node), the reference to check it against
+    set ::tuvk::red::full [expr {[info exists ::env(TUVK_PEX_FULL)] && $::env(TUVK_PEX_FULL) eq "1"}]
+    set t0 [clock milliseconds]
+    lassign [::tuvk::pex::wrap $d $raw $rawc [file join $out raw ${top}_flat.ext] \
+        [file join $out raw ${top}_flat.res.ext] [file join $out $top.spice]] net stats
+    set t2 [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set lines [list [format "pex %s: %s (Magic %.1f s, reduction %.1f s)" $top [file join $out $top.spice] $t1 $t2] \
+        [format "  Magic R+C: %d nodes, %d C, %d R (smallest %.3g ohm), %d device instances (every finger its own)" \
+            [dict get $stats raw_nodes] [dict get $stats raw_caps] [dict get $stats raw_res] [dict get $stats raw_rmin] [dict get $stats raw_devs]] \
+        [format "  reduced:   %d nodes, %d parasitic C, %d parasitic R (smallest %.3g ohm), %d devices" \
+            [dict get $stats nodes] [dict get $stats caps] [dict get $stats res] [dict get $stats rmin] [dict get $stats devs]] \
+        [expr {$::tuvk::red::full ? "  TUVK_PEX_FULL=1: NOT reduced (every finger its own instance, every node kept), for checking the reduction only" : "  rules (kit/README.md: PEX): R extracted on every net; parallel fingers (same model, size and nets) tied per terminal and merged into one instance (m = fingers), the spread between fingers kept as one series R = Req - Rtie to their mean voltage ([dict get $stats corrections] such R, [dict get $stats impure] shared nodes tied without it); other non-terminal nodes eliminated exactly (star-mesh); what is left below 1 ohm shorted ([dict get $stats shorted] R); every C from the C-only extraction ([dict get $stats c_caps] C, couplings kept), lumped on each net's node of largest weight"}] \
+        [format "  %d resistor body cap(s): to other nets split onto the resistor's ends (pi model), to its own bulk (%s fF) left to the device model" \
+            [dict get $stats split] [dict get $stats dropped]]]
     lappend lines {*}[::tuvk::pex::compare $d $net $out]
     lassign [::tuvk::pex::opcheck $d [file join $out $top.spice] $out] ok oplines
     lappend lines {*}$oplines
     set f [open [file join $out summary.txt] w]; puts $f [join $lines \n]; close $f
     puts [join $lines \n]
     ::tuvk::phys::measures [file join $out measures.txt] [list pex_nodes [dict get $stats nodes] \
-        pex_caps [dict get $stats caps] pex_res [dict get $stats res] pex_op $ok pex_seconds $t1]
+        pex_caps [dict get $stats caps] pex_res [dict get $stats res] pex_devs [dict get $stats devs] \
+        pex_op $ok pex_seconds [expr {$t1 + $t2}]]
     return [expr {$ok ? 0 : 1}]
 }
 
-# Rewrite Magic's flat netlist as `.subckt <top> <design pins>`. Magic 8.3.629 leaves a resistor's
-# body as a node no device touches: its coupling to other nets goes half to each end (the "pi"
-# model newer Magic writes), its capacitance to the resistor's own bulk net is dropped because the
-# kit's rppd/rsil/rhigh models already include it. Any other floating node is refused.
+# Rewrite Magic's flat extraction as `.subckt <top> <design pins>`, reduced by kit/phys/reduce.tcl
+# (devices and resistor networks from the R+C run rc, capacitances from the C-only run c). Magic
+# 8.3.629 leaves a resistor's body as a node no device touches: its coupling to other nets goes half
+# to each end (the "pi" model newer Magic writes), its capacitance to the resistor's own bulk net is
+# dropped because the kit's rppd/rsil/rhigh models already include it. Any other floating node and
+# any negative capacitance are refused.
 # Returns {net stats}: net = {nodes {..} caps {{a b F} ..} res {..} devs {{model nodes params} ..}}.
-proc ::tuvk::pex::wrap {d raw ext dst} {
+proc ::tuvk::pex::wrap {d rcfile cfile ext resext dst} {
     set top [dict get $d top]
-    set text [regsub -all {\n\+} [::tuvk::phys::slurp $raw] " "]
+    set r [::tuvk::red::reduce $rcfile $cfile $resext]
     set bodies [dict create]
     foreach {- model q} [regexp -all -inline -line {^device rsubckt (\S+) (.*)$} [::tuvk::phys::slurp $ext]] {
         set names [lmap {- n} [regexp -all -inline {"([^"]*)"} $q] {set n}]
-        # ends: extresist renames a split net a_1_2# as a_1_2.t0 .., so compare without the #
         dict set bodies [lindex $names 1] [list $model [lsort [lmap n [lrange $names 2 3] {string trimright $n #}]]]
     }
-    set body {}; set ports {}; set net [dict create caps {} res {} devs {}]
+    set ports [dict get $r ports]
+    set net [dict create caps {} res {} devs {}]
+    set body {}
+    foreach dv [dict get $r devs] {
+        lassign $dv name model nodes params
+        dict lappend net devs [list $model $nodes $params]
+        lappend body "$name [join $nodes] $model [join $params]"
+    }
+    set k 0
+    foreach rr [dict get $r res] {
+        lassign $rr a b v
+        dict lappend net res [list $a $b $v]
+        lappend body [format "R%d %s %s %.6g" [incr k] $a $b $v]
+    }
     set split 0
     set dropped 0.0
-    foreach line [split $text \n] {
-        set w [regexp -all -inline {\S+} $line]
-        switch -regexp -- [lindex $w 0] {
-            {^\.subckt$} { set ports [lrange $w 2 end] }
-            {^[Xx]} {
-                set params [lmap p [lrange $w 1 end] { if {![string match *=* $p]} continue; set p }]
-                set nodes [lrange $w 1 end-[expr {[llength $params] + 1}]]
-                dict lappend net devs [list [lindex $w [expr {[llength $nodes] + 1}]] $nodes $params]
-                lappend body $line
+    set neg {}
+    set caps [dict create]
+    foreach c [dict get $r caps] {
+        lassign $c a b val
+        if {$val < 0} { lappend neg $c; continue }
+        set ra [::tuvk::pex::resistor $net $bodies $a]
+        set rb [::tuvk::pex::resistor $net $bodies $b]
+        set pieces [list [list $a $b $val]]
+        if {$ra ne "" || $rb ne ""} {
+            incr split
+            # Body to the resistor's own bulk net: the kit's model already holds it (ca, cp).
+            if {($ra ne "" && [::tuvk::pex::nets $b] eq [::tuvk::pex::nets [lindex $ra 2]])
+                || ($rb ne "" && [::tuvk::pex::nets $a] eq [::tuvk::pex::nets [lindex $rb 2]])} {
+                set dropped [expr {$dropped + $val}]
+                continue
             }
-            {^[Rr]} { dict lappend net res [lrange $w 1 3]; lappend body $line }
-            {^[Cc]} {
-                lassign $w name a b f
-                set val [::tuvk::spice::num $f]
-                set ra [::tuvk::pex::resistor $net $bodies $a]
-                set rb [::tuvk::pex::resistor $net $bodies $b]
-                if {$ra eq "" && $rb eq ""} {
-                    dict lappend net caps [list $a $b $val]
-                    lappend body $line
-                    continue
-                }
-                incr split
-                # Body to the resistor's own bulk net: the kit's model already holds it (ca, cp).
-                if {($ra ne "" && [::tuvk::pex::nets $b] eq [::tuvk::pex::nets [lindex $ra 2]])
-                    || ($rb ne "" && [::tuvk::pex::nets $a] eq [::tuvk::pex::nets [lindex $rb 2]])} {
-                    set dropped [expr {$dropped + $val}]
-                    continue
-                }
-                set ea [expr {$ra eq "" ? [list $a] : [lrange $ra 0 1]}]
-                set eb [expr {$rb eq "" ? [list $b] : [lrange $rb 0 1]}]
-                set k 0
-                foreach x $ea {
-                    foreach y $eb {
-                        if {$x eq $y} continue
-                        set v [expr {$val / [llength $ea] / [llength $eb]}]
-                        lappend body "${name}_[incr k] $x $y [format %.6g $v]"
-                        dict lappend net caps [list $x $y $v]
-                    }
-                }
-            }
+            set ea [expr {$ra eq "" ? [list $a] : [lrange $ra 0 1]}]
+            set eb [expr {$rb eq "" ? [list $b] : [lrange $rb 0 1]}]
+            set pieces {}
+            foreach x $ea { foreach y $eb { lappend pieces [list $x $y [expr {$val / [llength $ea] / [llength $eb]}]] } }
         }
+        foreach p $pieces {
+            lassign $p x y v
+            if {$x eq $y} continue
+            set key [lsort [list $x $y]]
+            dict set caps $key [expr {([dict exists $caps $key] ? [dict get $caps $key] : 0.0) + $v}]
+        }
+    }
+    if {[llength $neg]} { error "pex: negative capacitance in Magic's C extraction: [lrange $neg 0 4]" }
+    set k 0
+    dict for {key v} $caps {
+        dict lappend net caps [list {*}$key $v]
+        lappend body [format "C%d %s %s %.6g" [incr k] {*}$key $v]
     }
     if {[lsort [dict get $d pins]] ne [lsort $ports]} {
         error "pex: extracted ports {$ports} differ from design pins {[dict get $d pins]}"
@@ -99,23 +118,26 @@ proc ::tuvk::pex::wrap {d raw ext dst} {
     set conducting [dict create]
     foreach p $ports { dict set conducting $p 1 }
     foreach dv [dict get $net devs] { foreach n [lindex $dv 1] { dict set conducting $n 1 } }
-    foreach r [dict get $net res] { foreach n [lrange $r 0 1] { dict set conducting $n 1 } }
+    foreach rr [dict get $net res] { foreach n [lrange $rr 0 1] { dict set conducting $n 1 } }
     set nodes [dict keys $conducting]
     foreach c [dict get $net caps] {
         foreach n [lrange $c 0 1] {
-            if {![dict exists $conducting $n]} { error "pex: node $n has only capacitors (floating) in $raw" }
+            if {![dict exists $conducting $n]} { error "pex: node $n has only capacitors (floating) in $cfile" }
         }
     }
     dict set net nodes $nodes
+    set st [dict get $r stats]
     set f [open $dst w]
     puts $f "* $top extracted by tuvk pex (Magic: extract, extresist, ext2spice) from [dict get $d build]/layout"
+    puts $f "* reduced (kit/phys/reduce.tcl): [dict get $st raw_devs] finger instances -> [llength [dict get $net devs]], [dict get $st raw_res] R -> [llength [dict get $net res]]"
     puts $f ".subckt $top [dict get $d pins]"
     puts $f [join $body \n]
     puts $f ".ends $top"
     close $f
-    return [list $net [dict create nodes [llength $nodes] caps [llength [dict get $net caps]] \
+    set rmin [expr {[llength [dict get $net res]] ? [tcl::mathfunc::min {*}[lmap x [dict get $net res] {lindex $x 2}]] : 0}]
+    return [list $net [dict merge $st [dict create nodes [llength $nodes] caps [llength [dict get $net caps]] \
         res [llength [dict get $net res]] devs [llength [dict get $net devs]] split $split \
-        dropped [format %.3g [expr {$dropped * 1e15}]]]]
+        dropped [format %.3g [expr {$dropped * 1e15}]] rmin $rmin]]]
 }
 
 # For a resistor body node (named in the .ext device record, no device terminal in the netlist):
@@ -212,9 +234,10 @@ proc ::tuvk::pex::same_size {params ext} {
     return 1
 }
 
-# Net names of extracted nodes (extresist's inp.t0 / inp.n3 are pieces of net inp), sorted.
+# Net names of extracted nodes (extresist's inp.t0 / inp.n3 are pieces of net inp, the reduction's
+# inp.t0.m the device side of a finger-spread resistor), sorted.
 proc ::tuvk::pex::nets {nodes} {
-    lsort [lmap n $nodes {regsub {\.[tn][0-9]+$} $n {}}]
+    lsort [lmap n $nodes {string trimright [regsub {(\.[tn][0-9]+)?(\.m)?$} $n {}] #}]
 }
 
 # Value of each R/C device by the kit's typical models: R from an .op at 1 V, C from the

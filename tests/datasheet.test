@@ -6,7 +6,7 @@ proc ::tt::ds_fixture {} {
     set build [file join $::tt::build dsfix]
     file delete -force $build
     file mkdir $build
-    foreach f [glob -directory tests/cases/datasheet/build *] { file copy $f $build }
+    foreach f [glob -directory tests/cases/datasheet/run *] { file copy $f $build }
     foreach f {verdicts.tsv decks.tsv yield.tsv yield/run.tsv} { file mtime [file join $build $f] [clock seconds] }
     foreach deck {schematic/tt/gain schematic/tt/noise} {
         file mkdir [file join $build $deck]

@@ -290,11 +290,18 @@ proc ::tuvk::lay::wire {layer w args} {
 # the outer ones included) take a via1 to a metal2 bar across the row. Spines join the rows: S
 # (metal1) and D (metal2) on one side, G (metal1) on the other.
 # Options: -maxw um (row width limit, default 40), -rows n (fixed row count), -gate right|left,
-# -left um (rows left-aligned with the outer spine's left edge there; x is then ignored).
+# -left um (rows left-aligned with the outer spine's left edge there; x is then ignored),
+# -dlines 1 (for many short rows of long fingers, where per-row D bars crossing every gate would
+# load the drain: the drain takes the inner columns, the source the outer ones with the bus, and
+# instead of the bars and the D spine one metal2 line per D column runs up through all rows, on
+# bare via1 cuts; the rows line up by -left, which mosring always gives; the caller joins the lines).
 # Returns a dict: bbox {x1 y1 x2 y2} of all drawn, S G (metal1) D (metal2) spines as rectangles,
-# rows, nf (fingers of each row), buses (y of each row's S bus centre).
+# rows, nf (fingers of each row), buses (y of each row's S bus centre); with -dlines no D spine
+# but dlines {{x y1 y2} ...} (metal2 lines 0.3 wide from y1 - 0.2 to y2 + 0.2, y1 and y2 the
+# lowest and highest via1 on the line).
 proc ::tuvk::lay::mosarray {inst x y args} {
-    set o [dict merge {-maxw 40 -rows 0 -gate right -left ""} $args]
+    set o [dict merge {-maxw 40 -rows 0 -gate right -left "" -dlines 0} $args]
+    set dl [dict get $o -dlines]
     set p [params $inst]
     set total [expr {int([getdef $p ng 1]) * int([getdef $p m 1])}]
     set model [dict get [::tuvk::spice::inst $::tuvk::lay::ckts [subckt] $inst] model]
@@ -333,7 +340,7 @@ proc ::tuvk::lay::mosarray {inst x y args} {
         set yk [expr {$y - $busb + $k * $pitchy}]
         set n [lindex $nf $k]
         if {[dict get $o -left] ne ""} {   ;# rows left-aligned, the outer spine at x = -left
-            set xl0 [expr {[dict get $o -left] + ([dict get $o -gate] eq "right" ? 1.55 : 0.75)}]
+            set xl0 [expr {[dict get $o -left] + ([dict get $o -gate] eq "right" ? ($dl ? 1.25 : 1.55) : 0.75)}]
             set x [expr {$xl0 - $coff + ($bx2 - $bx1 + ($n - $n0) * $pitch) / 2}]
         }
         set g [device $inst $x $yk -name ${inst}_r$k {*}$opt nf $n conn_gates [expr {$n > 1}]]
@@ -343,12 +350,15 @@ proc ::tuvk::lay::mosarray {inst x y args} {
             set xr [expr {max($xr, [lindex $c 2] + 0.05)}]
         }
     }
+    # with -dlines the S spine takes the D spine's place, clear of the via stacks a caller puts on
+    # the D lines
+    set so [expr {$dl ? 0.5 : 0}]
     if {[dict get $o -gate] eq "right"} {
-        set sx [list [expr {$xl - 0.75}] [expr {$xl - 0.45}]]
+        set sx [list [expr {$xl - 0.75 - $so}] [expr {$xl - 0.45 - $so}]]
         set dx [list [expr {$xl - 1.55}] [expr {$xl - 1.25}]]
         set gx [list [expr {$xr + 0.45}] [expr {$xr + 0.75}]]
     } else {
-        set sx [list [expr {$xr + 0.45}] [expr {$xr + 0.75}]]
+        set sx [list [expr {$xr + 0.45 + $so}] [expr {$xr + 0.75 + $so}]]
         set dx [list [expr {$xr + 1.25}] [expr {$xr + 1.55}]]
         set gx [list [expr {$xl - 0.75}] [expr {$xl - 0.45}]]
     }
@@ -357,18 +367,32 @@ proc ::tuvk::lay::mosarray {inst x y args} {
     set ytop [expr {$y - $busb + ($rows - 1) * $pitchy + $gtop + 1.0}]
     set k 0
     set buses {}
+    set dys [dict create]   ;# -dlines: D column x -> contact heights
     foreach g $geos {
         set yk [expr {$y - $busb + $k * $pitchy}]
         set bus [list [expr {$yk + $busb}] [expr {$yk + $busb + 0.3}]]
         lappend buses [expr {$yk + $busb + 0.15}]
         set sc [lmap c [dict get $g S] {expr {([lindex $c 0] + [lindex $c 2]) / 2}}]
         set dc [lmap c [dict get $g D] {expr {([lindex $c 0] + [lindex $c 2]) / 2}}]
+        if {$dl} { lassign [list $dc $sc] sc dc }   ;# -dlines: drain on the inner (odd) columns
         lassign [lindex [dict get $g D] 0] - cy1 - cy2
         set ym [expr {($cy1 + $cy2) / 2}]
         foreach c $sc { rect m1 [expr {$c - 0.13}] [lindex $bus 0] [expr {$c + 0.13}] [expr {$cy1 + 0.01}] }
         if {[llength $sc]} {
             rect m1 [expr {min([lindex $sx 0], [lindex $sc 0] - 0.13)}] [lindex $bus 0] \
                     [expr {max([lindex $sx 1], [lindex $sc end] + 0.13)}] [lindex $bus 1]
+        }
+        if {$dl} {
+            # bare via1 cuts on the contact columns: the metal2 line and the column enclose them
+            # (no landing pads, which would reach towards the gates on both sides)
+            foreach c $dc { rect v1 [expr {$c - 0.13}] [expr {$ym - 0.13}] [expr {$c + 0.13}] [expr {$ym + 0.13}] }
+            foreach c $dc { dict lappend dys [format %.3f $c] $ym }
+            set gl [lsort -real -index 0 [dict get $g G]]
+            lassign [lindex $gl 0] g1 gy1 - gy2
+            set g2 [lindex $gl end 2]
+            rect m1 [expr {min([lindex $gx 0], $g1)}] $gy1 [expr {max([lindex $gx 1], $g2)}] $gy2
+            incr k
+            continue
         }
         foreach c $dc { via m1 m2 $c $ym }
         rect m2 [expr {min([lindex $dx 0], [lindex $dc 0] - 0.25)}] [expr {$ym - 0.15}] \
@@ -381,13 +405,22 @@ proc ::tuvk::lay::mosarray {inst x y args} {
     }
     set sp [dict create]
     foreach {t xs layer} [list S $sx m1 D $dx m2 G $gx m1] {
+        if {$dl && $t eq "D"} continue
         dict set sp $t [list [lindex $xs 0] $ybot [lindex $xs 1] $ytop]
         rect $layer [lindex $xs 0] $ybot [lindex $xs 1] $ytop
+    }
+    set dlines {}
+    dict for {c ys} $dys {
+        set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
+        rect m2 [expr {$c - 0.15}] [expr {$y1 - 0.2}] [expr {$c + 0.15}] [expr {$y2 + 0.2}]
+        lappend dlines [list $c $y1 $y2]
     }
     set all [concat [lmap g $geos {dict get $g bbox}] [dict values $sp]]
     set bb [list [tcl::mathfunc::min {*}[lmap b $all {lindex $b 0}]] [tcl::mathfunc::min {*}[lmap b $all {lindex $b 1}]] \
                  [tcl::mathfunc::max {*}[lmap b $all {lindex $b 2}]] [tcl::mathfunc::max {*}[lmap b $all {lindex $b 3}]]]
-    return [dict merge $sp [dict create bbox $bb rows $rows nf $nf pitch $pitchy buses $buses]]
+    set r [dict merge $sp [dict create bbox $bb rows $rows nf $nf pitch $pitchy buses $buses]]
+    if {$dl} { dict set r dlines [lsort -real -index 0 $dlines] }
+    return $r
 }
 
 # Terminals of a generated rppd (device geo, upright or turned): metal1 over each head's contact
@@ -430,7 +463,7 @@ proc ::tuvk::lay::term {arr term end} {
 
 # A folded MOS (mosarray) inside a closed tap ring 1 um clear of it: kind ptap (NMOS, to the
 # substrate) or ntap (PMOS, n-well drawn round it); the ring's outer box has its lower left corner
-# at left bottom. Extra args go to mosarray (-maxw, -rows, -gate). Returns the mosarray dict plus
+# at left bottom. Extra args go to mosarray (-maxw, -rows, -gate, -dlines). Returns the mosarray dict plus
 # ring {x1 y1 x2 y2} (the ring's outer box).
 proc ::tuvk::lay::mosring {inst kind left bottom args} {
     set a [mosarray $inst 0 [expr {$bottom + 2.0}] {*}$args -left [expr {$left + 1.0}]]

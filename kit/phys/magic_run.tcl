@@ -16,6 +16,25 @@ units microns
 if {[catch {
     source [file join $::tuvk::lay::layoutdir $top.tcl]
     load $top
+    # Inner nets of the top cell (not pins): where a child's connection point lies on each, for
+    # `tuvk pex` to label on its flattened copy only (netlabels.txt: net layer x y, um), so the
+    # extracted netlist keeps the schematic's names (csa_out ...). No label goes into the GDS.
+    set f [open [file join $env(TUVK_OUT) netlabels.txt] w]
+    set tsub [dict get $::tuvk::lay::ckts $top]
+    set done [dict get $tsub pins]
+    dict for {iname inst} [dict get $tsub insts] {
+        if {![dict exists $::tuvk::lay::insts $iname]} continue
+        set child [lindex [dict get $::tuvk::lay::insts $iname] 0]
+        set model [dict get $inst model]
+        if {![dict exists $::tuvk::lay::ckts $model]} continue
+        foreach p [dict get $::tuvk::lay::ckts $model pins] n [dict get $inst nodes] {
+            if {$n in $done || ![dict exists $::tuvk::lay::conns $child $p]} continue
+            lassign [::tuvk::lay::at $iname $p] layer x y
+            puts $f [list $n $layer [format %.3f $x] [format %.3f $y]]
+            lappend done $n
+        }
+    }
+    close $f
     foreach patch $env(TUVK_PATCH) {
         set ::tuvk::lay::cell $top
         source $patch

@@ -57,6 +57,56 @@ tcltest::test pex-1 {pex wraps devcell with the schematic pins and simulates (.o
     list $rc [regexp {\.op check: PASS} $out] $head
 } -result {0 1 {.subckt devcell inp out ina inb oa ob vdd vss}}
 
+# Sum of w*m per model over the X cards of an extracted netlist (Magic's raw one has no m).
+proc ::pt::wsum {file} {
+    set s [dict create]
+    foreach c [lindex [::tuvk::red::cards $file] 1] {
+        lassign $c kind - - model params
+        if {$kind ne "X" || ![regexp {mos$} $model]} continue
+        set p [dict create m 1]
+        foreach kv $params { regexp {^([^=]+)=(.*)$} $kv -> k v; dict set p [string tolower $k] [::tuvk::spice::num $v] }
+        if {![dict exists $s $model]} { dict set s $model 0.0 }
+        dict set s $model [expr {[dict get $s $model] + [dict get $p w] * [dict get $p m]}]
+    }
+    dict map {k v} $s { format %.4g $v }
+}
+
+tcltest::test pex-2 {pex merges fingers: total W per model kept, fewer instances, no negative C} -body {
+    set red [::pt::out clean pex devcell.spice]
+    set raw [::pt::out clean pex raw devcell_flat.spice]
+    set nred [llength [lsearch -all -regexp [split [::tuvk::phys::slurp $red] \n] {^X}]]
+    set nraw [llength [lsearch -all -regexp [split [::tuvk::phys::slurp $raw] \n] {^X}]]
+    set neg [lsearch -all -regexp [split [::tuvk::phys::slurp $red] \n] {^C\S* \S+ \S+ -}]
+    list [expr {[::pt::wsum $red] eq [::pt::wsum $raw]}] [expr {$nred < $nraw}] [llength $neg]
+} -result {1 1 0}
+
+# A made-up extraction: two fingers on a gate line (port g, 10 ohm to n0, fingers 5 ohm off n0
+# and off n1, n1 10 ohm beyond n0). With g held, Z = {15 10; 10 25}: Req = (15+25+2*10)/4 = 15,
+# the tied fingers see 10 + (5 || 15) = 13.75, so 1.25 ohm goes in series.
+tcltest::test reduce-1 {finger tie with series correction to the mean, exact elimination, C totals} -setup {
+    set dir [file join $::pt::build reduce1]
+    file mkdir $dir
+    set f [open [file join $dir rc.spice] w]
+    puts $f ".subckt t g d s\nX0 d.t0 g.t0 s.t0 s.t0 sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=1u"
+    puts $f "X1 d.t1 g.t1 s.t1 s.t0 sg13_hv_nmos ad=3p pd=8u as=1p ps=4u w=1u l=1u"
+    puts $f "R0 g g.n0 10\nR1 g.n0 g.t0 5\nR2 g.n0 g.n1 10\nR3 g.n1 g.t1 5\nR4 d d.t0 2\nR5 d d.t1 2\nR6 s s.t0 1\nR7 s s.t1 1\nC9 g s 9f\n.ends"
+    close $f
+    set f [open [file join $dir c.spice] w]
+    puts $f ".subckt t g d s\nC0 g s 1f\nC1 g d 0.5f\nC2 d s 0.25f\n.ends"
+    close $f
+} -body {
+    set r [::tuvk::red::reduce [file join $dir rc.spice] [file join $dir c.spice] [file join $dir none.res.ext]]
+    lassign [lindex [dict get $r devs] 0] - model nodes params
+    # resistance from g to the device's gate: the network between g and the tied node, then the correction
+    set gate [lindex $nodes 1]
+    set adj [dict create]
+    foreach x [dict get $r res] { lassign $x a b v; ::tuvk::red::link adj $a $b [expr {1.0 / $v}] }
+    set v [::tuvk::red::solve $adj {g} [dict create $gate 1.0]]
+    set ctot 0.0; foreach c [dict get $r caps] { set ctot [expr {$ctot + [lindex $c 2]}] }
+    list [llength [dict get $r devs]] [lsearch -inline $params m=*] [lsearch -inline $params ad=*] \
+        [format %.4f [dict get $v $gate]] [format %.4g $ctot] [dict get $r stats corrections]
+} -result {1 m=2 ad=2e-12 15.0000 1.75e-15 1}
+
 # A patched copy: layout with the patch, then the step that must catch it.
 proc ::pt::planted {tag patch cmd} {
     lassign [::pt::step $tag layout -patch $patch] rc out

@@ -7,6 +7,12 @@ refchan bench: jitter at 9 fC and 3 fC from noisy transients
 * series with the detector capacitance, e^2 = b / (2 pi Cd)^2, so that its
 * current through Cd has density b f^2. trnoise: rms = sqrt(PSD / (2 NT)),
 * NT = 200 ps (white to 2.5 GHz, ten times the channel's bandwidth).
+* ngspice 45 aborted the extracted view ("timestep too small" at 0.4 ns,
+* the second noise breakpoint) with the white noise as a trnoise current
+* source beside the trnoise voltage source; as a trnoise voltage Vi (volts
+* = amps) turned into current by Gi (1 S) it runs at every corner. The
+* pulses start at t0 = 20.1 ns, off the 200 ps noise grid, so no pulse
+* corner falls on a noise breakpoint (at 20 ns the noiseless run aborted).
 * Check (tolerance 15 %): the rms of out with noise and no signal over
 * 3 us agrees with .noise (1 kHz - 10 GHz); otherwise no jitter is written.
 * Signal: a train of sensor pulses (triangle, 450 ps rise, 1.2 ns; pulse()
@@ -17,13 +23,14 @@ refchan bench: jitter at 9 fC and 3 fC from noisy transients
 * jit9_est, jit3_est = sigma_V / (dV/dt at the threshold) (seed 000, 5.3).
 * @measures jit9 jit3 jit9_est jit3_est vn_tran vn_ratio
 * @timeout 1200
-.param t0=20n per=100n na_i=0 na_e=0 qa=9f qb=3f
+.param t0=20.1n per=100n na_i=0 na_e=0 qa=9f qb=3f
 Vdd vdd 0 {vdd}
 Vref vref 0 1.5
 Ib 0 ib 10u
 Cd sns 0 6p
 Vn sns in dc 0 trnoise({na_e} 200p 0 0)
-In in 0 dc 0 trnoise({na_i} 200p 0 0)
+Vi ni 0 dc 0 trnoise({na_i} 200p 0 0)
+Gi in 0 ni 0 1
 Ia in 0 pulse(0 {qa/0.601n} {t0} 450p 750p 1p {per})
 Ib3 in 0 pulse(0 {qb/0.601n} {t0+per/2} 450p 750p 1p {per})
 Iac in 0 dc 0 ac 1

@@ -73,6 +73,12 @@ namespace eval ::refchan {
     }
     dict for {net xs} $span {
         set ty [dict get $tracks $net]
+        # two stubs of one net side by side (one from below, one from above): one metal3 pad
+        # over both at the track, so no metal3 gap under the spacing rule is left between them
+        set xs [lsort -real $xs]
+        foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+            if {$xb - $xa < 1.0} { rect m3 [expr {$xa - 0.3}] [expr {$ty - 0.25}] [expr {$xb + 0.3}] [expr {$ty + 0.25}] }
+        }
         set h [expr {[tw $net] / 2}]
         set lo [expr {$net in $pinned ? 0 : [tcl::mathfunc::min {*}$xs] - 0.3}]
         rect m4 $lo [expr {$ty - $h}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$ty + $h}]

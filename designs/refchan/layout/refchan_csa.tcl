@@ -2,9 +2,14 @@
 # multi-finger devices are folded into rows (kit mosring/mosarray), each in its own tap ring.
 #
 # Left to right along one row of devices: Cf, Rf (upright), XM1 (input, gate spine on the left,
-# inside the closed ptap guard ring), XM2, XM4, XM5, XM3 (PMOS load, in an n-well ntap ring).
-# Under the row a channel of metal4 tracks (vss, csa_out, n1); above it the tracks n2 and vdd,
-# and metal3 stubs up to the cell's top edge for the nets the top cell joins (vcas, pbias, ibias,
+# inside the closed ptap guard ring), XM2, XM4, XM5 (two rows, as low as XM2 and XM4), XM3 (PMOS
+# load, in an n-well ntap ring). Under the row a channel of metal4 tracks (vss, csa_out, n1).
+# n2 (XM2's drain, XM4's gate, XM3's drain: the high-impedance node) is kept short and low: XM3's
+# drain takes the inner finger columns, joined by vertical metal2 lines through its rows (kit
+# mosarray -dlines, no drain bars across the gates), and one metal4 track just above the rings of
+# XM2, XM4 and XM5 runs from XM2's drain over XM4's gate into XM3, taking each line by a via stack;
+# no other track runs beside it. Above everything the vdd track (XM4's drain to XM3's ring) and
+# metal3 stubs up to the cell's top edge for the nets the top cell joins (vcas, pbias, ibias,
 # csa_out), vdd and vss as straps over XM3's and XM1's source spines. The input net in runs on
 # metal3 from the cell's left edge (the pin) above Cf, Rf and XM1 with stubs down to Cf's bottom
 # plate, Rf's top end and XM1's gate spine, all of it between grounded metal3 guards under a
@@ -45,17 +50,20 @@ namespace eval ::refchan_csa {
     # XM2, XM4, XM5 (NMOS) and XM3 (PMOS) to the right, each in its ring.
     set m2 [mosring XM2 ptap [expr {$m1x2 + $gap}] $ybase -maxw 20 -gate right]
     set m4 [mosring XM4 ptap [expr {[lindex [dict get $m2 ring] 2] + $gap}] $ybase -maxw 12 -gate right]
-    set m5 [mosring XM5 ptap [expr {[lindex [dict get $m4 ring] 2] + $gap}] $ybase -maxw 14 -gate right]
+    set m5 [mosring XM5 ptap [expr {[lindex [dict get $m4 ring] 2] + $gap}] $ybase -rows 2 -gate right]
     tie $m5 S
-    set m3 [mosring XM3 ntap [expr {[lindex [dict get $m5 ring] 2] + $gap}] $ybase -maxw 32 -gate right]
+    # XM3: 100 short fingers in many rows; its drain n2 (the CSA's high-impedance node) joins the
+    # D columns by vertical metal2 lines (-dlines) instead of a bar across every row's gates.
+    set m3 [mosring XM3 ntap [expr {[lindex [dict get $m5 ring] 2] + $gap}] $ybase -maxw 32 -gate right -dlines 1]
     tie $m3 S
     set xend [lindex [dict get $m3 ring] 2]
 
-    # Heights: the input run clears XM1's ring, Rf and Cf; the top tracks clear every ring.
+    # Heights: the input run clears XM1's ring, Rf and Cf; n2 runs just above the low rings of
+    # XM2, XM4, XM5 (across XM3's array), the vdd track clears every ring.
     set rtop [tcl::mathfunc::max {*}[lmap a [list $m1 $m2 $m4 $m5 $m3] {lindex [dict get $a ring] 3}]]
     set yin [expr {max($m1y2, [lindex [dict get $rends top] 1] + 0.5, $cfy2) + 2.0}]
-    set yn2 [expr {$rtop + 1.5}]
-    set yvdd [expr {$yn2 + 1.2}]
+    set yn2 [expr {[tcl::mathfunc::max {*}[lmap a [list $m2 $m4 $m5] {lindex [dict get $a ring] 3}]] + 1.5}]
+    set yvdd [expr {$rtop + 1.5}]
     set ytop [expr {max($yvdd, $yin + 0.9) + 1.5}]
 
     # --- input net in: run, stubs, shield (guard + cover), then its vias ---
@@ -137,9 +145,12 @@ namespace eval ::refchan_csa {
         up $p $y
         via m3 m4 [lindex $p 0] $y
     }
-    set n2 [list [term $m2 D top] [term $m4 G top] [term $m3 D top]]
+    # n2: XM2's drain and XM4's gate up to the n2 track, which runs on across XM3 and takes each
+    # of its drain lines by a via stack (metal2 -> metal4).
+    set n2 [list [term $m2 D top] [term $m4 G top]]
     foreach p $n2 { at_track $p $yn2 }
-    rect m4 [expr {[lindex $n2 0 0] - 0.25}] [expr {$yn2 - 0.25}] [expr {[lindex $n2 end 0] + 0.25}] [expr {$yn2 + 0.25}]
+    foreach l [dict get $m3 dlines] { via m2 m4 [lindex $l 0] $yn2 }
+    rect m4 [expr {[lindex $n2 0 0] - 0.25}] [expr {$yn2 - 0.25}] [expr {[lindex [dict get $m3 dlines] end 0] + 0.25}] [expr {$yn2 + 0.25}]
     set pvdd [list [term $m4 D top] [ringvia [dict get $m3 ring] top [expr {([lindex [dict get $m3 ring] 0] + $xend) / 2}]]]
     foreach p $pvdd { at_track $p $yvdd }
     rect m4 [expr {[lindex $pvdd 0 0] - 0.25}] [expr {$yvdd - 0.25}] [expr {[lindex $pvdd end 0] + 0.25}] [expr {$yvdd + 0.25}]

@@ -1,21 +1,26 @@
 # refchan_gmc: the gm-C stage (subckt refchan_gmc). Sizes come from the netlist.
 #
-# A column of metal3 bus lines on the right (one per net) joins everything; out and vref leave
-# it on metal4 to the cell's right edge, the nets the top cell joins from below (csa_out pbias
-# ibias vdd vss) end as metal3 stubs on the bottom edge (y = 0). Left of the bus, bottom up:
-# channel T1 (metal4 tracks of the NMOS terminals), the NMOS row (XMTN, XM6, XMA3, XMA4, ptap
-# rings), the PMOS row (XMP, XMTP, XMAT, ntap rings), channel T2 (tracks of the PMOS terminals
-# and of the matched pair, refchan_gmc_pair, which sits above T2) with Rs and RL beside the pair. The caps sit over MOS rows to save area: Cs (bottom plate vss) over the right part of the
-# NMOS row, Cc (bottom plate g, the integrating node) over the left of the PMOS row and T2, whose
-# metal there is bias and supply wiring plus single metal4 tracks (a few fF at most on g, seen by
-# pex); the matched pair sits right of Cc, nothing over it.
+# A column of metal3 bus lines on the right (one per net) joins everything except g; out and vref
+# leave it on metal4 to the cell's right edge, the nets the top cell joins from below (csa_out
+# pbias ibias vdd vss) end as metal3 stubs on the bottom edge (y = 0). Left of the bus, bottom up:
+# channel T1 (metal4 tracks of the NMOS terminals), the NMOS row (XMA4, XM6, XMA3, XMTN, ptap
+# rings), the PMOS row (XMTP, XMAT, a gap, XMP, ntap rings), channel T2 (tracks of the PMOS
+# terminals and of the matched pair, refchan_gmc_pair, which sits above T2) with Rs and RL beside
+# the pair. The caps sit over the MOS rows to save area: Cc on the left over XMA4, XMTP and XMAT,
+# Cs on the right over XMA3, XMTN and XMP.
+# g (Cc's bottom plate, metal5, the integrating node: high impedance) is kept short and away from
+# out and the other moving nets: XMA4's drain (outer right spine) and XM6's gate (outer left
+# spine) meet across the ring gap by a metal3 link that takes Cc's plate by a via stack at the
+# plate's right margin; from XM6's gate a single metal3 riser goes straight up through the gap
+# in the PMOS row and across T2 into the pair's g line (its outermost one). Nothing of out lies
+# under Cc; no track runs beside g (the riser only crosses the csa_out join and three T2 tracks).
 namespace eval ::refchan_gmc {
     namespace path ::tuvk::lay
     begin refchan_gmc
 
     variable gap 1.5
-    variable t1 {vss 1.0 pt 2.0 ibias 3.0 out 4.0 g 5.0 s6 6.0 da 7.0}
-    variable order {csa_out pbias ibias vdd vss out vref g s6 da pt tail}
+    variable t1 {vss 1.0 out 2.0 pt 3.0 ibias 4.0 s6 5.0 da 6.0}
+    variable order {csa_out pbias ibias vdd vss out vref s6 da pt tail}
     variable bus [dict create]   ;# net -> x, set once the devices are placed
     variable reach [dict create] ;# net -> heights where something joins its bus line
     variable pend {}             ;# metal4 joins waiting for the bus x: {net y x}
@@ -32,27 +37,63 @@ namespace eval ::refchan_gmc {
         lappend pend [list $net $y $x]
     }
 
-    # NMOS row.
-    set nbase 8.5
+    # NMOS row: XMA4 and XM6 gate-left so that XMA4's drain and XM6's gate (both g) face each
+    # other across one ring gap.
+    set nbase 8.5   ;# T1 2.5 um clear of Cc's bottom edge (the plate's fringe)
     set x 0.0
-    foreach i {XMTN XM6 XMA3 XMA4} {
-        set a($i) [mosring $i ptap $x $nbase -maxw 14 -gate right]
+    foreach {i side} {XMA4 left XM6 left XMA3 right XMTN right} {
+        set a($i) [mosring $i ptap $x $nbase -maxw 14 -gate $side]
         set x [expr {[lindex [dict get $a($i) ring] 2] + $gap}]
     }
     foreach i {XMTN XMA3 XMA4} { tie $a($i) S }
-    foreach {i t net} {XMTN D pt XMTN G ibias XM6 D out XM6 G g XM6 S s6 XMA3 D da XMA3 G da XMA4 D g XMA4 G da} {
+    foreach {i t net} {XMTN D pt XMTN G ibias XM6 D out XM6 S s6 XMA3 D da XMA3 G da XMA4 G da} {
         tobus [term $a($i) $t bottom] [dict get $t1 $net] $net
     }
     foreach i {XMTN XM6 XMA3 XMA4} {
         set ring [dict get $a($i) ring]
         tobus [ringvia $ring bottom [expr {([lindex $ring 0] + [lindex $ring 2]) / 2}]] [dict get $t1 vss] vss
     }
+    # g: XMA4 drain -> XM6 gate, metal3 at the spines' bottom ends
+    set gd [term $a(XMA4) D bottom]
+    set gg [term $a(XM6) G bottom]
+    rect m3 [expr {[lindex $gd 0] - 0.15}] [expr {[lindex $gd 1] - 0.15}] [expr {[lindex $gg 0] + 0.15}] [expr {[lindex $gg 1] + 0.15}]
     set ntop [tcl::mathfunc::max {*}[lmap i {XMTN XM6 XMA3 XMA4} {lindex [dict get $a($i) ring] 3}]]
     set nright [expr {$x - $gap}]
 
-    # PMOS row and channel T2.
+    # Caps: TopMetal1 stub from the top plate to a stack right of it (height sy above the cap's
+    # bottom), joined to the bus on metal4; the bottom plate by a via4 in the plate's right margin
+    # to the bus, unless bot is "" (the caller joins it).
+    proc cap {inst cx cy top bot sy} {
+        set c [device $inst $cx $cy]
+        lassign [dict get $c bbox] x1 y1 x2 y2
+        set sx [expr {$x2 + 1.5}]
+        set sy [expr {$y1 + $sy}]
+        via m4 m6 $sx $sy
+        rect m6 [expr {$x2 - 3.0}] [expr {$sy - 0.82}] [expr {$sx + 0.82}] [expr {$sy + 0.82}]
+        busvia $top $sy $sx
+        if {$bot ne ""} {
+            set by [expr {$y1 + 2.0}]
+            via m4 m5 [expr {$x2 - 0.5}] $by
+            busvia $bot $by [expr {$x2 - 0.5}]
+        }
+        return [dict get $c bbox]
+    }
+    set hc [expr {([dict get [params XCc] w] * 1e6 + 1.2) / 2}]
+    set hs [expr {([dict get [params XCs] w] * 1e6 + 1.2) / 2}]
+    # Cc at the cell's left edge, level with the NMOS row's bottom, its right edge short of XM6's
+    # gate spine; its top-plate stack and metal4 join lie above Cs's (6 um up, Cs's at 2 and 4).
+    set gx [lindex $gg 0]
+    if {2 * $hc > $gx - 0.15} { error "refchan_gmc: Cc ([expr {2 * $hc}] um) reaches XM6's gate spine" }
+    set cc [cap XCc $hc [expr {$nbase + $hc}] csa_out "" 6.0]
+    via m3 m5 [expr {[lindex $cc 2] - 0.5}] [lindex $gd 1]
+    # Cs over the right end of the NMOS and PMOS rows, level with the NMOS row's bottom
+    set cs [cap XCs [expr {$nright - $hs}] [expr {$nbase + $hs}] s6 vss 4.0]
+
+    # PMOS row: XMTP and XMAT under Cc, XMP (its drain is out) right of the g riser and of the
+    # pair's join lines above, clear of Cc.
     set x 0.0
-    foreach {i w} {XMP 36 XMTP 22 XMAT 22} {
+    foreach {i w} {XMTP 22 XMAT 22 XMP 36} {
+        if {$i eq "XMP"} { set x [expr {max($x, $gx + 5.0, [lindex $cc 2] + 1.0)}] }   ;# drain stub clear of the pair's lines
         set a($i) [mosring $i ntap $x [expr {$ntop + $gap + 0.6}] -maxw $w -gate right]
         tie $a($i) S
         set x [expr {[lindex [dict get $a($i) ring] 2] + $gap + 0.6}]
@@ -60,7 +101,7 @@ namespace eval ::refchan_gmc {
     set ptop [tcl::mathfunc::max {*}[lmap i {XMP XMTP XMAT} {lindex [dict get $a($i) ring] 3}]]
     set t2 [dict create]
     set k 0
-    foreach net {out pbias pt tail vdd da g vref} { dict set t2 $net [expr {$ptop + 1.6 + 1.0 * $k}]; incr k }
+    foreach net {out pbias pt tail vdd da vref} { dict set t2 $net [expr {$ptop + 1.6 + 1.0 * $k}]; incr k }
     foreach {i t net} {XMP D out XMP G pbias XMTP D pt XMTP G pt XMAT D tail XMAT G pt} {
         tobus [term $a($i) $t top] [dict get $t2 $net] $net
     }
@@ -70,36 +111,16 @@ namespace eval ::refchan_gmc {
     }
     set t2top [expr {[dict get $t2 vref] + 1.0}]
 
-    # Caps: TopMetal1 stub from the top plate to a stack right of it, bottom plate by a via4 in
-    # the plate's right margin; both joined to the bus on metal4.
-    proc cap {inst cx cy top bot} {
-        set c [device $inst $cx $cy]
-        lassign [dict get $c bbox] x1 y1 x2 y2
-        set sx [expr {$x2 + 1.5}]
-        set sy [expr {$y1 + 4.0}]
-        via m4 m6 $sx $sy
-        rect m6 [expr {$x2 - 3.0}] [expr {$sy - 0.82}] [expr {$sx + 0.82}] [expr {$sy + 0.82}]
-        busvia $top $sy $sx
-        set by [expr {$y1 + 2.0}]
-        via m4 m5 [expr {$x2 - 0.5}] $by
-        busvia $bot $by [expr {$x2 - 0.5}]
-        return [dict get $c bbox]
-    }
-    set hc [expr {([dict get [params XCc] w] * 1e6 + 1.2) / 2}]
-    set hs [expr {([dict get [params XCs] w] * 1e6 + 1.2) / 2}]
-    # Cc over the PMOS row's left end (bias and supply nets there, deep in metal1/2) and T2
-    set pbase [expr {$ntop + $gap}]
-    set cc [cap XCc $hc [expr {$pbase + $hc}] csa_out g]
-
-    # The matched pair above T2, right of Cc's stack; its conns (bottom edge) down to the tracks.
+    # The matched pair above T2, its g line straight above XM6's gate spine; its other conns
+    # (bottom edge) down to the tracks, g by the riser.
     set py [expr {$t2top + 0.5}]
-    set pb [place refchan_gmc_pair Xpair [expr {[lindex $cc 2] + 3.0}] $py]
-    foreach net {tail da g out vref vdd} {
+    draw refchan_gmc_pair
+    set pb [place refchan_gmc_pair Xpair [expr {$gx - [lindex [dict get $::tuvk::lay::conns refchan_gmc_pair g] 1]}] $py]
+    foreach net {tail da out vref vdd} {
         tobus [lrange [at Xpair $net] 1 2] [dict get $t2 $net] $net
     }
+    rect m3 [expr {$gx - 0.15}] [lindex $gg 1] [expr {$gx + 0.15}] [lindex [at Xpair g] 2]
     lassign $pb - - pairx2 pairy2
-    # Cs over the right end of the NMOS and PMOS rows, level with the NMOS row's bottom
-    set cs [cap XCs [expr {$nright - $hs}] [expr {$nbase + $hs}] s6 vss]
 
     # Rs and RL upright, one above the other right of the pair (so each end's metal4 join to the
     # bus passes no other resistor end).

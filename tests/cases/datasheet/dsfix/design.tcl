@@ -1,4 +1,4 @@
-# datasheet fixture: a design folder whose build results are tests/cases/datasheet/build (copied by the test)
+# datasheet fixture: a design folder whose build results are tests/cases/datasheet/run (copied by the test)
 top      amp
 pins     {in out vdd vss}
 netlist  {amp.spice}

@@ -1,19 +1,28 @@
 # tuvk — a Tcl verification kit for analogue front ends on IHP SG13G2
 
-tuvk checks a front-end design against its specification table: it writes one
-ngspice deck per bench, corner and view from the designer's hand-written
-benches, runs them in parallel, and prints a verdict table with our limit and
-the brief's original figure side by side (`build/<design>/verdicts.tsv`).
-The reference design is `designs/refchan/`; another design is another folder
-(`make DESIGN=designs/<name> …`).
+tuvk signs off an analogue front end against its specification table: it
+writes one ngspice deck per bench, corner and view from the designer's
+hand-written benches, runs them in parallel, and prints a verdict table with
+our limit and the brief's original figure side by side
+(`build/<design>/verdicts.tsv`). It draws the layout with Magic Tcl scripts,
+checks it with the process kit's KLayout DRC and LVS decks (and netgen),
+extracts it with Magic, re-runs every bench on the extracted netlist, runs
+Monte Carlo yield and the hand analysis, and writes a datasheet.
+
+The reference design is the timing-pixel channel in `designs/refchan/`
+(charge-sensitive TIA + gm-C AC coupling, 3.3 V devices): its specification
+`spec.tsv`, corners `corners.tsv`, blocks `*.spice`, benches `benches/`,
+layout scripts `layout/`, the milestone `MILESTONE.md` and the datasheet
+`datasheet.md`. Another design is another folder (`make DESIGN=designs/<name> …`).
 
 ## Two commands
 
-On a Debian/Ubuntu machine with ngspice 45 and the IHP-Open-PDK (at
-`$PDK_ROOT`, default `/opt/pdk`), after cloning:
+On a machine with ngspice 45, Magic 8.3, KLayout 0.30, netgen and the
+IHP-Open-PDK at `$PDK_ROOT` (default `/opt/pdk`; `$PYTHON_EXE` runs the
+kit's `run_drc.py`/`run_lvs.py`), after cloning:
 
-    make          # main job: every bench at every corner of set main, then the datasheet
-    make test     # the CI check: the kit's own tests, then the benches at the test corners
+    make          # main job: sign off designs/refchan and write designs/refchan/datasheet.md
+    make test     # the CI check (also what .ci/run calls)
 
 There is no separate set-up step: the first step of every make target
 installs, with `apt-get` (through `sudo` unless you are root), the Debian
@@ -21,17 +30,25 @@ packages the kit needs when they are absent:
 
 - `tcllib` — the kit is plain Tcl 8.6 and uses tcllib's `csv` (tables),
   `math::statistics` (Monte Carlo statistics) and `cmdline` (options);
-- `gnuplot-nox` — datasheet plots.
+- `gnuplot-nox` — the datasheet's plots.
 
-ngspice is run with `PDK=ihp-sg13g2` and `PDK_ROOT` set for every deck, so a
-login shell that names another PDK does no harm.
+ngspice, Magic and KLayout are run with `PDK=ihp-sg13g2` and `PDK_ROOT` set
+for every child, so a login shell that names another PDK does no harm.
+
+`make` draws the layout, runs DRC (with the guard-ring rule), LVS and the
+extraction, runs every bench at every corner of set `main` on the schematic
+and the extracted netlist, the hand analysis, the per-row yield (40 Monte
+Carlo runs) and writes the datasheet. `make test` runs the kit's own tests,
+the layout pipeline's tests, the same physical checks, every bench at the
+typical and both extreme corners in both views (with the 40-run offset Monte
+Carlo), the hand analysis, the planted faults, the 40-run yield and a
+datasheet under `build/`; it ends with `N passed, N failed` under `.ci/run`.
 
 ## Other targets
 
-    make mc-full                 # the long Monte Carlo (MC_RUNS=1000 runs, split over the cores)
-    make layout | drc | lvs | pex | faults
+    make mc-full                 # 500 Monte Carlo runs: offset and per-row yield
+    make layout | drc | lvs | pex | faults | hand
     make DESIGN=designs/<name> test
-    .ci/run                      # runs `make test`, ends with "N passed, N failed"
 
 How a design plugs in (folder layout, `spec.tsv`, `corners.tsv`, benches,
-the generated decks): [kit/README.md](kit/README.md).
+the generated decks, yield, datasheet, faults): [kit/README.md](kit/README.md).

@@ -221,7 +221,7 @@ decks and extracts it with Magic. Every output goes under `build/<name>/<step>/`
 | `layout` | `layout/<top>.gds`, `<top>.png`, `mag/*.mag`, `measures.txt` (`bbox_w`, `bbox_h`, `bbox_side`, `area`, SI) | Magic and KLayout ran; the spec row with bench `layout` judges the size |
 | `drc` | `drc/summary.txt`, `measures.txt` (`drc_errors`, `guard_ring`, `drc_seconds`) | the full deck (`--no_density --antenna`, nothing else off) reports 0 errors and the guard-ring rule passes |
 | `lvs` | `lvs/summary.txt`, `measures.txt` | KLayout LVS (flat, strict pins) and netgen both match, sizes included |
-| `pex` | `pex/<top>.spice` (`.subckt <top> <pins>`), `summary.txt`, `measures.txt` (`pex_nodes`, `pex_caps`, `pex_res`, `pex_op`, `pex_seconds`) | no floating node and the `.op` check converges |
+| `pex` | `pex/<top>.spice` (`.subckt <top> <pins>`, reduced as below), `summary.txt`, `measures.txt` (`pex_nodes`, `pex_caps`, `pex_res`, `pex_devs`, `pex_op`, `pex_seconds`) | no floating node, no negative capacitance, and the `.op` check converges |
 
 Keys of `design.tcl` for these steps:
 
@@ -233,6 +233,50 @@ Keys of `design.tcl` for these steps:
   the schematic (the other pins float);
 - `pex_isrc` — optional pin → DC amps into the pin for that check (e.g.
   `{ibias 10e-6}`, a bias current without which the circuit is off).
+
+### PEX: what is extracted and how it is reduced
+
+Magic (kit/phys/magic_extract.tcl) extracts the flattened top cell twice from one `extract all`:
+with resistance (`extresist all`, `ext2spice extresist on`: devices on their terminal nodes,
+every net's resistor network) and without (`ext2spice` alone: every net one node, ground and
+coupling capacitances). kit/phys/reduce.tcl builds the netlist from both; its header gives the
+rules in full:
+
+1. **R on every net.** No net is left out by name or threshold.
+2. **C from the C-only run.** Magic 8.3.629's `extresist` turns the coupling capacitances of
+   every net it networks into capacitances to ground (e.g. 212 fF pbias–vdd became pbias–vss,
+   the PMOS gates stopped tracking vdd: PSRR 30 dB instead of 38) and drops that net's own
+   ground capacitance; where only one side of a coupling is networked it writes the coupling
+   twice. Its per-tile split also gives negative capacitances (-0.0084 fF on csa_out, an rnode
+   of the R run, not the resistor body). So every capacitance comes from the C-only run (totals
+   exact, couplings kept); the R run's rnode capacitances only say where along a net it sits.
+   Each net's capacitances sit on its kept node of largest rnode weight (spreading them over all
+   kept nodes changed no refchan figure by 0.1 % and doubled the time). A negative capacitance
+   stops `pex`.
+3. **Parallel fingers merged.** MOS fingers with the same model, size and nets are one
+   device: on each net their terminal nodes are tied, the resistance spread that the tie
+   removes goes back as one series resistor `Req - Rtie` (Req = mean of the transfer
+   resistances among the fingers, the resistance to their mean voltage: DC drop, thermal noise
+   4kT·Req and Elmore delay of the fingers are kept), and the fingers become one instance with
+   m = N and the mean ad/as/pd/ps (sums kept). Monte Carlo mismatch of one m = N instance has the
+   spread of N independent fingers (the models scale by 1/sqrt(m·w·l)). `tests/phys/run.tcl`
+   checks total W per model and the Req of a two-finger line.
+4. **Nodes that are no terminal eliminated exactly** (star-mesh: resistances between the kept
+   nodes unchanged), then resistances below 1 Ω **shorted** (ngspice's last transient step failed
+   on 3 mΩ / 300 S conductances next to fF; ≤ about a mV at these currents).
+5. **Inner net names.** `tuvk layout` writes `layout/netlabels.txt` (a child's connection point
+   on each inner net of the top cell); `pex` labels the flattened copy with it, so the netlist
+   has the schematic's `csa_out`, `pbias`, `vcas` (a bench may probe `v(xch.csa_out)` in both
+   views). The GDS that LVS reads carries no such label.
+
+`TUVK_PEX_FULL=1 tclsh kit/tuvk.tcl pex …` writes the unreduced netlist (every finger, every
+node, capacitances spread by weight, same C source) to check the reduction against. refchan at tt
+(9 fC pulse, .noise, PSRR; reduced against full): gain −0.2 %, rise +0.1 %, output noise −0.7 %,
+PSRR +0.1 dB, supply current −0.9 % (the bias mirror's sources see the CSA's return current
+about 1 mV differently: rule 3 keeps each device's own drop, not the finger-by-finger spread
+others see); 1408 nodes, 1464 R (down to 4.7 mΩ), 282 device instances before, 122 nodes,
+584 R (≥ 1 Ω), 158 C, 30 devices after; a 40 ns transient at 10 ps 118 s before, 2 s after
+(schematic 0.6 s).
 
 ### Layout scripts
 
