@@ -111,6 +111,7 @@ proc ::tuvk::core::decks {o view c bench} {
     set d [dict get $o d]
     set b [dict get $o benches $bench]
     set base [dict create bench $b corner $c view $view netlist [::tuvk::design::netlist $d $view] \
+        nodeset [expr {[dict exists $d nodeset] ? [dict get $d nodeset] : {}}] \
         timeout [expr {[dict get $b timeout] ne "" ? [dict get $b timeout] : [dict get $o timeout]}]]
     if {![::tuvk::deck::is_mc $b]} {
         return [list [dict merge $base [dict create chunk "" seed [dict get $o seed] runs 1 \

@@ -107,6 +107,10 @@ proc ::tuvk::deck::text {deck} {
     lappend lines {*}[::tuvk::corners::lib_lines $c]
     foreach n [dict get $deck netlist] { lappend lines ".include $n" }
     lappend lines ".param vdd=[dict get $c vdd]" ".temp [dict get $c temp]"
+    # design.tcl's nodeset (bench node -> volts): where the operating point search starts, no more
+    if {[dict exists $deck nodeset] && [dict size [dict get $deck nodeset]]} {
+        lappend lines ".nodeset [join [lmap {n v} [dict get $deck nodeset] {string cat "v($n)=$v"}] { }]"
+    }
     lappend lines {*}[dict get $b pre] [::tuvk::deck::control $deck] {*}[dict get $b post]
     join $lines \n
 }

@@ -58,12 +58,43 @@ proc ::tuvk::measure::missing {v b runs} {
 }
 
 # The console line where ngspice gave up on an analysis ("" if none): its measures would read 0, not empty.
+# One abort is no failure: ngspice 45 at times ends a transient that has reached its stop time with
+# one more step of ~1e-23 s and calls that "timestep too small" (seen on extracted netlists: every
+# point up to the stop time is there). An abort whose time equals the stop time of a tran line of
+# the deck is that; any other abort, or one without its time, is a failure.
 proc ::tuvk::measure::aborted {dir} {
     set f [open [file join $dir ngspice.log]]
     set log [::read $f]
     close $f
-    if {[regexp -line -nocase {^.*(simulation\(s\) aborted|fatal error).*$} $log line]} { return [string trim $line] }
-    return ""
+    if {[regexp -line -nocase {^.*fatal error.*$} $log line]} { return [string trim $line] }
+    set stops [::tuvk::measure::tran_stops [file join $dir deck.spice]]
+    set n [llength [regexp -all -inline -nocase {simulation\(s\) aborted} $log]]
+    if {!$n} { return "" }
+    set ends 0
+    set line ""
+    foreach {l t} [regexp -all -inline -line {^.*Timestep too small; time = ([-+0-9.eE]+).*$} $log] {
+        if {[lsearch -exact [lmap s $stops {expr {abs($t - $s) <= 1e-9 * $s}}] 1] >= 0} {
+            incr ends
+        } elseif {$line eq ""} {
+            set line $l
+        }
+    }
+    if {$ends >= $n} { return "" }
+    if {$line eq ""} { regexp -line -nocase {^.*simulation\(s\) aborted.*$} $log line }
+    return [string trim $line]
+}
+
+# Stop times (s) of the deck's transient analyses (tran / .tran lines).
+proc ::tuvk::measure::tran_stops {deck} {
+    if {![file isfile $deck]} { return {} }
+    set f [open $deck]
+    set text [::read $f]
+    close $f
+    set out {}
+    foreach {- stop} [regexp -all -inline -line -nocase {^\s*\.?tran\s+\S+\s+(\S+)} $text] {
+        if {![catch {::tuvk::spice::num $stop} v]} { lappend out $v }
+    }
+    return $out
 }
 
 # Merge the chunks of one bench run: any failing chunk fails it; per-run lists are joined, stats added.

@@ -77,3 +77,26 @@ tcltest::test table-1 {the run prints the brief figure beside our limit on every
     set lines [lmap l [split [dict get $r out] \n] { if {[regexp {^(current|gain) } $l]} { set l } else continue }]
     list [llength $lines] [llength [lsearch -all $lines {*<=0.5*≤ 0.5 mA*}]] [llength [lsearch -all $lines {*>=10*≥ 10 dB*}]]
 } -result {6 3 3}
+
+# ngspice 45's spurious last step: an abort at a tran's stop time is no failure, any other abort is
+# (logs written here in ngspice's words; the deck only needs its tran lines).
+proc ::tt::abort_case {tag deck log} {
+    set dir [file join $::tt::build abort $tag]
+    file mkdir $dir
+    foreach {name text} [list deck.spice $deck ngspice.log $log] {
+        set f [open [file join $dir $name] w]; puts $f $text; close $f
+    }
+    ::tuvk::measure::aborted $dir
+}
+
+tcltest::test abort-1 {an abort at the stop time passes, one before it or a second one fails} -body {
+    set deck "t\n.control\ntran 10p 50n\nmeas tran x find v(out) at=1n\n  tran 1n 2.5u 0 1n\n.endc\n.end"
+    set at_end "doAnalyses: TRAN:  Timestep too small; time = 5e-08, timestep = 1.25e-23: trouble with node \"xch.vss.t0.m\"\ntran simulation(s) aborted"
+    set early "doAnalyses: TRAN:  Timestep too small; time = 2e-08, timestep = 2.5e-23: trouble with node \"n.x27\"\ntran simulation(s) aborted"
+    set end2 "doAnalyses: TRAN:  Timestep too small; time = 2.5e-06, timestep = 1e-22: trouble with node \"a\"\ntran simulation(s) aborted"
+    list [::tt::abort_case end $deck $at_end] [::tt::abort_case end2 $deck "$at_end\n$end2"] \
+        [string match "*time = 2e-08*" [::tt::abort_case early $deck $early]] \
+        [string match "*time = 2e-08*" [::tt::abort_case mixed $deck "$at_end\n$early"]] \
+        [::tt::abort_case none $deck "tran simulation(s) aborted"] \
+        [::tt::abort_case clean $deck "all fine"]
+} -result {{} {} 1 1 {tran simulation(s) aborted} {}}

@@ -10,6 +10,10 @@ pex_bias {vdd 3.3 vss 0 vref 1.5}
 # pex .op check: DC currents into pins (A): the 10 uA reference, else every bias is off
 pex_isrc {ibias 10e-6}
 views    {extracted pex/refchan.spice}
+# where ngspice's operating-point search starts in every deck (bench nodes, V): in self-biases at
+# M1's gate-source voltage (0.64-0.70 V over the corners), out sits at vref. Without it ngspice 45
+# once accepted a diverged point (in = -4e16 V, ibias 0.08 V) on the extracted view at ff.
+nodeset  {in 0.68 out 1.5}
 # tuvk yield: rows re-run in every Monte Carlo run (cheap benches); every other row is taken from
 # the main run at corner yield_typical (jitter: 2-4 min per deck, too slow to repeat per run)
 yield_rows    {current gain rise noise highpass undershoot walk psrr offset}

@@ -1,6 +1,8 @@
 * refchan_gmc: gm-C AC coupling with baseline restorer and pole-zero
 * cancellation, between the CSA and the discriminator.
-* - Cc couples the CSA output onto the gate g of the gain device M6.
+* - Cc couples the CSA output onto the gate g of the gain device M6 (top
+*   plate g: the bottom plate's parasitic to the substrate sits on csa_out,
+*   which the CSA's follower drives, not on the high-impedance g).
 * - The transconductor (matched PMOS pair XMA1/XMA2 with NMOS mirror
 *   XMA3/XMA4) integrates out - vref onto g (capacitance Cc + Cgg): the
 *   output's DC point is vref plus the pair's offset, and the channel's
@@ -12,7 +14,7 @@
 * - The load RL returns to vref, so no DC current flows in it.
 * The output is inverting: a negative-going pulse around vref.
 .subckt refchan_gmc csa_out out vref pbias ibias vdd vss
-XCc csa_out g cap_cmim w=26u l=26u m=1
+XCc g csa_out cap_cmim w=26u l=26u m=1
 XM6 out g s6 vss sg13_hv_nmos w=10u l=0.45u ng=1 m=4
 XRs s6 vss vss rppd w=0.5u l=5u b=0 m=1
 XCs s6 vss cap_cmim w=26u l=26u m=1

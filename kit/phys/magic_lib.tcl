@@ -291,6 +291,7 @@ proc ::tuvk::lay::wire {layer w args} {
 # (metal1) and D (metal2) on one side, G (metal1) on the other.
 # Options: -maxw um (row width limit, default 40), -rows n (fixed row count), -gate right|left,
 # -left um (rows left-aligned with the outer spine's left edge there; x is then ignored),
+# -rowgap um (extra space between rows, default 0: room for wider gate bars and S buses),
 # -dlines 1 (for many short rows of long fingers, where per-row D bars crossing every gate would
 # load the drain: the drain takes the inner columns, the source the outer ones with the bus, and
 # instead of the bars and the D spine one metal2 line per D column runs up through all rows, on
@@ -298,9 +299,10 @@ proc ::tuvk::lay::wire {layer w args} {
 # Returns a dict: bbox {x1 y1 x2 y2} of all drawn, S G (metal1) D (metal2) spines as rectangles,
 # rows, nf (fingers of each row), buses (y of each row's S bus centre); with -dlines no D spine
 # but dlines {{x y1 y2} ...} (metal2 lines 0.3 wide from y1 - 0.2 to y2 + 0.2, y1 and y2 the
-# lowest and highest via1 on the line).
+# lowest and highest via1 on the line). Also gbars and sbars: each row's gate bar (metal1, from the
+# G spine across the gate contacts) and S bus (metal1) as drawn, {x1 y1 x2 y2}, bottom row first.
 proc ::tuvk::lay::mosarray {inst x y args} {
-    set o [dict merge {-maxw 40 -rows 0 -gate right -left "" -dlines 0} $args]
+    set o [dict merge {-maxw 40 -rows 0 -gate right -left "" -dlines 0 -rowgap 0} $args]
     set dl [dict get $o -dlines]
     set p [params $inst]
     set total [expr {int([getdef $p ng 1]) * int([getdef $p m 1])}]
@@ -322,7 +324,7 @@ proc ::tuvk::lay::mosarray {inst x y args} {
     select cell ${inst}_trial
     delete
     set busb [expr {$cutb - 0.55}]            ;# bus bottom, relative to the row origin
-    set pitchy [expr {max($gtop - $busb, $by2 - $by1 - 2 * $well) + 0.3}]
+    set pitchy [expr {max($gtop - $busb, $by2 - $by1 - 2 * $well) + 0.3 + [dict get $o -rowgap]}]
 
     # Rows and fingers per row.
     set rows [dict get $o -rows]
@@ -367,6 +369,7 @@ proc ::tuvk::lay::mosarray {inst x y args} {
     set ytop [expr {$y - $busb + ($rows - 1) * $pitchy + $gtop + 1.0}]
     set k 0
     set buses {}
+    set gbars {}; set sbars {}
     set dys [dict create]   ;# -dlines: D column x -> contact heights
     foreach g $geos {
         set yk [expr {$y - $busb + $k * $pitchy}]
@@ -379,8 +382,10 @@ proc ::tuvk::lay::mosarray {inst x y args} {
         set ym [expr {($cy1 + $cy2) / 2}]
         foreach c $sc { rect m1 [expr {$c - 0.13}] [lindex $bus 0] [expr {$c + 0.13}] [expr {$cy1 + 0.01}] }
         if {[llength $sc]} {
-            rect m1 [expr {min([lindex $sx 0], [lindex $sc 0] - 0.13)}] [lindex $bus 0] \
-                    [expr {max([lindex $sx 1], [lindex $sc end] + 0.13)}] [lindex $bus 1]
+            set sb [list [expr {min([lindex $sx 0], [lindex $sc 0] - 0.13)}] [lindex $bus 0] \
+                         [expr {max([lindex $sx 1], [lindex $sc end] + 0.13)}] [lindex $bus 1]]
+            rect m1 {*}$sb
+            lappend sbars $sb
         }
         if {$dl} {
             # bare via1 cuts on the contact columns: the metal2 line and the column enclose them
@@ -391,6 +396,7 @@ proc ::tuvk::lay::mosarray {inst x y args} {
             lassign [lindex $gl 0] g1 gy1 - gy2
             set g2 [lindex $gl end 2]
             rect m1 [expr {min([lindex $gx 0], $g1)}] $gy1 [expr {max([lindex $gx 1], $g2)}] $gy2
+            lappend gbars [list [expr {min([lindex $gx 0], $g1)}] $gy1 [expr {max([lindex $gx 1], $g2)}] $gy2]
             incr k
             continue
         }
@@ -401,6 +407,7 @@ proc ::tuvk::lay::mosarray {inst x y args} {
         lassign [lindex $gl 0] g1 gy1 - gy2
         set g2 [lindex $gl end 2]
         rect m1 [expr {min([lindex $gx 0], $g1)}] $gy1 [expr {max([lindex $gx 1], $g2)}] $gy2
+        lappend gbars [list [expr {min([lindex $gx 0], $g1)}] $gy1 [expr {max([lindex $gx 1], $g2)}] $gy2]
         incr k
     }
     set sp [dict create]
@@ -418,7 +425,7 @@ proc ::tuvk::lay::mosarray {inst x y args} {
     set all [concat [lmap g $geos {dict get $g bbox}] [dict values $sp]]
     set bb [list [tcl::mathfunc::min {*}[lmap b $all {lindex $b 0}]] [tcl::mathfunc::min {*}[lmap b $all {lindex $b 1}]] \
                  [tcl::mathfunc::max {*}[lmap b $all {lindex $b 2}]] [tcl::mathfunc::max {*}[lmap b $all {lindex $b 3}]]]
-    set r [dict merge $sp [dict create bbox $bb rows $rows nf $nf pitch $pitchy buses $buses]]
+    set r [dict merge $sp [dict create bbox $bb rows $rows nf $nf pitch $pitchy buses $buses gbars $gbars sbars $sbars]]
     if {$dl} { dict set r dlines [lsort -real -index 0 $dlines] }
     return $r
 }
@@ -505,8 +512,12 @@ proc ::tuvk::lay::ringvia {ring side t} {
 # width g at spacing s beside every shape (the ring of shapes grown by s+g minus shapes grown by s),
 # and a metal4 cover over all of it; holes {x1 y1 x2 y2 ...} are metal4 rectangles of the net itself
 # (via pads) that the cover leaves 0.3 um clear of. clip {x1 y1 x2 y2} bounds guard and cover.
-# The caller ties the guard to ground (via m3 m4 on it joins the cover).
-proc ::tuvk::lay::shield {shapes s g holes clip} {
+# The caller ties the guard to ground (via m3 m4 on it joins the cover). Optional: lay and cov, the
+# net's (and guard's) metal and the cover's (default m3 and m4, e.g. m5 and m6 for a wide low-R
+# run); cclip, a separate bound for the cover (default clip).
+proc ::tuvk::lay::shield {shapes s g holes clip {lay m3} {cov m4} {cclip ""}} {
+    set own [expr {$cclip ne ""}]
+    if {!$own} { set cclip $clip }
     lassign $clip cx1 cy1 cx2 cy2
     set grow {{r d} {
         lassign $r a b c e
@@ -518,14 +529,18 @@ proc ::tuvk::lay::shield {shapes s g holes clip} {
         list [expr {max($a,$cx1)}] [expr {max($b,$cy1)}] [expr {min($c,$cx2)}] [expr {min($e,$cy2)}]
     }}
     foreach r $shapes {
-        set o [apply $clipped [apply $grow $r [expr {$s + $g}]]]
-        rect m3 {*}$o
-        rect m4 {*}$o
+        rect $lay {*}[apply $clipped [apply $grow $r [expr {$s + $g}]]]
     }
-    foreach r $shapes { unrect m3 {*}[apply $grow $r $s] }
-    foreach r $shapes { rect m3 {*}$r }
-    foreach r $holes { unrect m4 {*}[apply $grow $r 0.3] }
-    foreach r $holes { rect m4 {*}$r }
+    lassign $cclip cx1 cy1 cx2 cy2
+    foreach r $shapes {
+        set o [apply $clipped [apply $grow $r [expr {$s + $g}]]]
+        if {$own && ([lindex $o 0] >= [lindex $o 2] || [lindex $o 1] >= [lindex $o 3])} continue   ;# clipped away
+        rect $cov {*}$o
+    }
+    foreach r $shapes { unrect $lay {*}[apply $grow $r $s] }
+    foreach r $shapes { rect $lay {*}$r }
+    foreach r $holes { unrect $cov {*}[apply $grow $r 0.3] }
+    foreach r $holes { rect $cov {*}$r }
 }
 
 # A low-resistance metal3 strap (width w) over a folded MOS's S spine, joined to it by a via stack

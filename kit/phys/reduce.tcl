@@ -49,8 +49,9 @@ namespace eval ::tuvk::red {
     variable rshort 1.0
 }
 
-# Net of a node: Magic names a network's nodes <net>.t<k> (device terminals) and <net>.n<k>.
-proc ::tuvk::red::net {n} { string trimright [regsub {\.[tn][0-9]+$} $n {}] # }
+# Net of a node: Magic names a network's nodes <net>.t<k> (device terminals) and <net>.n<k>; the
+# reduction names the tie of merged fingers <net>.t<k>.m (a pin less than 1 ohm away is shorted onto it).
+proc ::tuvk::red::net {n} { string trimright [regsub {\.[tn][0-9]+(\.m)?$} $n {}] # }
 
 # Cards of an ext2spice file: {kind name nodes model params value} with kind X, R or C.
 proc ::tuvk::red::cards {file} {

@@ -107,6 +107,26 @@ tcltest::test reduce-1 {finger tie with series correction to the mean, exact eli
         [format %.4f [dict get $v $gate]] [format %.4g $ctot] [dict get $r stats corrections]
 } -result {1 m=2 ad=2e-12 15.0000 1.75e-15 1}
 
+# Rule 6 keeps a pin's name when it shorts a pin onto a node, and tells names from pieces by
+# red::net: a finger tie <net>.t<k>.m is a piece of its net, never a name (else a pin 0.5 ohm from
+# a tie was dropped and floated: refchan's vss). Two fingers 0.3 ohm from pin s keep pin s.
+tcltest::test reduce-2 {a pin shorted onto a finger tie keeps the pin's name} -setup {
+    set dir [file join $::pt::build reduce2]
+    file mkdir $dir
+    set f [open [file join $dir rc.spice] w]
+    puts $f ".subckt t g d s\nX0 d.t0 g.t0 s.t0 s.t0 sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=1u"
+    puts $f "X1 d.t1 g.t1 s.t1 s.t0 sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=1u"
+    puts $f "R0 g g.t0 5\nR1 g g.t1 5\nR4 d d.t0 2\nR5 d d.t1 2\nR6 s s.t0 0.3\nR7 s s.t1 0.3\n.ends"
+    close $f
+    set f [open [file join $dir c.spice] w]
+    puts $f ".subckt t g d s\nC0 g s 1f\n.ends"
+    close $f
+} -body {
+    set r [::tuvk::red::reduce [file join $dir rc.spice] [file join $dir c.spice] [file join $dir none.res.ext]]
+    lassign [lindex [dict get $r devs] 0] - model nodes params
+    list [::tuvk::red::net [lindex $nodes 2]] [::tuvk::red::net vss.t37.m] [::tuvk::red::net in.n3]
+} -result {s vss in}
+
 # A patched copy: layout with the patch, then the step that must catch it.
 proc ::pt::planted {tag patch cmd} {
     lassign [::pt::step $tag layout -patch $patch] rc out

@@ -4,8 +4,9 @@
 # pbias, vcas, csa_out, vdd, vss); above the channel the bias block on the left and the gm-C
 # stage on the right, under the right part of the bias block's resistor strip. Every block ends
 # the nets it shares as metal3 stubs on its edge facing the channel; pins are labelled here only:
-# in at the CSA's shielded input run on the left edge, ibias vdd vss at the channel tracks' left
-# ends, out and vref at the gm-C stage's right edge.
+# in at the CSA's shielded input run (metal5) on the left edge and vss on the widened guard just
+# above it (metal5: the detector's loop closes next to XM1), ibias and vdd at the channel tracks'
+# left ends, out and vref at the gm-C stage's right edge.
 namespace eval ::refchan {
     namespace path ::tuvk::lay
     begin refchan
@@ -32,7 +33,7 @@ namespace eval ::refchan {
     # Stubs: CSA's from below, the others' from above. A stub from below and one from above at
     # nearly the same x must not overlap: the lower one's track must lie under the upper one's.
     # Track order: the default order above, changed only as these pairs demand.
-    set pinned {ibias vdd vss}
+    set pinned {ibias vdd}
     set below {}; set above {}
     foreach {inst nets_} {Xcsa {vcas ibias csa_out pbias vdd vss} Xbias {ibias pbias vcas vdd vss} Xgmc {csa_out pbias ibias vdd vss}} {
         foreach net $nets_ {
@@ -85,9 +86,11 @@ namespace eval ::refchan {
         if {$net in $pinned} { pin $net m4 0 [expr {$ty - $h}] 0.5 [expr {$ty + $h}] }
     }
 
-    # in: the CSA's input run reaches the left edge on metal3.
-    lassign [at Xcsa in] layer x y
-    pin in m3 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
+    # in and vss: the CSA's input run and the grounded guard above it (both metal5) reach the left
+    # edge next to XM1: the detector's loop closes there.
+    lassign [at Xcsa in] layer
+    pin in $layer {*}$::refchan_csa::inpin
+    pin vss m5 {*}$::refchan_csa::vsspin
     # out, vref: the gm-C stage's metal4 stubs end on its right edge, the cell's right edge.
     foreach net {out vref} {
         lassign [at Xgmc $net] layer x y

@@ -3,7 +3,10 @@
 # A column of metal3 bus lines on the left (one per net) joins everything. To its right, bottom
 # up: channel T1 (metal4 tracks of the NMOS terminals), the NMOS row (XMB0, XMB1, XMC, each in a
 # ptap ring), the PMOS row (XMP0, XMP1, ntap rings), channel T2 (tracks of the PMOS terminals);
-# the pbias filter cap XCF (bottom plate vdd) sits over this whole MOS block, XCC above it. On top
+# XCC (vcas) right of the PMOS row, over XMC. Above T2 the PMOS gate cap XCFM (gate pbias, S = D =
+# bulk = vdd) folded into rows as wide as the block, in its own n-well and ntap ring (vdd), its gate
+# spine strapped in metal3 and joined to the pbias bus on metal4; the pbias filter cap XCF (bottom
+# plate vdd, which shields XCFM's gate and pbias metal) over it, top edges level. On top
 # a strip holds the two long rppd (XRF, XRV) turned flat, with metal2 lines bringing their right
 # ends back to the bus; the strip is longer than the block, so the parent places refchan_gmc
 # under its right part. The nets the top cell joins (ibias pbias vcas vdd vss) end as metal3
@@ -76,8 +79,8 @@ namespace eval ::refchan_bias {
     set mtop [expr {[dict get $t2 vdd] + 0.25}]
     set mright [tcl::mathfunc::max {*}[lmap a [list $n(XMB0) $n(XMB1) $n(XMC) $pm(XMP0) $pm(XMP1)] {lindex [dict get $a ring] 2}]]
 
-    # XCF over the MOS block, XCC above it; top plates by a TopMetal1 stub to a stack left of
-    # the plate, bottom plates by a via4 in the plate's margin.
+    # Caps: top plates by a TopMetal1 stub to a stack left of the plate, bottom plates by a via4 in
+    # the plate's margin.
     proc cap {inst cx cy top bot} {
         variable body
         set c [device $inst $cx $cy]
@@ -92,18 +95,53 @@ namespace eval ::refchan_bias {
         busvia $bot $by [expr {$x1 + 0.5}]
         return [dict get $c bbox]
     }
-    set hf [expr {([dict get [params XCF] w] * 1e6 + 1.2) / 2}]
+    # XCC right of the PMOS row (clear of XMP1's gate spine, whose pbias riser would otherwise
+    # pass under its vss plate), over XMC, level with the NMOS row's bottom.
     set hc [expr {([dict get [params XCC] w] * 1e6 + 1.2) / 2}]
-    set cx0 [expr {$body + 1.5}]
-    set cf [cap XCF [expr {$cx0 + $hf}] [expr {max($nbase, $mtop - 2 * $hf) + $hf}] pbias vdd]
-    set cc [cap XCC [expr {$cx0 + $hc}] [expr {max([lindex $cf 3], $mtop) + $gap + $hc}] vcas vss]
-    set right [expr {max($mright, [lindex $cf 2], [lindex $cc 2])}]
+    set cc [cap XCC [expr {[lindex [dict get $pm(XMP1) ring] 2] + 0.5 + $hc}] [expr {$nbase + $hc}] vcas vss]
+
+    # XCFM (PMOS gate cap, gate pbias, S = D = bulk = vdd) above the MOS block in its own ntap
+    # ring, folded into rows that fill the block's width; XCF (bottom plate vdd) over it, its top
+    # edge on the ring's, so the gate (and its metal) lies under the vdd plate.
+    set fb [expr {max($mtop, [lindex $cc 3]) + $gap + 0.62}]
+    set fw [expr {max($mright, [lindex $cc 2]) - $body}]
+    set t [device XCFM 0 0 -name XCFM_pitch nf 2 m 1]      ;# finger pitch, from a trial pair
+    set cols [lsort -real [lmap c [concat [dict get $t S] [dict get $t D]] {expr {([lindex $c 0] + [lindex $c 2]) / 2}}]]
+    select cell XCFM_pitch; delete
+    # fingers per row: the block's width less about 5.2 um (spines, ring, its n-well's margin)
+    set per [expr {max(1, int(floor(($fw - 5.2) / ([lindex $cols 1] - [lindex $cols 0]))))}]
+    set p [params XCFM]
+    set nfm [expr {int([getdef $p ng 1]) * int([getdef $p m 1])}]
+    set cm [mosring XCFM ntap $body $fb -rows [expr {($nfm + $per - 1) / $per}] -gate right]
+    set fr [dict get $cm ring]
+    tie $cm S
+    # D spine (metal2) to the ring's left side at its bottom end
+    lassign [dict get $cm D] dx1 dy1 dx2 -
+    set yd [expr {$dy1 + 0.3}]
+    via m1 m2 [expr {[lindex $fr 0] + 0.3}] $yd
+    rect m2 [expr {[lindex $fr 0] + 0.3}] [expr {$yd - 0.15}] $dx2 [expr {$yd + 0.15}]
+    # ring to the vdd bus at mid height
+    set yv [expr {([lindex $fr 1] + [lindex $fr 3]) / 2}]
+    via m1 m4 [expr {[lindex $fr 0] + 0.3}] $yv
+    busvia vdd $yv [expr {[lindex $fr 0] + 0.3}]
+    # gate: a metal3 strap over the G spine, via stacks at every row's gate bar; metal4 from the
+    # strap to the pbias bus on the line of XCF's top plate (under the vdd plate: pbias-vdd only)
+    lassign [dict get $cm G] gx1 gy1 gx2 gy2
+    set gxc [expr {($gx1 + $gx2) / 2}]
+    foreach b [dict get $cm gbars] { via m1 m3 $gxc [expr {([lindex $b 1] + [lindex $b 3]) / 2}] }
+    rect m3 [expr {$gxc - 0.3}] $gy1 [expr {$gxc + 0.3}] $gy2
+    set hf [expr {([dict get [params XCF] w] * 1e6 + 1.2) / 2}]
+    set cf [cap XCF [expr {$body + 1.5 + $hf}] [expr {[lindex $fr 3] - $hf}] pbias vdd]
+    set yg [expr {[lindex $cf 3] - 2.0}]   ;# on the line of XCF's top plate to the bus
+    via m3 m4 $gxc $yg
+    busvia pbias $yg $gxc
+    set right [expr {max($mright, [lindex $cf 2], [lindex $cc 2], [lindex $fr 2] + 0.62)}]
 
     # Strip: XRF and XRV turned flat, left ends at the bus, right ends back by metal2.
     # (the parent may ask for it higher: strip_min, to clear the cell placed under its right part)
     variable strip_min
     if {![info exists strip_min]} { set strip_min 0 }
-    set ys [expr {max([lindex $cc 3] + 2.0, $strip_min + 0.5)}]
+    set ys [expr {max([lindex $cf 3] + 2.0, [lindex $fr 3] + 2.0, $strip_min + 0.5)}]
     set k 0
     foreach {inst left back} {XRF pd pbias XRV vcasr vcas} {
         set y [expr {$ys + $k * 2.6}]

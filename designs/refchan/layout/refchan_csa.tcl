@@ -2,18 +2,28 @@
 # multi-finger devices are folded into rows (kit mosring/mosarray), each in its own tap ring.
 #
 # Left to right along one row of devices: Cf, Rf (upright), XM1 (input, gate spine on the left,
-# inside the closed ptap guard ring), XM2, XM4, XM5 (two rows, as low as XM2 and XM4), XM3 (PMOS
-# load, in an n-well ntap ring). Under the row a channel of metal4 tracks (vss, csa_out, n1).
-# n2 (XM2's drain, XM4's gate, XM3's drain: the high-impedance node) is kept short and low: XM3's
-# drain takes the inner finger columns, joined by vertical metal2 lines through its rows (kit
+# inside the closed ptap guard ring), a source bar, XM2, XM4, XM5 (two rows, as low as XM2 and XM4),
+# XM3 (PMOS load, in an n-well ntap ring). Under the row a channel of metal4 tracks (vss, csa_out,
+# n1). n2 (XM2's drain, XM4's gate, XM3's drain: the high-impedance node) is kept short and low:
+# XM3's drain takes the inner finger columns, joined by vertical metal2 lines through its rows (kit
 # mosarray -dlines, no drain bars across the gates), and one metal4 track just above the rings of
 # XM2, XM4 and XM5 runs from XM2's drain over XM4's gate into XM3, taking each line by a via stack;
 # no other track runs beside it. Above everything the vdd track (XM4's drain to XM3's ring) and
 # metal3 stubs up to the cell's top edge for the nets the top cell joins (vcas, pbias, ibias,
-# csa_out), vdd and vss as straps over XM3's and XM1's source spines. The input net in runs on
-# metal3 from the cell's left edge (the pin) above Cf, Rf and XM1 with stubs down to Cf's bottom
-# plate, Rf's top end and XM1's gate spine, all of it between grounded metal3 guards under a
-# grounded metal4 cover (kit shield), tied to XM1's ring.
+# csa_out, vss), vdd as a strap over XM3's source spine.
+# The input loop (the detector sits between pins in and vss, both on the cell's left edge next to
+# XM1) is kept low-ohmic (about 2 ohm each side in the extraction) without adding metal over XM1's
+# fingers (its drain n1 would pay): XM1's rows are fed from their ends. Gate: each row's gate bar
+# widened upward, the gate spine widened and covered all along by via1..via4 cut arrays into a
+# collector (metal2..metal5) beside it; from the collector a 4 um metal5 run at the height of the
+# middle row goes to the left edge (pin in), with a metal5 stub down to Cf's bottom plate (in) and
+# a metal3 stub from Rf's top end. Source: each row's source bus widened downward and run on in
+# metal1 under the drain spine through the ring to a source bar right of the ring (cut arrays
+# metal1..TopMetal1 all along it); TopMetal1 bands (over the collector, across the top of XM1,
+# across its middle row, down the source bar) join it to the guards. The run and the collector lie
+# between grounded metal5 guards under a grounded TopMetal1 cover (kit shield); the guard above the
+# run, widened to 4 um, carries the vss pin at the left edge, so the detector's ground return runs
+# beside its input. Cf's top plate (csa_out) keeps 1.64 um from the cover.
 namespace eval ::refchan_csa {
     namespace path ::tuvk::lay
     begin refchan_csa
@@ -37,18 +47,30 @@ namespace eval ::refchan_csa {
     set r [device XRf $rx [expr {$ybase + 1.0 + ($ry2 - $ry1) / 2}]]
     set rends [resends $r]
 
-    # XM1 in its guard ring, gate spine on the left.
-    set m1 [mosring XM1 ptap [expr {$rx + 2.0}] $ybase -maxw 30 -gate left]
+    # XM1 in its guard ring, gate spine on the left; rows spaced for the widened gate bars and
+    # source buses.
+    set m1 [mosring XM1 ptap [expr {$rx + 2.0}] $ybase -maxw 30 -gate left -rowgap 0.8]
     lassign [dict get $m1 ring] m1x1 m1y1 m1x2 m1y2
     tie $m1 S
 
-    # Cf beside Rf, its top level with XM1's ring (short stub from the input run).
-    set cfy [expr {$m1y2 - $half}]
+    # The input run (metal5, inw wide) from the left edge to XM1's gate collector at the height of
+    # XM1's middle row of gates (the collector then reaches every row over the shortest length);
+    # its guards (metal5, width sg at spacing ss) and TopMetal1 cover.
+    variable inw 4.0
+    set ss 0.6; set sg 1.0
+    set sgn 4.0           ;# the guard above the run, widened: the detector's ground return (pin vss)
+    lassign [lindex [dict get $m1 gbars] [expr {[llength [dict get $m1 gbars]] / 2}]] - gy1 - gy2
+    set yin [expr {($gy1 + $gy2 + 0.44) / 2}]
+    set runb [expr {$yin - $inw / 2}]
+    set runt [expr {$yin + $inw / 2}]
+    # Cf under the run's lower guard, 3.3 um below the run (its TopMetal1 top plate, csa_out, 1.64
+    # um clear of the run's TopMetal1 cover); a metal5 stub joins its bottom plate (in) to the run.
+    set cfy [expr {$runb - 3.3 - $half}]
     set cf [device XCf $cfx $cfy]
     lassign [dict get $cf bbox] cfx1 cfy1 cfx2 cfy2
 
     # XM2, XM4, XM5 (NMOS) and XM3 (PMOS) to the right, each in its ring.
-    set m2 [mosring XM2 ptap [expr {$m1x2 + $gap}] $ybase -maxw 20 -gate right]
+    set m2 [mosring XM2 ptap [expr {$m1x2 + $gap + 3.0}] $ybase -maxw 20 -gate right]   ;# room for XM1's source bar
     set m4 [mosring XM4 ptap [expr {[lindex [dict get $m2 ring] 2] + $gap}] $ybase -maxw 12 -gate right]
     set m5 [mosring XM5 ptap [expr {[lindex [dict get $m4 ring] 2] + $gap}] $ybase -rows 2 -gate right]
     tie $m5 S
@@ -58,42 +80,88 @@ namespace eval ::refchan_csa {
     tie $m3 S
     set xend [lindex [dict get $m3 ring] 2]
 
-    # Heights: the input run clears XM1's ring, Rf and Cf; n2 runs just above the low rings of
+    # Heights: n2 runs just above the low rings of
     # XM2, XM4, XM5 (across XM3's array), the vdd track clears every ring.
     set rtop [tcl::mathfunc::max {*}[lmap a [list $m1 $m2 $m4 $m5 $m3] {lindex [dict get $a ring] 3}]]
-    set yin [expr {max($m1y2, [lindex [dict get $rends top] 1] + 0.5, $cfy2) + 2.0}]
     set yn2 [expr {[tcl::mathfunc::max {*}[lmap a [list $m2 $m4 $m5] {lindex [dict get $a ring] 3}]] + 1.5}]
     set yvdd [expr {$rtop + 1.5}]
-    set ytop [expr {max($yvdd, $yin + 0.9) + 1.5}]
+    set ptop [expr {max($m1y2 + 2.7, $runt + $ss + $sgn + 0.35)}]   ;# top of XM1's TopMetal1 plate
+    set ytop [expr {max($yvdd + 1.5, $ptop + 0.5)}]
 
-    # --- input net in: run, stubs, shield (guard + cover), then its vias ---
-    set gx [expr {[lindex [dict get $m1 G] 0] + 0.15}]       ;# gate spine centre
-    set gpy [expr {[lindex [dict get $m1 G] 3] - 0.3}]         ;# gate port (top of spine)
+    # --- input net in: XM1's gate feed, collector, run, stubs, shield ---
+    # XM1's rows are fed from their ends, so nothing is added over the fingers (drain n1 keeps its
+    # capacitance): every row's gate bar (metal1, 0.16 um) widened upward to 0.6 um, fed from the
+    # gate spine, which is widened to 0.55 um and carries a via1..via3 cut array all along it into
+    # the collector (metal2..metal4, then via4 into metal5); every row's source bus widened downward
+    # to 0.6 um and run on in metal1 under the drain spine through the ring's right side to a
+    # vertical bar (metal1 from the ring to 1.6 um right of it, cut arrays up to TopMetal1 all along
+    # its outer 1 um, 1.6 um clear of the drain spine) that takes the source current up.
+    lassign [dict get $m1 G] gs1 gsy1 gs2 gsy2
+    set xl [expr {$gs1 + 0.75}]                 ;# the rows' left edge (first column's metal1)
+    set cl [expr {$m1x1 - 0.4}]                 ;# the collector: over the ring's left side ...
+    set cr [expr {$xl - 0.55}]                  ;# ... to the gate spine (clear of the D pads)
+    foreach gb [dict get $m1 gbars] {
+        lassign $gb x1 y1 x2 y2
+        rect m1 $x1 $y1 $x2 [expr {$y2 + 0.44}]
+    }
+    rect m1 [expr {$xl - 1.0}] $gsy1 $gs2 $gsy2
+    viarect m1 m4 [expr {$xl - 1.0}] $gsy1 $cr $gsy2
+    set ylo $gsy1; set yhi $gsy2
+    set sb1 [expr {$m1x2 + 0.6}]                ;# the source bar (metal2 up): 1.6 um from the drain spine
+    set sb2 [expr {$sb1 + 1.0}]
+    foreach sb [dict get $m1 sbars] {
+        lassign $sb x1 y1 x2 y2
+        rect m1 $x1 [expr {$y1 - 0.3}] $m1x2 $y2
+    }
+    rect m1 [expr {$m1x2 - 0.3}] [expr {$m1y1 + 0.05}] $sb2 [expr {$m1y2 - 0.05}]
+    viarect m1 m5 $sb1 [expr {$m1y1 + 0.6}] $sb2 [expr {$m1y2 - 0.6}]
+    viarect m5 m6 $sb1 [expr {$m1y1 + 0.6}] $sb2 [expr {$m1y2 - 0.6}]
+    # Rf's top end: metal3 into the collector
     lassign [dict get $rends top] rtx rty
-    set cvy [expr {$cfy2 - 1.2}]                                ;# Cf bottom-plate stack
-    set h 0.15
-    set shapes [list \
-        [list 0 [expr {$yin - $h}] [expr {$gx + $h}] [expr {$yin + $h}]] \
-        [list [expr {$gx - $h}] $gpy [expr {$gx + $h}] $yin] \
-        [list [expr {$rtx - $h}] $rty [expr {$rtx + $h}] $yin] \
-        [list [expr {$cfx - $h}] $cvy [expr {$cfx + $h}] $yin] \
-        [list [expr {$gx - 0.25}] [expr {$gpy - 0.25}] [expr {$gx + 0.25}] [expr {$gpy + 0.25}]] \
-        [list [expr {$rtx - 0.25}] [expr {$rty - 0.25}] [expr {$rtx + 0.25}] [expr {$rty + 0.25}]] \
-        [list [expr {$cfx - 0.25}] [expr {$cvy - 0.25}] [expr {$cfx + 0.25}] [expr {$cvy + 0.25}]]]
-    set holes [list [list [expr {$cfx - 0.25}] [expr {$cvy - 0.25}] [expr {$cfx + 0.25}] [expr {$cvy + 0.25}]]]
-    shield $shapes 0.4 0.5 $holes [list 0 0 1e3 1e3]
-    # grounded metal3 over the gate spine (metal1, net in) below its port
-    lassign [dict get $m1 G] a b c d
-    rect m3 [expr {$a - 0.1}] [expr {$b + 0.5}] [expr {$c + 0.1}] [expr {$gpy - 0.25 - 0.45}]
-    # guard and cover to XM1's ring (vss) where the gate stub crosses the ring's top side
-    set gy [expr {$yin + $h + 0.4 + 0.25}]
-    foreach x [list 0.6 [expr {$gx + 0.8}]] { via m3 m4 $x $gy }
-    ringvia [dict get $m1 ring] top [expr {$gx + 0.8}]
-    via m3 m4 [expr {$gx + 0.8}] [expr {$m1y2 - 0.3}]
-    # the net's own vias
-    term $m1 G top
     via m2 m3 $rtx $rty
-    via m3 m5 $cfx $cvy
+    rect m3 [expr {$rtx - 0.15}] [expr {$rty - 0.15}] $cl [expr {$rty + 0.15}]
+    set ylo [expr {min($ylo, $rty - 0.15)}]; set yhi [expr {max($yhi, $rty + 0.15)}]
+    # collector: metal2..metal4 over the rows' span, via4 cuts all along it into its metal5, which
+    # runs on up into the run
+    foreach l {m2 m3 m4} { rect $l $cl $ylo $cr $yhi }
+    set shapes [list \
+        [list 0 $runb $cr $runt] \
+        [list $cl $ylo $cr $yhi] \
+        [list [expr {$cfx - 1.0}] [expr {$cfy2 - 0.5}] [expr {$cfx + 1.0}] $yin]]
+    shield $shapes $ss $sg {} [list 0 [expr {$ylo - 2.0}] 1e3 1e3] m5 m6
+    # round Cf: no guard within 0.3 um of its bottom plate (the stub goes on into it), no cover
+    # within 1.64 um of its top plate (csa_out); Cf is a child cell, so only this cell's paint goes
+    unrect m5 [expr {$cfx1 - 0.3}] [expr {$cfy1 - 0.3}] [expr {$cfx2 + 0.3}] [expr {$cfy2 + 0.3}]
+    rect m5 [expr {$cfx - 1.0}] [expr {$cfy2 - 0.5}] [expr {$cfx + 1.0}] [expr {$cfy2 + 0.3}]
+    unrect m6 [expr {$cfx1 - 1.7}] [expr {$cfy1 - 1.7}] [expr {$cfx2 + 1.7}] [expr {$cfy2 + 1.3}]
+    viarect m4 m5 $cl $ylo $cr $yhi   ;# after the shield, whose metal5 erase would take the cuts
+    # TopMetal1 (vss): the cover of the run, a band over the collector and its guards (0.35 um
+    # past them, room for the via5 rows that join the guards to it), one across the top of XM1's
+    # ring and one down the source bar. The guard above the run, widened to sgn from the left edge
+    # to the collector's guard, carries the vss pin at the left edge: the detector's ground return
+    # runs beside the input run into the guards round the collector, through their via5 rows and
+    # the TopMetal1 bands to the source bar. Not lower on purpose: with less than 1 ohm between a
+    # pin and a merged multi-finger terminal, kit/phys/reduce.tcl (rule 6, which takes the tied
+    # node <net>.tK.m for a pin name) drops the pin's name and the pin floats in the netlist.
+    set ctop [expr {$runt + $ss + $sgn}]
+    set cbot [expr {$runb - $ss - $sg}]
+    rect m5 0 [expr {$runt + $ss}] [expr {$cl - $ss}] $ctop
+    rect m6 0 [expr {$cbot - 0.35}] $cl [expr {$ctop + 0.35}]
+    rect m6 [expr {$cl - $ss - $sg - 0.35}] [expr {min($m1y1, $ylo - $ss - $sg - 0.3)}] [expr {$cr + $ss + $sg + 0.35}] $ptop
+    rect m6 [expr {$cl - $ss - $sg - 0.35}] [expr {$m1y2 - 0.3}] [expr {$sb2 + 0.3}] $ptop
+    rect m6 [expr {$sb1 - 0.32}] [expr {$m1y1 + 0.2}] [expr {$sb2 + 0.32}] $ptop
+    # one more TopMetal1 band straight across XM1 at the middle row's source bus, a short way
+    # from the collector's guards to the source bar
+    lassign [lindex [dict get $m1 sbars] [expr {[llength [dict get $m1 sbars]] / 2}]] - by1 - by2
+    rect m6 [expr {$cl - $ss - $sg - 0.35}] [expr {$by1 - 0.3 - 1.0}] $sb2 [expr {$by1 - 0.3 + 0.64}]
+    # via5 rows: the collector's left guard (below and above the run) and right guard, and the
+    # lower guard's piece left of Cf's stub (which would float otherwise)
+    set yS [expr {$cbot + $sg / 2}]; set xL [expr {$cl - $ss - $sg / 2}]; set xR [expr {$cr + $ss + $sg / 2}]
+    set gb [expr {$ylo - $ss - $sg + 0.19}]; set gt [expr {$yhi + $ss + $sg - 0.19}]
+    viarect m5 m6 [expr {$xL - 0.31}] $gb [expr {$xL + 0.31}] [expr {$yS + 0.31}]
+    viarect m5 m6 [expr {$xL - 0.31}] [expr {$runt + $ss + 0.19}] [expr {$xL + 0.31}] $gt
+    viarect m5 m6 [expr {$xR - 0.31}] $gb [expr {$xR + 0.31}] $gt
+    viarect m5 m6 0.5 [expr {$yS - 0.31}] [expr {$cfx - 1.0 - $ss - 0.19}] [expr {$yS + 0.31}]
 
     # --- bottom channel: metal4 tracks, metal3 drops ---
     proc track {net x1 x2} {
@@ -154,12 +222,17 @@ namespace eval ::refchan_csa {
     set pvdd [list [term $m4 D top] [ringvia [dict get $m3 ring] top [expr {([lindex [dict get $m3 ring] 0] + $xend) / 2}]]]
     foreach p $pvdd { at_track $p $yvdd }
     rect m4 [expr {[lindex $pvdd 0 0] - 0.25}] [expr {$yvdd - 0.25}] [expr {[lindex $pvdd end 0] + 0.25}] [expr {$yvdd + 0.25}]
-    # Supplies of the two big currents (XM3's load current, XM1's source current): metal3 straps
-    # over their source spines straight up to the top edge, where the top cell's wide supply
-    # tracks take them; the vdd track joins XM3's strap on its way.
+    # XM3's load current: a metal3 strap over its source spine straight up to the top edge, where
+    # the top cell's wide vdd track takes it; the vdd track joins the strap on its way.
     set svdd [strap $m3 $ytop]
     via m3 m4 [lindex $svdd 0] $yvdd
-    set svss [strap $m1 $ytop]
+    # vss for the top cell's channel track (the other blocks' return): a cut array from the
+    # TopMetal1 band across XM1's top down to metal3 above XM1's source spine, metal3 on up to the
+    # top edge
+    set svx [expr {([lindex [dict get $m1 S] 0] + [lindex [dict get $m1 S] 2]) / 2}]
+    viarect m3 m6 [expr {$svx - 1.0}] [expr {$m1y2 + 0.3}] [expr {$svx + 1.0}] [expr {$m1y2 + 2.3}]
+    rect m3 [expr {$svx - 0.3}] [expr {$m1y2 + 0.3}] [expr {$svx + 0.3}] $ytop
+    set svss [list $svx $ytop]
     # stubs to the top edge: conn points for the top cell
     set stubs [list vcas [term $m2 G top] ibias [term $m5 G top] csa_out [term $m5 D top] \
                    pbias [term $m3 G top]]
@@ -169,6 +242,10 @@ namespace eval ::refchan_csa {
     }
     conn vdd m3 [lindex $svdd 0] $ytop
     conn vss m3 [lindex $svss 0] $ytop
-    conn in m3 0 $yin
+    conn in m5 0 $yin
+    # pins (labelled by the top cell): in on the run's end, vss on the widened guard above it,
+    # both at x = 0
+    variable inpin [list 0 $runb 0.5 $runt]
+    variable vsspin [list 0 [expr {$runt + $ss}] 0.5 $ctop]
     variable bbox [list 0 0 $xend $ytop]
 }

@@ -8,19 +8,28 @@
 # terminals and of the matched pair, refchan_gmc_pair, which sits above T2) with Rs and RL beside
 # the pair. The caps sit over the MOS rows to save area: Cc on the left over XMA4, XMTP and XMAT,
 # Cs on the right over XMA3, XMTN and XMP.
-# g (Cc's bottom plate, metal5, the integrating node: high impedance) is kept short and away from
-# out and the other moving nets: XMA4's drain (outer right spine) and XM6's gate (outer left
-# spine) meet across the ring gap by a metal3 link that takes Cc's plate by a via stack at the
-# plate's right margin; from XM6's gate a single metal3 riser goes straight up through the gap
-# in the PMOS row and across T2 into the pair's g line (its outermost one). Nothing of out lies
-# under Cc; no track runs beside g (the riser only crosses the csa_out join and three T2 tracks).
+# g (Cc's top plate, TopMetal1, the integrating node: high impedance; the bottom plate, metal5,
+# is csa_out, so its parasitic to the substrate loads the CSA's follower, not g) is kept short
+# and away from out and the other moving nets: XMA4's drain (outer right spine) and XM6's gate
+# (outer left spine) meet across the ring gap by a metal3 link that runs on past XM6's gate spine
+# to a via stack up to a TopMetal1 stub from Cc's top plate; from XM6's gate a single metal3
+# riser goes straight up through the gap in the PMOS row and across T2 into the pair's g line
+# (its outermost one). Nothing of out lies under Cc; no track runs beside g (the riser only
+# crosses the csa_out join, three T2 tracks and the da line).
+# da (the mirror node: XMA3's drain and gate, XMA4's gate, XMA1's drains) touches no channel
+# track and no bus line: coupled to vdd, s6 or tail it costs PSRR. The three gate/drain spines'
+# top ends rise in metal2 to one metal2 line in the gap between the NMOS and the PMOS row,
+# shielded by vss (a metal1 strip under it joined to XM6's ring, a metal2 guard between it and the
+# PMOS rings, a metal3 cover over both and over XMA4's riser under Cc; all cut round g's riser);
+# one metal3 riser from that line straight up, clear of the PMOS rings, across T2 into the pair's
+# da line, which runs between a vss line and vref inside the pair (see refchan_gmc_pair).
 namespace eval ::refchan_gmc {
     namespace path ::tuvk::lay
     begin refchan_gmc
 
     variable gap 1.5
-    variable t1 {vss 1.0 out 2.0 pt 3.0 ibias 4.0 s6 5.0 da 6.0}
-    variable order {csa_out pbias ibias vdd vss out vref s6 da pt tail}
+    variable t1 {vss 1.0 out 2.0 pt 3.0 ibias 4.0 s6 5.0}
+    variable order {csa_out pbias ibias vdd vss out vref s6 pt tail}
     variable bus [dict create]   ;# net -> x, set once the devices are placed
     variable reach [dict create] ;# net -> heights where something joins its bus line
     variable pend {}             ;# metal4 joins waiting for the bus x: {net y x}
@@ -39,14 +48,14 @@ namespace eval ::refchan_gmc {
 
     # NMOS row: XMA4 and XM6 gate-left so that XMA4's drain and XM6's gate (both g) face each
     # other across one ring gap.
-    set nbase 8.5   ;# T1 2.5 um clear of Cc's bottom edge (the plate's fringe)
+    set nbase [expr {[tcl::mathfunc::max {*}[dict values $t1]] + 2.5}]   ;# T1 2.5 um clear of Cc's bottom edge (the plate's fringe)
     set x 0.0
     foreach {i side} {XMA4 left XM6 left XMA3 right XMTN right} {
         set a($i) [mosring $i ptap $x $nbase -maxw 14 -gate $side]
         set x [expr {[lindex [dict get $a($i) ring] 2] + $gap}]
     }
     foreach i {XMTN XMA3 XMA4} { tie $a($i) S }
-    foreach {i t net} {XMTN D pt XMTN G ibias XM6 D out XM6 S s6 XMA3 D da XMA3 G da XMA4 G da} {
+    foreach {i t net} {XMTN D pt XMTN G ibias XM6 D out XM6 S s6} {
         tobus [term $a($i) $t bottom] [dict get $t1 $net] $net
     }
     foreach i {XMTN XM6 XMA3 XMA4} {
@@ -59,20 +68,49 @@ namespace eval ::refchan_gmc {
     rect m3 [expr {[lindex $gd 0] - 0.15}] [expr {[lindex $gd 1] - 0.15}] [expr {[lindex $gg 0] + 0.15}] [expr {[lindex $gg 1] + 0.15}]
     set ntop [tcl::mathfunc::max {*}[lmap i {XMTN XM6 XMA3 XMA4} {lindex [dict get $a($i) ring] 3}]]
     set nright [expr {$x - $gap}]
+    # da: XMA4's gate, XMA3's gate and drain (spines' top ends) rise in metal2 to one metal2 line in
+    # the gap between the NMOS and the PMOS row, 0.3 um above the rings' top (XM6's, the tallest),
+    # the PMOS rings (vdd) 1.5 um away; the riser to the pair leaves it at xda (below).
+    set ydl [expr {$ntop + 0.45}]
+    set dxs {}
+    foreach {i t} {XMA4 G XMA3 G XMA3 D} {
+        lassign [dict get $a($i) $t] x1 - x2 y2
+        set xc [expr {($x1 + $x2) / 2}]
+        if {$t eq "G"} { via m1 m2 $xc [expr {$y2 - 0.3}] }
+        rect m2 $x1 [expr {$y2 - 0.3}] $x2 $ydl
+        lappend dxs $xc
+    }
+    set dl1 [expr {[tcl::mathfunc::min {*}$dxs] - 0.15}]
+    set dl2 [expr {[tcl::mathfunc::max {*}$dxs] + 0.15}]
+    rect m2 $dl1 [expr {$ydl - 0.15}] $dl2 [expr {$ydl + 0.15}]
+    # Shield (vss): a metal1 strip under the line, a metal2 guard line between it and the PMOS
+    # rings, a metal3 cover over both (and over XMA4's riser, which lies under Cc), joined by via
+    # stacks on the guard; strip, guard and cover stop 1.5 um short of g's riser, which crosses the
+    # line, and the cover 0.45 um short of da's riser to the pair (drawn with it, below). Right of
+    # g's riser the strip joins XM6's ring; left of it the cover takes a stack to XMA4's ring.
+    set sy1 [expr {$ntop - 0.3}]; set sy2 [expr {$ntop + 1.45}]; set ygd [expr {$ntop + 1.2}]
+    set gx0 [lindex $gg 0]
+    rect m1 [expr {$dl1 - 0.15}] $sy1 [expr {$gx0 - 1.5}] $sy2
+    rect m1 [expr {$gx0 + 1.5}] $sy1 [expr {$dl2 + 0.15}] $sy2
+    rect m2 [expr {$dl1 - 0.15}] [expr {$ygd - 0.15}] [expr {$gx0 - 1.5}] [expr {$ygd + 0.15}]
+    rect m2 [expr {$gx0 + 1.5}] [expr {$ygd - 0.15}] [expr {$dl2 + 0.15}] [expr {$ygd + 0.15}]
 
     # Caps: TopMetal1 stub from the top plate to a stack right of it (height sy above the cap's
-    # bottom), joined to the bus on metal4; the bottom plate by a via4 in the plate's right margin
-    # to the bus, unless bot is "" (the caller joins it).
-    proc cap {inst cx cy top bot sy} {
+    # bottom), joined to the bus on metal4, unless top is "" (the caller joins it); the bottom plate
+    # by a via4 in the plate's right margin (height by above the cap's bottom) to the bus, unless
+    # bot is "".
+    proc cap {inst cx cy top bot sy {by 2.0}} {
         set c [device $inst $cx $cy]
         lassign [dict get $c bbox] x1 y1 x2 y2
-        set sx [expr {$x2 + 1.5}]
-        set sy [expr {$y1 + $sy}]
-        via m4 m6 $sx $sy
-        rect m6 [expr {$x2 - 3.0}] [expr {$sy - 0.82}] [expr {$sx + 0.82}] [expr {$sy + 0.82}]
-        busvia $top $sy $sx
+        if {$top ne ""} {
+            set sx [expr {$x2 + 1.5}]
+            set sy [expr {$y1 + $sy}]
+            via m4 m6 $sx $sy
+            rect m6 [expr {$x2 - 3.0}] [expr {$sy - 0.82}] [expr {$sx + 0.82}] [expr {$sy + 0.82}]
+            busvia $top $sy $sx
+        }
         if {$bot ne ""} {
-            set by [expr {$y1 + 2.0}]
+            set by [expr {$y1 + $by}]
             via m4 m5 [expr {$x2 - 0.5}] $by
             busvia $bot $by [expr {$x2 - 0.5}]
         }
@@ -81,11 +119,18 @@ namespace eval ::refchan_gmc {
     set hc [expr {([dict get [params XCc] w] * 1e6 + 1.2) / 2}]
     set hs [expr {([dict get [params XCs] w] * 1e6 + 1.2) / 2}]
     # Cc at the cell's left edge, level with the NMOS row's bottom, its right edge short of XM6's
-    # gate spine; its top-plate stack and metal4 join lie above Cs's (6 um up, Cs's at 2 and 4).
+    # gate spine. Top plate g: a TopMetal1 stub from the plate's lower right corner to a via stack
+    # (metal3 -> TopMetal1) 1.5 um right of the cap, on the g link (extended to it). Bottom plate
+    # csa_out: a via4 in the plate's right margin 6 um up, its metal4 join to the bus above Cs's
+    # (Cs's at 2 and 4 um up).
     set gx [lindex $gg 0]
     if {2 * $hc > $gx - 0.15} { error "refchan_gmc: Cc ([expr {2 * $hc}] um) reaches XM6's gate spine" }
-    set cc [cap XCc $hc [expr {$nbase + $hc}] csa_out "" 6.0]
-    via m3 m5 [expr {[lindex $cc 2] - 0.5}] [lindex $gd 1]
+    set cc [cap XCc $hc [expr {$nbase + $hc}] "" csa_out 0 6.0]
+    set ctx [expr {[lindex $cc 2] + 1.5}]
+    set cty [lindex $gd 1]
+    via m3 m6 $ctx $cty
+    rect m6 [expr {[lindex $cc 2] - 3.0}] [expr {$cty - 0.82}] [expr {$ctx + 0.82}] [expr {$cty + 0.82}]
+    rect m3 [lindex $gd 0] [expr {$cty - 0.15}] [expr {$ctx + 0.15}] [expr {$cty + 0.15}]
     # Cs over the right end of the NMOS and PMOS rows, level with the NMOS row's bottom
     set cs [cap XCs [expr {$nright - $hs}] [expr {$nbase + $hs}] s6 vss 4.0]
 
@@ -93,7 +138,7 @@ namespace eval ::refchan_gmc {
     # pair's join lines above, clear of Cc.
     set x 0.0
     foreach {i w} {XMTP 22 XMAT 22 XMP 36} {
-        if {$i eq "XMP"} { set x [expr {max($x, $gx + 5.0, [lindex $cc 2] + 1.0)}] }   ;# drain stub clear of the pair's lines
+        if {$i eq "XMP"} { set x [expr {max($x, $gx + 7.5, [lindex $cc 2] + 1.0)}] }   ;# ring clear of the pair's lines (da's riser)
         set a($i) [mosring $i ntap $x [expr {$ntop + $gap + 0.6}] -maxw $w -gate right]
         tie $a($i) S
         set x [expr {[lindex [dict get $a($i) ring] 2] + $gap + 0.6}]
@@ -101,7 +146,7 @@ namespace eval ::refchan_gmc {
     set ptop [tcl::mathfunc::max {*}[lmap i {XMP XMTP XMAT} {lindex [dict get $a($i) ring] 3}]]
     set t2 [dict create]
     set k 0
-    foreach net {out pbias pt tail vdd da vref} { dict set t2 $net [expr {$ptop + 1.6 + 1.0 * $k}]; incr k }
+    foreach net {out pbias pt tail vdd vref vss} { dict set t2 $net [expr {$ptop + 1.6 + 1.0 * $k}]; incr k }
     foreach {i t net} {XMP D out XMP G pbias XMTP D pt XMTP G pt XMAT D tail XMAT G pt} {
         tobus [term $a($i) $t top] [dict get $t2 $net] $net
     }
@@ -109,17 +154,40 @@ namespace eval ::refchan_gmc {
         set ring [dict get $a($i) ring]
         tobus [ringvia $ring top [expr {([lindex $ring 0] + [lindex $ring 2]) / 2}]] [dict get $t2 vdd] vdd
     }
-    set t2top [expr {[dict get $t2 vref] + 1.0}]
+    set t2top [expr {[tcl::mathfunc::max {*}[dict values $t2]] + 1.0}]
 
     # The matched pair above T2, its g line straight above XM6's gate spine; its other conns
     # (bottom edge) down to the tracks, g by the riser.
     set py [expr {$t2top + 0.5}]
     draw refchan_gmc_pair
     set pb [place refchan_gmc_pair Xpair [expr {$gx - [lindex [dict get $::tuvk::lay::conns refchan_gmc_pair g] 1]}] $py]
-    foreach net {tail da out vref vdd} {
+    foreach net {tail out vref vdd vss} {
         tobus [lrange [at Xpair $net] 1 2] [dict get $t2 $net] $net
     }
     rect m3 [expr {$gx - 0.15}] [lindex $gg 1] [expr {$gx + 0.15}] [lindex [at Xpair g] 2]
+    # da: a metal3 riser from the pair's da line straight down across T2 and the PMOS row's gap
+    # (XMP's ring starts 7.5 um right of g's riser, 3 um right of this one) to the da line
+    lassign [at Xpair da] - xda yda
+    if {$xda < [tcl::mathfunc::min {*}$dxs] || $xda > [tcl::mathfunc::max {*}$dxs]} { error "refchan_gmc: da riser misses the da line" }
+    via m2 m3 $xda $ydl
+    rect m3 [expr {$xda - 0.15}] $ydl [expr {$xda + 0.15}] $yda
+    set cx1 [expr {$dl1 - 0.3}]; set cx2 [expr {$dl2 + 0.3}]
+    set cuts [lsort -real -index 0 [list [list [expr {$gx - 1.5}] [expr {$gx + 1.5}]] [list [expr {$xda - 0.6}] [expr {$xda + 0.6}]]]]
+    set c0 $cx1
+    foreach cut [concat $cuts [list [list $cx2 $cx2]]] {
+        lassign $cut ca cb
+        if {$ca - $c0 > 0.5} {
+            rect m3 $c0 [expr {$sy1 - 0.05}] $ca $sy2
+            # ties: metal1 -> metal3 stacks on the guard, about every 8 um
+            set n [expr {max(1, int(($ca - $c0) / 8.0))}]
+            for {set k 0} {$k < $n} {incr k} { via m1 m3 [expr {$c0 + ($ca - $c0) * ($k + 0.5) / $n}] $ygd }
+        }
+        set c0 $cb
+    }
+    lassign [dict get $a(XMA4) G] x1 - x2 -
+    set ry2 [lindex [dict get $a(XMA4) ring] 3]
+    rect m3 [expr {$x1 - 0.45}] [expr {$ry2 - 0.6}] [expr {$x2 + 1.25}] $sy2
+    via m1 m3 [expr {$x2 + 0.9}] [expr {$ry2 - 0.3}]   ;# the part left of g's riser: tied to XMA4's ring
     lassign $pb - - pairx2 pairy2
 
     # Rs and RL upright, one above the other right of the pair (so each end's metal4 join to the

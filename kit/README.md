@@ -12,7 +12,7 @@ Entry point: `tclsh kit/tuvk.tcl <command> -design designs/<name> ?options?`
 
 | file | what it holds |
 |---|---|
-| `design.tcl` | a Tcl dict (lines starting `#` are comments): `top` (the subcircuit the benches instantiate), `pins` (its ordered pin list), `netlist` (schematic SPICE files relative to the design folder, in include order), `views` (extra views, e.g. `extracted pex/refchan.spice`, a path relative to `build/<name>/`). The kit checks that each view's netlist defines `.subckt <top>` with exactly `pins`. |
+| `design.tcl` | a Tcl dict (lines starting `#` are comments): `top` (the subcircuit the benches instantiate), `pins` (its ordered pin list), `netlist` (schematic SPICE files relative to the design folder, in include order), `views` (extra views, e.g. `extracted pex/refchan.spice`, a path relative to `build/<name>/`). Optional `nodeset` (bench node → volts, e.g. `{in 0.68 out 1.5}`): written into every deck as `.nodeset`, where ngspice's operating-point search starts (it changes no solution, it keeps ngspice off a diverged one). The kit checks that each view's netlist defines `.subckt <top>` with exactly `pins`. |
 | `spec.tsv` | the specification table (format below) |
 | `corners.tsv` | the corner list (format below) |
 | `*.spice` | the blocks, as `.subckt`s of process-kit devices only |
