@@ -5,7 +5,7 @@
 * and the feedback Rf (rppd) || Cf (cap_cmim) from that output to the input.
 .subckt refchan_csa in csa_out pbias vcas ibias vdd vss
 XM1 n1 in vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=96
-XM2 n2 vcas n1 vss sg13_hv_nmos w=10u l=0.45u ng=1 m=16
+XM2 n2 vcas n1 vss sg13_hv_nmos w=10u l=0.45u ng=1 m=12
 XM3 n2 pbias vdd vdd sg13_hv_pmos w=1u l=4u ng=1 m=100
 XM4 vdd n2 csa_out vss sg13_hv_nmos w=10u l=0.45u ng=1 m=8
 XM5 csa_out ibias vss vss sg13_hv_nmos w=4u l=2u ng=1 m=10

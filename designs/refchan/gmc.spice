@@ -19,9 +19,10 @@ XM6 out g s6 vss sg13_hv_nmos w=10u l=0.45u ng=1 m=4
 XRs s6 vss vss rppd w=0.5u l=5u b=0 m=1
 XCs s6 vss cap_cmim w=26u l=26u m=1
 XMP out pbias vdd vdd sg13_hv_pmos w=1u l=4u ng=1 m=20
-XRL out vref vss rppd w=0.5u l=6u b=0 m=1
-* transconductor tail: 1 uA mirrored from ibias, turned into a PMOS source
-XMTN pt ibias vss vss sg13_hv_nmos w=2.4u l=4u ng=1 m=1
+XRL out vref vss rppd w=0.5u l=7.5u b=0 m=1
+* transconductor tail: 2.8 uA mirrored from ibias (2.2/4 against 4/2), turned into a
+* PMOS source; with RL it sets the high-pass corner (1.07 MHz at ss extracted)
+XMTN pt ibias vss vss sg13_hv_nmos w=2.2u l=4u ng=1 m=1
 XMTP pt pt vdd vdd sg13_hv_pmos w=2u l=4u ng=1 m=1
 XMAT tail pt vdd vdd sg13_hv_pmos w=2u l=4u ng=1 m=1
 * the matched pair (common centroid in layout): XMA1 senses out, XMA2 vref

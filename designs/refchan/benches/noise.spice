@@ -1,16 +1,22 @@
-refchan bench: output noise
+refchan bench: output noise and its equivalent noise charge
 * .noise at out referred to the sensor current source, integrated over
 * 1 kHz - 10 GHz: the band holds everything the channel passes (its
-* high-pass corner is near 1 MHz and its low-pass near 300 MHz), so the
-* figure is the rms a discriminator at out sees. Writes onoise.txt (the
-* output noise density) for the datasheet. Probes only the pins, so the
-* schematic and extracted views run the same deck.
-* @measures vnoise_rms
+* high-pass corner is near 1 MHz and its low-pass near 300 MHz; above
+* 1 GHz lies 1 % of the power), so vnoise_rms is the rms a discriminator
+* at out sees. enc = vnoise_rms / gain_q, the noise in charge at the
+* sensor, where gain_q is the peak charge gain of the same corner and view
+* (9 fC, the gain bench's triangular pulse, its edge at 10 ps steps): the
+* figure the spec row judges (spec.tsv gives the reason). Writes
+* onoise.txt (the output noise density) for the datasheet. Probes only the
+* pins, so the schematic and extracted views run the same deck.
+* @measures enc vnoise_rms gain_q
+.param q=9f t0=20n tc=1.2n
 Vdd vdd 0 {vdd}
 Vref vref 0 1.5
 Ib 0 ib 10u
 Cd in 0 6p
 Iin in 0 dc 0 ac 1
+Iq in 0 pwl(0 0 {t0} 0 {t0+450p} {2*q/tc} {t0+tc} 0)
 Xch in out vref ib vdd 0 refchan
 Cdisc out 0 50f
 .control
@@ -19,6 +25,14 @@ noise v(out) Iin dec 20 1k 10g
 setplot noise1
 wrdata onoise.txt onoise_spectrum
 setplot noise2
-let vnoise_rms = onoise_total
+let vn = onoise_total
+set vn_s = $&vn
+tran 10p 60n
+meas tran vb find v(out) at=19n
+let dev = vb - v(out)
+meas tran amp max dev from=19n to=60n
+let gain_q = amp/9e-15
+let vnoise_rms = $vn_s
+let enc = vnoise_rms/gain_q
 .endc
 .end

@@ -67,18 +67,31 @@ namespace eval ::refchan {
     foreach s [concat $below $above] {
         lassign $s net x y
         set ty [dict get $tracks $net]
-        set h [expr {([tw $net] - 0.5) / 2}]   ;# a supply stub lands on its wide track with a cut array
         rect m3 [expr {$x - 0.15}] [expr {min($y, $ty)}] [expr {$x + 0.15}] [expr {max($y, $ty)}]
-        if {$h > 0} { viarect m3 m4 [expr {$x - 0.3}] [expr {$ty - $h}] [expr {$x + 0.3}] [expr {$ty + $h}] } else { via m3 m4 $x $ty }
         dict lappend span $net $x
     }
     dict for {net xs} $span {
         set ty [dict get $tracks $net]
-        # two stubs of one net side by side (one from below, one from above): one metal3 pad
-        # over both at the track, so no metal3 gap under the spacing rule is left between them
+        set h [expr {([tw $net] - 0.5) / 2}]   ;# a supply stub lands on its wide track with a cut array
+        # Stubs of one net less than 1 um apart (one from below, one from above) form a cluster:
+        # one metal3 pad over all of them at the track, so no metal3 gap under the spacing rule is
+        # left between them, and one via3 (or cut array) for the cluster, so that no two cuts sit
+        # closer than the via3 spacing rule.
         set xs [lsort -real $xs]
-        foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
-            if {$xb - $xa < 1.0} { rect m3 [expr {$xa - 0.3}] [expr {$ty - 0.25}] [expr {$xb + 0.3}] [expr {$ty + 0.25}] }
+        set clusters {}; set cl {}
+        foreach x $xs {
+            if {[llength $cl] && $x - [lindex $cl end] >= 1.0} { lappend clusters $cl; set cl {} }
+            lappend cl $x
+        }
+        lappend clusters $cl
+        foreach cl $clusters {
+            set xa [lindex $cl 0]; set xb [lindex $cl end]
+            if {$xb > $xa} { rect m3 [expr {$xa - 0.3}] [expr {$ty - 0.25}] [expr {$xb + 0.3}] [expr {$ty + 0.25}] }
+            if {$h > 0} {
+                viarect m3 m4 [expr {$xa - 0.3}] [expr {$ty - $h}] [expr {$xb + 0.3}] [expr {$ty + $h}]
+            } else {
+                via m3 m4 [expr {($xa + $xb) / 2}] $ty
+            }
         }
         set h [expr {[tw $net] / 2}]
         set lo [expr {$net in $pinned ? 0 : [tcl::mathfunc::min {*}$xs] - 0.3}]

@@ -1,13 +1,19 @@
 # refchan_gmc: the gm-C stage (subckt refchan_gmc). Sizes come from the netlist.
 #
-# A column of metal3 bus lines on the right (one per net) joins everything except g; out and vref
-# leave it on metal4 to the cell's right edge, the nets the top cell joins from below (csa_out
+# A column of metal3 bus lines on the right (one per net) joins everything except g and out; vref
+# leaves it on metal4 to the cell's right edge, the nets the top cell joins from below (csa_out
 # pbias ibias vdd vss) end as metal3 stubs on the bottom edge (y = 0). Left of the bus, bottom up:
 # channel T1 (metal4 tracks of the NMOS terminals), the NMOS row (XMA4, XM6, XMA3, XMTN, ptap
 # rings), the PMOS row (XMTP, XMAT, a gap, XMP, ntap rings), channel T2 (tracks of the PMOS
 # terminals and of the matched pair, refchan_gmc_pair, which sits above T2) with Rs and RL beside
 # the pair. The caps sit over the MOS rows to save area: Cc on the left over XMA4, XMTP and XMAT,
 # Cs on the right over XMA3, XMTN and XMP.
+# out (the channel's output: every fF on it slows the channel) is joined locally, with no T1
+# track and no bus line: XM6's drain (its spine's top end) to XMP's (its spine's bottom end) by a
+# short metal4 jumper over the da shield's cover; XMP's drain (top end) on a short T2 track left
+# to the pair's out line (metal3), which runs on up past the pair's top to out's metal4 top line;
+# that line runs over the pair's top edge to the cell's right edge (the pin, above vref's), and
+# RL's top end rises to it in metal3.
 # g (Cc's top plate, TopMetal1, the integrating node: high impedance; the bottom plate, metal5,
 # is csa_out, so its parasitic to the substrate loads the CSA's follower, not g) is kept short
 # and away from out and the other moving nets: XMA4's drain (outer right spine) and XM6's gate
@@ -28,8 +34,8 @@ namespace eval ::refchan_gmc {
     begin refchan_gmc
 
     variable gap 1.5
-    variable t1 {vss 1.0 out 2.0 pt 3.0 ibias 4.0 s6 5.0}
-    variable order {csa_out pbias ibias vdd vss out vref s6 pt tail}
+    variable t1 {vss 1.0 pt 2.0 ibias 3.0 s6 4.0}
+    variable order {csa_out pbias ibias vdd vss vref s6 pt tail}
     variable bus [dict create]   ;# net -> x, set once the devices are placed
     variable reach [dict create] ;# net -> heights where something joins its bus line
     variable pend {}             ;# metal4 joins waiting for the bus x: {net y x}
@@ -55,7 +61,7 @@ namespace eval ::refchan_gmc {
         set x [expr {[lindex [dict get $a($i) ring] 2] + $gap}]
     }
     foreach i {XMTN XMA3 XMA4} { tie $a($i) S }
-    foreach {i t net} {XMTN D pt XMTN G ibias XM6 D out XM6 S s6} {
+    foreach {i t net} {XMTN D pt XMTN G ibias XM6 S s6} {
         tobus [term $a($i) $t bottom] [dict get $t1 $net] $net
     }
     foreach i {XMTN XM6 XMA3 XMA4} {
@@ -147,9 +153,23 @@ namespace eval ::refchan_gmc {
     set t2 [dict create]
     set k 0
     foreach net {out pbias pt tail vdd vref vss} { dict set t2 $net [expr {$ptop + 1.6 + 1.0 * $k}]; incr k }
-    foreach {i t net} {XMP D out XMP G pbias XMTP D pt XMTP G pt XMAT D tail XMAT G pt} {
+    foreach {i t net} {XMP G pbias XMTP D pt XMTP G pt XMAT D tail XMAT G pt} {
         tobus [term $a($i) $t top] [dict get $t2 $net] $net
     }
+    # out (see the header): XM6's drain (its spine's top end) joins XMP's (its spine's bottom end)
+    # by a metal4 jumper, first straight up over the shield's cover (which screens it from the da
+    # line), then across into XMP's ring; XMP's drain (top end) to out's T2 track, which only runs
+    # left to the pair's out line.
+    set p6 [term $a(XM6) D top]
+    set pp [term $a(XMP) D bottom]
+    foreach p [list $p6 $pp] { via m3 m4 {*}$p }
+    lassign $p6 x6 y6; lassign $pp xp yp
+    rect m4 [expr {$x6 - 0.25}] [expr {$y6 - 0.25}] [expr {$x6 + 0.25}] [expr {$yp + 0.25}]
+    rect m4 [expr {min($x6, $xp) - 0.25}] [expr {$yp - 0.25}] [expr {max($x6, $xp) + 0.25}] [expr {$yp + 0.25}]
+    set pd [term $a(XMP) D top]
+    set yo2 [dict get $t2 out]
+    rect m3 [expr {[lindex $pd 0] - 0.15}] [lindex $pd 1] [expr {[lindex $pd 0] + 0.15}] $yo2
+    via m3 m4 [lindex $pd 0] $yo2
     foreach i {XMP XMTP XMAT} {
         set ring [dict get $a($i) ring]
         tobus [ringvia $ring top [expr {([lindex $ring 0] + [lindex $ring 2]) / 2}]] [dict get $t2 vdd] vdd
@@ -161,9 +181,13 @@ namespace eval ::refchan_gmc {
     set py [expr {$t2top + 0.5}]
     draw refchan_gmc_pair
     set pb [place refchan_gmc_pair Xpair [expr {$gx - [lindex [dict get $::tuvk::lay::conns refchan_gmc_pair g] 1]}] $py]
-    foreach net {tail out vref vdd vss} {
+    foreach net {tail vref vdd vss} {
         tobus [lrange [at Xpair $net] 1 2] [dict get $t2 $net] $net
     }
+    lassign [at Xpair out] - xo ypo
+    rect m3 [expr {$xo - 0.15}] $yo2 [expr {$xo + 0.15}] $ypo
+    via m3 m4 $xo $yo2
+    rect m4 [expr {min($xo, [lindex $pd 0]) - 0.25}] [expr {$yo2 - 0.25}] [expr {max($xo, [lindex $pd 0]) + 0.25}] [expr {$yo2 + 0.25}]
     rect m3 [expr {$gx - 0.15}] [lindex $gg 1] [expr {$gx + 0.15}] [lindex [at Xpair g] 2]
     # da: a metal3 riser from the pair's da line straight down across T2 and the PMOS row's gap
     # (XMP's ring starts 7.5 um right of g's riser, 3 um right of this one) to the da line
@@ -194,6 +218,7 @@ namespace eval ::refchan_gmc {
     # bus passes no other resistor end).
     set rx [expr {$pairx2 + 1.5}]
     set ry [expr {$py + 1.0}]
+    set rltop {}
     foreach {inst lo hi} {XRs vss s6 XRL vref out} {
         set r [device $inst $rx 0]
         lassign [dict get $r bbox] - ry1 - ry2
@@ -202,6 +227,7 @@ namespace eval ::refchan_gmc {
         set e [resends $r]
         foreach {k net} [list bot $lo top $hi] {
             lassign [dict get $e $k] ex ey
+            if {$net eq "out"} { set rltop [list $ex $ey]; continue }   ;# joined to out's top line below
             via m2 m4 $ex $ey
             busvia $net $ey $ex
         }
@@ -221,14 +247,27 @@ namespace eval ::refchan_gmc {
         dict lappend reach $net $y
     }
     set celltop [expr {max($pairy2, [lindex $cc 3]) + 0.5}]
+    # out: the pair's out line (metal3) runs on up to out's top line (metal4), which goes right
+    # over the pair's top edge, past the bus (no bus line for out) to the cell's right edge;
+    # RL's top end rises to it in metal3.
+    set yo [expr {$celltop - 1.0}]
+    lassign $rltop ex ey
+    if {$ey > $yo - 1.0} { error "refchan_gmc: RL's top end reaches out's top line" }
+    rect m3 [expr {$xo - 0.15}] $ypo [expr {$xo + 0.15}] $yo
+    via m3 m4 $xo $yo
+    via m2 m3 $ex $ey
+    rect m3 [expr {$ex - 0.15}] $ey [expr {$ex + 0.15}] $yo
+    via m3 m4 $ex $yo
+    rect m4 [expr {$xo - 0.25}] [expr {$yo - 0.25}] $right [expr {$yo + 0.25}]
+    conn out m4 $right $yo
     foreach net $order {
         set b [dict get $bus $net]
         set ys [dict get $reach $net]
         set lo [expr {$net in {csa_out pbias ibias vdd vss} ? 0 : [tcl::mathfunc::min {*}$ys] - 0.25}]
         set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
-        if {$net in {out vref}} {
-            # to the right edge on metal4 above everything else on the bus
-            set y [expr {$celltop - 1.0 - ($net eq "out" ? 0 : 1.2)}]
+        if {$net eq "vref"} {
+            # to the right edge on metal4 above everything else on the bus, under out's top line
+            set y [expr {$celltop - 2.2}]
             set hi [expr {max($hi, $y + 0.25)}]
             via m3 m4 $b $y
             rect m4 [expr {$b - 0.25}] [expr {$y - 0.25}] $right [expr {$y + 0.25}]
