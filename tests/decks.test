@@ -92,3 +92,10 @@ tcltest::test mc-2 {fixed seeds: the same run repeats exactly (also with another
     set c [::tt::chunk_values nmosamp mc mc vout]
     list [expr {$a eq $b}] [expr {$a ne $c}] [expr {[lindex $c 0] eq [lindex $a 1]}]
 } -result {1 1 1}
+
+tcltest::test deck-nodeset-1 {design.tcl's nodeset is in every deck as one .nodeset line before the control block} -body {
+    set r [::tt::tuvk decks -design [::tt::design nmosamp] -corners tt -rows current]
+    set text [::tt::slurp [lindex [split [dict get $r out] \n] 0]]
+    list [dict get $r rc] [regexp -all -line {^\.nodeset v\(out\)=1\.0$} $text] \
+        [expr {[string first .nodeset $text] < [string first .control $text]}]
+} -result {0 1 1}

@@ -2,17 +2,18 @@ refchan bench: jitter at 9 fC and 3 fC from noisy transients
 * Noise model sized from this corner's .noise: the input-referred noise of
 * the channel (inoise, A/sqrt(Hz) at the sensor) is fitted as i^2(f) =
 * a + b f^2 at 20 MHz and 316 MHz (parallel white noise plus series noise
-* seen through the input capacitance). Two trnoise sources reproduce it:
+* seen through the input capacitance). Two noise sources reproduce it:
 * a white current In across the detector (a) and a white voltage Vn in
 * series with the detector capacitance, e^2 = b / (2 pi Cd)^2, so that its
-* current through Cd has density b f^2. trnoise: rms = sqrt(PSD / (2 NT)),
-* NT = 200 ps (white to 2.5 GHz, ten times the channel's bandwidth).
-* ngspice 45 aborted the extracted view ("timestep too small" at 0.4 ns,
-* the second noise breakpoint) with the white noise as a trnoise current
-* source beside the trnoise voltage source; as a trnoise voltage Vi (volts
-* = amps) turned into current by Gi (1 S) it runs at every corner. The
-* pulses start at t0 = 20.1 ns, off the 200 ps noise grid, so no pulse
-* corner falls on a noise breakpoint (at 20 ns the noiseless run aborted).
+* current through Cd has density b f^2. Each is a Gaussian trrandom
+* source (a new value every TS = 200 ps, rms = sqrt(PSD / (2 TS))) behind
+* an RC of 100 ps (white to 1.6 GHz, five times the channel's bandwidth;
+* -4 % of density at 316 MHz; the RC resistors are noiseless, noisy=0, so
+* .noise sees only the channel), applied by E (Vn) and G (In, 1 S).
+* trrandom, not trnoise: ngspice 45 seeds trnoise's generator from its
+* process id (two runs of one deck differed by 8 % in jitter), trrandom's
+* from setseed, so a deck repeats exactly. The pulses start at t0 = 20.1 ns,
+* off the 200 ps noise grid (at 20 ns the extracted view aborted).
 * Check (tolerance 15 %): the rms of out with noise and no signal over
 * 3 us agrees with .noise (1 kHz - 10 GHz); otherwise no jitter is written.
 * Signal: a train of sensor pulses (triangle, 450 ps rise, 1.2 ns; pulse()
@@ -28,9 +29,14 @@ Vdd vdd 0 {vdd}
 Vref vref 0 1.5
 Ib 0 ib 10u
 Cd sns 0 6p
-Vn sns in dc 0 trnoise({na_e} 200p 0 0)
-Vi ni 0 dc 0 trnoise({na_i} 200p 0 0)
-Gi in 0 ni 0 1
+Vre re 0 dc 0 trrandom(2 200p 0 {na_e} 0)
+Rfe re fe 1k noisy=0
+Cfe fe 0 100f
+En sns in fe 0 1
+Vri ri 0 dc 0 trrandom(2 200p 0 {na_i} 0)
+Rfi ri fi 1k noisy=0
+Cfi fi 0 100f
+Gi in 0 fi 0 1
 Ia in 0 pulse(0 {qa/0.601n} {t0} 450p 750p 1p {per})
 Ib3 in 0 pulse(0 {qb/0.601n} {t0+per/2} 450p 750p 1p {per})
 Iac in 0 dc 0 ac 1
@@ -70,7 +76,7 @@ set th9_s = $&th9
 set th3_s = $&th3
 set s9_s = $&s9
 set s3_s = $&s3
-* 3. noise alone: the trnoise rms at the output against .noise
+* 3. noise alone: the noise sources' rms at the output against .noise
 alterparam na_i = $nai_s
 alterparam na_e = $nae_s
 alterparam qa = 0
@@ -116,7 +122,7 @@ let jit3_est = $vn_tran_s/abs($s3_s)
 let vn_tran = $vn_tran_s
 let vn_ratio = $vn_ratio_s
 if abs(vn_ratio - 1) > 0.15
-  echo "tuvk bench: trnoise rms $&vn_tran V is not within 15 % of .noise $vn_ac V"
+  echo "tuvk bench: noise-source rms $&vn_tran V is not within 15 % of .noise $vn_ac V"
   unlet jit9 jit3
 end
 .endc

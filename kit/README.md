@@ -106,7 +106,12 @@ A deck is an ERROR (never a pass) when it times out, ngspice exits non-zero,
 the console log says an analysis was aborted (`… simulation(s) aborted`,
 `Fatal error`: on a failed transient ngspice still sets `meas` results to
 0, so the log is checked first), the end mark is missing, or a declared
-measure is missing, empty or not a number. The ERROR note names the deck
+measure is missing, empty or not a number. One abort is not held against a
+deck: ngspice 45 at times ends a transient that has already reached its stop
+time with one more step of ~1e-23 s and reports "Timestep too small; time =
+<stop>" (seen on extracted netlists); an abort whose time equals the stop
+time of one of the deck's `tran` lines is that, any other abort is an ERROR
+(`tests/runner.test` abort-1). The ERROR note names the deck
 folder; `ngspice.log` there holds the console.
 
 Other files a bench writes (waveforms for plots with `wrdata`) go in its
@@ -271,12 +276,11 @@ rules in full:
 
 `TUVK_PEX_FULL=1 tclsh kit/tuvk.tcl pex …` writes the unreduced netlist (every finger, every
 node, capacitances spread by weight, same C source) to check the reduction against. refchan at tt
-(9 fC pulse, .noise, PSRR; reduced against full): gain −0.2 %, rise +0.1 %, output noise −0.7 %,
-PSRR +0.1 dB, supply current −0.9 % (the bias mirror's sources see the CSA's return current
-about 1 mV differently: rule 3 keeps each device's own drop, not the finger-by-finger spread
-others see); 1408 nodes, 1464 R (down to 4.7 mΩ), 282 device instances before, 122 nodes,
-584 R (≥ 1 Ω), 158 C, 30 devices after; a 40 ns transient at 10 ps 118 s before, 2 s after
-(schematic 0.6 s).
+(this milestone's layout; full against reduced, the noise bench's 9 fC pulse and .noise, PSRR,
+supply): charge gain 5.131 / 5.157 mV/fC (reduced +0.5 %), output noise 0.975 / 0.972 mV, PSRR
+44.00 / 43.97 dB, supply current 1.317 / 1.319 mA; 1424 nodes, 1486 R (down to 1.1 mΩ), 286 device
+instances before, 123 nodes, 647 R (≥ 1 Ω), 146 C, 31 devices after; the gain bench's 2.5 µs
+transient on the full netlist did not end within 900 s (reduced: 30 s).
 
 ### Layout scripts
 
