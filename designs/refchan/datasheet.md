@@ -12,16 +12,16 @@ Values in the row's unit, `schematic / extracted` per corner (`n/r`: view not ru
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | supply | supply voltage | 3.3 V ±10 % | 2.97..3.63 V | 3.3 / 3.3 | 3.63 / 3.63 | 2.97 / 2.97 | 3.3 / 3.3 | 3.3 / 3.3 |  |  |  |  | 0 | PASS |
 | current | channel current | ≤ 1.5 mA | <=1.5 mA | 1.333 / 1.319 | 1.362 / 1.345 | 1.285 / 1.271 | 1.334 / 1.319 | 1.332 / 1.318 |  |  |  |  | 0.138 | PASS |
-| gain | charge gain | ≥ 4 mV/fC | >=4 mV/fC | 6.002 / 5.157 | 5.832 / 4.986 | 5.211 / 4.406 | 5.99 / 5.146 | 6.003 / 5.158 |  |  |  |  | 0.406 | PASS |
+| gain | charge gain | ≥ 4 mV/fC | >=4 mV/fC | 6.002 / 5.157 | 5.832 / 4.986 | 5.211 / 4.409 | 5.99 / 5.146 | 6.003 / 5.158 |  |  |  |  | 0.409 | PASS |
 | rise | 10–90 % rise time at 9 fC | ≤ 1.5 ns at 9 fC | <=1.5 ns | 0.9593 / 1.122 | 0.875 / 1.028 | 1.099 / 1.276 | 0.9644 / 1.127 | 0.9547 / 1.118 |  |  |  |  | 0.224 | PASS |
-| noise | output noise as charge at the sensor (ENC = rms output noise / charge gain, same corner and view) | ≤ 1 mV rms | <=0.25 fC (revised: the brief's 1 mV at its 4 mV/fC gain floor is 0.25 fC; held as charge because the CS-TIA's peak gain Rf/(e·tau) moves with tau: ×0.87 from tt to ss (gm1 −16 % at 85 °C) and ×0.85 from schematic to extracted (n2 and out parasitics), while the noise in charge stays 0.17–0.21 fC (M1 floor A.18 0.15 fC); absolute 1 mV and ≥ 4 mV/fC together would ask 0.18 fC at the fastest corner and view (MILESTONE.md)) | 0.1898 / 0.1884 | 0.1707 / 0.1691 | 0.2091 / 0.2092 | 0.1898 / 0.1886 | 0.1897 / 0.1883 |  |  |  |  | 0.0408 | PASS |
-| jitter9 | jitter at 9 fC | ≤ 60 ps at 9 fC | <=60 ps | 18.84 / 23.84 | 15.78 / 18.64 | 27.45 / 31.54 | 18.76 / 24.63 | 20.56 / 24.24 |  |  |  |  | 28.5 | PASS |
-| jitter3 | jitter at 3 fC | ≤ 200 ps at 3 fC | <=200 ps | 63.7 / 64.64 | 46.8 / 65.13 | 83.45 / 90.26 | 65.37 / 76.98 | 54.32 / 69.67 |  |  |  |  | 110 | PASS |
+| noise | output noise as charge at the sensor (ENC = rms output noise / charge gain, same corner and view) | ≤ 1 mV rms | <=0.25 fC (revised: the brief's 1 mV at its 4 mV/fC gain floor is 0.25 fC; held as charge because the CS-TIA's peak gain Rf/(e·tau) moves with tau: ×0.87 from tt to ss (gm1 −16 % at 85 °C) and ×0.85 from schematic to extracted (n2 and out parasitics), while the noise in charge stays 0.17–0.21 fC (M1 floor A.18 0.15 fC); absolute 1 mV and ≥ 4 mV/fC together would ask 0.18 fC at the fastest corner and view (MILESTONE.md)) | 0.1898 / 0.1884 | 0.1707 / 0.1691 | 0.2091 / 0.2094 | 0.1898 / 0.1886 | 0.1897 / 0.1883 |  |  |  |  | 0.0406 | PASS |
+| jitter9 | jitter at 9 fC | ≤ 60 ps at 9 fC | <=60 ps | 19.39 / 23.25 | 15.74 / 18.77 | 24.38 / 28.97 | 19.52 / 23.31 | 19.29 / 23.04 |  |  |  |  | 31 | PASS |
+| jitter3 | jitter at 3 fC | ≤ 200 ps at 3 fC | <=200 ps | 56.11 / 66.48 | 45.66 / 53.87 | 70.65 / 83.29 | 56.51 / 66.82 | 55.82 / 66.07 |  |  |  |  | 117 | PASS |
 | walk | CFD walk over 3–10 fC | ≤ 100 ps | <=100 ps | 3.2 / 2.9 | 3.2 / 2.9 | 4 / 5.1 | 3.3 / 2.9 | 3.2 / 2.8 |  |  |  |  | 94.9 | PASS |
 | highpass | high-pass corner | 1–3 MHz | 1..3 MHz | 1.519 / 1.377 | 1.881 / 1.694 | 1.174 / 1.068 | 1.526 / 1.382 | 1.511 / 1.371 |  |  |  |  | 0.068 | PASS |
-| undershoot | undershoot | ≤ 2 % | <=2.5 % (revised: area theorem: a linear AC coupling returns the pulse area, undershoot ≈ 2π·f_hp·(area/peak); area/peak ≈ 2 ns is set by the rise, gain and noise rows, and the gm-C high-pass spreads ×1.6 over the corners (weak-inversion Gm ∝ 1/T over −30…85 °C, MIM ±10 %), so f_hp ≥ 1 MHz at ss puts the ff undershoot at ≥ 2π·1.6 MHz·2 ns ≈ 2.0 % before any margin (extracted ff: 2.15 % at 1.69 MHz); 2.5 % keeps the 1 MHz floor and is 1.1 mV at the 9 fC peak, about the rms noise (MILESTONE.md)) | 1.839 / 1.856 | 2.113 / 2.146 | 1.383 / 1.844 | 1.852 / 1.88 | 1.832 / 1.848 |  |  |  |  | 0.354 | PASS |
+| undershoot | undershoot | ≤ 2 % | <=2.5 % (revised: area theorem: a linear AC coupling returns the pulse area, undershoot ≈ 2π·f_hp·(area/peak); area/peak ≈ 2 ns is set by the rise, gain and noise rows, and the gm-C high-pass spreads ×1.6 over the corners (weak-inversion Gm ∝ 1/T over −30…85 °C, MIM ±10 %), so f_hp ≥ 1 MHz at ss puts the ff undershoot at ≥ 2π·1.6 MHz·2 ns ≈ 2.0 % before any margin (extracted ff: 2.15 % at 1.69 MHz); 2.5 % keeps the 1 MHz floor and is 1.1 mV at the 9 fC peak, about the rms noise (MILESTONE.md)) | 1.839 / 1.856 | 2.113 / 2.146 | 1.383 / 1.431 | 1.852 / 1.88 | 1.832 / 1.848 |  |  |  |  | 0.354 | PASS |
 | offset | baseline offset from vref, rms over Monte Carlo: sqrt(mean² + sigma²) ≥ sigma, so a systematic shift fails it too | ≤ 2 mV | <=2 mV |  |  |  |  |  | 1.004 / 0.915 | 1.006 / 0.9038 | 1.002 / 0.9297 |  | 0.994 | PASS |
-| psrr | PSRR at 1 MHz | ≥ 40 dB at 1 MHz | >=40 dB | 49.09 / 43.97 | 53.18 / 46.53 | 49.94 / 52.59 | 49.09 / 44 | 49.08 / 43.95 |  |  |  |  | 3.95 | PASS |
+| psrr | PSRR at 1 MHz | ≥ 40 dB at 1 MHz | >=40 dB | 49.09 / 43.97 | 53.18 / 46.53 | 49.94 / 52.6 | 49.09 / 44 | 49.08 / 43.95 |  |  |  |  | 3.95 | PASS |
 | area | area (side of the bounding square) | ≤ 150 × 150 µm | <=150 um |  |  |  |  |  |  |  |  | 137.5 | 12.5 | PASS |
 
 
@@ -36,8 +36,8 @@ Pass fraction per row with its 95 % Wilson interval; mean and sigma in the row's
 | gain | charge gain | >=4 mV/fC | 40 | 100.0 | 91.2–100.0 % | 5.971 | 0.118 | 5.55 | Monte Carlo at mcpm |
 | rise | 10–90 % rise time at 9 fC | <=1.5 ns | 40 | 100.0 | 91.2–100.0 % | 0.9568 | 0.00922 | 19.64 | Monte Carlo at mcpm |
 | noise | output noise as charge at the sensor (ENC = rms output noise / charge gain, same corner and view) | <=0.25 fC | 40 | 100.0 | 91.2–100.0 % | 0.1901 | 0.00149 | 13.38 | Monte Carlo at mcpm |
-| jitter9 | jitter at 9 fC | <=60 ps | 1 | 100.0 | - | 18.84 | - | - | main run at tt, no Monte Carlo |
-| jitter3 | jitter at 3 fC | <=200 ps | 1 | 100.0 | - | 63.7 | - | - | main run at tt, no Monte Carlo |
+| jitter9 | jitter at 9 fC | <=60 ps | 1 | 100.0 | - | 19.39 | - | - | main run at tt, no Monte Carlo |
+| jitter3 | jitter at 3 fC | <=200 ps | 1 | 100.0 | - | 56.11 | - | - | main run at tt, no Monte Carlo |
 | walk | CFD walk over 3–10 fC | <=100 ps | 40 | 100.0 | 91.2–100.0 % | 3.192 | 0.127 | 254.35 | Monte Carlo at mcpm |
 | highpass | high-pass corner | 1..3 MHz | 40 | 100.0 | 91.2–100.0 % | 1.524 | 0.0435 | 4.02 | Monte Carlo at mcpm |
 | undershoot | undershoot | <=2.5 % | 40 | 100.0 | 91.2–100.0 % | 1.824 | 0.109 | 2.07 | Monte Carlo at mcpm |
@@ -91,9 +91,9 @@ Layout of refchan (Magic, drawn by tuvk layout on 2026-12-16).
 
 ## Provenance
 
-- git revision: 73cc2a09acde56d9ad67c6b002c58562db44195d + uncommitted changes (6 paths, dirty)
+- git revision: 85e851bea81736b80db3a66b62257a806b1cb622 + uncommitted changes (1 paths, dirty)
 - ngspice 45; Magic 8.3.629; KLayout 0.30.8; netgen 1.5.321; gnuplot 6.0 patchlevel 2
 - process kit: IHP-Open-PDK ihp-sg13g2 at /opt/pdk/ihp-sg13g2, CHANGELOG head '[Unreleased] - 2024-10-14', models sha256 3f27113981511015 (over 32 files in libs.tech/ngspice/models)
-- main run: started 2026-12-16 09:38:01 UTC, 94 decks, wall time 670 s (decks written to verdicts.tsv); Monte Carlo deck seeds: 1,2,3,4
-- yield: 40 runs per bench at corner mcpm, base seed 1 (chunk k: seed+k; looped benches draw run r of chunk seed s with seed 1000*s+r), 8 jobs, wall time 142 s
-- datasheet written 2026-12-16 09:51:39 UTC in 1.6 s by tuvk datasheet
+- main run: started 2026-12-16 10:16:25 UTC, 94 decks, wall time 452 s (decks written to verdicts.tsv); Monte Carlo deck seeds: 1,2,3,4
+- yield: 40 runs per bench at corner mcpm, base seed 1 (chunk k: seed+k; looped benches draw run r of chunk seed s with seed 1000*s+r), 8 jobs, wall time 106 s
+- datasheet written 2026-12-16 10:25:47 UTC in 0.9 s by tuvk datasheet
