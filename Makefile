@@ -71,10 +71,10 @@ datasheet-test: deps
 	$(TUVK) datasheet -design $(DESIGN) -out $(TEST_SHEET)
 
 # The long Monte Carlo: offset and per-row yield with MC_RUNS runs, in their own build root so the
-# main job's verdicts stay as they are.
+# main job's verdicts stay as they are (the rows without Monte Carlo come from the main run's).
 mc-full: deps
 	@status=0; $(TUVK) run -design $(DESIGN) -set mc -views schematic -runs $(MC_RUNS) -build build/mc-full || status=1; \
-	$(TUVK) yield -design $(DESIGN) -runs $(MC_RUNS) -build build/mc-full || status=1; \
+	$(TUVK) yield -design $(DESIGN) -runs $(MC_RUNS) -build build/mc-full -main build || status=1; \
 	exit $$status
 
 layout drc lvs pex faults hand: deps

@@ -83,6 +83,7 @@ proc ::tuvk::yield::options {arglist} {
         {jobs.arg       0     "parallel ngspice jobs (0 = nproc)"}
         {timeout.arg    300   "seconds per run unless the bench declares @timeout (a deck gets this times its runs)"}
         {build.arg      build "build root"}
+        {main.arg       ""    "build root of the main run whose verdicts give the rows without Monte Carlo (default: -build)"}
     }]
     if {[dict get $o design] eq ""} { ::tuvk::fail "yield: -design designs/<name> is required" }
     foreach k {runs seed jobs timeout} {
@@ -235,10 +236,12 @@ proc ::tuvk::yield::base_row {r} {
     dict replace $row row [dict get $r id] quantity [dict get $r quantity] unit [dict get $r unit] limit [::tuvk::spec::limit_text $r]
 }
 
-# The main run's verdicts, or "none" when it has not run (make test runs the yield alone: those rows
-# are then listed as not judged, not as errors; the datasheet needs the main run anyway).
-proc ::tuvk::yield::main_verdicts {d} {
-    set file [file join [dict get $d build] verdicts.tsv]
+# The main run's verdicts (under build root main, "" for the design's own), or "none" when it has not
+# run (make test runs the yield alone: those rows are then listed as not judged, not as errors; the
+# datasheet needs the main run anyway).
+proc ::tuvk::yield::main_verdicts {d main} {
+    set dir [expr {$main eq "" ? [dict get $d build] : [file join [file normalize $main] [dict get $d name]]}]
+    set file [file join $dir verdicts.tsv]
     if {![file isfile $file]} { return none }
     ::tuvk::table::read $file $::tuvk::verdict::columns
 }
@@ -266,7 +269,7 @@ proc ::tuvk::cmd::yield {args} {
     ::tuvk::run::require_tools
     set t0 [clock milliseconds]
     set outcomes [::tuvk::yield::simulate $o]
-    set verdicts [::tuvk::yield::main_verdicts [dict get $o d]]
+    set verdicts [::tuvk::yield::main_verdicts [dict get $o d] [dict get $o main]]
     set rows [lmap r [dict get $o rows] {
         if {[dict get $r id] in [dict get $o d yield_rows]} {
             ::tuvk::yield::mc_row $o $r [dict get $outcomes [dict get $r bench]]

@@ -89,3 +89,13 @@ tcltest::test yield-typical-1 {rows without Monte Carlo: the main run's value at
     list [dict get $j n] [dict get $j mean] [dict get $j pass_pct] [dict get $a mean] [dict get $a source] \
         [dict get $w note] [dict get $n pass_pct] [string match "not judged*" [dict get $n note]]
 } -result {1 25 100.0 141 {main run (step layout)} {ERROR: timed out} - 1}
+
+tcltest::test yield-main-1 {the rows without Monte Carlo come from the main run's build root when -main names one} -setup {
+    set root [file join $::tt::build ymain]
+    file delete -force $root
+    ::tuvk::table::write [file join $root main refchan verdicts.tsv] $::tuvk::verdict::columns \
+        [list [dict create row area corner - view layout value 137.5 unit um limit <=150 brief x verdict PASS margin 12.5 note -]]
+    set d [dict create name refchan build [file join $root mc refchan]]
+} -body {
+    list [llength [::tuvk::yield::main_verdicts $d [file join $root main]]] [::tuvk::yield::main_verdicts $d ""]
+} -result {1 none}

@@ -3,8 +3,8 @@
 Block: charge-sensitive TIA (`csa.spice`) + gm-C AC coupling with baseline
 restorer and pole-zero cancellation (`gmc.spice`) + bias (`bias.spice`),
 3.3 V SG13G2 devices only. Theory: seed 000 sections 3, 4.1 and appendix A.
-Every figure below was printed by ngspice in one `make test` run of this
-milestone (schematic and Magic-extracted views, `build/refchan/verdicts.tsv`;
+Every figure below was printed by ngspice in one run of this milestone
+(`make`; `make test` runs the same decks at tt, ff and ss) (schematic and Magic-extracted views, `build/refchan/verdicts.tsv`;
 `tclsh kit/tuvk.tcl hand -design designs/refchan` for the hand column);
 corners: tt = mos_tt 3.30 V 27 °C; ff = mos_ff, res_bcs, cap_bcs, 3.63 V,
 −30 °C; ss = mos_ss, res_wcs, cap_wcs, 2.97 V, 85 °C (`corners.tsv` gives
@@ -53,8 +53,8 @@ real devices), and for the other rows the closed form written in the row.
 | gain | ≥ 4 mV/fC | CSA Rf/(e·tau) 3.72 mV/fC (4.28) × stage 2 ≈ 1.6 | 6.00 / 5.83 / 5.21 | 5.16 / 4.99 / 4.41 | confirmed; the floor is ext ss (10 % margin) |
 | rise | ≤ 1.5 ns at 9 fC | ≈ 1.3 ns at tau 1.7 ns (notes table), shortened by the pole-zero stage | 0.96 / 0.88 / 1.10 ns | 1.12 / 1.03 / 1.28 ns | confirmed (see the tau decision above) |
 | noise | ≤ 1 mV rms | ENC: M1 floor A.18 0.15 fC; A.10 alone 0.04 fC (App. A: it drops the zero) | 0.190 / 0.171 / 0.209 fC (1.14 / 1.00 / 1.09 mV) | 0.188 / 0.169 / 0.209 fC (0.97 / 0.84 / 0.92 mV) | **revised**: held as charge, ≤ 0.25 fC (= 1 mV at 4 mV/fC), see below |
-| jitter9 | ≤ 60 ps at 9 fC | 10.6 ps (5.3 with the 4.21 slope); ≈ 20 ps with the real slope | 19.2 / 16.5 / 22.5 ps | 25.8 / 19.9 / 26.8 ps | confirmed |
-| jitter3 | ≤ 200 ps at 3 fC | 3 × the 9 fC figure: 32 ps (4.21) / ≈ 60 ps (real slope) | 49.2 / 42.8 / 79.8 ps | 76.2 / 62.2 / 100.5 ps | confirmed |
+| jitter9 | ≤ 60 ps at 9 fC | 10.6 ps (5.3 with the 4.21 slope); ≈ 20 ps with the real slope | 19.4 / 15.7 / 24.4 ps | 23.3 / 18.8 / 29.0 ps | confirmed |
+| jitter3 | ≤ 200 ps at 3 fC | 3 × the 9 fC figure: 32 ps (4.21) / ≈ 60 ps (real slope) | 56.1 / 45.7 / 70.7 ps | 66.5 / 53.9 / 83.3 ps | confirmed |
 | walk | CFD ≤ 100 ps over 3–10 fC | 0 ps: a linear channel's pulse shape does not depend on the charge | 3.2 / 3.2 / 4.0 ps | 2.9 / 2.9 / 5.1 ps | confirmed |
 | highpass | 1–3 MHz | A2·Gm/(2π(Cc + Cgg)) = 1.25 × 11.1 µS / (2π · 1.06 pF) = 2.1 MHz (op values at tt; 1.37× ngspice, not reconciled: the level is set by simulation, the rows need the spread) | 1.52 / 1.88 / 1.17 MHz | 1.38 / 1.69 / 1.07 MHz | confirmed; the ff/ss spread 1.6 is the weak-inversion Gm ∝ 1/T (−30 / 85 °C) and Cc ±10 % |
 | undershoot | ≤ 2 % | 2π·f_hp·(area/peak) with area/peak ≈ 2.0 ns | 1.84 / 2.11 / 1.38 % | 1.86 / 2.15 / 1.43 % | **revised** to ≤ 2.5 %, see below |
