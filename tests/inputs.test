@@ -35,12 +35,12 @@ tcltest::test spec-refchan-2 {every unrevised refchan limit equals the brief fig
     set bad
 } -result {}
 
-tcltest::test corners-refchan-1 {refchan: test set is tt/ff/ss, main adds sf/fs, mc uses mismatch sections} -body {
+tcltest::test corners-refchan-1 {refchan: test set is tt/ff/ss, main adds sf/fs, mc runs the mismatch sections at tt and both extremes} -body {
     set c [::tuvk::corners::load designs/refchan/corners.tsv]
     list [lmap x [::tuvk::corners::select $c test "" x] {dict get $x name}] \
          [lmap x [::tuvk::corners::select $c main "" x] {dict get $x name}] \
          [lmap x [::tuvk::corners::select $c mc "" x] {dict get $x mos}]
-} -result {{tt ff ss} {tt ff ss sf fs} mos_tt_mismatch}
+} -result {{tt ff ss} {tt ff ss sf fs} {mos_tt_mismatch mos_ff_mismatch mos_ss_mismatch}}
 
 tcltest::test corners-refchan-2 {ff and ss are the worst-case supplies of the brief's 3.3 V ±10 %} -body {
     set c [::tuvk::corners::load designs/refchan/corners.tsv]
