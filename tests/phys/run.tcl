@@ -80,22 +80,25 @@ tcltest::test pex-2 {pex merges fingers: total W per model kept, fewer instances
     list [expr {[::pt::wsum $red] eq [::pt::wsum $raw]}] [expr {$nred < $nraw}] [llength $neg]
 } -result {1 1 0}
 
+# Write a made-up extraction (R+C netlist rc, C-only netlist c) under build/<tag> and reduce it.
+proc ::pt::reduced {tag rc c} {
+    set dir [file join $::pt::build $tag]
+    file mkdir $dir
+    foreach {name text} [list rc.spice $rc c.spice $c] {
+        set f [open [file join $dir $name] w]; puts $f $text; close $f
+    }
+    ::tuvk::red::reduce [file join $dir rc.spice] [file join $dir c.spice] [file join $dir none.res.ext]
+}
+
 # A made-up extraction: two fingers on a gate line (port g, 10 ohm to n0, fingers 5 ohm off n0
 # and off n1, n1 10 ohm beyond n0). With g held, Z = {15 10; 10 25}: Req = (15+25+2*10)/4 = 15,
 # the tied fingers see 10 + (5 || 15) = 13.75, so 1.25 ohm goes in series.
-tcltest::test reduce-1 {finger tie with series correction to the mean, exact elimination, C totals} -setup {
-    set dir [file join $::pt::build reduce1]
-    file mkdir $dir
-    set f [open [file join $dir rc.spice] w]
-    puts $f ".subckt t g d s\nX0 d.t0 g.t0 s.t0 s.t0 sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=1u"
-    puts $f "X1 d.t1 g.t1 s.t1 s.t0 sg13_hv_nmos ad=3p pd=8u as=1p ps=4u w=1u l=1u"
-    puts $f "R0 g g.n0 10\nR1 g.n0 g.t0 5\nR2 g.n0 g.n1 10\nR3 g.n1 g.t1 5\nR4 d d.t0 2\nR5 d d.t1 2\nR6 s s.t0 1\nR7 s s.t1 1\nC9 g s 9f\n.ends"
-    close $f
-    set f [open [file join $dir c.spice] w]
-    puts $f ".subckt t g d s\nC0 g s 1f\nC1 g d 0.5f\nC2 d s 0.25f\n.ends"
-    close $f
-} -body {
-    set r [::tuvk::red::reduce [file join $dir rc.spice] [file join $dir c.spice] [file join $dir none.res.ext]]
+tcltest::test reduce-1 {finger tie with series correction to the mean, exact elimination, C totals} -body {
+    set r [::pt::reduced reduce1 [join {
+        ".subckt t g d s\nX0 d.t0 g.t0 s.t0 s.t0 sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=1u"
+        "X1 d.t1 g.t1 s.t1 s.t0 sg13_hv_nmos ad=3p pd=8u as=1p ps=4u w=1u l=1u"
+        "R0 g g.n0 10\nR1 g.n0 g.t0 5\nR2 g.n0 g.n1 10\nR3 g.n1 g.t1 5\nR4 d d.t0 2\nR5 d d.t1 2\nR6 s s.t0 1\nR7 s s.t1 1\nC9 g s 9f\n.ends"
+    } \n] ".subckt t g d s\nC0 g s 1f\nC1 g d 0.5f\nC2 d s 0.25f\n.ends"]
     lassign [lindex [dict get $r devs] 0] - model nodes params
     # resistance from g to the device's gate: the network between g and the tied node, then the correction
     set gate [lindex $nodes 1]
@@ -110,19 +113,12 @@ tcltest::test reduce-1 {finger tie with series correction to the mean, exact eli
 # Rule 6 keeps a pin's name when it shorts a pin onto a node, and tells names from pieces by
 # red::net: a finger tie <net>.t<k>.m is a piece of its net, never a name (else a pin 0.5 ohm from
 # a tie was dropped and floated: refchan's vss). Two fingers 0.3 ohm from pin s keep pin s.
-tcltest::test reduce-2 {a pin shorted onto a finger tie keeps the pin's name} -setup {
-    set dir [file join $::pt::build reduce2]
-    file mkdir $dir
-    set f [open [file join $dir rc.spice] w]
-    puts $f ".subckt t g d s\nX0 d.t0 g.t0 s.t0 s.t0 sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=1u"
-    puts $f "X1 d.t1 g.t1 s.t1 s.t0 sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=1u"
-    puts $f "R0 g g.t0 5\nR1 g g.t1 5\nR4 d d.t0 2\nR5 d d.t1 2\nR6 s s.t0 0.3\nR7 s s.t1 0.3\n.ends"
-    close $f
-    set f [open [file join $dir c.spice] w]
-    puts $f ".subckt t g d s\nC0 g s 1f\n.ends"
-    close $f
-} -body {
-    set r [::tuvk::red::reduce [file join $dir rc.spice] [file join $dir c.spice] [file join $dir none.res.ext]]
+tcltest::test reduce-2 {a pin shorted onto a finger tie keeps the pin's name} -body {
+    set r [::pt::reduced reduce2 [join {
+        ".subckt t g d s\nX0 d.t0 g.t0 s.t0 s.t0 sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=1u"
+        "X1 d.t1 g.t1 s.t1 s.t0 sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=1u"
+        "R0 g g.t0 5\nR1 g g.t1 5\nR4 d d.t0 2\nR5 d d.t1 2\nR6 s s.t0 0.3\nR7 s s.t1 0.3\n.ends"
+    } \n] ".subckt t g d s\nC0 g s 1f\n.ends"]
     lassign [lindex [dict get $r devs] 0] - model nodes params
     list [::tuvk::red::net [lindex $nodes 2]] [::tuvk::red::net vss.t37.m] [::tuvk::red::net in.n3]
 } -result {s vss in}
