@@ -67,9 +67,9 @@ proc ::tuvk::measure::aborted {dir} {
     set log [::read $f]
     close $f
     if {[regexp -line -nocase {^.*fatal error.*$} $log line]} { return [string trim $line] }
-    set stops [::tuvk::measure::tran_stops [file join $dir deck.spice]]
     set n [llength [regexp -all -inline -nocase {simulation\(s\) aborted} $log]]
     if {!$n} { return "" }
+    set stops [::tuvk::measure::tran_stops [file join $dir deck.spice]]
     set ends 0
     set line ""
     foreach {l t} [regexp -all -inline -line {^.*Timestep too small; time = ([-+0-9.eE]+).*$} $log] {

@@ -395,8 +395,8 @@ proc ::tuvk::lay::mosarray {inst x y args} {
             set gl [lsort -real -index 0 [dict get $g G]]
             lassign [lindex $gl 0] g1 gy1 - gy2
             set g2 [lindex $gl end 2]
-            rect m1 [expr {min([lindex $gx 0], $g1)}] $gy1 [expr {max([lindex $gx 1], $g2)}] $gy2
             lappend gbars [list [expr {min([lindex $gx 0], $g1)}] $gy1 [expr {max([lindex $gx 1], $g2)}] $gy2]
+            rect m1 {*}[lindex $gbars end]
             incr k
             continue
         }
@@ -406,8 +406,8 @@ proc ::tuvk::lay::mosarray {inst x y args} {
         set gl [lsort -real -index 0 [dict get $g G]]
         lassign [lindex $gl 0] g1 gy1 - gy2
         set g2 [lindex $gl end 2]
-        rect m1 [expr {min([lindex $gx 0], $g1)}] $gy1 [expr {max([lindex $gx 1], $g2)}] $gy2
         lappend gbars [list [expr {min([lindex $gx 0], $g1)}] $gy1 [expr {max([lindex $gx 1], $g2)}] $gy2]
+        rect m1 {*}[lindex $gbars end]
         incr k
     }
     set sp [dict create]
