@@ -1,5 +1,7 @@
 # The core commands: check (inputs only), decks (write decks), run (simulate and judge), commands.
 namespace eval ::tuvk::core {
+    # Columns of build/<name>/decks.tsv.
+    variable deck_columns {deck seed runs rc seconds route}
     # Options shared by check, decks and run.
     variable optlist {
         {design.arg     ""          "design folder, e.g. designs/refchan"}
@@ -110,7 +112,7 @@ proc ::tuvk::core::plan {o} {
 proc ::tuvk::core::decks {o view c bench} {
     set d [dict get $o d]
     set b [dict get $o benches $bench]
-    set base [dict create bench $b corner $c view $view netlist [::tuvk::design::netlist $d $view] \
+    set base [dict create design $d bench $b corner $c view $view netlist [::tuvk::design::netlist $d $view] \
         nodeset [expr {[dict exists $d nodeset] ? [dict get $d nodeset] : {}}] \
         timeout [expr {[dict get $b timeout] ne "" ? [dict get $b timeout] : [dict get $o timeout]}]]
     if {![::tuvk::deck::is_mc $b]} {
@@ -160,11 +162,12 @@ proc ::tuvk::cmd::run {args} {
     set decks [::tuvk::core::all_decks $units]
     foreach deck $decks { ::tuvk::deck::write $deck }
     set t0 [clock milliseconds]
-    set ran [::tuvk::run::all [lmap x $decks {dict create dir [dict get $x dir] timeout [dict get $x timeout]}] [dict get $o jobs]]
+    set ran [::tuvk::run::decks $decks [dict get $o jobs]]
     puts [format "tuvk: %d decks, %d jobs, %.1f s" [llength $decks] [dict get $o jobs] [expr {([clock milliseconds] - $t0) / 1000.0}]]
     set outcomes [::tuvk::core::outcomes $units $ran]
     set verdicts [lmap cell [dict get $o cells] { ::tuvk::core::judge_cell $o $outcomes $cell }]
     ::tuvk::core::write_decks $build $decks $ran
+    puts [::tuvk::core::op_summary $outcomes]
     ::tuvk::verdict::print $verdicts
     ::tuvk::verdict::write [file join $build verdicts.tsv] $verdicts
     set n [::tuvk::verdict::count $verdicts]
@@ -176,7 +179,7 @@ proc ::tuvk::cmd::run {args} {
 proc ::tuvk::core::outcomes {units ran} {
     dict map {key u} $units {
         if {[dict exists $u ok]} { set u } else {
-            ::tuvk::measure::merge $u [lmap deck $u { ::tuvk::measure::deck $deck [lindex [dict get $ran [dict get $deck dir]] 0] }]
+            ::tuvk::measure::merge $u [lmap deck $u { ::tuvk::measure::deck $deck [dict get $ran [dict get $deck dir]] }]
         }
     }
 }
@@ -190,14 +193,28 @@ proc ::tuvk::core::judge_cell {o outcomes cell} {
     ::tuvk::verdict::judge $r [dict get $c name] $v [dict get $outcomes [list $v [dict get $c name] [dict get $r bench]]]
 }
 
-# Record every deck run (folder, seed, runs, exit status, seconds) in build/<name>/decks.tsv.
+# Record every deck run (folder, seed, runs, exit status, seconds, operating-point route) in
+# build/<name>/decks.tsv.
 proc ::tuvk::core::write_decks {build decks ran} {
     set rows [lmap deck $decks {
-        lassign [dict get $ran [dict get $deck dir]] rc secs
+        lassign [dict get $ran [dict get $deck dir]] rc secs route
         dict create deck [string range [dict get $deck dir] [string length $build/] end] \
-            seed [dict get $deck seed] runs [dict get $deck runs] rc $rc seconds $secs
+            seed [dict get $deck seed] runs [dict get $deck runs] rc $rc seconds $secs route $route
     }]
-    ::tuvk::table::write [file join $build decks.tsv] {deck seed runs rc seconds} $rows
+    ::tuvk::table::write [file join $build decks.tsv] $::tuvk::core::deck_columns $rows
+}
+
+# One line on the operating points of a run: how many were checked, how many runs a later route
+# had to solve again (kit/opcheck.tcl), how many outcomes failed.
+proc ::tuvk::core::op_summary {outcomes} {
+    set op {}
+    set failed 0
+    dict for {key u} $outcomes {
+        if {[dict get $u ok]} { set op [::tuvk::measure::op_sum $op [dict get $u op]] } else { incr failed }
+    }
+    if {$op eq ""} { return "op checks: no deck gave values ($failed failed)" }
+    format "op checks: %d operating points checked against op_sane; %d run(s) re-solved by a later route; %d bench run(s) failed (ERROR rows name them)" \
+        [dict get $op checked] [dict get $op resolved] $failed
 }
 
 # List the commands the kit knows (the Makefile asks whether 'datasheet' exists yet).

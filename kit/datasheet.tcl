@@ -28,7 +28,7 @@ proc ::tuvk::datasheet::inputs {d} {
     dict set in spec [::tuvk::spec::load [file join [dict get $d dir] spec.tsv]]
     dict set in corners [::tuvk::corners::load [file join [dict get $d dir] corners.tsv]]
     dict set in verdicts [::tuvk::datasheet::table [file join $build verdicts.tsv] $::tuvk::verdict::columns run]
-    dict set in decks [::tuvk::datasheet::table [file join $build decks.tsv] {deck seed runs rc seconds} run]
+    dict set in decks [::tuvk::datasheet::table [file join $build decks.tsv] $::tuvk::core::deck_columns run]
     dict set in yield [::tuvk::datasheet::table [file join $build yield.tsv] $::tuvk::yield::columns yield]
     dict set in yieldrun [lindex [::tuvk::datasheet::table [file join $build yield run.tsv] {runs seed jobs corner seconds} yield] 0]
     dict set in start [::tuvk::datasheet::run_start $build [dict get $in decks]]

@@ -89,8 +89,10 @@ proc ::tuvk::deck::write {deck} {
         file delete -force {*}[glob -nocomplain -type d -directory [file dirname $dir] chunk*]
     }
     file mkdir $dir
-    file delete [file join $dir measures.txt] [file join $dir ngspice.log]
-    set f [open [file join $dir deck.spice] w]
+    if {[::tuvk::deck::route $deck] == 1} {
+        file delete {*}[glob -nocomplain -directory $dir measures*.txt opcheck*.txt ngspice*.log deck.route*.spice]
+    }
+    set f [open [file join $dir [::tuvk::deck::file_of $deck]] w]
     fconfigure $f -encoding utf-8
     puts $f [::tuvk::deck::text $deck]
     close $f
@@ -107,12 +109,26 @@ proc ::tuvk::deck::text {deck} {
     lappend lines {*}[::tuvk::corners::lib_lines $c]
     foreach n [dict get $deck netlist] { lappend lines ".include $n" }
     lappend lines ".param vdd=[dict get $c vdd]" ".temp [dict get $c temp]"
-    # design.tcl's nodeset (bench node -> volts): where the operating point search starts, no more
-    if {[dict exists $deck nodeset] && [dict size [dict get $deck nodeset]]} {
+    set route [::tuvk::deck::route $deck]
+    # design.tcl's nodeset (bench node -> volts): where the operating point search starts, no more;
+    # the other routes start elsewhere (kit/opcheck.tcl)
+    if {$route == 1 && [dict exists $deck nodeset] && [dict size [dict get $deck nodeset]]} {
         lappend lines ".nodeset [join [lmap {n v} [dict get $deck nodeset] {string cat "v($n)=$v"}] { }]"
     }
+    lappend lines {*}[::tuvk::opcheck::route_lines $route netlist]
     lappend lines {*}[dict get $b pre] [::tuvk::deck::control $deck] {*}[dict get $b post]
     join $lines \n
+}
+
+# The operating-point route of a deck: 1 unless the runner is solving it again (kit/opcheck.tcl).
+proc ::tuvk::deck::route {deck} {
+    expr {[dict exists $deck route] ? [dict get $deck route] : 1}
+}
+
+# The deck file of a route: deck.spice, then deck.route<n>.spice beside it.
+proc ::tuvk::deck::file_of {deck} {
+    set route [::tuvk::deck::route $deck]
+    expr {$route == 1 ? "deck.spice" : "deck.route$route.spice"}
 }
 
 # The control block: kit/templates/control.tpl filled for this deck.
@@ -123,8 +139,9 @@ proc ::tuvk::deck::control {deck} {
     set b [dict get $deck bench]
     set c [dict get $deck corner]
     set echoes [lmap m [dict get $b measures] { format {echo "%s $&%s" >> measures.txt} $m $m }]
+    set body [::tuvk::opcheck::instrument [dict get $deck design] $b [dict get $b body] [::tuvk::deck::route $deck]]
     string map [list @CORNER@ [dict get $c name] @VIEW@ [dict get $deck view] \
         @VDD@ [dict get $c vdd] @TEMP@ [dict get $c temp] @SEED@ [dict get $deck seed] \
         @RUNS@ [dict get $deck runs] @BENCH@ [file tail [dict get $b file]] \
-        @BODY@ [join [dict get $b body] \n] @ECHOES@ [join $echoes \n]] $tpl
+        @BODY@ [join $body \n] @ECHOES@ [join $echoes \n]] $tpl
 }

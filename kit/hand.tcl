@@ -137,13 +137,13 @@ proc ::tuvk::hand::simulate {d corners o} {
                   timeout [dict get $o timeout] seed 1 runs 0 jobs $jobs]
     set decks [lmap c $corners { lindex [::tuvk::core::decks $core schematic $c hand] 0 }]
     foreach deck $decks { ::tuvk::deck::write $deck }
-    set ran [::tuvk::run::all [lmap x $decks {dict create dir [dict get $x dir] timeout [dict get $x timeout]}] $jobs]
+    set ran [::tuvk::run::decks $decks $jobs]
     set out [dict create]
     foreach c $corners deck $decks {
         # the deck as a whole (time-out, crash, abort, end mark) is judged by the kit; single measures
         # are judged per figure below, so one missing figure does not hide the others
         dict set deck bench measures {}
-        dict set out [dict get $c name] [::tuvk::measure::deck $deck [lindex [dict get $ran [dict get $deck dir]] 0]]
+        dict set out [dict get $c name] [::tuvk::measure::deck $deck [dict get $ran [dict get $deck dir]]]
     }
     return $out
 }

@@ -16,14 +16,32 @@ proc ::tuvk::measure::read {file} {
     return $values
 }
 
-# Outcome of one deck: dict ok, reason, values; every failure names the deck folder.
-proc ::tuvk::measure::deck {deck rc} {
+# Outcome of one deck from the runner's result {rc seconds route}: dict ok, reason, values, and op
+# (operating points checked, runs re-solved by a later route, the route that gave the values);
+# every failure names the deck folder.
+proc ::tuvk::measure::deck {deck result} {
+    lassign $result rc - route
+    if {$route ne ""} { dict set deck route $route }
     set dir [dict get $deck dir]
     set why [::tuvk::measure::problem $deck $rc]
     if {$why ne ""} {
         return [dict create ok 0 reason "$why in $dir (see ngspice.log)" values {}]
     }
-    dict create ok 1 reason "" values [::tuvk::measure::read [file join $dir measures.txt]]
+    set judged [::tuvk::opcheck::judge [dict get $deck design] $dir]
+    if {[dict exists $judged problem]} {
+        return [dict create ok 0 reason "[dict get $judged problem] in $dir (see ngspice.log)" values {}]
+    }
+    set route [::tuvk::deck::route $deck]
+    if {[llength [dict get $judged bad]]} {
+        return [dict create ok 0 reason [::tuvk::opcheck::reason $deck $judged "routes 1-$route"] values {}]
+    }
+    set resolved 0
+    if {$route > 1} {
+        set first [::tuvk::opcheck::judge [dict get $deck design] $dir opcheck.route1.txt]
+        if {![dict exists $first problem]} { set resolved [llength [::tuvk::opcheck::bad_runs $first]] }
+    }
+    dict create ok 1 reason "" values [::tuvk::measure::read [file join $dir measures.txt]] \
+        op [dict create checked [dict get $judged checked] resolved $resolved route $route]
 }
 
 # What is wrong with a finished deck ("" if nothing): time-out, crash, aborted analysis, missing values.
@@ -31,7 +49,7 @@ proc ::tuvk::measure::problem {deck rc} {
     set dir [dict get $deck dir]
     if {$rc in {124 137}} { return "timed out after [dict get $deck timeout] s" }
     if {$rc != 0} { return "ngspice exited with status $rc" }
-    set abort [::tuvk::measure::aborted $dir]
+    set abort [::tuvk::measure::aborted $dir [::tuvk::deck::file_of $deck]]
     if {$abort ne ""} { return "simulation did not converge or failed ('$abort')" }
     set file [file join $dir measures.txt]
     if {![file isfile $file]} { return "no measures.txt written" }
@@ -62,14 +80,14 @@ proc ::tuvk::measure::missing {v b runs} {
 # one more step of ~1e-23 s and calls that "timestep too small" (seen on extracted netlists: every
 # point up to the stop time is there). An abort whose time equals the stop time of a tran line of
 # the deck is that; any other abort, or one without its time, is a failure.
-proc ::tuvk::measure::aborted {dir} {
+proc ::tuvk::measure::aborted {dir {deckfile deck.spice}} {
     set f [open [file join $dir ngspice.log]]
     set log [::read $f]
     close $f
     if {[regexp -line -nocase {^.*fatal error.*$} $log line]} { return [string trim $line] }
     set n [llength [regexp -all -inline -nocase {simulation\(s\) aborted} $log]]
     if {!$n} { return "" }
-    set stops [::tuvk::measure::tran_stops [file join $dir deck.spice]]
+    set stops [::tuvk::measure::tran_stops [file join $dir $deckfile]]
     set ends 0
     set line ""
     foreach {l t} [regexp -all -inline -line {^.*Timestep too small; time = ([-+0-9.eE]+).*$} $log] {
@@ -100,6 +118,7 @@ proc ::tuvk::measure::tran_stops {deck} {
 # Merge the chunks of one bench run: any failing chunk fails it; per-run lists are joined, stats added.
 proc ::tuvk::measure::merge {decks outcomes} {
     set values [dict create]
+    set op {}
     foreach deck $decks o $outcomes {
         if {![dict get $o ok]} { return $o }
         set v [dict get $o values]
@@ -108,11 +127,20 @@ proc ::tuvk::measure::merge {decks outcomes} {
         }
         foreach m [dict get $deck bench permeasures] { dict lappend values $m {*}[dict get $v $m] }
         lappend seeds [dict get $deck seed]
+        set op [::tuvk::measure::op_sum $op [dict get $o op]]
     }
     foreach m [dict get [lindex $decks 0] bench permeasures] {
         set values [dict merge $values [::tuvk::measure::stats $m [dict get $values $m]]]
     }
-    dict create ok 1 reason "" values $values seeds $seeds
+    dict create ok 1 reason "" values $values seeds $seeds op $op
+}
+
+# Operating-point counts of several decks together: checked and re-solved summed, the highest route.
+proc ::tuvk::measure::op_sum {a b} {
+    if {$a eq ""} { return $b }
+    dict create checked [expr {[dict get $a checked] + [dict get $b checked]}] \
+        resolved [expr {[dict get $a resolved] + [dict get $b resolved]}] \
+        route [expr {max([dict get $a route], [dict get $b route])}]
 }
 
 # n, mean, sigma (sample), rms about zero, min and max of per-run values, by math::statistics.

@@ -17,8 +17,39 @@ proc ::tuvk::run::nproc {} {
     return $n
 }
 
-# Run jobs (dicts with dir and timeout, optionally cmd and log for a child other than ngspice), at most
-# $maxjobs at once; returns dict dir -> {rc seconds}. noun names the jobs in the progress lines.
+# Run ngspice decks (the kit's deck dicts, written) at most maxjobs at once. A deck that recorded an
+# operating point outside the design's op_sane is run again in its folder by the next route
+# (kit/opcheck.tcl). Returns dict dir -> {rc seconds route} (seconds summed over its routes).
+proc ::tuvk::run::decks {decks maxjobs} {
+    ::tuvk::run::all [lmap deck $decks { ::tuvk::run::deck_job $deck }] $maxjobs
+}
+
+# The runner's job for one deck at its route; what to do once it ends: ::tuvk::run::next_route.
+proc ::tuvk::run::deck_job {deck} {
+    dict create dir [dict get $deck dir] timeout [dict get $deck timeout] route [::tuvk::deck::route $deck] \
+        cmd [list ngspice -b [::tuvk::deck::file_of $deck]] then [list ::tuvk::run::next_route $deck]
+}
+
+# After a deck ran cleanly with an unphysical operating point: its files kept with the route in their
+# names, the next route's deck written, its job returned ("" when the deck is done).
+proc ::tuvk::run::next_route {deck rc} {
+    set route [::tuvk::deck::route $deck]
+    if {$rc != 0 || $route >= [::tuvk::opcheck::last_route]} { return "" }
+    set dir [dict get $deck dir]
+    set judged [::tuvk::opcheck::judge [dict get $deck design] $dir]
+    if {[dict exists $judged problem] || ![llength [dict get $judged bad]]} { return "" }
+    foreach {f g} [list measures.txt measures.route$route.txt opcheck.txt opcheck.route$route.txt ngspice.log ngspice.route$route.log] {
+        if {[file exists [file join $dir $f]]} { file rename -force [file join $dir $f] [file join $dir $g] }
+    }
+    dict set deck route [incr route]
+    ::tuvk::deck::write $deck
+    ::tuvk::run::deck_job $deck
+}
+
+# Run jobs (dicts with dir and timeout, optionally cmd and log for a child other than ngspice, and
+# then: a command prefix called with the exit status that returns a job to run next in the same
+# folder, or ""), at most $maxjobs at once; returns dict dir -> {rc seconds route}. noun names the
+# jobs in the progress lines.
 proc ::tuvk::run::all {jobs maxjobs {noun decks}} {
     variable S
     variable wake
@@ -53,13 +84,14 @@ proc ::tuvk::run::start {job} {
     set ch [open $cmd r]
     fconfigure $ch -blocking 0 -translation binary
     fconfigure $log -translation binary
-    fileevent $ch readable [list ::tuvk::run::pump $ch $log $dir [clock milliseconds]]
+    fileevent $ch readable [list ::tuvk::run::pump $ch $log $job [clock milliseconds]]
 }
 
 # Copy console output to the log; at end of file collect the exit status and start the next job.
-proc ::tuvk::run::pump {ch log dir t0} {
+proc ::tuvk::run::pump {ch log job t0} {
     variable S
     variable wake
+    set dir [dict get $job dir]
     puts -nonewline $log [read $ch]
     if {![eof $ch]} return
     close $log
@@ -72,8 +104,16 @@ proc ::tuvk::run::pump {ch log dir t0} {
     } trap {CHILDKILLED} {} {
         set rc 137
     }
-    dict set S(results) $dir [list $rc [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0 + ([dict exists $S(results) $dir] ? [lindex [dict get $S(results) $dir] 1] : 0)}]
+    dict set S(results) $dir [list $rc $secs [expr {[dict exists $job route] ? [dict get $job route] : 1}]]
     incr S(running) -1
+    set next [expr {[dict exists $job then] ? [{*}[dict get $job then] $rc] : ""}]
+    if {$next ne ""} {
+        # the same folder again, first in the queue (its job is not done yet)
+        set S(queue) [linsert $S(queue) 0 $next]
+        ::tuvk::run::fill
+        return
+    }
     incr S(done)
     ::tuvk::run::progress
     ::tuvk::run::fill

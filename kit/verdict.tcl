@@ -27,12 +27,17 @@ proc ::tuvk::verdict::margin {x lo hi} {
     tcl::mathfunc::min {*}$m
 }
 
-# A passing value's note records the Monte Carlo seeds it came from, so a run can be repeated.
+# A passing value's note records the Monte Carlo seeds it came from, so a run can be repeated, and
+# the runs whose operating point a later route had to solve (kit/opcheck.tcl).
 proc ::tuvk::verdict::note {outcome} {
+    set parts {}
     if {[dict exists $outcome seeds] && [llength [dict get $outcome seeds]] > 1} {
-        return "seeds [join [dict get $outcome seeds] ,]"
+        lappend parts "seeds [join [dict get $outcome seeds] ,]"
     }
-    return -
+    if {[dict exists $outcome op] && [dict get $outcome op] ne "" && [dict get $outcome op resolved]} {
+        lappend parts "[dict get $outcome op resolved] run(s) re-solved: [::tuvk::opcheck::route_what [dict get $outcome op route]]"
+    }
+    expr {[llength $parts] ? [join $parts "; "] : "-"}
 }
 
 # Print the verdicts as an aligned table, brief figure beside our limit, error reasons underneath.

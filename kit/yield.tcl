@@ -168,13 +168,13 @@ proc ::tuvk::yield::simulate {o} {
     set t0 [clock milliseconds]
     set total [expr {[dict get $o runs] * [dict size [dict get $o benches]]}]
     variable timer [after 3000 [list ::tuvk::yield::progress $decks $total $t0]]
-    set ran [::tuvk::run::all [lmap x $decks {dict create dir [dict get $x dir] timeout [dict get $x timeout]}] [dict get $o jobs]]
+    set ran [::tuvk::run::decks $decks [dict get $o jobs]]
     after cancel $timer
     # the final count; it schedules itself again, so cancel once more
     ::tuvk::yield::progress $decks $total $t0
     after cancel $timer
     dict map {bench ds} $units {
-        ::tuvk::measure::merge $ds [lmap deck $ds { ::tuvk::measure::deck $deck [lindex [dict get $ran [dict get $deck dir]] 0] }]
+        ::tuvk::measure::merge $ds [lmap deck $ds { ::tuvk::measure::deck $deck [dict get $ran [dict get $deck dir]] }]
     }
 }
 

@@ -74,7 +74,7 @@ proc ::tt::chunk_values {name corner bench measure} {
 
 tcltest::test mc-1 {-runs 25: three decks of at most 10, seeds base+k, all runs distinct, sigma from all 25} -body {
     set r [::tt::tuvk run -design [::tt::design nmosamp] -rows offset -runs 25 -jobs 2 -seed 100]
-    set decks [::tuvk::table::read [file join $::tt::build nmosamp decks.tsv] {deck seed runs rc seconds}]
+    set decks [::tuvk::table::read [file join $::tt::build nmosamp decks.tsv] $::tuvk::core::deck_columns]
     set chunks [::tt::chunk_values nmosamp mc mc vout]
     set all [concat {*}$chunks]
     set sigma [expr {[::math::statistics::stdev $all] * 1e3}]

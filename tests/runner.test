@@ -6,7 +6,7 @@ proc ::tt::slow_decks {tag n} {
     set c [::tt::corner [::tt::design rc]/corners.tsv tt]
     set b [::tuvk::deck::parse [::tuvk::deck::bench_file $d slow]]
     lmap i [lsearch -all [lrepeat $n x] x] {
-        set deck [dict create bench $b corner $c view schematic netlist [::tuvk::design::netlist $d schematic] \
+        set deck [dict create design $d bench $b corner $c view schematic netlist [::tuvk::design::netlist $d schematic] \
             seed 1 runs 1 timeout 120 dir [file join $::tt::build runner $tag d$i]]
         ::tuvk::deck::write $deck
         set deck

@@ -10,6 +10,18 @@ pex_bias {vdd 3.3 vss 0 vref 1.5}
 # pex .op check: DC currents into pins (A): the 10 uA reference, else every bias is off
 pex_isrc {ibias 10e-6}
 views    {extracted pex/refchan.spice}
+# What a physical operating point is (kit/opcheck.tcl): every op a figure comes from is checked,
+# in every corner, view and Monte Carlo run. Windows hold the tt/ff/ss and sf/fs values of both
+# views with room for mismatch, and exclude every diverged point seen so far (in = 2.2 V,
+# vcas = -1e16 V, I(vdd) = 305 mA on one extracted Monte Carlo run).
+op_sane {
+    i(vdd)    {0.9e-3 1.8e-3} "channel current from vdd: M1 about 1 mA + follower, gm-C and references (1.25-1.35 mA over the corners)"
+    v(in)     {0.5 0.85}      "the CSA input self-biases at M1's gate-source voltage through Rf (0.64-0.70 V over the corners)"
+    v(vcas)   {1.0 2.2}       "cascode gate: the NMOS diode XMC at 10 uA (about 1.5 V at tt)"
+    v(pbias)  {0.2 1.6}       "PMOS mirror gate, vdd less a PMOS diode at 10 uA (0.93 V at tt)"
+    v(csa_out) {0.5 0.9}      "CSA output: the follower brings n2 down to the input's DC level, Rf carries no DC current"
+    v(out)    {1.4 1.6}       "the restorer holds out at vref = 1.5 V within the pair's offset (a few mV)"
+}
 # where ngspice's operating-point search starts in every deck (bench nodes, V): in self-biases at
 # M1's gate-source voltage (0.64-0.70 V over the corners), out sits at vref. Without it ngspice 45
 # once accepted a diverged point (in = -4e16 V, ibias 0.08 V) on the extracted view at ff.

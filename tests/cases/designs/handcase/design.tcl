@@ -2,3 +2,7 @@
 top handnet
 pins {a b}
 netlist {handnet.spice}
+# operating point (kit/opcheck.tcl): the bench holds a at 1 V across the 1 kOhm to ground
+op_sane {
+    i(a) {0.9e-3 1.1e-3} "1 V across 1 kOhm"
+}

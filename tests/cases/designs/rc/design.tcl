@@ -2,3 +2,7 @@
 top rcnet
 pins {in out gnd}
 netlist {rcnet.spice}
+# operating point (kit/opcheck.tcl): the step starts at 0 V, so the output rests at 0 V
+op_sane {
+    v(out) {-1e-3 1e-3} "no DC current flows before the step"
+}
