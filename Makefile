@@ -5,8 +5,13 @@ DESIGN      ?= designs/refchan
 # (split over the cores, seeds base+k; the offset bench runs the same counts).
 YIELD_RUNS  ?= 40
 MC_RUNS     ?= 500
-# Steps of `make test`, run in this order, all of them even when one fails.
-TEST_STEPS  ?= kit-test phys-test physical signoff-test faults yield-test datasheet-test
+# Steps of `make test`, run in this order, all of them even when one fails; the last one prints the list
+# of figures not yet met.
+TEST_STEPS  ?= kit-test phys-test physical signoff-test faults yield-test datasheet-test sheetcheck unmet
+# Views every sign-off, yield and Monte Carlo step runs.
+VIEWS       := schematic,extracted
+# make DRAFT=1: a datasheet from a tree with uncommitted changes, marked DRAFT (else the kit refuses).
+DRAFT       ?=
 # Debian packages the kit needs beyond ngspice and the PDK (tcllib: csv, statistics, option parsing;
 # gnuplot-nox: datasheet plots). Installed by the first step when absent.
 DEBS        := tcllib gnuplot-nox
@@ -14,8 +19,8 @@ TUVK        := tclsh kit/tuvk.tcl
 # Where `make test` writes the datasheet it checks (the committed one is written by `make` only).
 TEST_SHEET  := build/test-datasheet
 
-.PHONY: all main test kit-test phys-test physical signoff-test yield-test datasheet-test mc-full \
-        deps layout drc lvs pex faults hand clean
+.PHONY: all main test kit-test phys-test physical signoff-test yield-test datasheet-test sheetcheck unmet \
+        mc-full release deps layout drc lvs pex faults hand clean
 
 all: main
 
@@ -30,13 +35,15 @@ deps:
 	fi
 
 # Main job: draw and check the layout, extract it, run every bench at every corner of set main in
-# both views, the hand analysis, the per-row yield, then write designs/<name>/datasheet.md.
+# both views, the hand analysis, the per-row yield in both views, then write designs/<name>/datasheet.md
+# (from a clean tree only; DRAFT=1 writes one marked DRAFT) and print the list of figures not yet met.
 main: deps
 	@status=0; $(MAKE) --no-print-directory physical || status=1; \
-	$(TUVK) run -design $(DESIGN) -set main -views schematic,extracted -runs $(YIELD_RUNS) || status=1; \
+	$(TUVK) run -design $(DESIGN) -set main -views $(VIEWS) -runs $(YIELD_RUNS) || status=1; \
 	$(TUVK) hand -design $(DESIGN) -corners tt || status=1; \
-	$(TUVK) yield -design $(DESIGN) -runs $(YIELD_RUNS) || status=1; \
-	$(TUVK) datasheet -design $(DESIGN) || status=1; \
+	$(TUVK) yield -design $(DESIGN) -views $(VIEWS) -runs $(YIELD_RUNS) || status=1; \
+	$(TUVK) datasheet -design $(DESIGN) $(if $(DRAFT),-draft) || status=1; \
+	$(TUVK) unmet -design $(DESIGN) || status=1; \
 	exit $$status
 
 # The CI check: every step runs even when an earlier one fails; each prints its own count line.
@@ -60,22 +67,36 @@ physical: deps
 # Every bench at the corners of set test (typical and both extremes), schematic and extracted,
 # the offset Monte Carlo with YIELD_RUNS runs, then the hand analysis beside ngspice.
 signoff-test: deps
-	@status=0; $(TUVK) run -design $(DESIGN) -set test -views schematic,extracted -runs $(YIELD_RUNS) || status=1; \
+	@status=0; $(TUVK) run -design $(DESIGN) -set test -views $(VIEWS) -runs $(YIELD_RUNS) || status=1; \
 	if $(TUVK) hand -design $(DESIGN); then echo "check: hand PASS"; else echo "check: hand FAIL"; status=1; fi; \
 	exit $$status
 
 yield-test: deps
-	$(TUVK) yield -design $(DESIGN) -runs $(YIELD_RUNS)
+	$(TUVK) yield -design $(DESIGN) -views $(VIEWS) -runs $(YIELD_RUNS)
 
 datasheet-test: deps
 	$(TUVK) datasheet -design $(DESIGN) -out $(TEST_SHEET)
 
-# The long Monte Carlo: offset and per-row yield with MC_RUNS runs, in their own build root so the
-# main job's verdicts stay as they are (the rows without Monte Carlo come from the main run's).
+# The committed datasheet's figures against this run's (same seeds: every shared cell identical).
+sheetcheck: deps
+	@if $(TUVK) sheetcheck -design $(DESIGN); then echo "check: sheetcheck PASS"; else echo "check: sheetcheck FAIL"; exit 1; fi
+
+# The list of figures not yet met, with this run's worst values (fails when a listed row now passes).
+unmet: deps
+	@if $(TUVK) unmet -design $(DESIGN); then echo "check: unmet PASS"; else echo "check: unmet FAIL"; exit 1; fi
+
+# The long Monte Carlo: offset and per-row yield with MC_RUNS runs in both views, in their own build
+# root so the main job's verdicts stay as they are (the rows without Monte Carlo come from the main run's).
 mc-full: deps
-	@status=0; $(TUVK) run -design $(DESIGN) -set mc -views schematic -runs $(MC_RUNS) -build build/mc-full || status=1; \
-	$(TUVK) yield -design $(DESIGN) -runs $(MC_RUNS) -build build/mc-full -main build || status=1; \
+	@status=0; $(TUVK) run -design $(DESIGN) -set mc -views $(VIEWS) -runs $(MC_RUNS) -build build/mc-full || status=1; \
+	$(TUVK) yield -design $(DESIGN) -views $(VIEWS) -runs $(MC_RUNS) -build build/mc-full -main build || status=1; \
 	exit $$status
+
+# make release VERSION=x: tag <design>-x on a clean tree whose committed datasheet is signed off and
+# agrees with the main run in build/ (run make first); refused while unmet.tsv holds a row.
+release: deps
+	@test -n "$(VERSION)" || { echo "make release: VERSION=<name> is required"; exit 2; }
+	$(TUVK) release -design $(DESIGN) -version $(VERSION)
 
 layout drc lvs pex faults hand: deps
 	$(TUVK) $@ -design $(DESIGN)

@@ -162,7 +162,7 @@ proc ::tuvk::cmd::run {args} {
     set decks [::tuvk::core::all_decks $units]
     foreach deck $decks { ::tuvk::deck::write $deck }
     set t0 [clock milliseconds]
-    set ran [::tuvk::run::decks $decks [dict get $o jobs]]
+    set ran [::tuvk::run::decks [::tuvk::run::longest_first $decks] [dict get $o jobs]]
     puts [format "tuvk: %d decks, %d jobs, %.1f s" [llength $decks] [dict get $o jobs] [expr {([clock milliseconds] - $t0) / 1000.0}]]
     set outcomes [::tuvk::core::outcomes $units $ran]
     set verdicts [lmap cell [dict get $o cells] { ::tuvk::core::judge_cell $o $outcomes $cell }]
@@ -170,9 +170,11 @@ proc ::tuvk::cmd::run {args} {
     puts [::tuvk::core::op_summary $outcomes]
     ::tuvk::verdict::print $verdicts
     ::tuvk::verdict::write [file join $build verdicts.tsv] $verdicts
-    set n [::tuvk::verdict::count $verdicts]
-    puts "verdicts: [dict get $n PASS] PASS, [dict get $n FAIL] FAIL, [dict get $n ERROR] ERROR ([file join $build verdicts.tsv])"
-    expr {[dict get $n FAIL] + [dict get $n ERROR] > 0}
+    set d [dict get $o d]
+    set n [::tuvk::unmet::count $verdicts [::tuvk::unmet::load $d [::tuvk::spec::load [file join [dict get $d dir] spec.tsv]]]]
+    foreach l [::tuvk::unmet::met_lines $d $n] { puts $l }
+    puts "verdicts: [dict get $n PASS] PASS, [dict get $n FAIL] FAIL, [dict get $n ERROR] ERROR, [dict get $n LISTED] FAIL listed as not yet met ([file join $build verdicts.tsv])"
+    expr {[dict get $n FAIL] + [dict get $n ERROR] + [llength [dict get $n met]] > 0}
 }
 
 # Outcome of every (view, corner, bench): its decks' results merged, or the plan's reason.

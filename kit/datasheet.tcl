@@ -26,11 +26,12 @@ proc ::tuvk::datasheet::inputs {d} {
     if {![dict exists $d yield_typical]} { ::tuvk::fail "[dict get $d file]: missing key 'yield_typical' (the corner whose deck data the plots show)" }
     set in [dict create d $d build $build]
     dict set in spec [::tuvk::spec::load [file join [dict get $d dir] spec.tsv]]
+    dict set in unmet [::tuvk::unmet::load $d [dict get $in spec]]
     dict set in corners [::tuvk::corners::load [file join [dict get $d dir] corners.tsv]]
     dict set in verdicts [::tuvk::datasheet::table [file join $build verdicts.tsv] $::tuvk::verdict::columns run]
     dict set in decks [::tuvk::datasheet::table [file join $build decks.tsv] $::tuvk::core::deck_columns run]
     dict set in yield [::tuvk::datasheet::table [file join $build yield.tsv] $::tuvk::yield::columns yield]
-    dict set in yieldrun [lindex [::tuvk::datasheet::table [file join $build yield run.tsv] {runs seed jobs corner seconds} yield] 0]
+    dict set in yieldrun [lindex [::tuvk::datasheet::table [file join $build yield run.tsv] $::tuvk::yield::run_columns yield] 0]
     dict set in start [::tuvk::datasheet::run_start $build [dict get $in decks]]
     foreach f [list [file join $build yield.tsv] [file join $build yield run.tsv]] {
         if {[file mtime $f] < [dict get $in start]} { ::tuvk::fail "$f is older than the main run (run: tuvk yield)" }
@@ -163,7 +164,7 @@ proc ::tuvk::datasheet::plot_walk {in out spec} {
 # Monte Carlo histogram of a yield row with its limit: spec {row}; a magnitude row (x_rms) shows +-limit.
 proc ::tuvk::datasheet::plot_hist {in out spec} {
     set r [::tuvk::datasheet::row $in $spec]
-    set file [file join [dict get $in build] yield $spec.dat]
+    set file [file join [dict get $in build] yield schematic $spec.dat]
     if {![file isfile $file]} { ::tuvk::datasheet::nodata "no $file (the row's Monte Carlo failed or is not in yield_rows)" }
     set f [open $file]
     set x [lmap l [split [read $f] \n] { if {[string match #* $l] || $l eq ""} continue; lindex $l 3 }]
@@ -263,12 +264,13 @@ proc ::tuvk::datasheet::worst {vs} {
 }
 
 # Reasons the design is not signed off (empty when it is): failing cells, rows not run, views
-# missing, yield errors, plots without data.
+# missing, yield errors, plots without data, listed rows that now pass.
 proc ::tuvk::datasheet::problems {in plots} {
     variable views
     set out {}
-    set n [::tuvk::verdict::count [dict get $in verdicts]]
+    set n [::tuvk::unmet::count [dict get $in verdicts] [dict get $in unmet]]
     if {[dict get $n FAIL]} { lappend out "[dict get $n FAIL] verdict(s) FAIL" }
+    foreach row [dict get $n met] { lappend out "row $row passes everywhere but unmet.tsv still lists it" }
     if {[dict get $n ERROR]} { lappend out "[dict get $n ERROR] verdict(s) ERROR" }
     set judged [lsort -unique [lmap v [dict get $in verdicts] {dict get $v row}]]
     foreach r [dict get $in spec] {
@@ -303,7 +305,8 @@ proc ::tuvk::datasheet::spec_table {in} {
         set limit "[::tuvk::spec::limit_text $r] [dict get $r unit]"
         if {[dict get $r revised] eq "yes"} { append limit " (revised: [dict get $r reason])" }
         lassign [::tuvk::datasheet::worst $vs] verdict margin
-        concat [list [dict get $r id] [dict get $r quantity] [dict get $r brief] $limit] \
+        set brief [expr {[dict get $r brief] eq "-" ? "– (ours: [dict get $r reason])" : [dict get $r brief]}]
+        concat [list [dict get $r id] [dict get $r quantity] $brief $limit] \
             [lmap c $cols {::tuvk::datasheet::cell $vs $c}] [list $margin $verdict]
     }]
     ::tuvk::datasheet::md_table $header $rows
@@ -311,11 +314,11 @@ proc ::tuvk::datasheet::spec_table {in} {
 
 # The yield table from yield.tsv (percentages, Wilson 95 % interval, mean, sigma, Cpk).
 proc ::tuvk::datasheet::yield_table {in} {
-    set header {row quantity limit N "pass %" "95 % interval" mean sigma Cpk source}
+    set header {row view quantity limit N "pass %" "95 % interval" mean sigma Cpk source}
     set rows [lmap y [dict get $in yield] {
         set ci [expr {[dict get $y ci95_lo] eq "-" ? "-" : "[dict get $y ci95_lo]–[dict get $y ci95_hi] %"}]
         set pct [expr {[string match ERROR* [dict get $y note]] ? "**ERROR**" : [dict get $y pass_pct]}]
-        list [dict get $y row] [dict get $y quantity] "[dict get $y limit] [dict get $y unit]" [dict get $y n] $pct $ci \
+        list [dict get $y row] [dict get $y view] [dict get $y quantity] "[dict get $y limit] [dict get $y unit]" [dict get $y n] $pct $ci \
             [dict get $y mean] [dict get $y sigma] [dict get $y cpk] [dict get $y source]
     }]
     ::tuvk::datasheet::md_table $header $rows
@@ -345,11 +348,27 @@ proc ::tuvk::datasheet::pdk {} {
     append out ", models sha256 [string range [::sha2::sha256 -hex [regsub -all -line {\s+\S+$} $sums ""]] 0 15] (over [llength $files] files in libs.tech/ngspice/models)"
 }
 
-# The repository's revision of the design folder, with a dirty flag.
+# The repository's revision and the paths that differ from it: dict rev, dirty (paths), where the
+# datasheet's own outputs (datasheet.md and datasheet/ of the design folder) do not count: they are
+# what is being written. rev "" outside a git checkout.
 proc ::tuvk::datasheet::git {dir} {
-    if {[catch {exec git -C $dir rev-parse HEAD 2>/dev/null} rev]} { return "not a git checkout" }
-    set dirty [llength [split [string trim [exec git -C $dir status --porcelain]] \n]]
-    expr {$dirty ? "$rev + uncommitted changes ($dirty paths, dirty)" : "$rev (clean)"}
+    if {[catch {exec git -C $dir rev-parse HEAD 2>/dev/null} rev]} { return [dict create rev "" dirty {}] }
+    set top [exec git -C $dir rev-parse --show-toplevel]
+    set own [string range [file normalize $dir] [string length [file normalize $top]/] end]
+    set dirty {}
+    foreach l [split [exec git -C $dir status --porcelain --untracked-files=all] \n] {
+        set path [string range $l 3 end]
+        if {$path eq "" || $path eq "$own/datasheet.md" || [string match $own/datasheet/* $path]} continue
+        lappend dirty $path
+    }
+    dict create rev $rev dirty $dirty
+}
+
+# The revision line of the provenance.
+proc ::tuvk::datasheet::revision {g} {
+    if {[dict get $g rev] eq ""} { return "not a git checkout" }
+    set n [llength [dict get $g dirty]]
+    expr {$n ? "[dict get $g rev] + uncommitted changes ($n paths: [join [lrange [dict get $g dirty] 0 4] {, }][expr {$n > 5 ? ", ..." : ""}])" : "[dict get $g rev] (clean)"}
 }
 
 # Provenance lines: revision, tools, process kit, seeds, dates and run times.
@@ -360,21 +379,29 @@ proc ::tuvk::datasheet::provenance {in t0} {
     set main [expr {[file mtime [file join $build verdicts.tsv]] - [dict get $in start]}]
     set fmt {%Y-%m-%d %H:%M:%S UTC}
     list \
-        "git revision: [::tuvk::datasheet::git [dict get $in d dir]]" \
+        "git revision: [::tuvk::datasheet::revision [dict get $in git]]" \
         "ngspice [::tuvk::datasheet::tool {ngspice-(\S+)} ngspice -v]; Magic [::tuvk::datasheet::tool {^(\d\S*)} magic -dnull -noconsole --version]; KLayout [::tuvk::datasheet::tool {KLayout (\S+)} klayout -v]; netgen [::tuvk::datasheet::tool {Netgen (\S+)} netgen -batch]; gnuplot [::tuvk::datasheet::tool {gnuplot (.*)$} gnuplot --version]" \
         "process kit: [::tuvk::datasheet::pdk]" \
         "main run: started [clock format [dict get $in start] -format $fmt -gmt 1], [llength [dict get $in decks]] decks, wall time $main s (decks written to verdicts.tsv); Monte Carlo deck seeds: [expr {$mc eq "" ? "none" : [join [lsort -unique -integer $mc] ,]}]" \
-        "yield: [dict get $y runs] runs per bench at corner [dict get $y corner], base seed [dict get $y seed] (chunk k: seed+k; looped benches draw run r of chunk seed s with seed 1000*s+r), [dict get $y jobs] jobs, wall time [dict get $y seconds] s" \
+        "yield: [dict get $y runs] runs per bench and view ([dict get $y views]) at corner [dict get $y corner], base seed [dict get $y seed] (chunk k: seed+k; looped benches draw run r of chunk seed s with seed 1000*s+r), [dict get $y jobs] jobs, wall time [dict get $y seconds] s" \
         "datasheet written [clock format [clock seconds] -format $fmt -gmt 1] in [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s by tuvk datasheet"
 }
 
 # The whole datasheet text.
 proc ::tuvk::datasheet::markdown {in plots problems prov plotrel cmd} {
     set d [dict get $in d]
-    set lines [list "# [dict get $d name] ([dict get $d top]) datasheet" ""]
+    set lines {}
+    if {[dict get $in draft]} {
+        lappend lines "**DRAFT: written from a tree with uncommitted changes ([llength [dict get $in git dirty]] paths); not a sign-off, its figures are not the committed design's.**" ""
+    }
+    lappend lines "# [dict get $d name] ([dict get $d top]) datasheet" ""
+    set unmet [dict get $in unmet]
     if {$problems ne ""} {
         lappend lines "> **NOT SIGNED OFF.** This run did not pass everything:" ">"
         foreach p $problems { lappend lines "> - $p" }
+    } elseif {[dict size $unmet]} {
+        lappend lines "> **NOT SIGNED OFF: [dict size $unmet] figure(s) of the brief not yet met** (unmet.tsv; every other row passes):" ">"
+        foreach l [lrange [::tuvk::unmet::lines $d $unmet [dict get $in verdicts]] 1 end] { lappend lines "> - [string trim [string range $l 6 end]]" }
     } else {
         lappend lines "> Signed off by this run: every row PASSES at every corner and view, the yield ran without error and every plot has its data."
     }
@@ -417,6 +444,7 @@ proc ::tuvk::cmd::datasheet {args} {
         {design.arg ""    "design folder, e.g. designs/refchan"}
         {out.arg    ""    "folder for datasheet.md and datasheet/ (default: the design folder)"}
         {build.arg  build "build root"}
+        {draft            "write from a tree with uncommitted changes (the sheet says DRAFT in its first line)"}
     }]
     if {[dict get $o design] eq ""} { ::tuvk::fail "datasheet: -design designs/<name> is required" }
     set t0 [clock milliseconds]
@@ -424,10 +452,15 @@ proc ::tuvk::cmd::datasheet {args} {
     set out [expr {[dict get $o out] ne "" ? [file normalize [dict get $o out]] : [dict get $d dir]}]
     set md [file join $out datasheet.md]
     set pdir [file join $out datasheet]
+    set g [::tuvk::datasheet::git [dict get $d dir]]
+    set dirty [expr {[dict get $g rev] eq "" || [llength [dict get $g dirty]] > 0}]
+    if {$dirty && ![dict get $o draft] && $out eq [dict get $d dir]} {
+        ::tuvk::fail "datasheet: [::tuvk::datasheet::revision $g]: a committed datasheet comes from a clean tree only (commit first, or -draft for a sheet marked DRAFT); [expr {[file exists $md] ? "$md left as it was" : "none written"}]"
+    }
     set stale [file exists $md]
     file delete $md
     try {
-        set in [::tuvk::datasheet::inputs $d]
+        set in [dict merge [::tuvk::datasheet::inputs $d] [dict create git $g draft $dirty]]
         set tmp [file join [dict get $d build] datasheet.png.tmp]
         file delete -force $tmp
         file mkdir $tmp
@@ -443,7 +476,77 @@ proc ::tuvk::cmd::datasheet {args} {
     file delete -force $pdir
     file rename $tmp $pdir
     ::tuvk::datasheet::write $md $text
-    puts "datasheet: $md ([llength [lmap p $plots { if {[dict get $p problem] eq ""} { set p } else continue }]] of [llength $plots] plots) [expr {$problems eq "" ? "signed off" : "NOT SIGNED OFF: [llength $problems] problem(s)"}]"
+    set state [expr {$problems ne "" ? "NOT SIGNED OFF: [llength $problems] problem(s)" :
+                     [dict size [dict get $in unmet]] ? "NOT SIGNED OFF: [dict size [dict get $in unmet]] figure(s) of the brief not yet met (unmet.tsv)" : "signed off"}]
+    puts "datasheet: $md ([llength [lmap p $plots { if {[dict get $p problem] eq ""} { set p } else continue }]] of [llength $plots] plots) $state"
     foreach p $problems { puts "  $p" }
     expr {$problems ne ""}
+}
+
+# The committed datasheet's tables as dicts: cells {row corner view} -> shown value (FAIL marks and
+# bold stripped, ERROR kept), yield {lines}, draft (a DRAFT first line), clean (its revision line).
+proc ::tuvk::datasheet::read_committed {md} {
+    if {![file isfile $md]} { ::tuvk::fail "sheetcheck: no committed datasheet $md (run: make, then commit it)" }
+    set f [open $md]
+    fconfigure $f -encoding utf-8
+    set lines [split [read $f] \n]
+    close $f
+    set out [dict create cells {} yield {} draft [string match *DRAFT* [lindex $lines 0]] \
+        clean [expr {[lsearch -regexp $lines {^- git revision: [0-9a-f]+ \(clean\)$}] >= 0}]]
+    set part ""
+    set header {}
+    foreach l $lines {
+        if {[string match "## *" $l]} { set part $l; set header {}; continue }
+        if {![string match "| *" $l] || [string match "|---*" $l]} continue
+        set cells [lmap c [split [string range $l 2 end-2] |] {string trim $c}]
+        if {$header eq ""} { set header $cells; continue }
+        if {[string match "*Specification*" $part]} {
+            foreach col $header cell $cells {
+                if {$col in {row quantity brief "our limit" "worst margin" verdict} || $cell eq ""} continue
+                set corner [expr {$col eq "step" ? "-" : $col}]
+                set views [expr {$corner eq "-" ? {-} : $::tuvk::datasheet::views}]
+                foreach view $views part [split $cell /] {
+                    set shown [string trim [string map {** "" " FAIL" ""} $part]]
+                    if {$shown ne "n/r"} { dict set out cells [list [lindex $cells 0] $corner $view] $shown }
+                }
+            }
+        } elseif {[string match "*Yield*" $part]} {
+            dict lappend out yield $l
+        }
+    }
+    return $out
+}
+
+# tuvk sheetcheck: the committed datasheet's figures against this run's: every cell that both have
+# (row, corner, view) and every yield row must be the same, and the committed sheet must come from a
+# clean tree. Exit 1 on any difference.
+proc ::tuvk::cmd::sheetcheck {args} {
+    set o [::tuvk::options sheetcheck $args {
+        {design.arg ""    "design folder, e.g. designs/refchan"}
+        {build.arg  build "build root of the fresh run"}
+    }]
+    if {[dict get $o design] eq ""} { ::tuvk::fail "sheetcheck: -design designs/<name> is required" }
+    set d [::tuvk::design::load [dict get $o design] [dict get $o build]]
+    set md [file join [dict get $d dir] datasheet.md]
+    set c [::tuvk::datasheet::read_committed $md]
+    set build [dict get $d build]
+    set verdicts [::tuvk::datasheet::table [file join $build verdicts.tsv] $::tuvk::verdict::columns run]
+    set yield [::tuvk::datasheet::table [file join $build yield.tsv] $::tuvk::yield::columns yield]
+    set bad {}
+    if {[dict get $c draft] || ![dict get $c clean]} { lappend bad "$md is a draft or was written from a tree with uncommitted changes" }
+    set n 0
+    foreach v $verdicts {
+        set key [list [dict get $v row] [dict get $v corner] [dict get $v view]]
+        set now [expr {[dict get $v verdict] eq "ERROR" ? "ERROR" : [dict get $v value]}]
+        if {![dict exists $c cells $key]} { lappend bad "[join $key { }]: this run $now, the committed sheet has no such cell"; continue }
+        incr n
+        if {[dict get $c cells $key] ne $now} { lappend bad "[join $key { }]: committed [dict get $c cells $key], this run $now" }
+    }
+    set fresh [lrange [split [::tuvk::datasheet::yield_table [dict create yield $yield]] \n] 2 end]
+    if {$fresh ne [dict get $c yield]} {
+        foreach a [dict get $c yield] b $fresh { if {$a ne $b} { lappend bad "yield: committed '$a', this run '$b'" } }
+    }
+    foreach l [lrange $bad 0 19] { puts "sheetcheck: $l" }
+    puts "sheetcheck: [dict get $d name]: $n cells and [llength $fresh] yield rows of $md against this run ($build): [expr {$bad eq "" ? "all agree" : "[llength $bad] difference(s)"}]"
+    expr {$bad ne ""}
 }

@@ -24,6 +24,18 @@ proc ::tuvk::run::decks {decks maxjobs} {
     ::tuvk::run::all [lmap deck $decks { ::tuvk::run::deck_job $deck }] $maxjobs
 }
 
+# Decks in the order to start them, longest first so that no long deck starts last on a small
+# machine: a bench's time-out (a yield chunk's: times its runs) is what it declares it may need, and
+# among equals an extracted view (more nodes) goes before the schematic (lsort is stable).
+proc ::tuvk::run::longest_first {decks} {
+    lsort -command {apply {{a b} {
+        set ka [list [dict get $a timeout] [expr {[dict get $a view] ne "schematic"}]]
+        set kb [list [dict get $b timeout] [expr {[dict get $b view] ne "schematic"}]]
+        foreach x $ka y $kb { if {$x != $y} { return [expr {$x > $y ? -1 : 1}] } }
+        return 0
+    }}} $decks
+}
+
 # The runner's job for one deck at its route; what to do once it ends: ::tuvk::run::next_route.
 proc ::tuvk::run::deck_job {deck} {
     dict create dir [dict get $deck dir] timeout [dict get $deck timeout] route [::tuvk::deck::route $deck] \

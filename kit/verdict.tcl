@@ -56,13 +56,6 @@ proc ::tuvk::verdict::print {verdicts} {
     }
 }
 
-# Count verdicts by kind: dict PASS n FAIL n ERROR n.
-proc ::tuvk::verdict::count {verdicts} {
-    set n [dict create PASS 0 FAIL 0 ERROR 0]
-    foreach v $verdicts { dict incr n [dict get $v verdict] }
-    return $n
-}
-
 # Write build/<name>/verdicts.tsv atomically.
 proc ::tuvk::verdict::write {file verdicts} {
     variable columns

@@ -3,11 +3,13 @@
 # (the measurement logic stays in one place, the bench); a Monte Carlo bench runs as it is.
 package require math::statistics
 namespace eval ::tuvk::yield {
-    variable columns {row quantity unit limit source n pass pass_pct ci95_lo ci95_hi mean sigma cpk seeds note}
+    variable columns {row view quantity unit limit source n pass pass_pct ci95_lo ci95_hi mean sigma cpk seeds note}
     # two-sided 95 %: the standard normal quantile 0.975
     variable z 1.959963984540054
     # run r of a chunk with seed s draws with seed runbase*s + r; a chunk may hold fewer runs than this
     variable runbase 1000
+    # columns of yield/run.tsv
+    variable run_columns {runs seed jobs corner views seconds}
 }
 namespace eval ::tuvk::cmd {}
 
@@ -78,6 +80,7 @@ proc ::tuvk::yield::looped {b} {
 proc ::tuvk::yield::options {arglist} {
     set o [::tuvk::options yield $arglist {
         {design.arg     ""    "design folder, e.g. designs/refchan"}
+        {views.arg      schematic "comma list of views, each run with the same draws"}
         {runs.arg       40    "Monte Carlo runs (each bench)"}
         {seed.arg       1     "base seed; chunk k uses seed+k, its run r draws with 1000*(seed+k)+r"}
         {jobs.arg       0     "parallel ngspice jobs (0 = nproc)"}
@@ -91,6 +94,8 @@ proc ::tuvk::yield::options {arglist} {
     }
     if {[dict get $o jobs] == 0} { dict set o jobs [::tuvk::run::nproc] }
     dict set o d [::tuvk::design::load [dict get $o design] [dict get $o build]]
+    dict set o views [split [dict get $o views] ,]
+    foreach v [dict get $o views] { ::tuvk::design::netlist [dict get $o d] $v }
     return $o
 }
 
@@ -149,55 +154,65 @@ proc ::tuvk::yield::progress {decks total t0} {
     set timer [after 3000 [list ::tuvk::yield::progress $decks $total $t0]]
 }
 
-# Run every Monte Carlo bench at the yield corner; dict bench -> merged outcome (kit's strict checks).
+# Run every Monte Carlo bench at the yield corner in every view; dict {view bench} -> merged outcome
+# (kit's strict checks), or the reason a view's netlist cannot be used.
 proc ::tuvk::yield::simulate {o} {
     variable runbase
     variable shown 0
     set c [dict get $o corner]
+    set d [dict get $o d]
     set decks {}
-    foreach bench [dict keys [dict get $o benches]] {
-        # the time-out is per run here: a chunk of n runs gets n times it
-        set ds [lmap deck [::tuvk::core::decks $o schematic $c $bench] {
-            if {[dict get $deck runs] >= $runbase} { ::tuvk::fail "yield: [dict get $deck runs] runs in one deck would reuse seeds (at most [expr {$runbase - 1}])" }
-            ::tuvk::deck::write $deck
-            dict replace $deck timeout [expr {[dict get $deck timeout] * [dict get $deck runs]}]
-        }]
-        dict set units $bench $ds
-        lappend decks {*}$ds
+    set units [dict create]
+    set failed [dict create]
+    foreach view [dict get $o views] {
+        set why [::tuvk::design::netlist_problem $d $view]
+        foreach bench [dict keys [dict get $o benches]] {
+            if {$why ne ""} { dict set failed [list $view $bench] [dict create ok 0 reason $why values {}]; continue }
+            # the time-out is per run here: a chunk of n runs gets n times it
+            set ds [lmap deck [::tuvk::core::decks $o $view $c $bench] {
+                if {[dict get $deck runs] >= $runbase} { ::tuvk::fail "yield: [dict get $deck runs] runs in one deck would reuse seeds (at most [expr {$runbase - 1}])" }
+                ::tuvk::deck::write $deck
+                dict replace $deck timeout [expr {[dict get $deck timeout] * [dict get $deck runs]}]
+            }]
+            dict set units [list $view $bench] $ds
+            lappend decks {*}$ds
+        }
     }
+    # longest first: the looped benches with transients before the operating points
+    set decks [::tuvk::run::longest_first $decks]
     set t0 [clock milliseconds]
-    set total [expr {[dict get $o runs] * [dict size [dict get $o benches]]}]
+    set total [expr {[dict get $o runs] * [dict size $units]}]
     variable timer [after 3000 [list ::tuvk::yield::progress $decks $total $t0]]
     set ran [::tuvk::run::decks $decks [dict get $o jobs]]
     after cancel $timer
     # the final count; it schedules itself again, so cancel once more
     ::tuvk::yield::progress $decks $total $t0
     after cancel $timer
-    dict map {bench ds} $units {
+    dict merge $failed [dict map {key ds} $units {
         ::tuvk::measure::merge $ds [lmap deck $ds { ::tuvk::measure::deck $deck [dict get $ran [dict get $deck dir]] }]
-    }
+    }]
 }
 
-# One yield.tsv row of a Monte Carlo row; its runs go to yield/<row>.dat.
-proc ::tuvk::yield::mc_row {o r outcome} {
-    set base [::tuvk::yield::base_row $r]
+# One yield.tsv row of a Monte Carlo row in one view; its runs go to yield/<view>/<row>.dat.
+proc ::tuvk::yield::mc_row {o r view outcome} {
+    set base [::tuvk::yield::base_row $r $view]
     set b [dict get $o benches [dict get $r bench]]
     dict set base source "Monte Carlo at [dict get $o corner name]"
     if {![dict get $outcome ok]} { return [dict replace $base note "ERROR: [dict get $outcome reason]"] }
     lassign [::tuvk::yield::per_run [dict get $r measure] [dict get $b permeasures] "[dict get $o specfile] line [dict get $r line]"] m abs
     set raw [lmap x [dict get $outcome values $m] { ::tuvk::units::from_si $x [dict get $r unit] }]
     set values [lmap x $raw { expr {$abs ? abs($x) : $x} }]
-    ::tuvk::yield::write_runs $o $r [dict get $outcome seeds] $values $raw
+    ::tuvk::yield::write_runs $o $r $view [dict get $outcome seeds] $values $raw
     set seeds [join [dict get $outcome seeds] ,]
     set note [expr {[dict exists $b looped] ? "run r of chunk seed s drawn with seed ${::tuvk::yield::runbase}*s+r" :
         "the bench's own Monte Carlo loop: one draw per reset from the chunk seed"}]
     dict merge $base [::tuvk::yield::row_stats $r $values] [dict create seeds $seeds note $note]
 }
 
-# Per-run values of a row, build/<name>/yield/<row>.dat: chunk seed, run in chunk, judged value, measure
-# (row unit; they differ where the row judges a magnitude), so a failing run can be repeated.
-proc ::tuvk::yield::write_runs {o r seeds values raw} {
-    set dat [file join [dict get $o d build] yield [dict get $r id].dat]
+# Per-run values of a row, build/<name>/yield/<view>/<row>.dat: chunk seed, run in chunk, judged value,
+# measure (row unit; they differ where the row judges a magnitude), so a failing run can be repeated.
+proc ::tuvk::yield::write_runs {o r view seeds values raw} {
+    set dat [file join [dict get $o d build] yield $view [dict get $r id].dat]
     file mkdir [file dirname $dat]
     set f [open $dat w]
     puts $f "# chunk_seed run value([dict get $r unit]) measure([dict get $r unit])"
@@ -211,13 +226,14 @@ proc ::tuvk::yield::write_runs {o r seeds values raw} {
     close $f
 }
 
-# A row taken from the main run at the typical corner (no Monte Carlo): its verdict there, n = 1.
-proc ::tuvk::yield::typical_row {o r verdicts} {
-    set base [::tuvk::yield::base_row $r]
+# A row taken from the main run at the typical corner (no Monte Carlo): its verdict there in this view
+# (a step row's single verdict), n = 1.
+proc ::tuvk::yield::typical_row {o r view verdicts} {
+    set base [::tuvk::yield::base_row $r $view]
     set typ [dict get $o d yield_typical]
     if {$verdicts eq "none"} { return [dict replace $base source "main run at $typ" note "not judged here: no main run (verdicts.tsv) in this build"] }
     foreach v $verdicts {
-        if {[dict get $v row] eq [dict get $r id] && (([dict get $v view] eq "schematic" && [dict get $v corner] eq $typ) || [dict get $v corner] eq "-")} {
+        if {[dict get $v row] eq [dict get $r id] && (([dict get $v view] eq $view && [dict get $v corner] eq $typ) || [dict get $v corner] eq "-")} {
             set src [expr {[dict get $v corner] eq "-" ? "main run (step [dict get $r bench])" : "main run at $typ, no Monte Carlo"}]
             if {[dict get $v verdict] eq "ERROR"} { return [dict replace $base source $src note "ERROR: [dict get $v note]"] }
             return [dict replace $base source $src n 1 pass [expr {[dict get $v verdict] eq "PASS"}] \
@@ -229,11 +245,11 @@ proc ::tuvk::yield::typical_row {o r verdicts} {
 }
 
 # The fields every yield.tsv row has, empty ones as '-'.
-proc ::tuvk::yield::base_row {r} {
+proc ::tuvk::yield::base_row {r view} {
     variable columns
     set row [dict create]
     foreach c $columns { dict set row $c - }
-    dict replace $row row [dict get $r id] quantity [dict get $r quantity] unit [dict get $r unit] limit [::tuvk::spec::limit_text $r]
+    dict replace $row row [dict get $r id] view $view quantity [dict get $r quantity] unit [dict get $r unit] limit [::tuvk::spec::limit_text $r]
 }
 
 # The main run's verdicts (under build root main, "" for the design's own), or "none" when it has not
@@ -248,14 +264,14 @@ proc ::tuvk::yield::main_verdicts {d main} {
 
 # Print yield.tsv's rows as an aligned table.
 proc ::tuvk::yield::print {rows} {
-    set shown {row n pass_pct ci95_lo ci95_hi mean sigma cpk unit limit source}
+    set shown {row view n pass_pct ci95_lo ci95_hi mean sigma cpk unit limit source}
     set lines [concat [list $shown] [lmap r $rows { lmap c $shown {dict get $r $c} }]]
     foreach i [lsearch -all $shown *] {
         lappend width [tcl::mathfunc::max {*}[lmap l $lines {string length [lindex $l $i]}]]
     }
     foreach l $lines { puts [string trimright [join [lmap x $l w $width {format %-*s $w $x}] "  "]] }
     foreach r $rows {
-        if {[string match ERROR* [dict get $r note]]} { puts "[dict get $r row]: [dict get $r note]" }
+        if {[string match ERROR* [dict get $r note]]} { puts "[dict get $r row] [dict get $r view]: [dict get $r note]" }
     }
 }
 
@@ -270,20 +286,22 @@ proc ::tuvk::cmd::yield {args} {
     set t0 [clock milliseconds]
     set outcomes [::tuvk::yield::simulate $o]
     set verdicts [::tuvk::yield::main_verdicts [dict get $o d] [dict get $o main]]
-    set rows [lmap r [dict get $o rows] {
-        if {[dict get $r id] in [dict get $o d yield_rows]} {
-            ::tuvk::yield::mc_row $o $r [dict get $outcomes [dict get $r bench]]
-        } else {
-            ::tuvk::yield::typical_row $o $r $verdicts
+    set rows {}
+    foreach view [dict get $o views] {
+        foreach r [dict get $o rows] {
+            lappend rows [expr {[dict get $r id] in [dict get $o d yield_rows]
+                ? [::tuvk::yield::mc_row $o $r $view [dict get $outcomes [list $view [dict get $r bench]]]]
+                : [::tuvk::yield::typical_row $o $r $view $verdicts]}]
         }
-    }]
+    }
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     ::tuvk::yield::print $rows
     ::tuvk::table::write [file join $build yield.tsv] $::tuvk::yield::columns $rows
-    ::tuvk::table::write [file join $build yield run.tsv] {runs seed jobs corner seconds} \
-        [list [dict create runs [dict get $o runs] seed [dict get $o seed] jobs [dict get $o jobs] corner [dict get $o corner name] seconds [format %.0f $secs]]]
+    ::tuvk::table::write [file join $build yield run.tsv] $::tuvk::yield::run_columns \
+        [list [dict create runs [dict get $o runs] seed [dict get $o seed] jobs [dict get $o jobs] corner [dict get $o corner name] \
+                   views [join [dict get $o views] ,] seconds [format %.0f $secs]]]
     set errors [llength [lsearch -all [lmap r $rows {dict get $r note}] ERROR*]]
-    puts [format "yield: %d runs x %d benches at %s, seed %d, %d jobs, %.1f s; %d ERROR (%s)" [dict get $o runs] \
-        [dict size [dict get $o benches]] [dict get $o corner name] [dict get $o seed] [dict get $o jobs] $secs $errors [file join $build yield.tsv]]
+    puts [format "yield: %d runs x %d benches x %d views at %s, seed %d, %d jobs, %.1f s; %d ERROR (%s)" [dict get $o runs] \
+        [dict size [dict get $o benches]] [llength [dict get $o views]] [dict get $o corner name] [dict get $o seed] [dict get $o jobs] $secs $errors [file join $build yield.tsv]]
     expr {$errors > 0}
 }

@@ -34,11 +34,11 @@ tcltest::test datasheet-1 {a run with FAIL rows: datasheet written with the fail
     set out [::tt::ds_fixture]
     set r [::tt::tuvk datasheet -design tests/cases/datasheet/dsfix -out $out]
     set t [::tt::ds_text $out]
-    list [dict get $r rc] [string match "*NOT SIGNED OFF*" [lindex [split $t \n] 2]] \
+    list [dict get $r rc] [string match "*NOT SIGNED OFF*" [lsearch -inline [lrange [split $t \n] 0 5] >*]] \
         [string match "*| gain | charge gain | ≥ 4 mV/fC | >=4 mV/fC | 4.8 / 4.6 | 4.2 / **3.9 FAIL** | -0.1 | **FAIL** |*" $t] \
         [string match "*(revised: leaves room for the discriminator)*" $t] \
         [string match "*> - 2 verdict(s) FAIL*" $t] [string match "*> - plot noise: */dsfix/schematic/tt/noise/onoise.txt missing*" $t] \
-        [string match "*| gain | charge gain | >=4 mV/fC | 40 | 97.5 | 87.1–99.6 % | 4.8 | 0.1 | 2.67 |*" $t] \
+        [string match "*| gain | schematic | charge gain | >=4 mV/fC | 40 | 97.5 | 87.1–99.6 % | 4.8 | 0.1 | 2.67 |*" $t] \
         [string match "*git revision: *" $t] [glob -nocomplain -directory $out *.tmp*]
 } -result {1 1 1 1 1 1 1 1 {}}
 
@@ -59,3 +59,31 @@ tcltest::test datasheet-3 {a yield older than the main run is stale: no datashee
     set r [::tt::tuvk datasheet -design tests/cases/datasheet/dsfix -out $out]
     list [dict get $r rc] [string match "*yield.tsv is older than the main run*" [dict get $r err]] [file exists [file join $out datasheet.md]]
 } -result {2 1 0}
+
+# The dsfix design and the fixture run in a git repository of its own under build/tests/dsgit, committed.
+proc ::tt::ds_repo {} {
+    set root [file join $::tt::build dsgit]
+    file delete -force $root
+    file mkdir $root
+    file copy tests/cases/datasheet/dsfix [file join $root dsfix]
+    exec git -C $root init -q
+    exec git -C $root -c user.name=t -c user.email=t@t add -A
+    exec git -C $root -c user.name=t -c user.email=t@t commit -qm fixture
+    ::tt::ds_fixture
+    return [file join $root dsfix]
+}
+
+tcltest::test datasheet-4 {into the design folder: from a clean tree a sheet without DRAFT; from a dirty tree refused (one line, the sheet left as it was) unless -draft, which says DRAFT in its first line} -body {
+    set dir [::tt::ds_repo]
+    set clean [::tt::tuvk datasheet -design $dir]
+    set ctext [::tt::ds_text $dir]
+    set first [lindex [split $ctext \n] 0]
+    set f [open [file join $dir spec.tsv] a]; puts $f "# an edit"; close $f
+    set refused [::tt::tuvk datasheet -design $dir]
+    set kept [lindex [split [::tt::ds_text $dir] \n] 0]
+    set draft [::tt::tuvk datasheet -design $dir -draft]
+    set t [::tt::ds_text $dir]
+    list [dict get $clean rc] [string match "# dsfix*" $first] [string match "*(clean)*" $ctext] \
+        [dict get $refused rc] [string match "tuvk: datasheet: * + uncommitted changes (1 paths: dsfix/spec.tsv): a committed datasheet comes from a clean tree only*left as it was" [dict get $refused err]] \
+        [expr {$kept eq $first}] [dict get $draft rc] [string match "**DRAFT:*" [lindex [split $t \n] 0]]
+} -result {1 1 1 2 1 1 1 1}

@@ -70,7 +70,7 @@ tcltest::test yield-corner-2 {a _stat+mismatch value whose sections the library 
     string range $msg 0 60
 } -result {here: 'mos_xx_stat+mismatch' needs section 'mos_xx', which co}
 
-tcltest::test yield-typical-1 {rows without Monte Carlo: the main run's value at the typical corner or the step, ERROR kept, none without a main run} -body {
+tcltest::test yield-typical-1 {rows without Monte Carlo: the main run's value at the typical corner in the same view or the step, ERROR kept, none without a main run} -body {
     set o [dict create d [dict create yield_typical tt]]
     set rows [dict create \
         j [dict create id j quantity jitter cmp max limit 60 unit ps bench jitter] \
@@ -82,13 +82,14 @@ tcltest::test yield-typical-1 {rows without Monte Carlo: the main run's value at
         [dict create row j corner tt view schematic value 25 verdict PASS note -] \
         [dict create row a corner - view layout value 141 verdict PASS note -] \
         [dict create row w corner tt view schematic value - verdict ERROR note "timed out"]]
-    set j [::tuvk::yield::typical_row $o [dict get $rows j] $vs]
-    set a [::tuvk::yield::typical_row $o [dict get $rows a] $vs]
-    set w [::tuvk::yield::typical_row $o [dict get $rows w] $vs]
-    set n [::tuvk::yield::typical_row $o [dict get $rows j] none]
-    list [dict get $j n] [dict get $j mean] [dict get $j pass_pct] [dict get $a mean] [dict get $a source] \
+    set j [::tuvk::yield::typical_row $o [dict get $rows j] schematic $vs]
+    set x [::tuvk::yield::typical_row $o [dict get $rows j] extracted $vs]
+    set a [::tuvk::yield::typical_row $o [dict get $rows a] extracted $vs]
+    set w [::tuvk::yield::typical_row $o [dict get $rows w] schematic $vs]
+    set n [::tuvk::yield::typical_row $o [dict get $rows j] schematic none]
+    list [dict get $j n] [dict get $j mean] [dict get $j pass_pct] [dict get $x mean] [dict get $x pass_pct] [dict get $a mean] [dict get $a source] \
         [dict get $w note] [dict get $n pass_pct] [string match "not judged*" [dict get $n note]]
-} -result {1 25 100.0 141 {main run (step layout)} {ERROR: timed out} - 1}
+} -result {1 25 100.0 70 0.0 141 {main run (step layout)} {ERROR: timed out} - 1}
 
 tcltest::test yield-main-1 {the rows without Monte Carlo come from the main run's build root when -main names one} -setup {
     set root [file join $::tt::build ymain]
