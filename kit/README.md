@@ -12,8 +12,9 @@ Entry point: `tclsh kit/tuvk.tcl <command> -design designs/<name> ?options?`
 
 | file | what it holds |
 |---|---|
-| `design.tcl` | a Tcl dict (lines starting `#` are comments): `top` (the subcircuit the benches instantiate), `pins` (its ordered pin list), `netlist` (schematic SPICE files relative to the design folder, in include order), `views` (extra views, e.g. `extracted pex/refchan.spice`, a path relative to `build/<name>/`). Optional `nodeset` (bench node → volts, e.g. `{in 0.68 out 1.5}`): written into every deck as `.nodeset`, where ngspice's operating-point search starts (it changes no solution, it keeps ngspice off a diverged one). The kit checks that each view's netlist defines `.subckt <top>` with exactly `pins`. |
+| `design.tcl` | a Tcl dict (lines starting `#` are comments): `top` (the subcircuit the benches instantiate), `pins` (its ordered pin list), `netlist` (schematic SPICE files relative to the design folder, in include order), `views` (extra views, e.g. `extracted pex/refchan.spice`, a path relative to `build/<name>/`). Optional `nodeset` (bench node → volts, e.g. `{in 0.68 out 1.5}`): written into every deck as `.nodeset`, where ngspice's operating-point search starts (it changes no solution, it keeps ngspice off a diverged one). Required `op_sane`: what a physical operating point is (below). The kit checks that each view's netlist defines `.subckt <top>` with exactly `pins`. |
 | `spec.tsv` | the specification table (format below) |
+| `unmet.tsv` | the one list of figures of the brief not yet met (below); no file = an empty list |
 | `corners.tsv` | the corner list (format below) |
 | `*.spice` | the blocks, as `.subckt`s of process-kit devices only |
 | `benches/<bench>.spice` | one hand-written bench per file |
@@ -29,7 +30,9 @@ Tab-separated, `#` starts a comment line, first non-comment line is the header:
 - `limit` is in `unit`; a measure comes out of ngspice in SI and the kit
   scales it by the unit's SI factor (kit/units.tcl lists the units it knows;
   an unknown unit is a malformed row).
-- `brief` is the brief's figure exactly as the brief writes it (text).
+- `brief` is the brief's figure exactly as the brief writes it (text); `-`
+  marks a row of ours that the brief does not have (its `reason` says why
+  it is there; the datasheet prints it in the brief's column).
 - `revised` is `no` or `yes`; `yes` needs a `reason` (`-` or empty means none).
 - `unit` `%` means the bench gives a fraction (0.02 = 2 %); `dB` is taken as is.
 - `bench` names `benches/<bench>.spice`, or a producer step (a kit command
@@ -41,6 +44,55 @@ Tab-separated, `#` starts a comment line, first non-comment line is the header:
 - `measure` is the name the bench echoes; for a Monte Carlo bench's per-run
   measure `x` the kit offers `x_n`, `x_mean`, `x_sigma` (sample), `x_rms` (sqrt of the mean square: a systematic shift and the spread together), `x_min`, `x_max`
   (computed with math::statistics over all chunks).
+
+## The list of figures not yet met (`unmet.tsv`, kit/unmet.tcl)
+`row brief reason`, tab-separated, `#` comments: every row whose brief figure
+the design does not yet meet as the brief writes it. A listed row must be a
+row of `spec.tsv`, quote its `brief` exactly and not be `revised` (it is
+judged against the brief's own figure). A FAIL of a listed row is the only
+verdict a check may report without failing: `run` counts it apart
+(`verdicts: … PASS, … FAIL, … ERROR, N FAIL listed as not yet met`) and its
+exit status ignores it; an ERROR of a listed row is still an ERROR; a listed
+row that PASSES in every cell of a run fails the run (the list only shrinks:
+remove the row). `tclsh kit/tuvk.tcl unmet -design …` prints the list
+(`unmet:` lines) with each row's worst value of the build's run, its corner
+and view; `make` and `make test` end with it and `.ci/run` prints it again
+just before its count. The datasheet of a design with listed rows says NOT
+SIGNED OFF with the list (exit 0 if nothing else is wrong), and
+`make release` refuses while the list holds a row.
+
+## Operating points (`op_sane`, kit/opcheck.tcl)
+Every operating point a figure is taken from is checked, in every corner,
+view and Monte Carlo run. design.tcl's `op_sane` is a list of triples
+`quantity {lo hi} reason`, SI: `v(<net>)` the voltage of a net of the top
+subckt (a pin: the bench node wired to it; an inner net of the top cell:
+`<instance>.<net>`, which the extracted view names alike), `i(<pin>)` the DC
+current into a pin, from the one voltage source the bench wires to it. Look
+at currents and internal nodes, not only at the output: a diverged solution
+can land near the right output voltage.
+
+The kit rewrites each bench body: after every `op` it records the window
+quantities, after every `tran` their first point (the transient's operating
+point), and before every other analysis (`ac`, `noise`, `dc`, `pz`, `tf`,
+`sens`, …) it runs an `op`, records it and destroys its plot (ngspice solves
+the same operating point from the same state for that analysis). Records go
+to `opcheck.txt` in the deck folder: `check run quantity value`; `run` counts
+the resets of a Monte Carlo bench's own loop (each run starts with `reset`)
+or is the yield loop's run.
+
+A deck with a value outside its window is run again in its folder by the
+next route, with the same seeds (route 1's files kept as
+`*.route1.*`): route 2 finds every operating point by a transient in which
+the supplies ramp up (`optran 0 0 0 100n 20u 2u`, issued again after every
+`reset`, which forgets it), route 3 by gmin and then source stepping without
+the nodeset (`.options noopiter`). If route 3 is still outside, the row is an
+ERROR naming the route count, the run, the seed, the operating point, the
+quantity, its value and window, and the deck folder: never a value.
+`decks.tsv` gives each deck's route; a value from a later route says
+`N run(s) re-solved: <route>` in its verdict note, and `run` prints
+`op checks: N operating points checked …; K run(s) re-solved …`.
+`tests/cases/designs/latch` (three DC solutions, a misleading nodeset) is the
+test case (`tests/opcheck.test`).
 
 ## Corner list (`corners.tsv`)
 `name mos res cap vdd temp sets reason` — `mos` a section of
@@ -129,6 +181,9 @@ own deck folder, by relative name: no two jobs share a folder.
 | `commands` | lists the commands the kit knows |
 | `yield` | Monte Carlo (process and mismatch) per spec row: see Yield below |
 | `datasheet` | writes `<design>/datasheet.md` and its plots: see Datasheet below |
+| `sheetcheck` | the committed datasheet's figures against the build's run: every cell both have and every yield row must be the same; exit 1 on a difference |
+| `unmet` | prints the list of figures not yet met with the run's worst values; exit 1 when a listed row now passes |
+| `release` | `-version V`: tags `<name>-V` (see Release below) |
 
 Options: `-set test|main|mc`, `-corners a,b`, `-rows id,id`, `-views
 schematic,extracted`, `-jobs N`, `-timeout S`, `-runs N`, `-seed N`, `-spec
@@ -137,14 +192,19 @@ file`, `-cornerfile file`, `-build dir` (default `build`).
 `verdicts.tsv` columns: `row corner view value unit limit brief verdict margin
 note` — `limit` written `>=4`, `<=1.5` or `1..3` in `unit`; `margin` is the
 distance to the nearest bound in `unit`, negative when outside; `note` holds
-the ERROR reason or the Monte Carlo seeds. `run` deletes the old
-`verdicts.tsv` before reading any input and writes the new one by rename.
+the ERROR reason or the Monte Carlo seeds (and the runs a later route
+re-solved). `run` deletes the old `verdicts.tsv` before reading any input and
+writes the new one by rename. `decks.tsv` columns: `deck seed runs rc seconds
+route`. Decks start longest first: by the time-out the bench declares
+(`@timeout`; a yield chunk's times its runs), the extracted view before the
+schematic among equals, so no long deck starts last on a small machine.
 
 ## Yield (`yield`, kit/yield.tcl)
 
-`tclsh kit/tuvk.tcl yield -design designs/<name> -runs N -seed S ?-jobs J?`
-runs a Monte Carlo with process and mismatch at the corner of set `yield` and
-judges every spec row per run. design.tcl keys: `yield_rows` (rows re-run in
+`tclsh kit/tuvk.tcl yield -design designs/<name> -runs N -seed S ?-views
+schematic,extracted? ?-jobs J?` runs a Monte Carlo with process and mismatch
+at the corner of set `yield`, in each view with the same draws, and judges
+every spec row per run and view. design.tcl keys: `yield_rows` (rows re-run in
 every run, cheap benches) and `yield_typical` (corner whose main-run verdict
 stands in for every other row, e.g. a slow jitter bench; such rows show N = 1
 and their source). An ordinary bench gives one value per deck, so the kit
@@ -159,16 +219,18 @@ strict deck checks are the kit's (`-runs` split into decks of at most 10 runs, s
 base+k). Progress: runs done / total every
 few seconds.
 
-Writes `build/<name>/yield.tsv` (`row quantity unit limit source n pass
+Writes `build/<name>/yield.tsv` (`row view quantity unit limit source n pass
 pass_pct ci95_lo ci95_hi mean sigma cpk seeds note`: pass percentage with its
 95 % Wilson interval, mean and sample sigma in the row's unit, Cpk one-sided
-for `min`/`max` and the worse side for `range`), `yield/<row>.dat` (chunk
-seed, run, judged value, measure) and `yield/run.tsv`. Exit 1 when a row is an
+for `min`/`max` and the worse side for `range`; a row without Monte Carlo
+takes the main run's verdict at `yield_typical` in the same view),
+`yield/<view>/<row>.dat` (chunk seed, run, judged value, measure) and
+`yield/run.tsv` (`runs seed jobs corner views seconds`). Exit 1 when a row is an
 ERROR (it needs the main run's verdicts.tsv for the `yield_typical` rows).
 
 ## Datasheet (`datasheet`, kit/datasheet.tcl, kit/plots/*.gp)
 
-`tclsh kit/tuvk.tcl datasheet -design designs/<name> ?-out dir?` writes
+`tclsh kit/tuvk.tcl datasheet -design designs/<name> ?-out dir? ?-draft?` writes
 `<design>/datasheet.md` and `<design>/datasheet/*.png` from this run only:
 `build/<name>/verdicts.tsv`, `decks.tsv`, `yield.tsv` and the files the
 benches wrote in their deck folders at `yield_typical` (schematic view). The
@@ -188,7 +250,7 @@ Plots come from design.tcl key `datasheet_plots`, triples `name kind spec`:
 | `ac` | `bench file measure` | a `wrdata` of the transfer magnitude, the measure (a corner, Hz) marked |
 | `jitter` | `bench {measure charge row} …` | the bench's jitter measures at their charges, the rows' limits, and kit/hand.tcl's jitter swept in charge with the inputs of `benches/hand.spice` at `yield_typical` (run `tuvk hand -corners <it>` after `run`) |
 | `walk` | `bench file` | lines `charge t_le t_cfd`, relative to the largest charge |
-| `hist` | `row` | `yield/<row>.dat` with the row's limit (±limit for an `x_rms` row) |
+| `hist` | `row` | `yield/schematic/<row>.dat` with the row's limit (±limit for an `x_rms` row) |
 | `layout` | `{}` | `build/<name>/layout/<top>.png`, downscaled to 480 px |
 
 Data must come from this run: a deck folder listed in decks.tsv with exit 0,
@@ -198,6 +260,25 @@ run, missing view, yield ERROR or missing plot puts a **NOT SIGNED OFF**
 banner with the reasons at the top and exits 1. A missing or stale table
 (verdicts, decks, yield) is one line, exit 2, and the old datasheet is removed
 (said in that line). The datasheet and the plot folder are written by rename.
+
+A committed datasheet comes from a clean tree only: writing into the design
+folder from a tree with uncommitted changes (other than the datasheet's own
+`datasheet.md` and `datasheet/`) is refused with one line, the old sheet left
+as it was, unless `-draft` (`make DRAFT=1`); a sheet written from such a tree
+(also with `-out`) says **DRAFT** in its first line and lists the paths in its
+provenance. `make test` writes its sheet under `build/` and then runs
+`sheetcheck`: at the fixed seeds the committed sheet's cells (every corner and
+view this run has) and yield rows must be this run's, character for
+character, so a committed sheet that a design change made stale fails CI
+until `make` is run on the clean commit and the sheet committed.
+
+## Release (`release`, kit/release.tcl)
+`make release VERSION=x` (after `make` on a clean commit) tags
+`<name>-x` with an annotated tag naming the commit and its datasheet. It is
+refused, with every reason, while the tree has uncommitted changes, while
+`unmet.tsv` holds a row, when the committed datasheet is missing, not signed
+off or a DRAFT, when it disagrees with the build's run (`sheetcheck`), or
+when the tag exists.
 
 ## Hand analysis (`hand`, kit/hand.tcl)
 
