@@ -4,8 +4,8 @@ tcltest::test units-1 {a charge gain in SI (V/C) is scaled to mV/fC, a fraction 
     list [::tuvk::units::from_si 4e12 mV/fC] [::tuvk::units::from_si 0.02 %] [::tuvk::units::known furlong]
 } -result {4.0 2.0 0}
 
-tcltest::test spec-refchan-1 {refchan has the brief's 13 rows (12 figures, jitter in two)} -body {
-    lmap r [::tuvk::spec::load designs/refchan/spec.tsv] {dict get $r id}
+tcltest::test spec-refchan-1 {refchan has the brief's 13 rows (12 figures, jitter in two); every other row is one of ours (brief -)} -body {
+    lmap r [::tuvk::spec::load designs/refchan/spec.tsv] { if {[dict get $r brief] eq "-"} continue; dict get $r id }
 } -result {supply current gain rise noise jitter9 jitter3 walk highpass undershoot offset psrr area}
 
 # Our limit must be the brief's figure while a row is not revised: derive it from the brief text.
@@ -22,10 +22,11 @@ proc ::tt::brief_bounds {r} {
         range { lrange $nums 0 1 }
     }
 }
-tcltest::test spec-refchan-2 {every unrevised refchan limit equals the brief figure it prints beside it} -body {
+tcltest::test spec-refchan-2 {no refchan row of the brief is revised: each limit equals the brief figure it prints beside it} -body {
     set bad {}
     foreach r [::tuvk::spec::load designs/refchan/spec.tsv] {
-        if {[dict get $r revised] eq "yes"} continue
+        if {[dict get $r brief] eq "-"} continue
+        if {[dict get $r revised] eq "yes"} { lappend bad "[dict get $r id]: revised"; continue }
         foreach ours [::tuvk::spec::bounds $r] theirs [::tt::brief_bounds $r] {
             if {($ours eq "") != ($theirs eq "") || ($ours ne "" && abs($ours - $theirs) > 1e-9 * abs($theirs))} {
                 lappend bad "[dict get $r id]: $ours vs $theirs"
