@@ -81,15 +81,17 @@ proc ::tuvk::deck::dir {d view corner bench chunk} {
     expr {$chunk eq "" ? $dir : [file join $dir chunk$chunk]}
 }
 
-# Write one deck and the PDK's .spiceinit into its own folder, removing the last run's results
-# (for a Monte Carlo bench every chunk of the last run, so a smaller run leaves no stale chunk).
+# Write one deck and the PDK's .spiceinit into its own folder; route 1 removes the last run's results
+# (for a Monte Carlo bench every chunk of the last run, so a smaller run leaves no stale chunk), a
+# later route of the same run keeps them (kit/run.tcl renamed them).
 proc ::tuvk::deck::write {deck} {
     set dir [dict get $deck dir]
-    if {[dict exists $deck chunk] && [dict get $deck chunk] eq "0"} {
+    set first [expr {[::tuvk::deck::route $deck] == 1}]
+    if {$first && [dict exists $deck chunk] && [dict get $deck chunk] eq "0"} {
         file delete -force {*}[glob -nocomplain -type d -directory [file dirname $dir] chunk*]
     }
     file mkdir $dir
-    if {[::tuvk::deck::route $deck] == 1} {
+    if {$first} {
         file delete {*}[glob -nocomplain -directory $dir measures*.txt opcheck*.txt ngspice*.log deck.route*.spice]
     }
     set f [open [file join $dir [::tuvk::deck::file_of $deck]] w]

@@ -20,7 +20,7 @@ op_sane {
     v(vcas)   {1.0 2.2}       "cascode gate: the NMOS diode XMC at 10 uA (about 1.5 V at tt)"
     v(pbias)  {0.2 1.6}       "PMOS mirror gate, vdd less a PMOS diode at 10 uA (0.93 V at tt)"
     v(csa_out) {0.5 0.9}      "CSA output: the follower brings n2 down to the input's DC level, Rf carries no DC current"
-    v(out)    {1.4 1.6}       "the restorer holds out at vref = 1.5 V within the pair's offset (a few mV)"
+    v(out)    {1.0 2.0}       "the restorer holds out at vref = 1.5 V within the pair's offset (a few mV); a faulty pair (a systematic offset of 100 mV) is still a physical point and must come out as a FAIL of the offset row, not as an ERROR"
 }
 # where ngspice's operating-point search starts in every deck (bench nodes, V): in self-biases at
 # M1's gate-source voltage (0.64-0.70 V over the corners), out sits at vref. Without it ngspice 45
