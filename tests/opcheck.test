@@ -22,11 +22,12 @@ tcltest::test opcheck-2 {no route gives a sane point: ERROR naming the deck, see
         [string match "operating point not physical after routes 1-3: the run seed 1, operating point 1: v(q) = *build/tests/latch/schematic/tt/stuck" [dict get $v note]]
 } -result {1 ERROR - 3 1}
 
-tcltest::test opcheck-3 {a Monte Carlo deck: the ERROR names the run and the chunk's seed} -body {
-    set r [::tt::tuvk run -design [::tt::design latch] -set test -rows stuckmc -seed 7]
+tcltest::test opcheck-3 {Monte Carlo decks: the ERROR names the run and the chunk's seed; every chunk keeps its own routes} -body {
+    set r [::tt::tuvk run -design [::tt::design latch] -set test -rows stuckmc -seed 7 -runs 15]
     set v [::tt::verdict latch stuckmc mc]
-    list [dict get $r rc] [dict get $v verdict] [string match "*after routes 1-3: run 0 seed 7, operating point 1: v(q) = * (3 of 3 points bad) in *stuckmc/chunk0" [dict get $v note]]
-} -result {1 ERROR 1}
+    set files [lmap k {0 1} { lsort [glob -tails -directory [file join $::tt::build latch schematic mc stuckmc chunk$k] deck*.spice] }]
+    list [dict get $r rc] [dict get $v verdict] [string match "*after routes 1-3: run 0 seed 7, operating point 1: v(q) = * (8 of 8 points bad) in *stuckmc/chunk0" [dict get $v note]] $files
+} -result {1 ERROR 1 {{deck.route2.spice deck.route3.spice deck.spice} {deck.route2.spice deck.route3.spice deck.spice}}}
 
 tcltest::test opcheck-4 {the records: an op after op and tran, an op before ac and noise, route lines after every reset} -body {
     set d [::tuvk::design::load [::tt::design latch] $::tt::build]
