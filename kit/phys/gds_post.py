@@ -50,7 +50,9 @@ def main():
     check_labels_at_top(layout, top)
     for patch in patches.split():
         exec(open(patch).read(), {"pya": pya, "layout": layout, "top": top})
-    layout.write(dst)
+    opts = pya.SaveLayoutOptions()
+    opts.gds2_write_timestamps = False  # zero dates: two runs of one layout write the same bytes
+    layout.write(dst, opts)
 
     box = top.dbbox()
     w, h = box.width(), box.height()
