@@ -128,7 +128,7 @@ proc ::tuvk::pex::wrap {d rcfile cfile ext resext dst} {
     dict set net nodes $nodes
     set st [dict get $r stats]
     set f [open $dst w]
-    puts $f "* $top extracted by tuvk pex (Magic: extract, extresist, ext2spice) from [dict get $d build]/layout"
+    puts $f "* $top extracted by tuvk pex (Magic: extract, extresist, ext2spice) from the cells tuvk layout saved (layout/mag)"
     puts $f "* reduced (kit/phys/reduce.tcl): [dict get $st raw_devs] finger instances -> [llength [dict get $net devs]], [dict get $st raw_res] R -> [llength [dict get $net res]]"
     puts $f ".subckt $top [dict get $d pins]"
     puts $f [join $body \n]

@@ -85,6 +85,151 @@ proc ::tuvk::red::weights {file} {
     return $w
 }
 
+# --- canonical form of Magic's output (run before anything else, so that every later step, its
+# dict orders and its floating-point sums, sees the same input whatever Magic's own numbering)
+#
+# Magic numbers the nodes of a resistor network (<net>.t<k>, <net>.n<k>) and orders its cards by
+# hash tables keyed on memory addresses: two runs of one layout (address randomisation, another
+# build path) give the same circuit under other node numbers, in another card order, and now and
+# then with a node drawn at the other end of a contact (the same graph). The kit names every such
+# node by its place in the circuit instead: colour refinement (Weisfeiler-Leman) over the graph of
+# nodes, resistors (value) and devices (model, parameters, terminal role), started from the named
+# nodes (pins, labels, nets without network) and each node's net; nodes that the refinement cannot
+# tell apart are told apart by their rnode position in res.ext, then by name (such nodes are
+# symmetric in the circuit, so any choice gives the same netlist). Nodes are then renumbered
+# <net>.t<k> / <net>.n<k> (t: device terminal, as Magic) in that canonical order, and the cards
+# are sorted.
+
+# res.ext rnode positions: node -> {x y} (only a tie-break for symmetric nodes).
+proc ::tuvk::red::positions {file} {
+    set p [dict create]
+    if {![file exists $file]} { return $p }
+    set f [open $file]
+    foreach {- n x y} [regexp -all -inline -line {^rnode "([^"]+)" \S+ \S+ (-?[0-9]+) (-?[0-9]+)} [read $f]] { dict set p $n [list $x $y] }
+    close $f
+    return $p
+}
+
+# Replace each node's colour by the rank of its signature among all signatures (canonical: ranks
+# come from sorting the signature strings, never from the input order).
+proc ::tuvk::red::rank {sigVar} {
+    upvar $sigVar sig
+    set r [dict create]; set k 0
+    foreach s [lsort -unique [dict values $sig]] { dict set r $s [incr k] }
+    dict map {n s} $sig { dict get $r $s }
+}
+
+# Refine node colours col over the cards until the number of colour classes stops growing.
+proc ::tuvk::red::refine {col inc devc resv} {
+    set ncls [llength [lsort -unique [dict values $col]]]
+    while 1 {
+        set sig [dict create]
+        dict for {n c} $col {
+            set parts {}
+            foreach i [dict get $inc $n] {
+                lassign $i kind k role
+                if {$kind eq "X"} {
+                    lassign [dict get $devc $k] dc dn
+                    lappend parts [list X $dc $role [lmap m $dn {dict get $col $m}]]
+                } else {
+                    lassign [dict get $resv $k] v ends
+                    lappend parts [list R $v [lsort [lmap m $ends {dict get $col $m}]]]
+                }
+            }
+            dict set sig $n [list $c [lsort $parts]]
+        }
+        set col [rank sig]
+        set n2 [llength [lsort -unique [dict values $col]]]
+        if {$n2 == $ncls} { return $col }
+        set ncls $n2
+    }
+}
+
+# Cards {kind name nodes model params value} of the R+C run renamed and sorted canonically, and
+# the weights dict renamed: returns {cards weights}.
+proc ::tuvk::red::canon {cards wts pos} {
+    set inc [dict create]; set devc [dict create]; set resv [dict create]
+    set k 0
+    foreach c $cards {
+        lassign $c kind name nodes model params val
+        incr k
+        switch -- $kind {
+            X { dict set devc $k [list [list $model [lsort $params]] $nodes] }
+            R { dict set resv $k [list $val $nodes] }
+            default continue
+        }
+        set role 0
+        foreach n $nodes {
+            if {![dict exists $inc $n]} { dict set inc $n {} }
+            dict lappend inc $n [list $kind $k [incr role]]
+        }
+    }
+    # start: a named node is itself, any other node only its net (and whether Magic made it a terminal)
+    set col [dict create]
+    foreach n [lsort [dict keys $inc]] {
+        dict set col $n [expr {[net $n] eq $n ? [list = $n] : [list ~ [net $n] [regexp {\.t[0-9]+$} $n]]}]
+    }
+    set col [rank col]
+    set col [refine $col $inc $devc $resv]
+    # individualise what the refinement leaves tied: lowest-ranked class first, by rnode position, then name
+    while {[llength [lsort -unique [dict values $col]]] < [dict size $col]} {
+        set members [dict create]
+        dict for {n c} $col { dict lappend members $c $n }
+        set c [lindex [lsort -integer [lmap {c ms} $members { if {[llength $ms] < 2} continue; set c }]] 0]
+        set ms [dict get $members $c]
+        set pick [lindex [lsort -command [list ::tuvk::red::bypos $pos] $ms] 0]
+        dict for {n x} $col { dict set col $n [expr {2 * $x - ($n eq $pick ? 1 : 0)}] }
+        set col [refine $col $inc $devc $resv]
+    }
+    # new names in canonical order, numbered per net and kind (t: device terminal)
+    set map [dict create]; set cnt [dict create]
+    foreach n [lsort -command [list ::tuvk::red::bycol $col] [dict keys $col]] {
+        set base [net $n]
+        if {$base eq $n} { dict set map $n $n; continue }
+        set t [expr {[regexp {\.t[0-9]+$} $n] ? "t" : "n"}]
+        dict incr cnt $base.$t
+        dict set map $n $base.$t[expr {[dict get $cnt $base.$t] - 1}]
+    }
+    set out {}
+    foreach c $cards {
+        lassign $c kind name nodes model params val
+        set nodes [lmap n $nodes {expr {[dict exists $map $n] ? [dict get $map $n] : $n}}]
+        if {$kind in {R C}} { set nodes [lsort $nodes] }
+        lappend out [list $kind $name $nodes $model $params $val]
+    }
+    set out [lsort -command ::tuvk::red::bycard $out]
+    set k 0
+    set out [lmap c $out { lset c 1 [lindex $c 0][incr k]; set c }]
+    set w2 [dict create]
+    foreach n [lsort [dict keys $wts]] {
+        if {[dict exists $map $n]} { dict set w2 [dict get $map $n] [dict get $wts $n] }
+    }
+    list $out $w2
+}
+
+proc ::tuvk::red::bycol {col a b} {
+    expr {[dict get $col $a] - [dict get $col $b]}
+}
+proc ::tuvk::red::bypos {pos a b} {
+    set pa [expr {[dict exists $pos $a] ? [dict get $pos $a] : {}}]
+    set pb [expr {[dict exists $pos $b] ? [dict get $pos $b] : {}}]
+    foreach x $pa y $pb {
+        if {$x eq "" || $y eq ""} break
+        if {$x != $y} { return [expr {$x < $y ? -1 : 1}] }
+    }
+    string compare $a $b
+}
+# Cards by kind, nodes, model, parameters, value (names are Magic's and carry no meaning).
+proc ::tuvk::red::bycard {a b} {
+    foreach i {0 2 3 4} {
+        set r [string compare [lindex $a $i] [lindex $b $i]]
+        if {$r} { return $r }
+    }
+    set x [lindex $a 5]; set y [lindex $b 5]
+    if {$x eq "" || $y eq ""} { return [string compare $x $y] }
+    expr {$x < $y ? -1 : ($x > $y ? 1 : 0)}
+}
+
 # Union-find root of node n in the parent dict named pVar.
 proc ::tuvk::red::find {pVar n} {
     upvar $pVar p
@@ -181,7 +326,10 @@ proc ::tuvk::red::solve {adj gnd inj} {
 proc ::tuvk::red::reduce {rcfile cfile resext} {
     lassign [cards $rcfile] ports rc
     lassign [cards $cfile] cports cc
-    set wts [weights $resext]
+    # canonical input (see canon above): node names and card order independent of Magic's
+    lassign [canon $rc [weights $resext] [positions $resext]] rc wts
+    set ports [lsort $ports]
+    set cc [lsort -command bycard [lmap c $cc { lset c 2 [lsort [lindex $c 2]] }]]
     set rawn [dict create]; set rawc 0
     foreach c $rc {
         if {[lindex $c 0] eq "C"} { incr rawc; continue }
