@@ -30,9 +30,8 @@ proc ::tuvk::cmd::lvs {args} {
 
     # netgen: Magic's extraction of the saved cells vs the schematic SPICE itself.
     set ndir [file join $out netgen]
-    set t2 [::tuvk::phys::magic 600 [file join $out magic.log] magic_extract.tcl [dict create \
-        TUVK_TOP $top TUVK_MAG [file join $lay mag] TUVK_MODE lvs \
-        TUVK_SPICE [file join $ndir ${top}_magic.spice]]]
+    set t2 [::tuvk::phys::extract 600 [file join $out magic.log] [file join $lay mag] $ndir [dict create \
+        TUVK_TOP $top TUVK_MODE lvs TUVK_SPICE ${top}_magic.spice]]
     set dropped [::tuvk::lvs::drop_shorted [file join $ndir ${top}_magic.spice] [file join $ndir ${top}_layout.spice]]
     set sch [file join $ndir ${top}_schematic.spice]
     set f [open $sch w]; foreach n [dict get $d netlist] { puts $f [::tuvk::phys::slurp $n] }; close $f

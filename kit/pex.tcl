@@ -18,8 +18,8 @@ proc ::tuvk::cmd::pex {args} {
     file mkdir $out
     set raw [file join $out raw ${top}_flat.spice]
     set rawc [file join $out raw ${top}_flat_c.spice]
-    set t1 [::tuvk::phys::magic 900 [file join $out magic.log] magic_extract.tcl [dict create \
-        TUVK_TOP $top TUVK_MAG $mag TUVK_MODE pex TUVK_SPICE $raw TUVK_SPICE_C $rawc \
+    set t1 [::tuvk::phys::extract 900 [file join $out magic.log] $mag [file dirname $raw] [dict create \
+        TUVK_TOP $top TUVK_MODE pex TUVK_SPICE [file tail $raw] TUVK_SPICE_C [file tail $rawc] \
         TUVK_LABELS [file join [dict get $d build] layout netlabels.txt]]]
     # TUVK_PEX_FULL=1: no reduction (every finger, every node), the reference to check it against
     set ::tuvk::red::full [expr {[info exists ::env(TUVK_PEX_FULL)] && $::env(TUVK_PEX_FULL) eq "1"}]

@@ -52,12 +52,68 @@ proc ::tuvk::phys::magic {secs log script envs} {
     variable kit
     set t [run $secs $log [list env {*}[lmap {k v} $envs {string cat $k = $v}] \
         magic -dnull -noconsole -rcfile [magicrc] [file join $kit phys $script]]]
+    magic_status $log $script
+    return $t
+}
+
+# Magic's extractor keys hash tables on memory addresses: with address randomisation, or with a
+# build path of another length (the strings Magic allocates shift its heap), two runs on one
+# layout write their .ext/.res.ext/SPICE cards in another order and number the resistor networks'
+# nodes (<net>.t<k>) otherwise. Run the extraction where the addresses repeat: address
+# randomisation off (`setarch <arch> -R`, where the kernel allows it), in a scratch folder of fixed
+# path length under /tmp holding a copy of the cells, the labels and the script, with relative
+# paths and a fixed environment; the results are copied to outdir. (kit/phys/reduce.tcl makes the
+# extracted netlist canonical whatever Magic writes; this makes Magic's own files repeat too.)
+# envs: TUVK_* settings of kit/phys/magic_extract.tcl with TUVK_MAG, TUVK_LABELS and the output
+# file names (TUVK_SPICE, TUVK_SPICE_C: plain file names) resolved here. Returns seconds taken.
+proc ::tuvk::phys::extract {secs log mag outdir envs} {
+    variable kit
+    set tmp [exec mktemp -d /tmp/tuvk-magic.XXXXXXXX]
+    try {
+        file copy $mag [file join $tmp mag]
+        file copy [file join $kit phys magic_extract.tcl] [file join $tmp extract.tcl]
+        if {[dict exists $envs TUVK_LABELS]} {
+            if {[file isfile [dict get $envs TUVK_LABELS]]} {
+                file copy [dict get $envs TUVK_LABELS] [file join $tmp labels.txt]
+            }
+            dict set envs TUVK_LABELS ../labels.txt
+        }
+        dict set envs TUVK_MAG ../mag
+        file mkdir [file join $tmp w]
+        set fixed [list HOME=$::env(HOME) PATH=$::env(PATH) {*}[::tuvk::pdk::child_env] \
+            {*}[lmap {k v} $envs {string cat $k = $v}]]
+        set t [run $secs $log [list env -i -C [file join $tmp w] {*}$fixed {*}[norandom] \
+            magic -dnull -noconsole -rcfile [magicrc] ../extract.tcl]]
+        file mkdir $outdir
+        foreach f [glob -nocomplain -directory [file join $tmp w] *] { file copy -force $f $outdir }
+        magic_status $log magic_extract.tcl
+    } finally {
+        file delete -force $tmp
+    }
+    return $t
+}
+
+# `setarch <arch> -R` (address randomisation off for the child) where the kernel allows it, else nothing.
+proc ::tuvk::phys::norandom {} {
+    variable norandom
+    if {![info exists norandom]} {
+        set norandom {}
+        catch {
+            set arch [exec uname -m]
+            exec setarch $arch -R true
+            set norandom [list setarch $arch -R]
+        }
+    }
+    return $norandom
+}
+
+# A Magic log's verdict: TUVK-OK, else its TUVK-ERROR line stops the kit as one line.
+proc ::tuvk::phys::magic_status {log script} {
     set f [open $log]; set text [read $f]; close $f
     if {![string match *TUVK-OK* $text]} {
         regexp {TUVK-ERROR: ([^\n]*)} $text -> why
         ::tuvk::fail "Magic $script failed: [expr {[info exists why] ? $why : "no TUVK-OK"}] (log $log)"
     }
-    return $t
 }
 
 # Write name/value lines (the simulator-style results file the kit reads).
