@@ -93,19 +93,30 @@ proc ::tuvk::lvs::klayout_status {dir top} {
 }
 
 # Copy Magic's netlist without MOS devices whose four terminals are one net: the kit's KLayout
-# deck ignores such tied-off dummies the same way, so both opinions see the same circuit.
+# deck ignores such tied-off dummies the same way, so both opinions see the same circuit. The copy
+# is canonical: device cards sorted by their nets, model and sizes and renumbered, pins sorted
+# (Magic's card order follows address-keyed hash tables; netgen reads either the same).
 proc ::tuvk::lvs::drop_shorted {src dst} {
     set n 0
-    set out {}
+    set head {}; set devs {}; set tail {}
     foreach line [split [regsub -all {\n\+} [::tuvk::phys::slurp $src] " "] \n] {
         set w [regexp -all -inline {\S+} $line]
-        if {[regexp {^[Xx]} [lindex $w 0]] && [regexp {^sg13_.*mos$} [lindex $w 5]] \
-                && [llength [lsort -unique [lrange $w 1 4]]] == 1} {
-            incr n
-            continue
+        if {[regexp {^[Xx]} [lindex $w 0]]} {
+            if {[regexp {^sg13_.*mos$} [lindex $w 5]] && [llength [lsort -unique [lrange $w 1 4]]] == 1} {
+                incr n
+                continue
+            }
+            lappend devs [join [lrange $w 1 end]]
+        } elseif {[string tolower [lindex $w 0]] eq ".subckt"} {
+            lappend head [join [concat [lrange $w 0 1] [lsort [lrange $w 2 end]]]]
+        } elseif {[llength $devs]} {
+            lappend tail $line
+        } else {
+            lappend head $line
         }
-        lappend out $line
     }
+    set k -1
+    set out [concat $head [lmap d [lsort $devs] {string cat X [incr k] " " $d}] $tail]
     set f [open $dst w]; puts $f [join $out \n]; close $f
     return $n
 }
