@@ -68,7 +68,7 @@ proc ::pt::wsum {file} {
         if {![dict exists $s $model]} { dict set s $model 0.0 }
         dict set s $model [expr {[dict get $s $model] + [dict get $p w] * [dict get $p m]}]
     }
-    dict map {k v} $s { format %.4g $v }
+    lsort -stride 2 [dict map {k v} $s { format %.4g $v }]   ;# by model, whatever the card order
 }
 
 tcltest::test pex-2 {pex merges fingers: total W per model kept, fewer instances, no negative C} -body {
@@ -79,6 +79,100 @@ tcltest::test pex-2 {pex merges fingers: total W per model kept, fewer instances
     set neg [lsearch -all -regexp [split [::tuvk::phys::slurp $red] \n] {^C\S* \S+ \S+ -}]
     list [expr {[::pt::wsum $red] eq [::pt::wsum $raw]}] [expr {$nred < $nraw}] [llength $neg]
 } -result {1 1 0}
+
+# Files of two build roots that differ, as "<file>" (a missing file counts as differing); KLayout's
+# extracted netlist is compared without its first line (the date of the run).
+proc ::pt::differ {rootA rootB files} {
+    set out {}
+    foreach f $files {
+        set a [file join $rootA $f]; set b [file join $rootB $f]
+        if {![file isfile $a] || ![file isfile $b]} { lappend out "$f (missing)"; continue }
+        set ta [::pt::bytes $a]; set tb [::pt::bytes $b]
+        if {[string match *_extracted.cir $f]} {
+            set ta [join [lrange [split $ta \n] 1 end] \n]; set tb [join [lrange [split $tb \n] 1 end] \n]
+        }
+        if {$ta ne $tb} { lappend out $f }
+    }
+    return $out
+}
+proc ::pt::bytes {file} { set f [open $file rb]; set t [read $f]; close $f; return $t }
+
+# Magic's own files repeat only where address randomisation can be turned off (kit/phys/common.tcl:
+# extract); the kit's outputs must repeat everywhere.
+proc ::pt::rawfiles {top} {
+    if {![llength [::tuvk::phys::norandom]]} { return {} }
+    list pex/raw/${top}_flat.spice pex/raw/${top}_flat_c.spice pex/raw/${top}_flat.ext pex/raw/${top}_flat.res.ext
+}
+
+# Two clean runs of layout, pex and lvs into build roots of different path lengths (as two clones
+# would be) write the same GDS, extracted netlist and LVS netlists; no build path in the netlist.
+tcltest::test determinism-1 {devcell: a second clean build root gives byte-identical GDS, extracted and LVS netlists} -body {
+    set tag second-clean-root/of/another/length
+    foreach s {layout pex lvs} {
+        lassign [::pt::step $tag $s] rc out
+        if {$rc} { return "$s failed: $out" }
+    }
+    set files [concat {layout/devcell.gds pex/devcell.spice lvs/devcell.cdl lvs/netgen/devcell_layout.spice
+        lvs/klayout/devcell_extracted.cir} [::pt::rawfiles devcell] \
+        [expr {[llength [::tuvk::phys::norandom]] ? "lvs/netgen/devcell_magic.spice" : ""}]]
+    list [::pt::differ [::pt::out clean] [::pt::out $tag] $files] \
+        [string first $::pt::build [::tuvk::phys::slurp [::pt::out $tag pex devcell.spice]]]
+} -result {{} -1}
+
+# refchan itself (issue 11: node names vdd.t27 against vdd.t72, elements in another order between
+# two clean `make layout pex`): two clean layout + pex runs, byte-identical GDS and netlists.
+proc ::pt::refchan {tag} {
+    foreach s {layout pex} {
+        if {[catch {exec [info nameofexecutable] kit/tuvk.tcl $s -design designs/refchan \
+                -build [file join $::pt::build $tag] 2>@1} out]} { return "$s failed: $out" }
+    }
+    file join $::pt::build $tag refchan
+}
+tcltest::test determinism-2 {refchan: two clean layout + pex runs write byte-identical GDS and extracted netlists} -body {
+    set a [::pt::refchan refchan-a]
+    set b [::pt::refchan refchan-second/root]
+    ::pt::differ $a $b [concat layout/refchan.gds pex/refchan.spice [::pt::rawfiles refchan]]
+} -result {}
+
+# The reduction's own canonical form, without Magic: refchan's raw extraction with every network
+# node renumbered at random within its net and every card shuffled (what Magic does between runs
+# under address randomisation) reduces to the same netlist, element for element.
+tcltest::test reduce-3 {scrambled node numbers and card order reduce to the identical netlist} -body {
+    set src [file join $::pt::build refchan-a refchan pex raw]
+    set dst [file join $::pt::build scrambled]
+    file mkdir $dst
+    expr {srand(11)}
+    set rc [split [regsub -all {\n\+} [::tuvk::phys::slurp [file join $src refchan_flat.spice]] " "] \n]
+    set resext [::tuvk::phys::slurp [file join $src refchan_flat.res.ext]]
+    # a random permutation of each net's t nodes and of its n nodes
+    set bynet [dict create]
+    foreach line $rc {
+        foreach w [regexp -all -inline {\S+} $line] {
+            if {[regexp {^(.*\.[tn])[0-9]+$} $w -> base] && ![dict exists $bynet $base $w]} { dict set bynet $base $w 1 }
+        }
+    }
+    set map [dict create]
+    dict for {base ns} $bynet {
+        set ns [dict keys $ns]
+        foreach n $ns m [lmap x [lsort -real -index 0 [lmap n $ns {list [expr {rand()}] $n}]] {lindex $x 1}] { dict set map $n $m }
+    }
+    set cards {}
+    foreach line $rc {
+        if {![regexp {^[XRC]} $line]} continue
+        lappend cards [join [lmap w [regexp -all -inline {\S+} $line] {expr {[dict exists $map $w] ? [dict get $map $w] : $w}}]]
+    }
+    set cards [lmap x [lsort -real -index 0 [lmap c $cards {list [expr {rand()}] $c}]] {lindex $x 1}]
+    set f [open [file join $dst refchan_flat.spice] w]
+    puts $f [join [concat [lsearch -all -inline -regexp $rc {^\.subckt}] $cards {.ends}] \n]; close $f
+    set f [open [file join $dst refchan_flat.res.ext] w]
+    puts -nonewline $f [string map [concat {*}[lmap {n m} $map {list "\"$n\"" "\"$m\""}]] $resext]; close $f
+    file copy -force [file join $src refchan_flat_c.spice] [file join $dst refchan_flat_c.spice]
+    set r1 [::tuvk::red::reduce [file join $src refchan_flat.spice] [file join $src refchan_flat_c.spice] [file join $src refchan_flat.res.ext]]
+    set r2 [::tuvk::red::reduce [file join $dst refchan_flat.spice] [file join $dst refchan_flat_c.spice] [file join $dst refchan_flat.res.ext]]
+    set moved [expr {[::pt::bytes [file join $src refchan_flat.spice]] ne [::pt::bytes [file join $dst refchan_flat.spice]]}]
+    list $moved [expr {[llength [lmap {n m} $map {if {$n eq $m} continue; set n}]] > 1000}] [expr {[dict get $r1 devs] eq [dict get $r2 devs]}] \
+        [expr {[dict get $r1 res] eq [dict get $r2 res]}] [expr {[dict get $r1 caps] eq [dict get $r2 caps]}]
+} -result {1 1 1 1 1}
 
 # Write a made-up extraction (R+C netlist rc, C-only netlist c) under build/<tag> and reduce it.
 proc ::pt::reduced {tag rc c} {
