@@ -274,6 +274,28 @@ rules in full:
    has the schematic's `csa_out`, `pbias`, `vcas` (a bench may probe `v(xch.csa_out)` in both
    views). The GDS that LVS reads carries no such label.
 
+6. **Deterministic.** Two clean runs of `layout` and `pex` (or `lvs`), in any build root or
+   clone on one machine, write byte-identical `layout/<top>.gds`, `pex/<top>.spice` and LVS
+   netlists (`lvs/<top>.cdl`, `lvs/netgen/<top>_layout.spice`; KLayout's
+   `lvs/klayout/<top>_extracted.cir` but for its date line). Magic's extractor orders its cards
+   and numbers a network's nodes (`vdd.t27`) by hash tables keyed on memory addresses, which
+   moved between runs (address randomisation) and between build paths of other lengths; ngspice's
+   solver path follows the card order (issue 11: one Monte Carlo run of the offset deck reached a
+   non-physical operating point on one extraction and not on the other). So:
+   - `reduce.tcl` first puts Magic's output in a canonical form: every network node is renamed
+     `<net>.t<k>` / `<net>.n<k>` by its place in the circuit (colour refinement over nodes,
+     resistor values and device terminals, from the pins, labels and nets; rnode position, then
+     name, only between nodes the circuit cannot tell apart), and the cards are sorted; everything
+     after (dict orders, floating-point sums) then repeats. The netlist holds no build path;
+   - Magic's extraction runs with address randomisation off (`setarch <arch> -R`, where the
+     kernel allows it) in a scratch folder of fixed path length under `/tmp` (copies of the cells,
+     labels and script, relative paths, a fixed environment), so its raw files repeat as well;
+   - netgen's layout netlist has its device cards sorted and renumbered, its pins sorted;
+   - the GDS is written with zero dates (`gds2_write_timestamps` off). Magic's intermediate
+     `<top>_magic.gds` and the `.mag` files keep their write times (Magic 8.3 has no option).
+   `tests/phys/run.tcl` (determinism-1, determinism-2, reduce-3) checks devcell and refchan in two
+   build roots and a scrambled copy of refchan's raw extraction.
+
 `TUVK_PEX_FULL=1 tclsh kit/tuvk.tcl pex …` writes the unreduced netlist (every finger, every
 node, capacitances spread by weight, same C source) to check the reduction against. refchan at tt
 (this milestone's layout; full against reduced, the noise bench's 9 fC pulse and .noise, PSRR,
