@@ -18,8 +18,8 @@ proc ::tuvk::cmd::pex {args} {
     file mkdir $out
     set raw [file join $out raw ${top}_flat.spice]
     set rawc [file join $out raw ${top}_flat_c.spice]
-    set t1 [::tuvk::phys::magic 900 [file join $out magic.log] magic_extract.tcl [dict create \
-        TUVK_TOP $top TUVK_MAG $mag TUVK_MODE pex TUVK_SPICE $raw TUVK_SPICE_C $rawc \
+    set t1 [::tuvk::phys::extract 900 [file join $out magic.log] $mag [file dirname $raw] [dict create \
+        TUVK_TOP $top TUVK_MODE pex TUVK_SPICE [file tail $raw] TUVK_SPICE_C [file tail $rawc] \
         TUVK_LABELS [file join [dict get $d build] layout netlabels.txt]]]
     # TUVK_PEX_FULL=1: no reduction (every finger, every node), the reference to check it against
     set ::tuvk::red::full [expr {[info exists ::env(TUVK_PEX_FULL)] && $::env(TUVK_PEX_FULL) eq "1"}]
@@ -128,7 +128,7 @@ proc ::tuvk::pex::wrap {d rcfile cfile ext resext dst} {
     dict set net nodes $nodes
     set st [dict get $r stats]
     set f [open $dst w]
-    puts $f "* $top extracted by tuvk pex (Magic: extract, extresist, ext2spice) from [dict get $d build]/layout"
+    puts $f "* $top extracted by tuvk pex (Magic: extract, extresist, ext2spice) from the cells tuvk layout saved (layout/mag)"
     puts $f "* reduced (kit/phys/reduce.tcl): [dict get $st raw_devs] finger instances -> [llength [dict get $net devs]], [dict get $st raw_res] R -> [llength [dict get $net res]]"
     puts $f ".subckt $top [dict get $d pins]"
     puts $f [join $body \n]
