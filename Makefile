@@ -46,7 +46,8 @@ main: deps
 	$(TUVK) unmet -design $(DESIGN) || status=1; \
 	exit $$status
 
-# The CI check: every step runs even when an earlier one fails; each prints its own count line.
+# The CI check: every step runs even when an earlier one fails; each prints its own count or PASS line,
+# and a failed step gets its FAIL line here.
 test: deps
 	@status=0; for step in $(TEST_STEPS); do \
 	  $(MAKE) --no-print-directory $$step || { status=1; echo "check: $$step FAIL"; }; \
@@ -79,11 +80,11 @@ datasheet-test: deps
 
 # The committed datasheet's figures against this run's (same seeds: every shared cell identical).
 sheetcheck: deps
-	@if $(TUVK) sheetcheck -design $(DESIGN); then echo "check: sheetcheck PASS"; else echo "check: sheetcheck FAIL"; exit 1; fi
+	@$(TUVK) sheetcheck -design $(DESIGN) && echo "check: sheetcheck PASS"
 
 # The list of figures not yet met, with this run's worst values (fails when a listed row now passes).
 unmet: deps
-	@if $(TUVK) unmet -design $(DESIGN); then echo "check: unmet PASS"; else echo "check: unmet FAIL"; exit 1; fi
+	@$(TUVK) unmet -design $(DESIGN) && echo "check: unmet PASS"
 
 # The long Monte Carlo: offset and per-row yield with MC_RUNS runs in both views, in their own build
 # root so the main job's verdicts stay as they are (the rows without Monte Carlo come from the main run's).

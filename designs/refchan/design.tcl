@@ -27,8 +27,11 @@ op_sane {
 # once accepted a diverged point (in = -4e16 V, ibias 0.08 V) on the extracted view at ff.
 nodeset  {in 0.68 out 1.5}
 # tuvk yield: rows re-run in every Monte Carlo run (cheap benches); every other row is taken from
-# the main run at corner yield_typical (jitter: 2-4 min per deck, too slow to repeat per run)
-yield_rows    {current gain rise noise highpass undershoot walk psrr offset}
+# the main run at corner yield_typical in the same view. Jitter: 2-7 min per deck, too slow to repeat
+# per run. CFD walk: 3-5 ps against its 100 ps limit at every corner and view (a linear channel's
+# pulse shape does not depend on the charge), while its five 10-ps-step transients per run were 60 %
+# of the yield's time in both views.
+yield_rows    {current gain rise noise enc highpass undershoot psrr offset}
 yield_typical tt
 # tuvk datasheet: plots as name kind spec (kit/README.md: datasheet), data from this run at yield_typical
 datasheet_plots {
