@@ -59,7 +59,7 @@ proc ::tuvk::core::benches {d rows specfile} {
         set where "$specfile line [dict get $r line] (row '[dict get $r id]')"
         set file [::tuvk::deck::bench_file $d $bench]
         if {[file isfile $file]} {
-            if {![dict exists $benches $bench]} { dict set benches $bench [::tuvk::deck::parse $file] }
+            if {![dict exists $benches $bench]} { dict set benches $bench [::tuvk::deck::load $d $file] }
             set answers [::tuvk::deck::answers [dict get $benches $bench]]
             if {[dict get $r measure] ni $answers} { ::tuvk::fail "$where: bench $file does not declare measure '[dict get $r measure]' (it gives: [join $answers {, }])" }
         } elseif {[info commands ::tuvk::cmd::$bench] ne "" || [file isfile [file join [dict get $d build] $bench measures.txt]]} {

@@ -116,8 +116,8 @@ proc ::tuvk::datasheet::plot_ac {in out spec} {
     return [format "Channel transimpedance; dashed: high-pass corner %.3g MHz (typical corner, schematic)." [expr {$f / 1e6}]]
 }
 
-# Jitter vs charge: spec {bench {measure charge row} ...}; the hand curve is kit/hand.tcl's model with
-# the inputs the hand bench read at the typical corner, swept in charge (jitter goes as 1/Q there).
+# Jitter vs charge: spec {bench {measure charge row} ...}; the hand curve is the one tuvk hand wrote
+# at the typical corner from the design's hand model (hand/sweep_<corner>.tsv, figure jitter over Q).
 proc ::tuvk::datasheet::plot_jitter {in out spec} {
     set pts [lassign $spec bench]
     set sim [lmap p $pts {
@@ -125,28 +125,18 @@ proc ::tuvk::datasheet::plot_jitter {in out spec} {
         set hi [lindex [::tuvk::spec::bounds [::tuvk::datasheet::row $in $row]] 1]
         list [expr {$q * 1e15}] [expr {[::tuvk::datasheet::measure $in $bench $m] * 1e12}] $hi
     }]
-    set hand [::tuvk::datasheet::hand_inputs $in]
-    set curve [lmap q [lsearch -all [lrepeat 45 x] x] {
-        set qc [expr {(1 + 0.25 * $q) * 1e-15}]
-        list [expr {$qc * 1e15}] [expr {[dict get [::tuvk::hand::figures [dict replace $hand Q $qc]] jitter] * 1e12}]
-    }]
+    set curve [lmap r [::tuvk::datasheet::hand_sweep $in jitter Q] { list [expr {[dict get $r x] * 1e15}] [expr {[dict get $r y] * 1e12}] }]
     ::tuvk::datasheet::gnuplot jitter.gp $out [::tuvk::datasheet::dat $in jitter_hand.dat $curve] [::tuvk::datasheet::dat $in jitter_sim.dat $sim]
-    return "Jitter vs charge: ngspice noisy transients at [join [lmap p $sim {format %g [lindex $p 0]}] { and }] fC beside the limits, and the hand analysis (CSA output model of kit/hand.tcl, eq. 5.3; typical corner)."
+    return "Jitter vs charge: ngspice noisy transients at [join [lmap p $sim {format %g [lindex $p 0]}] { and }] fC beside the limits, and the hand analysis (the design's hand model, eq. 5.3; typical corner)."
 }
 
-# Hand-model inputs from this run's hand bench at the typical corner (tuvk hand, after tuvk run).
-proc ::tuvk::datasheet::hand_inputs {in} {
-    set file [file join [dict get $in build] schematic [dict get $in d yield_typical] hand measures.txt]
+# Rows of one hand curve from this run's tuvk hand at the typical corner (figure over input).
+proc ::tuvk::datasheet::hand_sweep {in figure input} {
+    set file [file join [dict get $in build] hand sweep_[dict get $in d yield_typical].tsv]
     if {![file isfile $file] || [file mtime $file] < [dict get $in start]} { ::tuvk::datasheet::nodata "no $file from this run (run: tuvk hand -corners [dict get $in d yield_typical])" }
-    set v [::tuvk::measure::read $file]
-    set c [::tuvk::corners::select [dict get $in corners] - [dict get $in d yield_typical] corners.tsv]
-    set p [dict create T [expr {[dict get [lindex $c 0] temp] + 273.15}]]
-    foreach name $::tuvk::hand::inputs {
-        if {$name eq "T"} continue
-        if {![dict exists $v hand_$name] || ![string is double -strict [dict get $v hand_$name]]} { ::tuvk::datasheet::nodata "hand input hand_$name missing in $file" }
-        dict set p $name [dict get $v hand_$name]
-    }
-    return $p
+    set rows [lmap r [::tuvk::table::read $file {figure input x y}] { if {[dict get $r figure] eq $figure && [dict get $r input] eq $input} { set r } else continue }]
+    if {$rows eq ""} { ::tuvk::datasheet::nodata "$file has no curve of $figure over $input" }
+    return $rows
 }
 
 # Leading-edge and CFD walk vs charge: spec {bench file} (charge, LE and CFD crossing times per line).

@@ -54,6 +54,13 @@ proc ::tuvk::deck::declare {bvar key value where} {
     }
 }
 
+# A design's bench, parsed, its '@dut' instance written for the design through its pin map.
+proc ::tuvk::deck::load {d file} {
+    set b [::tuvk::deck::parse $file]
+    dict set b pre [::tuvk::pinmap::expand $d [::tuvk::pinmap::load $d] $b]
+    return $b
+}
+
 # A bench with per-run measures is a Monte Carlo bench.
 proc ::tuvk::deck::is_mc {b} {
     expr {[dict get $b permeasures] ne ""}
@@ -111,6 +118,9 @@ proc ::tuvk::deck::text {deck} {
     lappend lines {*}[::tuvk::corners::lib_lines $c]
     foreach n [dict get $deck netlist] { lappend lines ".include $n" }
     lappend lines ".param vdd=[dict get $c vdd]" ".temp [dict get $c temp]"
+    # what the pin map's roles need (reference voltage, bias current), for benches written by role
+    set pm [::tuvk::pinmap::load [dict get $deck design]]
+    if {$pm ne ""} { lappend lines {*}[lindex [::tuvk::pinmap::params $pm] 0] }
     set route [::tuvk::deck::route $deck]
     # design.tcl's nodeset (bench node -> volts): where the operating point search starts, no more;
     # the other routes start elsewhere (kit/opcheck.tcl)
@@ -141,7 +151,10 @@ proc ::tuvk::deck::control {deck} {
     set b [dict get $deck bench]
     set c [dict get $deck corner]
     set echoes [lmap m [dict get $b measures] { format {echo "%s $&%s" >> measures.txt} $m $m }]
-    set body [::tuvk::opcheck::instrument [dict get $deck design] $b [dict get $b body] [::tuvk::deck::route $deck]]
+    set d [dict get $deck design]
+    set pm [::tuvk::pinmap::load $d]
+    set body [concat [expr {$pm eq "" ? {} : [lindex [::tuvk::pinmap::params $pm] 1]}] \
+                  [::tuvk::opcheck::instrument $d $b [dict get $b body] [::tuvk::deck::route $deck]]]
     string map [list @CORNER@ [dict get $c name] @VIEW@ [dict get $deck view] \
         @VDD@ [dict get $c vdd] @TEMP@ [dict get $c temp] @SEED@ [dict get $deck seed] \
         @RUNS@ [dict get $deck runs] @BENCH@ [file tail [dict get $b file]] \

@@ -1,18 +1,13 @@
-#!/usr/bin/env tclsh
-# Hand analysis of the CS-TIA (seed 000_17a8edf1d3613ea9, sec. 3, 4.1, app. A, eq. 5.3).
-# Standalone: tclsh kit/hand.tcl gm 0.013 RD 2000 Rf 11e3 Cf 50e-15 Cin 6.2e-12 CL 0.2e-12 gamma 0.67 T 300 Q 9e-15
+# Hand analysis beside ngspice, for any topology: a design names its topology's hand model in
+# design.tcl (hand_model, e.g. topologies/cstia/hand.tcl); the model defines, in ::tuvk::hand::model,
+# the variables inputs, results, compared and sweeps and the proc figures (kit/README.md: hand).
 # Kit command: tclsh kit/tuvk.tcl hand -design designs/<name> ?-corners a,b? (bench benches/hand.spice).
 package require Tcl 8.6
 namespace eval ::tuvk::hand {
-    # Inputs of the model, SI: S, ohm, ohm, F, F, F, 1, K, C.
-    variable inputs {gm RD Rf Cf Cin CL gamma T Q}
-    # Printed results in this order; wn_approx (3.20) follows on its own line.
-    variable results {wn zeta tau gain slope noise noise_m1 jitter wn_approx}
-    # Figures the design report sets beside an ngspice measure sim_<figure>, with their SI unit.
-    variable compared {wn rad/s zeta 1 gain V/C slope V/s noise V jitter s}
     # A hand figure further than this (relative) from ngspice needs a written reason.
     variable tolerance 0.30
-    variable kB 1.380649e-23
+    # the model file sourced, so a second design's model is never mixed in
+    variable loaded ""
 }
 namespace eval ::tuvk::cmd {}
 
@@ -21,9 +16,24 @@ proc ::tuvk::hand::bad {msg} {
     return -code error -errorcode {TUVK INPUT} $msg
 }
 
+# Load a topology's hand model once; a file that does not define the interface is bad input.
+proc ::tuvk::hand::use {file} {
+    variable loaded
+    set file [file normalize $file]
+    if {$loaded eq $file} return
+    if {$loaded ne ""} { ::tuvk::hand::bad "hand: model $loaded already loaded, not $file (one design per run)" }
+    if {![file isfile $file]} { ::tuvk::hand::bad "hand: no hand model $file" }
+    if {[catch {uplevel #0 [list source -encoding utf-8 $file]} msg]} { ::tuvk::hand::bad "hand: $file is not a hand model Tcl script: [lindex [split $msg \n] 0]" }
+    foreach v {inputs results compared sweeps} {
+        if {![info exists ::tuvk::hand::model::$v]} { ::tuvk::hand::bad "hand: $file defines no ::tuvk::hand::model::$v" }
+    }
+    if {[info commands ::tuvk::hand::model::figures] eq ""} { ::tuvk::hand::bad "hand: $file defines no proc ::tuvk::hand::model::figures" }
+    set loaded $file
+}
+
 # Parse "name value" pairs in any order into a dict: each input once, a plain positive decimal (no hex, Inf, NaN).
 proc ::tuvk::hand::parse {arglist} {
-    variable inputs
+    upvar #0 ::tuvk::hand::model::inputs inputs
     if {[llength $arglist] % 2} { ::tuvk::hand::bad "hand: arguments must be name value pairs (names: $inputs)" }
     set p [dict create]
     foreach {name value} $arglist {
@@ -38,45 +48,11 @@ proc ::tuvk::hand::parse {arglist} {
     return $p
 }
 
-# The model's figures from its inputs (dict of SI values), keyed as in $results.
-proc ::tuvk::hand::figures {p} {
-    # doubles throughout: an input written 2000 must not turn R* into an integer division
-    dict for {name value} $p { set $name [expr {double($value)}] }
-    set k $::tuvk::hand::kB
-    set Rs [expr {$Rf * $RD / ($Rf + $RD)}]
-    set G0 [expr {$gm * $Rs - $Rs / $Rf}]
-    set xi [expr {$CL * $Cin + $CL * $Cf + $Cin * $Cf}]
-    # 3.19 (exact) and 3.20 (1 + G0 ~ gm R*, independent of RD)
-    set wn [expr {sqrt((1 + $G0) / ($Rs * $Rf * $xi))}]
-    set wn_approx [expr {sqrt($gm / ($Rf * $xi))}]
-    # 3.21
-    set zeta [expr {0.5 * ($Rf * ($Cin + $Cf * (1 + $G0)) + $Rs * $CL) / sqrt((1 + $G0) * $Rs * $Rf * $xi)}]
-    set tau [expr {1 / $wn}]
-    # 4.28 (peak per charge, V/C) and 4.21 (slope at t = tc, V/s)
-    set gain [expr {$Rf / (exp(1) * $tau)}]
-    set slope [expr {$Q * $gm / $xi}]
-    # A.10: the closed form with the zero of the noise transfer neglected
-    set noise [expr {sqrt($k * $T / (2 * $tau) * ($gamma / $gm + 1 / ($gm * $gm * $RD) + $Rf))}]
-    # A.18, A.19, A.20 read as voltages: only k_B T gamma/2 (k_B T/2R_D, k_B T/2) under the root,
-    # the rest outside, as eq. 4.32-4.34 write them and as A.15-A.17 give with tau from 3.20; the
-    # printed A.18-A.20 put everything under the root (not volts), and A.20's R_f exponent must be
-    # +1/4 (it is A.10's R_f term with tau = sqrt(R_f xi/g_m)).
-    set cc [expr {($Cf + $Cin) / pow($xi, 0.75)}]
-    set noise_m1 [expr {sqrt($k * $T * $gamma / 2) * $cc * pow($gm * $Rf, 0.25)}]
-    set noise_rd [expr {sqrt($k * $T / (2 * $RD)) * $cc * pow($Rf / $gm, 0.25)}]
-    set noise_rf [expr {sqrt($k * $T / 2) * pow($gm * $Rf / $xi, 0.25)}]
-    # 5.3 with the total that App. A calls correct: A.10 underestimates M1 and R_D, so the jitter
-    # divides sqrt(A.18^2 + A.19^2 + A.20^2), not the A.10 noise, by the 4.21 slope.
-    set jitter [expr {sqrt($noise_m1**2 + $noise_rd**2 + $noise_rf**2) / $slope}]
-    set out [dict create]
-    foreach name $::tuvk::hand::results { dict set out $name [set $name] }
-    return $out
-}
-
-# Standalone entry: print one "name value" line per result; bad input is one line on stderr, exit 2.
+# Standalone entry of a model script: print one "name value" line per result; bad input is one line
+# on stderr, exit 2.
 proc ::tuvk::hand::script {arglist} {
     try {
-        set f [::tuvk::hand::figures [::tuvk::hand::parse $arglist]]
+        set f [::tuvk::hand::model::figures [::tuvk::hand::parse $arglist]]
     } trap {TUVK INPUT} {msg} {
         puts stderr $msg
         exit 2
@@ -100,6 +76,8 @@ proc ::tuvk::cmd::hand {args} {
         if {![string is integer -strict [dict get $o $k]] || [dict get $o $k] < 0} { ::tuvk::fail "hand: -$k '[dict get $o $k]' is not a whole number" }
     }
     set d [::tuvk::design::load [dict get $o design] [dict get $o build]]
+    if {![dict exists $d hand_model]} { ::tuvk::fail "[dict get $d file]: missing key 'hand_model' (the topology's hand model script, e.g. ../../topologies/cstia/hand.tcl)" }
+    ::tuvk::hand::use [file join [dict get $d dir] [dict get $d hand_model]]
     set cfile [expr {[dict get $o cornerfile] ne "" ? [dict get $o cornerfile] : [file join [dict get $d dir] corners.tsv]}]
     set corners [::tuvk::corners::select [::tuvk::corners::load $cfile] test [dict get $o corners] $cfile]
     set notes [::tuvk::hand::notes [file join [dict get $d dir] hand_notes.tsv]]
@@ -114,6 +92,7 @@ proc ::tuvk::cmd::hand {args} {
     puts $f $text
     close $f
     ::tuvk::table::write [file join $dir report.tsv] {corner figure unit hand ngspice ratio why} $rows
+    foreach c $corners { ::tuvk::hand::write_sweeps $dir $c [dict get $outcomes [dict get $c name]] }
     expr {[llength [lsearch -all -regexp [lmap r $rows {dict get $r why}] {^(ERROR|\(no explanation written\))}]] > 0}
 }
 
@@ -133,7 +112,7 @@ proc ::tuvk::hand::simulate {d corners o} {
     if {$why ne ""} { ::tuvk::fail "[dict get $d file]: $why" }
     ::tuvk::run::require_tools
     set jobs [expr {[dict get $o jobs] > 0 ? [dict get $o jobs] : [::tuvk::run::nproc]}]
-    set core [dict create d $d benches [dict create hand [::tuvk::deck::parse $file]] \
+    set core [dict create d $d benches [dict create hand [::tuvk::deck::load $d $file]] \
                   timeout [dict get $o timeout] seed 1 runs 0 jobs $jobs]
     set decks [lmap c $corners { lindex [::tuvk::core::decks $core schematic $c hand] 0 }]
     foreach deck $decks { ::tuvk::deck::write $deck }
@@ -156,22 +135,46 @@ proc ::tuvk::hand::value {outcome name} {
     expr {[string is double -strict $x] ? $x : ""}
 }
 
-# Hand figures from the bench's hand_* measures and the corner temperature, or dict problem <why>.
-proc ::tuvk::hand::from_bench {c outcome} {
+# The model's inputs from the bench's hand_* measures and the corner temperature, or dict problem <why>.
+proc ::tuvk::hand::inputs {c outcome} {
     set p [dict create T [expr {[dict get $c temp] + 273.15}]]
-    foreach name $::tuvk::hand::inputs {
+    foreach name $::tuvk::hand::model::inputs {
         if {$name eq "T"} continue
         set x [::tuvk::hand::value $outcome hand_$name]
         if {$x eq "" || $x <= 0} { return [dict create problem "input hand_$name missing or not positive"] }
         dict set p $name $x
     }
-    ::tuvk::hand::figures $p
+    return $p
+}
+
+# Hand figures at a corner, or dict problem <why>.
+proc ::tuvk::hand::from_bench {c outcome} {
+    set p [::tuvk::hand::inputs $c $outcome]
+    expr {[dict exists $p problem] ? $p : [::tuvk::hand::model::figures $p]}
+}
+
+# The model's curves at a corner (its sweeps, the other inputs as the bench read them) for the
+# datasheet: hand/sweep_<corner>.tsv, columns figure input x y (SI); none when the inputs are missing.
+proc ::tuvk::hand::write_sweeps {dir c outcome} {
+    set file [file join $dir sweep_[dict get $c name].tsv]
+    file delete $file
+    set p [::tuvk::hand::inputs $c $outcome]
+    if {[dict exists $p problem]} return
+    set rows {}
+    foreach s $::tuvk::hand::model::sweeps {
+        lassign $s fig input from to n
+        for {set i 0} {$i < $n} {incr i} {
+            set x [expr {$from + ($to - $from) * $i / ($n - 1.0)}]
+            lappend rows [dict create figure $fig input $input x $x y [dict get [::tuvk::hand::model::figures [dict replace $p $input $x]] $fig]]
+        }
+    }
+    ::tuvk::table::write $file {figure input x y} $rows
 }
 
 # Table rows of one corner: figure, hand, ngspice, ratio and why (note, missing note, or ERROR).
 proc ::tuvk::hand::compare {c outcome notes} {
     set hand [::tuvk::hand::from_bench $c $outcome]
-    lmap {fig unit} $::tuvk::hand::compared {
+    lmap {fig unit} $::tuvk::hand::model::compared {
         set h [expr {[dict exists $hand problem] ? "" : [dict get $hand $fig]}]
         set s [::tuvk::hand::value $outcome sim_$fig]
         set ratio ""
@@ -207,6 +210,3 @@ proc ::tuvk::hand::report {rows} {
     join $lines \n
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    ::tuvk::hand::script $::argv
-}

@@ -128,7 +128,7 @@ proc ::tuvk::yield::benches {d rows mcrows specfile} {
         if {[dict get $r id] ni $mcrows || [dict exists $benches [dict get $r bench]]} continue
         set file [::tuvk::deck::bench_file $d [dict get $r bench]]
         if {![file isfile $file]} { ::tuvk::fail "$specfile line [dict get $r line]: row '[dict get $r id]' is in yield_rows but its bench is no bench file" }
-        set b [::tuvk::deck::parse $file]
+        set b [::tuvk::deck::load $d $file]
         dict set benches [dict get $r bench] [expr {[::tuvk::deck::is_mc $b] ? $b : [::tuvk::yield::looped $b]}]
     }
     return $benches

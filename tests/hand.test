@@ -1,11 +1,12 @@
-# Hand analysis (kit/hand.tcl): the standalone script against the seed's formulas worked here by
-# another route, its bad-argument line, and the design report's flags (tests/cases/designs/handcase).
+# Hand analysis (kit/hand.tcl with the CS-TIA model topologies/cstia/hand.tcl): the standalone script
+# against the seed's formulas worked here by another route, its bad-argument line, and the design
+# report's flags (tests/cases/designs/handcase).
 
-# Run kit/hand.tcl as a script; returns dict rc out err.
+# Run the CS-TIA hand model as a script; returns dict rc out err.
 proc ::tt::hand_script {args} {
     set errfile [file join $::tt::build stderr.hand.[pid]]
     set rc 0
-    if {[catch {exec [info nameofexecutable] kit/hand.tcl {*}$args 2> $errfile} out opts]} {
+    if {[catch {exec [info nameofexecutable] topologies/cstia/hand.tcl {*}$args 2> $errfile} out opts]} {
         set code [dict get $opts -errorcode]
         set rc [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
         set out [string trim [regsub {child process exited abnormally$} $out ""]]
@@ -17,7 +18,7 @@ proc ::tt::hand_script {args} {
     dict create rc $rc out $out err $err
 }
 
-# The seed's figures for the given inputs, worked independently of kit/hand.tcl: the M1, R_D and R_f
+# The seed's figures for the given inputs, worked independently of the model script: the M1, R_D and R_f
 # noise by A.15 (transfer 1/gm with the zero tau_zN = R_f (C_f + C_in), dominant term, tau from
 # 3.20) and A.9 (R_f's current 4kT/R_f through R_f), not by the closed forms A.18-A.20.
 proc ::tt::hand_expected {gm RD Rf Cf Cin CL gamma T Q} {
@@ -91,3 +92,24 @@ tcltest::test hand-5 {sourced by the kit, hand.tcl only defines: the command is 
     set r [::tt::tuvk_env {} commands]
     list [dict get $r rc] [expr {"hand" in [split [dict get $r out] \n]}]
 } -result {0 1}
+
+tcltest::test hand-6 {tuvk hand writes the model's curves for the datasheet: 45 points of jitter over Q, the 9 fC point the report's hand jitter} -body {
+    ::tt::tuvk hand -design [::tt::design handcase]
+    set rows [::tuvk::table::read [file join $::tt::build handcase hand sweep_tt.tsv] {figure input x y}]
+    set want [dict get [::tt::hand_expected {*}[dict values [dict replace $::tt::hand_example T 300.15 Q 9e-15]]] jitter]
+    set at9 [lsearch -inline -index 0 [lmap r $rows {list [expr {abs([dict get $r x] - 9e-15) < 1e-20}] [dict get $r y]}] 1]
+    list [llength $rows] [lsort -unique [lmap r $rows {dict get $r figure}]] [expr {abs([lindex $at9 1] / $want - 1) < 1e-6}]
+} -result {45 jitter 1}
+
+tcltest::test hand-7 {a design without hand_model, and a hand_model that is no model script: one line, exit 2} -body {
+    set dir [file join $::tt::build handbad]
+    file delete -force $dir
+    file copy [::tt::design handcase] $dir
+    set f [open [file join $dir design.tcl] r]; set text [read $f]; close $f
+    set f [open [file join $dir design.tcl] w]; puts $f [regsub -line {^hand_model .*$} $text ""]; close $f
+    set a [::tt::tuvk hand -design $dir]
+    set f [open [file join $dir design.tcl] w]; puts $f [regsub -line {^hand_model .*$} $text "hand_model handnet.spice"]; close $f
+    set b [::tt::tuvk hand -design $dir]
+    list [dict get $a rc] [string match "*design.tcl: missing key 'hand_model'*" [dict get $a err]] \
+        [dict get $b rc] [string match "*handnet.spice is not a hand model Tcl script: *" [dict get $b err]]
+} -result {2 1 2 1}

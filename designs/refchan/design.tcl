@@ -10,6 +10,8 @@ pex_bias {vdd 3.3 vss 0 vref 1.5}
 # pex .op check: DC currents into pins (A): the 10 uA reference, else every bias is off
 pex_isrc {ibias 10e-6}
 views    {extracted pex/refchan.spice}
+# the topology's hand model (kit/README.md: hand analysis), beside ngspice in `tuvk hand`
+hand_model ../../topologies/cstia/hand.tcl
 # What a physical operating point is (kit/opcheck.tcl): every op a figure comes from is checked,
 # in every corner, view and Monte Carlo run. Windows hold the tt/ff/ss and sf/fs values of both
 # views with room for mismatch, and exclude every diverged point seen so far (in = 2.2 V,
