@@ -84,10 +84,10 @@ proc ::tuvk::pinmap::form {k} {
 proc ::tuvk::pinmap::params {pm} {
     set par {}
     set ctl {}
-    if {[dict exists $pm needs vref]} { lappend par "tuvk_vref=[::tuvk::spice::num [dict get $pm needs vref voltage]]" }
+    if {[dict exists $pm needs vref]} { lappend par [format tuvk_vref=%.6g [::tuvk::spice::num [dict get $pm needs vref voltage]]] }
     if {[dict exists $pm needs ibias]} {
         set i [::tuvk::spice::num [dict get $pm needs ibias current]]
-        lappend par "tuvk_ibias=[expr {[dict get $pm needs ibias direction] eq "in" ? $i : -$i}]"
+        lappend par [format tuvk_ibias=%.6g [expr {[dict get $pm needs ibias direction] eq "in" ? $i : -$i}]]
     }
     if {[dict exists $pm needs output]} { lappend ctl "let tuvk_polarity = [expr {[dict get $pm needs output polarity] eq "positive" ? 1 : -1}]" }
     list [expr {$par eq "" ? {} : [list ".param [join $par]"]}] $ctl
