@@ -1,21 +1,25 @@
 # A design folder: design.tcl (a commented Tcl dict) plus the paths the kit derives from it.
 namespace eval ::tuvk::design {}
 
-# Load designs/<name>/design.tcl; the result also carries name, dir and build (absolute).
+# Load designs/<name>/design.tcl; the result also carries name, dir and build (absolute), and for a
+# design drawn in xschem the netlist xschem wrote.
 proc ::tuvk::design::load {dir buildroot} {
     set dir [file normalize $dir]
     set file [file join $dir design.tcl]
     if {![file isfile $file]} { ::tuvk::fail "$file: no such file (is -design a design folder?)" }
     set d [::tuvk::design::read_dict $file]
-    foreach key {top pins netlist} {
+    foreach key {top pins} {
         if {![dict exists $d $key] || [dict get $d $key] eq ""} { ::tuvk::fail "$file: missing key '$key'" }
     }
+    if {[dict exists $d schematic] == [dict exists $d netlist]} { ::tuvk::fail "$file: give either 'netlist' (SPICE files) or 'schematic' (an xschem top schematic), not [expr {[dict exists $d netlist] ? "both" : "neither"}]" }
     if {![dict exists $d views]} { dict set d views {} }
     set name [file tail $dir]
     dict set d name $name
     dict set d dir $dir
     dict set d file $file
     dict set d build [file normalize [file join $buildroot $name]]
+    # a schematic is netlisted by xschem; the netlist path is absolute, so joining it to dir keeps it
+    if {[dict exists $d schematic]} { dict set d netlist [list [::tuvk::xschem::netlist $d]] }
     return $d
 }
 
