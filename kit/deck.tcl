@@ -132,6 +132,12 @@ proc ::tuvk::deck::text {deck} {
     join $lines \n
 }
 
+# Does the deck take figures from the design's operating points (every bench does; a kit deck that
+# only values devices says opcheck 0)?
+proc ::tuvk::deck::checked {deck} {
+    expr {![dict exists $deck opcheck] || [dict get $deck opcheck]}
+}
+
 # The operating-point route of a deck: 1 unless the runner is solving it again (kit/opcheck.tcl).
 proc ::tuvk::deck::route {deck} {
     expr {[dict exists $deck route] ? [dict get $deck route] : 1}
@@ -153,8 +159,8 @@ proc ::tuvk::deck::control {deck} {
     set echoes [lmap m [dict get $b measures] { format {echo "%s $&%s" >> measures.txt} $m $m }]
     set d [dict get $deck design]
     set pm [::tuvk::pinmap::load $d]
-    set body [concat [expr {$pm eq "" ? {} : [lindex [::tuvk::pinmap::params $pm] 1]}] \
-                  [::tuvk::opcheck::instrument $d $b [dict get $b body] [::tuvk::deck::route $deck]]]
+    set body [expr {[::tuvk::deck::checked $deck] ? [::tuvk::opcheck::instrument $d $b [dict get $b body] [::tuvk::deck::route $deck]] : [dict get $b body]}]
+    if {$pm ne ""} { set body [concat [lindex [::tuvk::pinmap::params $pm] 1] $body] }
     string map [list @CORNER@ [dict get $c name] @VIEW@ [dict get $deck view] \
         @VDD@ [dict get $c vdd] @TEMP@ [dict get $c temp] @SEED@ [dict get $deck seed] \
         @RUNS@ [dict get $deck runs] @BENCH@ [file tail [dict get $b file]] \

@@ -27,6 +27,9 @@ proc ::tuvk::measure::deck {deck result} {
     if {$why ne ""} {
         return [dict create ok 0 reason "$why in $dir (see ngspice.log)" values {}]
     }
+    if {![::tuvk::deck::checked $deck]} {
+        return [dict create ok 1 reason "" values [::tuvk::measure::read [file join $dir measures.txt]] op {}]
+    }
     set judged [::tuvk::opcheck::judge [dict get $deck design] $dir]
     if {[dict exists $judged problem]} {
         return [dict create ok 0 reason "[dict get $judged problem] in $dir (see ngspice.log)" values {}]
@@ -138,6 +141,7 @@ proc ::tuvk::measure::merge {decks outcomes} {
 # Operating-point counts of several decks together: checked and re-solved summed, the highest route.
 proc ::tuvk::measure::op_sum {a b} {
     if {$a eq ""} { return $b }
+    if {$b eq ""} { return $a }
     dict create checked [expr {[dict get $a checked] + [dict get $b checked]}] \
         resolved [expr {[dict get $a resolved] + [dict get $b resolved]}] \
         route [expr {max([dict get $a route], [dict get $b route])}]

@@ -211,7 +211,7 @@ proc ::tuvk::pex::compare {d net out} {
             $path $model [join $ends -] $sp [expr {[llength $ext] ? [join $ext " + "] : "NOT FOUND"}] \
             [expr {$between * 1e15}]]
     }
-    lappend lines {*}[::tuvk::pex::values $deck [file join $out values]]
+    lappend lines {*}[::tuvk::pex::values $d $deck [file join $out values]]
     set pinc {}
     foreach p [dict get $d pins] {
         set sum 0.0
@@ -241,86 +241,77 @@ proc ::tuvk::pex::nets {nodes} {
 }
 
 # Value of each R/C device by the kit's typical models: R from an .op at 1 V, C from the
-# current at 1 MHz; one ngspice run for all.
-proc ::tuvk::pex::values {devs dir} {
+# current at 1 MHz; one deck for all (no operating point of the design is involved).
+proc ::tuvk::pex::values {d devs dir} {
     if {![llength $devs]} { return {} }
-    set cards {}; set ctl {}; set iv {}; set cv {}
+    set cards {}; set ctl {op}; set ac {}; set names {}
     set k 0
     foreach dv $devs {
         lassign $dv label model params
         incr k
         if {$model eq "cap_cmim"} {
             lappend cards "V$k a$k 0 dc 0 ac 1" "X$k a$k 0 cap_cmim $params"
-            lappend ctl "let c$k = abs(imag(i(v$k))) / (2 * 3.14159265358979 * 1e6)"
-            lappend cv c$k
+            lappend ac "let c$k = abs(imag(i(v$k))) / (2 * 3.14159265358979 * 1e6)"
+            lappend names c$k
         } else {
             lappend cards "V$k a$k 0 dc 1 ac 0" "X$k a$k 0 0 $model $params"
-            lappend iv i(v$k)
+            lappend ctl "let r$k = 1 / abs(i(v$k))"
+            lappend names r$k
         }
     }
-    set control "op\n[expr {[llength $iv] ? "print $iv" : ""}]\nac lin 1 1e6 1e6\n[join $ctl \n]\n[expr {[llength $cv] ? "print $cv" : ""}]"
-    set text [::tuvk::pex::ngspice $dir [join $cards \n] $control]
+    lappend ctl "ac lin 1 1e6 1e6" {*}$ac
+    set o [::tuvk::pex::simulate $d $dir {} $cards $ctl $names 0]
     set lines {}
     set k 0
-    foreach dv $devs {
-        lassign $dv label model
-        incr k
-        if {$model eq "cap_cmim" && [regexp -line "^c$k\\s*=\\s*(\\S+)" $text -> c]} {
-            lappend lines [format "  value %s: %.4g fF" $label [expr {$c * 1e15}]]
-        } elseif {[regexp -line "^i\\(v$k\\)\\s*=\\s*(\\S+)" $text -> i]} {
-            lappend lines [format "  value %s: %.5g ohm" $label [expr {1.0 / abs($i)}]]
+    foreach dv $devs name $names {
+        set label [lindex $dv 0]
+        if {![dict get $o ok]} {
+            lappend lines "  value $label: not obtained ([dict get $o reason])"
+        } elseif {[string match c* $name]} {
+            lappend lines [format "  value %s: %.4g fF" $label [expr {[dict get $o values $name] * 1e15}]]
         } else {
-            lappend lines "  value $label: not obtained (see $dir/ngspice.log)"
+            lappend lines [format "  value %s: %.5g ohm" $label [dict get $o values $name]]
         }
     }
     return $lines
 }
 
 # Operating point of the extracted view and of the schematic with the same biases (design.tcl
-# keys pex_bias: pin -> volts, and optional pex_isrc: pin -> amps into the pin); a failing .op or a
-# missing result fails pex. Prints the held pins' currents and the other pins' voltages.
+# keys pex_bias: pin -> volts, and optional pex_isrc: pin -> amps into the pin), each checked against
+# the design's op_sane like every deck; a failing .op, an unphysical point or a missing result fails
+# pex. Prints the held pins' currents and the other pins' voltages.
 proc ::tuvk::pex::opcheck {d pex out} {
     if {![dict exists $d pex_bias]} { return [list 0 [list "  .op check: FAIL, design.tcl has no pex_bias (pin -> volts)"]] }
     set bias [dict get $d pex_bias]
     set isrc [expr {[dict exists $d pex_isrc] ? [dict get $d pex_isrc] : {}}]
-    set top [dict get $d top]
-    set cards [list "X1 [dict get $d pins] $top"]
+    set cards [list "X1 [dict get $d pins] [dict get $d top]"]
     dict for {p v} $bias { lappend cards "V$p $p 0 dc $v" }
     dict for {p a} $isrc { lappend cards "I$p 0 $p dc $a" }
     set free [lmap p [dict get $d pins] { if {[dict exists $bias $p]} continue; set p }]
-    set show [join [concat [lmap p [dict keys $bias] {string cat i(v $p )}] [lmap p $free {string cat v( $p )}]]]
+    set ctl [list op {*}[lmap p [dict keys $bias] {string cat "let i_$p = -i(v$p)"}] {*}[lmap p $free {string cat "let v_$p = v($p)"}]]
+    set names [concat [lmap p [dict keys $bias] {string cat i_ $p}] [lmap p $free {string cat v_ $p}]]
     set ok 1
     set res {}
     foreach {view files} [list extracted [list $pex] schematic [dict get $d netlist]] {
-        set deck [join [concat [lmap f $files {string cat ".include " $f}] $cards] \n]
-        set text [::tuvk::pex::ngspice [file join $out op_$view] $deck "op\nprint $show"]
-        set vals {}
-        foreach p [dict keys $bias] {
-            if {![regexp -line "^i\\(v$p\\)\\s*=\\s*(\\S+)" $text -> i]} { set ok 0; lappend vals "$p ?"; continue }
-            lappend vals [format "%s %.4g uA" $p [expr {-$i * 1e6}]]
-        }
-        foreach p $free {
-            if {![regexp -line "^v\\($p\\)\\s*=\\s*(\\S+)" $text -> v]} { set ok 0; lappend vals "$p ?"; continue }
-            lappend vals [format "%s %.4g V" $p $v]
-        }
-        if {[regexp -nocase {singular matrix|no convergence|timestep too small|error} $text]} { set ok 0 }
-        dict set res $view $vals
+        set o [::tuvk::pex::simulate $d [file join $out op_$view] $files $cards $ctl $names 1]
+        if {![dict get $o ok]} { set ok 0; dict set res $view "ERROR: [dict get $o reason]"; continue }
+        dict set res $view [join [concat [lmap p [dict keys $bias] {format "%s %.4g uA" $p [expr {[dict get $o values i_$p] * 1e6}]}] \
+            [lmap p $free {format "%s %.4g V" $p [dict get $o values v_$p]}]] {, }]
     }
     set held [expr {[dict size $isrc] ? " with [join [lmap {p a} $isrc {format "%s %g A" $p $a}] {, }] in" : ""}]
-    return [list $ok [list "  .op check: [expr {$ok ? "PASS" : "FAIL"}] (currents into the held pins, voltages of the others$held)" \
-        "    extracted: [join [dict get $res extracted] {, }]" "    schematic: [join [dict get $res schematic] {, }]"]]
+    return [list $ok [list "  .op check: [expr {$ok ? "PASS" : "FAIL"}] (currents into the held pins, voltages of the others$held; op_sane checked)" \
+        "    extracted: [dict get $res extracted]" "    schematic: [dict get $res schematic]"]]
 }
 
-# Run one ngspice deck in its own folder with the kit's typical model sections and .spiceinit.
-proc ::tuvk::pex::ngspice {dir cards control} {
-    file mkdir $dir
-    set models [file join [::tuvk::pdk::ngspice_dir] models]
-    set f [open [file join $dir deck.spice] w]
-    puts $f "* tuvk pex check\n.lib [file join $models cornerMOShv.lib] mos_tt\n.lib [file join $models cornerRES.lib] res_typ"
-    puts $f ".lib [file join $models cornerCAP.lib] cap_typ\n$cards\n.control\n$control\n.endc\n.end"
-    close $f
-    file copy -force [file join [::tuvk::pdk::ngspice_dir] .spiceinit] $dir
-    set log [file join $dir ngspice.log]
-    catch {exec env -C $dir {*}[::tuvk::pdk::child_env] timeout 300 ngspice -b deck.spice >& $log}
-    return [::tuvk::phys::slurp $log]
+# A deck of the kit's own (no bench file): circuit cards and control lines at the typical models,
+# written and run by the kit's deck writer and runner in dir; its measures are the named vectors.
+# opcheck 1 checks its operating points against op_sane like a bench's. Returns the outcome.
+proc ::tuvk::pex::simulate {d dir netlist cards control measures opcheck} {
+    set b [dict create file "tuvk pex" title "* tuvk pex check" pre $cards body $control post {} \
+               measures $measures permeasures {} timeout "" runs ""]
+    set c [dict create name tt mos mos_tt res res_typ cap cap_typ vdd 3.3 temp 27]
+    set deck [dict create design $d bench $b corner $c view pex netlist $netlist nodeset {} \
+                  timeout 300 chunk "" seed 1 runs 1 dir $dir opcheck $opcheck]
+    ::tuvk::deck::write $deck
+    ::tuvk::measure::deck $deck [dict get [::tuvk::run::decks [list $deck] 1] $dir]
 }

@@ -46,7 +46,7 @@ proc ::tuvk::run::deck_job {deck} {
 # names, the next route's deck written, its job returned ("" when the deck is done).
 proc ::tuvk::run::next_route {deck rc} {
     set route [::tuvk::deck::route $deck]
-    if {$rc != 0 || $route >= [::tuvk::opcheck::last_route]} { return "" }
+    if {$rc != 0 || $route >= [::tuvk::opcheck::last_route] || ![::tuvk::deck::checked $deck]} { return "" }
     set dir [dict get $deck dir]
     set judged [::tuvk::opcheck::judge [dict get $deck design] $dir]
     if {[dict exists $judged problem] || ![llength [dict get $judged bad]]} { return "" }
