@@ -251,15 +251,17 @@ proc ::tuvk::pex::values {d devs dir} {
         incr k
         if {$model eq "cap_cmim"} {
             lappend cards "V$k a$k 0 dc 0 ac 1" "X$k a$k 0 cap_cmim $params"
-            lappend ac "let c$k = abs(imag(i(v$k))) / (2 * 3.14159265358979 * 1e6)"
+            lappend ac "let c$k = abs(imag({\$p}.v$k#branch)) / (2 * 3.14159265358979 * 1e6)"
             lappend names c$k
         } else {
             lappend cards "V$k a$k 0 dc 1 ac 0" "X$k a$k 0 0 $model $params"
-            lappend ctl "let r$k = 1 / abs(i(v$k))"
+            lappend ctl "let r$k = 1 / abs({\$p}.v$k#branch)"
             lappend names r$k
         }
     }
-    lappend ctl "ac lin 1 1e6 1e6" {*}$ac
+    # the values live in the const plot, where the measures are echoed at the end
+    set ctl [linsert $ctl 1 {set p = $curplot} {setplot const}]
+    lappend ctl "ac lin 1 1e6 1e6" {set p = $curplot} {setplot const} {*}$ac
     set o [::tuvk::pex::simulate $d $dir {} $cards $ctl $names 0]
     set lines {}
     set k 0

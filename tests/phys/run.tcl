@@ -51,11 +51,12 @@ tcltest::test lvs-1 {KLayout and netgen both match devcell, dummies left out} -b
     list $rc [regexp {klayout: MATCH} $out] [regexp {netgen:  MATCH} $out]
 } -result {0 1 1}
 
-tcltest::test pex-1 {pex wraps devcell with the schematic pins and simulates (.op)} -body {
+tcltest::test pex-1 {pex wraps devcell with the schematic pins, values its R and C by the models and simulates (.op)} -body {
     lassign [::pt::step clean pex] rc out
     set head [lsearch -inline -regexp [split [::tuvk::phys::slurp [::pt::out clean pex devcell.spice]] \n] {^\.subckt}]
-    list $rc [regexp {\.op check: PASS} $out] $head
-} -result {0 1 {.subckt devcell inp out ina inb oa ob vdd vss}}
+    list $rc [regexp {\.op check: PASS} $out] $head [regexp {value Xcsa/X2 extracted: 52\d\d(\.\d+)? ohm} $out] \
+        [regexp {value Xcsa/X3 schematic: 3\d(\.\d+)? fF} $out] [string match "*not obtained*" $out]
+} -result {0 1 {.subckt devcell inp out ina inb oa ob vdd vss} 1 1 0}
 
 # Sum of w*m per model over the X cards of an extracted netlist (Magic's raw one has no m).
 proc ::pt::wsum {file} {
