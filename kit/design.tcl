@@ -67,13 +67,10 @@ proc ::tuvk::design::netlist_problem {d view} {
     return "view $view: no .subckt $top in [join $files {, }]"
 }
 
-# Pins of a .subckt in a SPICE file (continuation lines joined, parameters dropped), or "none".
+# Pins of a .subckt in a SPICE file (the kit's one SPICE reader, kit/phys/spice.tcl), or "none".
 proc ::tuvk::design::subckt_pins {file top} {
-    set f [open $file]
-    set text [regsub -all {\n\+} [read $f] " "]
-    close $f
-    foreach line [split $text \n] {
-        set w [regexp -all -inline {\S+} $line]
+    foreach card [::tuvk::spice::cards $file] {
+        set w [::tuvk::spice::words $card]
         if {[string tolower [lindex $w 0]] eq ".subckt" && [string equal -nocase [lindex $w 1] $top]} {
             return [lmap p [lrange $w 2 end] { if {[string match *=* $p] || [string tolower $p] eq "params:"} break; set p }]
         }

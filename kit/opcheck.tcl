@@ -64,10 +64,10 @@ proc ::tuvk::opcheck::instance {d b} {
     ::tuvk::fail "[dict get $b file]: no instance of [dict get $d top] (the operating-point check probes it)"
 }
 
-# Words of one circuit line (comments and blank lines give none).
+# Words of one circuit line by the kit's SPICE reader (comments, dot cards and blank lines give none).
 proc ::tuvk::opcheck::card_words {line} {
-    if {[regexp {^\s*[*.+]} $line]} { return {} }
-    regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]
+    if {[regexp {^\s*[*.+]} $line] || [string trim $line] eq ""} { return {} }
+    ::tuvk::spice::words $line
 }
 
 # The control-language expression of one window's quantity in this bench.

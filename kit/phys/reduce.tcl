@@ -55,10 +55,9 @@ proc ::tuvk::red::net {n} { string trimright [regsub {\.[tn][0-9]+(\.m)?$} $n {}
 
 # Cards of an ext2spice file: {kind name nodes model params value} with kind X, R or C.
 proc ::tuvk::red::cards {file} {
-    set f [open $file]; set text [regsub -all {\n\+} [read $f] " "]; close $f
     set out {}; set ports {}
-    foreach line [split $text \n] {
-        set w [regexp -all -inline {\S+} $line]
+    foreach card [::tuvk::spice::cards $file] {
+        set w [::tuvk::spice::words $card]
         set h [string index [lindex $w 0] 0]
         if {[string tolower [lindex $w 0]] eq ".subckt"} { set ports [lrange $w 2 end]; continue }
         switch -nocase -- $h {
