@@ -2,6 +2,11 @@
 namespace eval ::tuvk::core {
     # Columns of build/<name>/decks.tsv.
     variable deck_columns {deck seed runs rc seconds route}
+    # Columns of the run's other tables: its start and wall time, every single-deck measure, and the
+    # data files its decks wrote (copied under build/<name>/data/), which the datasheet reads.
+    variable run_columns {started seconds decks}
+    variable measure_columns {view corner bench measure value}
+    variable data_columns {view corner bench file}
     # Options shared by check, decks and run.
     variable optlist {
         {design.arg     ""          "design folder, e.g. designs/refchan"}
@@ -155,18 +160,24 @@ proc ::tuvk::cmd::decks {args} {
 proc ::tuvk::cmd::run {args} {
     set o [::tuvk::core::options run $args]
     set build [dict get $o d build]
-    file delete [file join $build verdicts.tsv] [file join $build decks.tsv]
+    file delete [file join $build verdicts.tsv] [file join $build decks.tsv] [file join $build run.tsv] \
+        [file join $build measures.tsv] [file join $build data.tsv]
+    file delete -force [file join $build data]
     set o [::tuvk::core::setup $o]
     ::tuvk::run::require_tools
     set units [::tuvk::core::plan $o]
     set decks [::tuvk::core::all_decks $units]
     foreach deck $decks { ::tuvk::deck::write $deck }
     set t0 [clock milliseconds]
+    set started [clock seconds]
     set ran [::tuvk::run::decks [::tuvk::run::longest_first $decks] [dict get $o jobs]]
     puts [format "tuvk: %d decks, %d jobs, %.1f s" [llength $decks] [dict get $o jobs] [expr {([clock milliseconds] - $t0) / 1000.0}]]
     set outcomes [::tuvk::core::outcomes $units $ran]
     set verdicts [lmap cell [dict get $o cells] { ::tuvk::core::judge_cell $o $outcomes $cell }]
     ::tuvk::core::write_decks $build $decks $ran
+    ::tuvk::core::write_results $build $units $outcomes
+    ::tuvk::table::write [file join $build run.tsv] $::tuvk::core::run_columns [list [dict create \
+        started $started seconds [expr {[clock seconds] - $started}] decks [llength $decks]]]
     puts [::tuvk::core::op_summary $outcomes]
     ::tuvk::verdict::print $verdicts
     ::tuvk::verdict::write [file join $build verdicts.tsv] $verdicts
@@ -204,6 +215,30 @@ proc ::tuvk::core::write_decks {build decks ran} {
             seed [dict get $deck seed] runs [dict get $deck runs] rc $rc seconds $secs route $route
     }]
     ::tuvk::table::write [file join $build decks.tsv] $::tuvk::core::deck_columns $rows
+}
+
+# The run's results as tables for the datasheet: every measure of a single-deck outcome
+# (measures.tsv) and every data file its deck wrote, copied to data/<view>/<corner>/<bench>/ (data.tsv).
+proc ::tuvk::core::write_results {build units outcomes} {
+    set ms {}
+    set files {}
+    dict for {key u} $units {
+        lassign $key view corner bench
+        if {[dict exists $u ok] || [llength $u] != 1 || [dict get [lindex $u 0] chunk] ne ""} continue
+        set o [dict get $outcomes $key]
+        if {![dict get $o ok]} continue
+        dict for {m v} [dict get $o values] { lappend ms [dict create view $view corner $corner bench $bench measure $m value $v] }
+        set dir [dict get [lindex $u 0] dir]
+        set to [file join $build data $view $corner $bench]
+        foreach f [lsort [glob -nocomplain -tails -directory $dir *.txt]] {
+            if {[string match measures* $f] || [string match opcheck* $f]} continue
+            file mkdir $to
+            file copy -force [file join $dir $f] [file join $to $f]
+            lappend files [dict create view $view corner $corner bench $bench file $f]
+        }
+    }
+    ::tuvk::table::write [file join $build measures.tsv] $::tuvk::core::measure_columns $ms
+    ::tuvk::table::write [file join $build data.tsv] $::tuvk::core::data_columns $files
 }
 
 # One line on the operating points of a run: how many were checked, how many runs a later route

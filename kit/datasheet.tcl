@@ -32,34 +32,26 @@ proc ::tuvk::datasheet::inputs {d} {
     dict set in decks [::tuvk::datasheet::table [file join $build decks.tsv] $::tuvk::core::deck_columns run]
     dict set in yield [::tuvk::datasheet::table [file join $build yield.tsv] $::tuvk::yield::columns yield]
     dict set in yieldrun [lindex [::tuvk::datasheet::table [file join $build yield run.tsv] $::tuvk::yield::run_columns yield] 0]
-    dict set in start [::tuvk::datasheet::run_start $build [dict get $in decks]]
+    dict set in run [lindex [::tuvk::datasheet::table [file join $build run.tsv] $::tuvk::core::run_columns run] 0]
+    dict set in measures [::tuvk::datasheet::table [file join $build measures.tsv] $::tuvk::core::measure_columns run]
+    dict set in data [::tuvk::datasheet::table [file join $build data.tsv] $::tuvk::core::data_columns run]
+    dict set in start [dict get $in run started]
     foreach f [list [file join $build yield.tsv] [file join $build yield run.tsv]] {
         if {[file mtime $f] < [dict get $in start]} { ::tuvk::fail "$f is older than the main run (run: tuvk yield)" }
     }
     return $in
 }
 
-# Start of the main run: the oldest deck it wrote (decks are written before any runs).
-proc ::tuvk::datasheet::run_start {build decks} {
-    set times [lmap r $decks {
-        set f [file join $build [dict get $r deck] deck.spice]
-        if {![file isfile $f]} { ::tuvk::fail "$f listed in decks.tsv is missing (run: tuvk run)" }
-        file mtime $f
-    }]
-    if {$times eq ""} { ::tuvk::fail "[file join $build decks.tsv] lists no deck (run: tuvk run)" }
-    tcl::mathfunc::min {*}$times
-}
-
-# Path of a data file a bench wrote in this run at the typical corner (schematic); else a data problem.
+# Path of a data file a bench wrote in this run at the typical corner (schematic), as the run copied
+# it (data.tsv); else a data problem.
 proc ::tuvk::datasheet::data {in bench file} {
-    set deck [file join schematic [dict get $in d yield_typical] $bench]
-    set path [file join [dict get $in build] $deck $file]
-    set row [::tuvk::datasheet::pick [dict get $in decks] deck $deck]
-    if {$row eq ""} { ::tuvk::datasheet::nodata "deck $deck was not part of this run" }
-    if {[dict get $row rc] != 0} { ::tuvk::datasheet::nodata "deck $deck failed (exit [dict get $row rc])" }
-    if {![file isfile $path]} { ::tuvk::datasheet::nodata "$path missing" }
-    if {[file mtime $path] < [file mtime [file join [dict get $in build] $deck deck.spice]]} { ::tuvk::datasheet::nodata "$path is older than its deck" }
-    return $path
+    set typ [dict get $in d yield_typical]
+    foreach r [dict get $in data] {
+        if {[dict get $r view] eq "schematic" && [dict get $r corner] eq $typ && [dict get $r bench] eq $bench && [dict get $r file] eq $file} {
+            return [file join [dict get $in build] data schematic $typ $bench $file]
+        }
+    }
+    ::tuvk::datasheet::nodata "no data file $file of bench $bench at $typ (schematic) in this run's data.tsv"
 }
 
 # The spec row with this id (a design.tcl plot naming no row is bad input).
@@ -69,11 +61,14 @@ proc ::tuvk::datasheet::row {in id} {
     ::tuvk::fail "[dict get $in d file]: datasheet_plots names row '$id', which spec.tsv lacks"
 }
 
-# One SI measure from a bench's measures.txt of this run at the typical corner.
+# One SI measure of a bench at the typical corner (schematic) from this run's measures.tsv.
 proc ::tuvk::datasheet::measure {in bench name} {
-    set v [::tuvk::measure::read [::tuvk::datasheet::data $in $bench measures.txt]]
-    if {![dict exists $v $name] || ![string is double -strict [dict get $v $name]]} { ::tuvk::datasheet::nodata "measure $name of $bench missing" }
-    dict get $v $name
+    set typ [dict get $in d yield_typical]
+    foreach r [dict get $in measures] {
+        if {[dict get $r view] eq "schematic" && [dict get $r corner] eq $typ && [dict get $r bench] eq $bench
+            && [dict get $r measure] eq $name && [string is double -strict [dict get $r value]]} { return [dict get $r value] }
+    }
+    ::tuvk::datasheet::nodata "measure $name of $bench at $typ missing in this run's measures.tsv"
 }
 
 # Run one kit/plots script with the shared look; a gnuplot error is a data problem of that plot.
@@ -366,7 +361,7 @@ proc ::tuvk::datasheet::provenance {in t0} {
     set build [dict get $in build]
     set mc [lmap r [dict get $in decks] { if {[string match */chunk* [dict get $r deck]]} { dict get $r seed } else continue }]
     set y [dict get $in yieldrun]
-    set main [expr {[file mtime [file join $build verdicts.tsv]] - [dict get $in start]}]
+    set main [dict get $in run seconds]
     set fmt {%Y-%m-%d %H:%M:%S UTC}
     list \
         "git revision: [::tuvk::datasheet::revision [dict get $in git]]" \

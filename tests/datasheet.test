@@ -1,18 +1,16 @@
 # tuvk datasheet on a fixture run (tests/cases/datasheet): FAIL rows marked and the NOT SIGNED OFF banner;
 # a missing input writes no datasheet and removes the old one.
 
-# Copy the fixture run into build/tests/dsfix, decks older than the tables as in a real run; returns out dir.
+# Copy the fixture run into build/tests/dsfix, its run.tsv started a minute before the tables were
+# written as in a real run; returns out dir.
 proc ::tt::ds_fixture {} {
     set build [file join $::tt::build dsfix]
     file delete -force $build
     file mkdir $build
     foreach f [glob -directory tests/cases/datasheet/run *] { file copy $f $build }
-    foreach f {verdicts.tsv decks.tsv yield.tsv yield/run.tsv} { file mtime [file join $build $f] [clock seconds] }
-    foreach deck {schematic/tt/gain schematic/tt/noise} {
-        file mkdir [file join $build $deck]
-        close [open [file join $build $deck deck.spice] w]
-        file mtime [file join $build $deck deck.spice] [expr {[clock seconds] - 60}]
-    }
+    ::tuvk::table::write [file join $build run.tsv] $::tuvk::core::run_columns \
+        [list [dict create started [expr {[clock seconds] - 60}] seconds 50 decks 2]]
+    foreach f {verdicts.tsv decks.tsv yield.tsv yield/run.tsv measures.tsv data.tsv} { file mtime [file join $build $f] [clock seconds] }
     set out [file join $::tt::build dsout]
     file delete -force $out
     file mkdir $out
@@ -37,7 +35,7 @@ tcltest::test datasheet-1 {a run with FAIL rows: datasheet written with the fail
     list [dict get $r rc] [string match "*NOT SIGNED OFF*" [lsearch -inline [lrange [split $t \n] 0 5] >*]] \
         [string match "*| gain | charge gain | ≥ 4 mV/fC | >=4 mV/fC | 4.8 / 4.6 | 4.2 / **3.9 FAIL** | -0.1 | **FAIL** |*" $t] \
         [string match "*(revised: leaves room for the discriminator)*" $t] \
-        [string match "*> - 2 verdict(s) FAIL*" $t] [string match "*> - plot noise: */dsfix/schematic/tt/noise/onoise.txt missing*" $t] \
+        [string match "*> - 2 verdict(s) FAIL*" $t] [string match "*> - plot noise: no data file onoise.txt of bench noise at tt (schematic) in this run's data.tsv*" $t] \
         [string match "*| gain | schematic | charge gain | >=4 mV/fC | 40 | 97.5 | 87.1–99.6 % | 4.8 | 0.1 | 2.67 |*" $t] \
         [string match "*git revision: *" $t] [glob -nocomplain -directory $out *.tmp*]
 } -result {1 1 1 1 1 1 1 1 {}}

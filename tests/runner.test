@@ -100,3 +100,15 @@ tcltest::test abort-1 {an abort at the stop time passes, one before it or a seco
         [::tt::abort_case none $deck "tran simulation(s) aborted"] \
         [::tt::abort_case clean $deck "all fine"]
 } -result {{} {} 1 1 {tran simulation(s) aborted} {}}
+
+tcltest::test results-1 {run writes its tables for the datasheet: run.tsv, every single-deck measure, the data files its benches wrote (copied)} -body {
+    set r [::tt::tuvk run -design [::tt::design nmosamp] -set test -rows gain]
+    set build [file join $::tt::build nmosamp]
+    set ms [::tuvk::table::read [file join $build measures.tsv] $::tuvk::core::measure_columns]
+    set run [lindex [::tuvk::table::read [file join $build run.tsv] $::tuvk::core::run_columns] 0]
+    list [dict get $r rc] [lsort -unique [lmap m $ms {dict get $m corner}]] \
+        [llength [lsearch -all [lmap m $ms {dict get $m measure}] gain_db]] \
+        [expr {[dict get $run started] <= [clock seconds] && [dict get $run decks] == 3}] \
+        [lmap f [::tuvk::table::read [file join $build data.tsv] $::tuvk::core::data_columns] {dict get $f file}] \
+        [file isfile [file join $build data schematic tt ac ac.txt]]
+} -result {0 {ff ss tt} 3 1 {ac.txt ac.txt ac.txt} 1}

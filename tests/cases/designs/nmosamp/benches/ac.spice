@@ -10,5 +10,6 @@ ac dec 20 1k 10G
 meas ac gain_db find vdb(out) at=1k
 let g3 = gain_db - 3
 meas ac f3db when vdb(out)=g3 fall=1
+wrdata ac.txt vdb(out)
 .endc
 .end
