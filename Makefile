@@ -8,8 +8,6 @@ MC_RUNS     ?= 500
 # Steps of `make test`, run in this order, all of them even when one fails; the last one prints the list
 # of figures not yet met.
 TEST_STEPS  ?= kit-test phys-test physical signoff-test faults yield-test datasheet-test sheetcheck unmet
-# Views every sign-off, yield and Monte Carlo step runs.
-VIEWS       := schematic,extracted
 # make DRAFT=1: a datasheet from a tree with uncommitted changes, marked DRAFT (else the kit refuses).
 DRAFT       ?=
 # Debian packages the kit needs beyond ngspice and the PDK (tcllib: csv, statistics, option parsing;
@@ -35,13 +33,14 @@ deps:
 	fi
 
 # Main job: draw and check the layout, extract it, run every bench at every corner of set main in
-# both views, the hand analysis, the per-row yield in both views, then write designs/<name>/datasheet.md
+# every view the design declares (schematic and extracted), the hand analysis, the per-row yield in
+# those views, then write designs/<name>/datasheet.md
 # (from a clean tree only; DRAFT=1 writes one marked DRAFT) and print the list of figures not yet met.
 main: deps
 	@status=0; $(MAKE) --no-print-directory physical || status=1; \
-	$(TUVK) run -design $(DESIGN) -set main -views $(VIEWS) -runs $(YIELD_RUNS) || status=1; \
+	$(TUVK) run -design $(DESIGN) -set main -runs $(YIELD_RUNS) || status=1; \
 	$(TUVK) hand -design $(DESIGN) -corners tt || status=1; \
-	$(TUVK) yield -design $(DESIGN) -views $(VIEWS) -runs $(YIELD_RUNS) || status=1; \
+	$(TUVK) yield -design $(DESIGN) -runs $(YIELD_RUNS) || status=1; \
 	$(TUVK) datasheet -design $(DESIGN) $(if $(DRAFT),-draft) || status=1; \
 	$(TUVK) unmet -design $(DESIGN) || status=1; \
 	exit $$status
@@ -59,21 +58,23 @@ kit-test: deps
 phys-test: deps
 	tclsh tests/phys/run.tcl
 
-# Layout, DRC (with the guard-ring rule), LVS (KLayout and netgen) and extraction of $(DESIGN).
+# Layout, DRC (with the guard-ring rule), LVS (KLayout and netgen) and extraction of $(DESIGN); a design
+# without layout/ (a foreign schematic-only channel) has none of them, and its datasheet says so.
 physical: deps
-	@status=0; for step in layout drc lvs pex; do \
+	@if [ ! -d $(DESIGN)/layout ]; then echo "physical: $(DESIGN) has no layout/: schematic view only, not a sign-off"; exit 0; fi; \
+	status=0; for step in layout drc lvs pex; do \
 	  if $(TUVK) $$step -design $(DESIGN); then echo "check: $$step PASS"; else echo "check: $$step FAIL"; status=1; fi; \
 	done; exit $$status
 
 # Every bench at the corners of set test (typical and both extremes), schematic and extracted,
 # the offset Monte Carlo with YIELD_RUNS runs, then the hand analysis beside ngspice.
 signoff-test: deps
-	@status=0; $(TUVK) run -design $(DESIGN) -set test -views $(VIEWS) -runs $(YIELD_RUNS) || status=1; \
+	@status=0; $(TUVK) run -design $(DESIGN) -set test -runs $(YIELD_RUNS) || status=1; \
 	if $(TUVK) hand -design $(DESIGN); then echo "check: hand PASS"; else echo "check: hand FAIL"; status=1; fi; \
 	exit $$status
 
 yield-test: deps
-	$(TUVK) yield -design $(DESIGN) -views $(VIEWS) -runs $(YIELD_RUNS)
+	$(TUVK) yield -design $(DESIGN) -runs $(YIELD_RUNS)
 
 datasheet-test: deps
 	$(TUVK) datasheet -design $(DESIGN) -out $(TEST_SHEET)
@@ -89,8 +90,8 @@ unmet: deps
 # The long Monte Carlo: offset and per-row yield with MC_RUNS runs in both views, in their own build
 # root so the main job's verdicts stay as they are (the rows without Monte Carlo come from the main run's).
 mc-full: deps
-	@status=0; $(TUVK) run -design $(DESIGN) -set mc -views $(VIEWS) -runs $(MC_RUNS) -build build/mc-full || status=1; \
-	$(TUVK) yield -design $(DESIGN) -views $(VIEWS) -runs $(MC_RUNS) -build build/mc-full -main build || status=1; \
+	@status=0; $(TUVK) run -design $(DESIGN) -set mc -runs $(MC_RUNS) -build build/mc-full || status=1; \
+	$(TUVK) yield -design $(DESIGN) -runs $(MC_RUNS) -build build/mc-full -main build || status=1; \
 	exit $$status
 
 # make release VERSION=x: tag <design>-x on a clean tree whose committed datasheet is signed off and

@@ -13,7 +13,7 @@ namespace eval ::tuvk::core {
         {set.arg        main        "corner set: test, main or mc (mc runs only Monte Carlo rows)"}
         {corners.arg    ""          "comma list of corner names instead of a set"}
         {rows.arg       ""          "comma list of spec row ids (others are left out)"}
-        {views.arg      schematic   "comma list of views"}
+        {views.arg      ""          "comma list of views (default: every view the design declares)"}
         {jobs.arg       0           "parallel ngspice jobs (0 = nproc)"}
         {timeout.arg    300         "seconds per deck unless the bench declares @timeout"}
         {runs.arg       0           "Monte Carlo runs per bench (0 = the bench's @runs, else 100)"}
@@ -34,6 +34,7 @@ proc ::tuvk::core::options {cmd arglist} {
     }
     if {[dict get $o jobs] == 0} { dict set o jobs [::tuvk::run::nproc] }
     dict set o d [::tuvk::design::load [dict get $o design] [dict get $o build]]
+    if {[dict get $o views] eq ""} { dict set o views [join [::tuvk::design::views [dict get $o d]] ,] }
     foreach {k f} {spec spec.tsv cornerfile corners.tsv} {
         if {[dict get $o $k] eq ""} { dict set o $k [file join [dict get $o d dir] $f] }
     }

@@ -4,8 +4,6 @@
 package require sha256
 namespace eval ::tuvk::datasheet {
     variable plotdir [file join $::tuvk::kitdir plots]
-    # views in table cells, in this order
-    variable views {schematic extracted}
 }
 namespace eval ::tuvk::cmd {}
 
@@ -210,9 +208,9 @@ proc ::tuvk::datasheet::columns {in} {
     expr {"-" in $have ? [concat $cols -] : $cols}
 }
 
-# One table cell: the row's value per view at a corner (schematic / extracted), failures marked.
-proc ::tuvk::datasheet::cell {vs corner} {
-    variable views
+# One table cell: the row's value per view of the design at a corner (schematic / extracted), failures
+# marked.
+proc ::tuvk::datasheet::cell {views vs corner} {
     set here [lmap v $vs { if {[dict get $v corner] eq $corner} { set v } else continue }]
     if {$here eq ""} { return "" }
     if {$corner eq "-"} { return [join [lmap v $here {::tuvk::datasheet::value $v}] " / "] }
@@ -251,7 +249,7 @@ proc ::tuvk::datasheet::worst {vs} {
 # Reasons the design is not signed off (empty when it is): failing cells, rows not run, views
 # missing, yield errors, plots without data, listed rows that now pass.
 proc ::tuvk::datasheet::problems {in plots} {
-    variable views
+    set views [::tuvk::design::views [dict get $in d]]
     set out {}
     set n [::tuvk::unmet::count [dict get $in verdicts] [dict get $in unmet]]
     if {[dict get $n FAIL]} { lappend out "[dict get $n FAIL] verdict(s) FAIL" }
@@ -284,6 +282,7 @@ proc ::tuvk::datasheet::md_table {header rows} {
 # The specification table: every row, brief figure, our limit (reason if revised), values, margin, verdict.
 proc ::tuvk::datasheet::spec_table {in} {
     set cols [::tuvk::datasheet::columns $in]
+    set views [::tuvk::design::views [dict get $in d]]
     set header [concat {row quantity brief "our limit"} [lmap c $cols {expr {$c eq "-" ? "step" : $c}}] {"worst margin" verdict}]
     set rows [lmap r [dict get $in spec] {
         set vs [lmap v [dict get $in verdicts] { if {[dict get $v row] eq [dict get $r id]} { set v } else continue }]
@@ -292,7 +291,7 @@ proc ::tuvk::datasheet::spec_table {in} {
         lassign [::tuvk::datasheet::worst $vs] verdict margin
         set brief [expr {[dict get $r brief] eq "-" ? "– (ours: [dict get $r reason])" : [dict get $r brief]}]
         concat [list [dict get $r id] [dict get $r quantity] $brief $limit] \
-            [lmap c $cols {::tuvk::datasheet::cell $vs $c}] [list $margin $verdict]
+            [lmap c $cols {::tuvk::datasheet::cell $views $vs $c}] [list $margin $verdict]
     }]
     ::tuvk::datasheet::md_table $header $rows
 }
@@ -384,6 +383,8 @@ proc ::tuvk::datasheet::markdown {in plots problems prov plotrel cmd} {
     if {$problems ne ""} {
         lappend lines "> **NOT SIGNED OFF.** This run did not pass everything:" ">"
         foreach p $problems { lappend lines "> - $p" }
+    } elseif {[llength [::tuvk::design::views $d]] < 2} {
+        lappend lines "> **NOT SIGNED OFF: schematic view only.** [dict get $d name] declares no other view (no layout: no DRC, LVS or extraction); every row it has passes in the schematic."
     } elseif {[dict size $unmet]} {
         lappend lines "> **NOT SIGNED OFF: [dict size $unmet] figure(s) of the brief not yet met** (unmet.tsv; every other row passes):" ">"
         foreach l [lrange [::tuvk::unmet::lines $d $unmet [dict get $in verdicts]] 1 end] { lappend lines "> - [string trim [string range $l 6 end]]" }
@@ -462,6 +463,7 @@ proc ::tuvk::cmd::datasheet {args} {
     file rename $tmp $pdir
     ::tuvk::datasheet::write $md $text
     set state [expr {$problems ne "" ? "NOT SIGNED OFF: [llength $problems] problem(s)" :
+                     [llength [::tuvk::design::views $d]] < 2 ? "NOT SIGNED OFF: schematic view only (no layout)" :
                      [dict size [dict get $in unmet]] ? "NOT SIGNED OFF: [dict size [dict get $in unmet]] figure(s) of the brief not yet met (unmet.tsv)" : "signed off"}]
     puts "datasheet: $md ([llength [lmap p $plots { if {[dict get $p problem] eq ""} { set p } else continue }]] of [llength $plots] plots) $state"
     foreach p $problems { puts "  $p" }
@@ -469,8 +471,9 @@ proc ::tuvk::cmd::datasheet {args} {
 }
 
 # The committed datasheet's tables as dicts: cells {row corner view} -> shown value (FAIL marks and
-# bold stripped, ERROR kept), yield {lines}, draft (a DRAFT first line), clean (its revision line).
-proc ::tuvk::datasheet::read_committed {md} {
+# bold stripped, ERROR kept; a step's cell has corner and view -), yield {lines}, draft (a DRAFT first
+# line), clean (its revision line). views: the design's, in the order the cells show them.
+proc ::tuvk::datasheet::read_committed {md views} {
     if {![file isfile $md]} { ::tuvk::fail "sheetcheck: no committed datasheet $md (run: make, then commit it)" }
     set f [open $md]
     fconfigure $f -encoding utf-8
@@ -489,10 +492,9 @@ proc ::tuvk::datasheet::read_committed {md} {
             foreach col $header cell $cells {
                 if {$col in {row quantity brief "our limit" "worst margin" verdict} || $cell eq ""} continue
                 set corner [expr {$col eq "step" ? "-" : $col}]
-                set views [expr {$corner eq "-" ? {-} : $::tuvk::datasheet::views}]
-                foreach view $views part [split $cell /] {
-                    set shown [string trim [string map {** "" " FAIL" ""} $part]]
-                    if {$shown ne "n/r"} { dict set out cells [list [lindex $cells 0] $corner $view] $shown }
+                foreach view [expr {$corner eq "-" ? {-} : $views}] piece [split $cell /] {
+                    set shown [string trim [string map {** "" " FAIL" ""} $piece]]
+                    if {$shown ni {n/r ""}} { dict set out cells [list [lindex $cells 0] $corner $view] $shown }
                 }
             }
         } elseif {[string match "*Yield*" $part]} {
@@ -513,7 +515,7 @@ proc ::tuvk::cmd::sheetcheck {args} {
     if {[dict get $o design] eq ""} { ::tuvk::fail "sheetcheck: -design designs/<name> is required" }
     set d [::tuvk::design::load [dict get $o design] [dict get $o build]]
     set md [file join [dict get $d dir] datasheet.md]
-    set c [::tuvk::datasheet::read_committed $md]
+    set c [::tuvk::datasheet::read_committed $md [::tuvk::design::views $d]]
     set build [dict get $d build]
     set verdicts [::tuvk::datasheet::table [file join $build verdicts.tsv] $::tuvk::verdict::columns run]
     set yield [::tuvk::datasheet::table [file join $build yield.tsv] $::tuvk::yield::columns yield]
@@ -521,7 +523,7 @@ proc ::tuvk::cmd::sheetcheck {args} {
     if {[dict get $c draft] || ![dict get $c clean]} { lappend bad "$md is a draft or was written from a tree with uncommitted changes" }
     set n 0
     foreach v $verdicts {
-        set key [list [dict get $v row] [dict get $v corner] [dict get $v view]]
+        set key [list [dict get $v row] [dict get $v corner] [expr {[dict get $v corner] eq "-" ? "-" : [dict get $v view]}]]
         set now [expr {[dict get $v verdict] eq "ERROR" ? "ERROR" : [dict get $v value]}]
         if {![dict exists $c cells $key]} { lappend bad "[join $key { }]: this run $now, the committed sheet has no such cell"; continue }
         incr n

@@ -80,7 +80,7 @@ proc ::tuvk::yield::looped {b} {
 proc ::tuvk::yield::options {arglist} {
     set o [::tuvk::options yield $arglist {
         {design.arg     ""    "design folder, e.g. designs/refchan"}
-        {views.arg      schematic "comma list of views, each run with the same draws"}
+        {views.arg      ""    "comma list of views, each run with the same draws (default: every view the design declares)"}
         {runs.arg       40    "Monte Carlo runs (each bench)"}
         {seed.arg       1     "base seed; chunk k uses seed+k, its run r draws with 1000*(seed+k)+r"}
         {jobs.arg       0     "parallel ngspice jobs (0 = nproc)"}
@@ -94,7 +94,7 @@ proc ::tuvk::yield::options {arglist} {
     }
     if {[dict get $o jobs] == 0} { dict set o jobs [::tuvk::run::nproc] }
     dict set o d [::tuvk::design::load [dict get $o design] [dict get $o build]]
-    dict set o views [split [dict get $o views] ,]
+    dict set o views [expr {[dict get $o views] eq "" ? [::tuvk::design::views [dict get $o d]] : [split [dict get $o views] ,]}]
     foreach v [dict get $o views] { ::tuvk::design::netlist [dict get $o d] $v }
     return $o
 }

@@ -29,7 +29,7 @@ tcltest::test deck-ff-1 {a deck at ff includes mos_ff, res_bcs, cap_bcs, its VDD
 } -result {0 1 1 1 1 1 1}
 
 tcltest::test corner-id-1 {with supply, temperature, R and C equal, Id(ff) > Id(tt) > Id(ss)} -body {
-    set r [::tt::tuvk run -design [::tt::design nmosamp] -cornerfile tests/cases/corners_mos.tsv -set test -rows current]
+    set r [::tt::tuvk run -design [::tt::design nmosamp] -views schematic -cornerfile tests/cases/corners_mos.tsv -set test -rows current]
     lassign [lmap c {ff tt ss} { dict get [::tt::verdict nmosamp current $c] value }] ff tt ss
     list [dict get $r rc] [expr {$ff > $tt}] [expr {$tt > $ss}]
 } -result {0 1 1}
@@ -73,7 +73,7 @@ proc ::tt::chunk_values {name corner bench measure} {
 }
 
 tcltest::test mc-1 {-runs 25: three decks of at most 10, seeds base+k, all runs distinct, sigma from all 25} -body {
-    set r [::tt::tuvk run -design [::tt::design nmosamp] -rows offset -runs 25 -jobs 2 -seed 100]
+    set r [::tt::tuvk run -design [::tt::design nmosamp] -views schematic -rows offset -runs 25 -jobs 2 -seed 100]
     set decks [::tuvk::table::read [file join $::tt::build nmosamp decks.tsv] $::tuvk::core::deck_columns]
     set chunks [::tt::chunk_values nmosamp mc mc vout]
     set all [concat {*}$chunks]
@@ -84,11 +84,11 @@ tcltest::test mc-1 {-runs 25: three decks of at most 10, seeds base+k, all runs 
 } -result {0 {100 101 102} {9 8 8} 25 1}
 
 tcltest::test mc-2 {fixed seeds: the same run repeats exactly (also with another -jobs), another base seed gives other samples} -body {
-    ::tt::tuvk run -design [::tt::design nmosamp] -rows offset -runs 12 -jobs 2 -seed 5
+    ::tt::tuvk run -design [::tt::design nmosamp] -views schematic -rows offset -runs 12 -jobs 2 -seed 5
     set a [::tt::chunk_values nmosamp mc mc vout]
-    ::tt::tuvk run -design [::tt::design nmosamp] -rows offset -runs 12 -jobs 1 -seed 5
+    ::tt::tuvk run -design [::tt::design nmosamp] -views schematic -rows offset -runs 12 -jobs 1 -seed 5
     set b [::tt::chunk_values nmosamp mc mc vout]
-    ::tt::tuvk run -design [::tt::design nmosamp] -rows offset -runs 12 -jobs 2 -seed 6
+    ::tt::tuvk run -design [::tt::design nmosamp] -views schematic -rows offset -runs 12 -jobs 2 -seed 6
     set c [::tt::chunk_values nmosamp mc mc vout]
     list [expr {$a eq $b}] [expr {$a ne $c}] [expr {[lindex $c 0] eq [lindex $a 1]}]
 } -result {1 1 1}

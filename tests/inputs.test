@@ -81,7 +81,7 @@ tcltest::test stale-1 {bad input removes the last verdicts.tsv instead of leavin
     set v [file join $::tt::build nmosamp verdicts.tsv]
     file mkdir [file dirname $v]
     close [open $v w]
-    set r [::tt::tuvk run -design [::tt::design nmosamp] -spec tests/cases/spec_bad_cmp.tsv]
+    set r [::tt::tuvk run -design [::tt::design nmosamp] -views schematic -spec tests/cases/spec_bad_cmp.tsv]
     list [dict get $r rc] [file exists $v]
 } -result {2 0}
 

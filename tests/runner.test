@@ -58,7 +58,7 @@ tcltest::test error-1 {non-convergence, time-out and a missing measure are ERROR
 } -result {1 4 PASS ERROR 1 ERROR 1 ERROR 1 1}
 
 tcltest::test fail-1 {a limit the stage cannot meet is a FAIL with a negative margin and a non-zero exit} -body {
-    set r [::tt::tuvk run -design [::tt::design nmosamp] -spec tests/cases/spec_fail.tsv -set test]
+    set r [::tt::tuvk run -design [::tt::design nmosamp] -views schematic -spec tests/cases/spec_fail.tsv -set test]
     set v [::tt::verdicts nmosamp]
     list [dict get $r rc] [lsort -unique [lmap x $v {dict get $x verdict}]] [lsort -unique [lmap x $v {expr {[dict get $x margin] < 0}}]]
 } -result {1 FAIL 1}
@@ -73,7 +73,7 @@ tcltest::test view-1 {a requested view whose netlist is missing gives ERROR rows
 } -result {1 6 ERROR PASS 1}
 
 tcltest::test table-1 {the run prints the brief figure beside our limit on every row} -body {
-    set r [::tt::tuvk run -design [::tt::design nmosamp] -rows current,gain -set test]
+    set r [::tt::tuvk run -design [::tt::design nmosamp] -views schematic -rows current,gain -set test]
     set lines [lmap l [split [dict get $r out] \n] { if {[regexp {^(current|gain) } $l]} { set l } else continue }]
     list [llength $lines] [llength [lsearch -all $lines {*<=0.5*≤ 0.5 mA*}]] [llength [lsearch -all $lines {*>=10*≥ 10 dB*}]]
 } -result {6 3 3}
@@ -102,7 +102,7 @@ tcltest::test abort-1 {an abort at the stop time passes, one before it or a seco
 } -result {{} {} 1 1 {tran simulation(s) aborted} {}}
 
 tcltest::test results-1 {run writes its tables for the datasheet: run.tsv, every single-deck measure, the data files its benches wrote (copied)} -body {
-    set r [::tt::tuvk run -design [::tt::design nmosamp] -set test -rows gain]
+    set r [::tt::tuvk run -design [::tt::design nmosamp] -views schematic -set test -rows gain]
     set build [file join $::tt::build nmosamp]
     set ms [::tuvk::table::read [file join $build measures.tsv] $::tuvk::core::measure_columns]
     set run [lindex [::tuvk::table::read [file join $build run.tsv] $::tuvk::core::run_columns] 0]
