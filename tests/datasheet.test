@@ -85,3 +85,17 @@ tcltest::test datasheet-4 {into the design folder: from a clean tree a sheet wit
         [dict get $refused rc] [string match "tuvk: datasheet: * + uncommitted changes (1 paths: dsfix/spec.tsv): a committed datasheet comes from a clean tree only*left as it was" [dict get $refused err]] \
         [expr {$kept eq $first}] [dict get $draft rc] [string match "**DRAFT:*" [lindex [split $t \n] 0]]
 } -result {1 1 1 2 1 1 1 1}
+
+tcltest::test datasheet-5 {sheetcheck: a committed sheet from a clean tree agrees with its own run, and a figure that moved is named} -body {
+    set dir [::tt::ds_repo]
+    ::tt::tuvk datasheet -design $dir
+    exec git -C [file dirname $dir] -c user.name=t -c user.email=t@t add -A
+    exec git -C [file dirname $dir] -c user.name=t -c user.email=t@t commit -qm sheet
+    set same [::tt::tuvk sheetcheck -design $dir]
+    set vfile [file join $::tt::build dsfix verdicts.tsv]
+    set f [open $vfile]; set text [read $f]; close $f
+    set f [open $vfile w]; puts -nonewline $f [string map {"\t4.2\t" "\t4.3\t"} $text]; close $f
+    set moved [::tt::tuvk sheetcheck -design $dir]
+    list [dict get $same rc] [regexp {sheetcheck: dsfix: \d+ cells and 1 yield rows of .* all agree} [dict get $same out]] \
+        [dict get $moved rc] [regexp {sheetcheck: gain ss schematic: committed 4.2, this run 4.3} [dict get $moved out]]
+} -result {0 1 1 1}
