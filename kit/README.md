@@ -231,9 +231,14 @@ ERROR (it needs the main run's verdicts.tsv for the `yield_typical` rows).
 ## Datasheet (`datasheet`, kit/datasheet.tcl, kit/plots/*.gp)
 
 `tclsh kit/tuvk.tcl datasheet -design designs/<name> ?-out dir? ?-draft?` writes
-`<design>/datasheet.md` and `<design>/datasheet/*.png` from this run only:
-`build/<name>/verdicts.tsv`, `decks.tsv`, `yield.tsv` and the files the
-benches wrote in their deck folders at `yield_typical` (schematic view). The
+`<design>/datasheet.md` and `<design>/datasheet/*.png` from this run's tables
+only: `build/<name>/run.tsv`, `verdicts.tsv`, `decks.tsv`, `measures.tsv`,
+`data.tsv`, `yield.tsv` and `hand/sweep_<corner>.tsv`. `run` writes
+`measures.tsv` (`view corner bench measure value`, every measure of a
+single-deck bench) and copies every data file a bench wrote in its deck folder
+(`wrdata` files) to `build/<name>/data/<view>/<corner>/<bench>/`, listed in
+`data.tsv` (`view corner bench file`); the plots take the schematic view at
+`yield_typical`. The datasheet never reads a deck folder or re-runs a model. The
 table shows every spec row: brief figure, our limit (with the reason when
 revised), the value per corner as `schematic / extracted`, worst margin and
 verdict; then the yield table, the plots and the provenance (git revision and
@@ -248,14 +253,13 @@ Plots come from design.tcl key `datasheet_plots`, triples `name kind spec`:
 | `wave` | `bench file title …` | `wrdata` files (time, v) of benches, one trace each |
 | `noise` | `bench file` | a `wrdata` of `onoise_spectrum`, log-log |
 | `ac` | `bench file measure` | a `wrdata` of the transfer magnitude, the measure (a corner, Hz) marked |
-| `jitter` | `bench {measure charge row} …` | the bench's jitter measures at their charges, the rows' limits, and kit/hand.tcl's jitter swept in charge with the inputs of `benches/hand.spice` at `yield_typical` (run `tuvk hand -corners <it>` after `run`) |
+| `jitter` | `bench {measure charge row} …` | the bench's jitter measures at their charges, the rows' limits, and the hand model's jitter curve over Q that `tuvk hand` wrote at `yield_typical` (`hand/sweep_<corner>.tsv`; run `tuvk hand -corners <it>` after `run`) |
 | `walk` | `bench file` | lines `charge t_le t_cfd`, relative to the largest charge |
 | `hist` | `row` | `yield/schematic/<row>.dat` with the row's limit (±limit for an `x_rms` row) |
 | `layout` | `{}` | `build/<name>/layout/<top>.png`, downscaled to 480 px |
 
-Data must come from this run: a deck folder listed in decks.tsv with exit 0,
-the file no older than its deck; yield and hand results no older than the main
-run. A plot without such data is left out and named. Any FAIL, ERROR, row not
+Data must come from this run: the run's tables; yield and hand results no
+older than the main run's start (`run.tsv`). A plot without such data is left out and named. Any FAIL, ERROR, row not
 run, missing view, yield ERROR or missing plot puts a **NOT SIGNED OFF**
 banner with the reasons at the top and exits 1. A missing or stale table
 (verdicts, decks, yield) is one line, exit 2, and the old datasheet is removed
@@ -280,21 +284,31 @@ refused, with every reason, while the tree has uncommitted changes, while
 off or a DRAFT, when it disagrees with the build's run (`sheetcheck`), or
 when the tag exists.
 
-## Hand analysis (`hand`, kit/hand.tcl)
+## Hand analysis (`hand`, kit/hand.tcl, a topology's model)
 
-`tclsh kit/hand.tcl gm … RD … Rf … Cf … Cin … CL … gamma … T … Q …` (any
-order, SI) prints the CS-TIA figures of seed 000 (`wn zeta tau gain slope
-noise noise_m1 jitter`, then `wn_approx`); bad input is one line, exit 2.
+The kit knows no topology: a design names its topology's hand model in
+design.tcl, `hand_model ../../topologies/cstia/hand.tcl` (relative to the design
+folder). A model script defines, in namespace `::tuvk::hand::model`, the
+variables `inputs` (names, SI; `T` is the corner's temperature in K),
+`results`, `compared` (figure, unit pairs set beside an ngspice measure
+`sim_<figure>`), `sweeps` (`{figure input from to points}` curves for the
+datasheet) and the proc `figures {inputs-dict}` returning a dict of results.
+A second topology (a fast TIA, a shaper) brings its own script; the kit calls
+every model through this one interface. `topologies/cstia/hand.tcl` is the
+CS-TIA of seed 000 (sec. 3, 4.1, app. A, eq. 5.3); run alone,
+`tclsh topologies/cstia/hand.tcl gm … RD … Rf … Cf … Cin … CL … gamma … T … Q …`
+(any order, SI) prints its figures; bad input is one line, exit 2.
+
 `tuvk hand -design designs/<name> ?-corners a,b?` (default: set `test`) runs
 `benches/hand.spice` per corner through the kit's decks and runner. The bench
-declares the model inputs `hand_gm hand_RD hand_Rf hand_Cf hand_Cin hand_CL
-hand_gamma hand_Q` (T is the corner's) and the ngspice figures `sim_wn
-sim_zeta sim_gain sim_slope sim_noise sim_jitter`, all SI. The report (also
+declares the model inputs as `hand_<input>` (T excepted) and the ngspice
+figures as `sim_<figure>`, all SI. The report (also
 `build/<name>/hand/report.txt` and `report.tsv`) sets hand beside ngspice with
 their ratio; a figure off by more than 30 % prints its reason from
 `<design>/hand_notes.tsv` (`figure explanation`, tab-separated) or `(no
 explanation written)`. Exit 1 on such a gap or on any ERROR (a missing
-measure).
+measure). It also writes the model's curves at each corner,
+`hand/sweep_<corner>.tsv` (`figure input x y`), which the datasheet plots.
 
 ## Layout, DRC, LVS, PEX (`layout`, `drc`, `lvs`, `pex`)
 
