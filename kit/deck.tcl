@@ -159,7 +159,8 @@ proc ::tuvk::deck::control {deck} {
     set echoes [lmap m [dict get $b measures] { format {echo "%s $&%s" >> measures.txt} $m $m }]
     set d [dict get $deck design]
     set pm [::tuvk::pinmap::load $d]
-    set body [expr {[::tuvk::deck::checked $deck] ? [::tuvk::opcheck::instrument $d $b [dict get $b body] [::tuvk::deck::route $deck]] : [dict get $b body]}]
+    set body [::tuvk::headroom::expand $deck [dict get $b body]]
+    if {[::tuvk::deck::checked $deck]} { set body [::tuvk::opcheck::instrument $d $b $body [::tuvk::deck::route $deck]] }
     if {$pm ne ""} { set body [concat [lindex [::tuvk::pinmap::params $pm] 1] $body] }
     string map [list @CORNER@ [dict get $c name] @VIEW@ [dict get $deck view] \
         @VDD@ [dict get $c vdd] @TEMP@ [dict get $c temp] @SEED@ [dict get $deck seed] \

@@ -59,6 +59,7 @@ proc ::tuvk::measure::problem {deck rc} {
     set v [::tuvk::measure::read $file]
     set why [::tuvk::measure::missing $v [dict get $deck bench] [dict get $deck runs]]
     if {$why eq "" && ![dict exists $v tuvk_done]} { set why "deck stopped before its end" }
+    if {$why eq ""} { set why [::tuvk::headroom::problem $dir] }
     return $why
 }
 
