@@ -1,0 +1,37 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -120 -50 120 -50 {}
+L 4 -120 50 120 50 {}
+L 4 -120 -50 -120 50 {}
+L 4 120 -50 120 50 {}
+B 5 -162.5 -32.5 -157.5 -27.5 {name=VDDA dir=inout}
+L 7 -160 -30 -120 -30 {}
+T {VDDA} -115 -36 0 0 0.2 0.2 {}
+B 5 -162.5 -12.5 -157.5 -7.5 {name=VSSA dir=inout}
+L 7 -160 -10 -120 -10 {}
+T {VSSA} -115 -16 0 0 0.2 0.2 {}
+B 5 -162.5 7.5 -157.5 12.5 {name=IREF_SINK dir=inout}
+L 7 -160 10 -120 10 {}
+T {IREF_SINK} -115 4 0 0 0.2 0.2 {}
+B 5 157.5 -32.5 162.5 -27.5 {name=PB_LOAD dir=out}
+L 7 120 -30 160 -30 {}
+T {PB_LOAD} 115 -36 0 1 0.2 0.2 {}
+B 5 157.5 -12.5 162.5 -7.5 {name=NB dir=out}
+L 7 120 -10 160 -10 {}
+T {NB} 115 -16 0 1 0.2 0.2 {}
+B 5 157.5 7.5 162.5 12.5 {name=VCAS dir=out}
+L 7 120 10 160 10 {}
+T {VCAS} 115 4 0 1 0.2 0.2 {}
+B 5 157.5 27.5 162.5 32.5 {name=PB_LO dir=out}
+L 7 120 30 160 30 {}
+T {PB_LO} 115 24 0 1 0.2 0.2 {}
+T {@symname} 0 55 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 -80 0 0 0.25 0.25 {hcenter=true}
+T {bias from IREF_SINK} -110 36 0 0 0.15 0.15 {}
