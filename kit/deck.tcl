@@ -1,9 +1,16 @@
 # Benches and decks: a hand-written bench becomes one deck per view x corner (x chunk) under build/.
 namespace eval ::tuvk::deck {}
 
-# Path of a bench file of a design.
+# Path of a bench file of a design: the first of its bench folders (design.tcl key benches, relative to
+# the design folder, default benches) that holds <bench>.spice; the first folder's path when none does.
+# A channel of a kind shares the kind's benches (e.g. ../../benches/csa_channel) through its pin map.
 proc ::tuvk::deck::bench_file {d bench} {
-    file join [dict get $d dir] benches $bench.spice
+    set dirs [expr {[dict exists $d benches] ? [dict get $d benches] : {benches}}]
+    foreach dir $dirs {
+        set file [file normalize [file join [dict get $d dir] $dir $bench.spice]]
+        if {[file isfile $file]} { return $file }
+    }
+    file normalize [file join [dict get $d dir] [lindex $dirs 0] $bench.spice]
 }
 
 # Parse a bench into title, circuit lines, control body and @ declarations; a bad bench is one line.

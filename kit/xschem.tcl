@@ -22,7 +22,7 @@ proc ::tuvk::xschem::netlist {d} {
     file delete $raw
     set rc [file join [::tuvk::pdk::root] ihp-sg13g2 libs.tech xschem xschemrc]
     catch {exec env -C [dict get $d dir] {*}[::tuvk::pdk::child_env] timeout 120 xschem -n -s -q -x --rcfile $rc \
-        --tcl "set top_subckt 1; append XSCHEM_LIBRARY_PATH :[dict get $d dir]" -o $out --netlist_filename [file tail $raw] $sch >& $log}
+        --tcl {set top_is_subckt 1} -o $out --netlist_filename [file tail $raw] $sch >& $log}
     if {![file isfile $raw]} { ::tuvk::fail "xschem wrote no netlist for $sch (log $log)" }
     ::tuvk::xschem::clean $raw $net $sch
     return $net
