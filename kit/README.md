@@ -12,9 +12,10 @@ Entry point: `tclsh kit/tuvk.tcl <command> -design designs/<name> ?options?`
 
 | file | what it holds |
 |---|---|
-| `design.tcl` | a Tcl dict (lines starting `#` are comments): `top` (the subcircuit the benches instantiate), `pins` (its ordered pin list), `netlist` (schematic SPICE files relative to the design folder, in include order), `views` (extra views, e.g. `extracted pex/refchan.spice`, a path relative to `build/<name>/`). Optional `nodeset` (bench node → volts, e.g. `{in 0.68 out 1.5}`): written into every deck as `.nodeset`, where ngspice's operating-point search starts (it changes no solution, it keeps ngspice off a diverged one). Required `op_sane`: what a physical operating point is (below). The kit checks that each view's netlist defines `.subckt <top>` with exactly `pins`. |
+| `design.tcl` | a Tcl dict (lines starting `#` are comments): `top` (the subcircuit the benches instantiate), `pins` (its ordered pin list), `netlist` (schematic SPICE files relative to the design folder, in include order) or `schematic` (an xschem top schematic, with its `.sym` beside it for the pin order: the kit netlists it with `xschem -n -s -q -x --rcfile <process kit xschemrc> --tcl {set top_is_subckt 1}` in the design folder into `build/<name>/xschem/<top>.spice`, again whenever a `.sch` or `.sym` of the folder is newer, and refuses a netlist that carries simulation lines such as `.lib` or `.control`), `benches` (bench folders, below), `hand_model` (the topology's hand model script), `views` (extra views, e.g. `extracted pex/refchan.spice`, a path relative to `build/<name>/`). Optional `nodeset` (bench node → volts, e.g. `{in 0.68 out 1.5}`): written into every deck as `.nodeset`, where ngspice's operating-point search starts (it changes no solution, it keeps ngspice off a diverged one). Required `op_sane`: what a physical operating point is (below). The kit checks that each view's netlist defines `.subckt <top>` with exactly `pins`. |
 | `spec.tsv` | the specification table (format below) |
 | `unmet.tsv` | the one list of figures of the brief not yet met (below); no file = an empty list |
+| `pinmap.tsv` | the roles the shared benches use, mapped to the subckt's pins (below) |
 | `corners.tsv` | the corner list (format below) |
 | `*.spice` | the blocks, as `.subckt`s of process-kit devices only |
 | `benches/<bench>.spice` | one hand-written bench per file |
@@ -44,6 +45,33 @@ Tab-separated, `#` starts a comment line, first non-comment line is the header:
 - `measure` is the name the bench echoes; for a Monte Carlo bench's per-run
   measure `x` the kit offers `x_n`, `x_mean`, `x_sigma` (sample), `x_rms` (sqrt of the mean square: a systematic shift and the spread together), `x_min`, `x_max`
   (computed with math::statistics over all chunks).
+
+## The pin map (`pinmap.tsv`, kit/pinmap.tcl)
+Benches are written against roles, not against one design's pins, so one set of
+benches serves every channel of a kind. `pinmap.tsv` (tab-separated, `#`
+comments, header `role pin needs`) maps each pin of the design's subckt to the
+role it plays and says what the role needs:
+
+| role | needs | what the bench does with it |
+|---|---|---|
+| `input` | `sensor` | the sensor model (detector capacitance, current pulse) hangs on it |
+| `output` | `dc=vref polarity=positive\|negative` | probed; the pulse's sign reaches the control block as `tuvk_polarity` (+1 or -1) |
+| `vref` | `voltage=<V>` | driven at `.param tuvk_vref` |
+| `ibias` | `current=<A> direction=in\|out` | a current source of `.param tuvk_ibias` (positive: into the pin) |
+| `vdd` | `supply` | the corner's supply |
+| `vss` | `ground` | ground |
+| `tie_high`, `tie_low` | `-` | an enable or mode pin tied to the bench's vdd or vss node (any number) |
+
+A bench calls the design as `X<name> @dut role=node role=node …`; the kit
+writes the call with the subckt's own pins in their own order. One line,
+naming the file and line, for: an unknown role, a pin the subckt lacks, a pin
+mapped twice, a role mapped twice, a need missing, unknown or out of range, a
+pin left unconnected (no line maps it), a role the bench wires that the map
+lacks (an unmapped role), a pin whose role the bench does not wire, and a bench
+that calls `@dut` in a design without a pin map (`tests/pinmap.test`). A
+design's bench folders are design.tcl's `benches` (relative to the design
+folder, searched in order, default `benches`): a channel names the kind's shared
+folder after its own.
 
 ## The list of figures not yet met (`unmet.tsv`, kit/unmet.tcl)
 `row brief reason`, tab-separated, `#` comments: every row whose brief figure
