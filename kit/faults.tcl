@@ -138,7 +138,8 @@ proc ::tuvk::faults::job {d root f step {jobs 1}} {
         -design [file join $dir src [dict get $d name]] -build $dir]
     if {$step eq "layout" && [dict exists $f patch]} { lappend cmd -patch [dict get $f patch] }
     if {$step eq "run"} {
-        lappend cmd -rows [dict get $f row] -jobs $jobs
+        # a planted netlist fault lives in the schematic view only (the copy has no extraction)
+        lappend cmd -rows [dict get $f row] -jobs $jobs -views schematic
         foreach k {set corners runs} { if {[dict exists $f $k]} { lappend cmd -$k [dict get $f $k] } }
     }
     dict create dir $dir timeout 3600 cmd $cmd log $step.log
