@@ -7,7 +7,10 @@ YIELD_RUNS  ?= 40
 MC_RUNS     ?= 500
 # Steps of `make test`, run in this order, all of them even when one fails; the last one prints the list
 # of figures not yet met.
-TEST_STEPS  ?= kit-test phys-test physical signoff-test faults yield-test datasheet-test sheetcheck unmet
+TEST_STEPS  ?= kit-test phys-test physical signoff-test faults yield-test datasheet-test sheetcheck unmet foreign-test
+# A foreign channel (another team's xschem drawing, its own pins) that make test signs off through
+# refchan's benches and its pin map, as make DESIGN=$(FOREIGN) test would, less the kit's own tests.
+FOREIGN     ?= tests/cases/designs/teamb_csa
 # make DRAFT=1: a datasheet from a tree with uncommitted changes, marked DRAFT (else the kit refuses).
 DRAFT       ?=
 # Debian packages the kit needs beyond ngspice and the PDK (tcllib: csv, statistics, option parsing;
@@ -15,9 +18,15 @@ DRAFT       ?=
 DEBS        := tcllib gnuplot-nox
 TUVK        := tclsh kit/tuvk.tcl
 # Where `make test` writes the datasheet it checks (the committed one is written by `make` only).
-TEST_SHEET  := build/test-datasheet
+TEST_SHEET  := build/test-datasheet/$(notdir $(DESIGN))
+# Build root of make's PVT run (its own verdicts.tsv, beside the main run's; the datasheet adds its worst cells).
+PVT_BUILD   := build/pvt
+# What the design has (shell tests): corners of set pvt, a hand model, planted faults.
+HAS_PVT     := awk -F'\t' '$$7 ~ /(^|,)pvt(,|$$)/ {f=1} END {exit !f}' $(DESIGN)/corners.tsv
+HAS_HAND    := grep -q '^hand_model' $(DESIGN)/design.tcl
+HAS_FAULTS  := test -d tests/cases/faults/$(notdir $(DESIGN))
 
-.PHONY: all main test kit-test phys-test physical signoff-test yield-test datasheet-test sheetcheck unmet \
+.PHONY: all main test kit-test phys-test physical signoff-test yield-test datasheet-test sheetcheck unmet foreign-test \
         mc-full release deps layout drc lvs pex faults hand clean
 
 all: main
@@ -33,15 +42,18 @@ deps:
 	fi
 
 # Main job: draw and check the layout, extract it, run every bench at every corner of set main in
-# every view the design declares (schematic and extracted), the hand analysis, the per-row yield in
-# those views, then write designs/<name>/datasheet.md
+# every view the design declares (schematic and extracted) and at every corner of set pvt (every
+# process corner at both supply and both temperature ends) in the schematic view, in its own build
+# root, the hand analysis, the per-row yield in both views, then write designs/<name>/datasheet.md
 # (from a clean tree only; DRAFT=1 writes one marked DRAFT) and print the list of figures not yet met.
 main: deps
 	@status=0; $(MAKE) --no-print-directory physical || status=1; \
 	$(TUVK) run -design $(DESIGN) -set main -runs $(YIELD_RUNS) || status=1; \
-	$(TUVK) hand -design $(DESIGN) -corners tt || status=1; \
+	pvt=; if $(HAS_PVT); then pvt="-pvt $(PVT_BUILD)"; \
+	  $(TUVK) run -design $(DESIGN) -set pvt -views schematic -build $(PVT_BUILD) || status=1; fi; \
+	if $(HAS_HAND); then $(TUVK) hand -design $(DESIGN) -corners tt || status=1; fi; \
 	$(TUVK) yield -design $(DESIGN) -runs $(YIELD_RUNS) || status=1; \
-	$(TUVK) datasheet -design $(DESIGN) $(if $(DRAFT),-draft) || status=1; \
+	$(TUVK) datasheet -design $(DESIGN) $$pvt $(if $(DRAFT),-draft) || status=1; \
 	$(TUVK) unmet -design $(DESIGN) || status=1; \
 	exit $$status
 
@@ -51,6 +63,9 @@ test: deps
 	@status=0; for step in $(TEST_STEPS); do \
 	  $(MAKE) --no-print-directory $$step || { status=1; echo "check: $$step FAIL"; }; \
 	done; exit $$status
+
+foreign-test: deps
+	@$(MAKE) --no-print-directory DESIGN=$(FOREIGN) TEST_STEPS="physical signoff-test faults yield-test datasheet-test sheetcheck unmet" test
 
 kit-test: deps
 	tclsh tests/run.tcl
@@ -70,7 +85,8 @@ physical: deps
 # the offset Monte Carlo with YIELD_RUNS runs, then the hand analysis beside ngspice.
 signoff-test: deps
 	@status=0; $(TUVK) run -design $(DESIGN) -set test -runs $(YIELD_RUNS) || status=1; \
-	if $(TUVK) hand -design $(DESIGN); then echo "check: hand PASS"; else echo "check: hand FAIL"; status=1; fi; \
+	if ! $(HAS_HAND); then echo "hand: $(DESIGN)/design.tcl names no hand_model: no hand analysis"; \
+	elif $(TUVK) hand -design $(DESIGN); then echo "check: hand PASS"; else echo "check: hand FAIL"; status=1; fi; \
 	exit $$status
 
 yield-test: deps
@@ -100,8 +116,13 @@ release: deps
 	@test -n "$(VERSION)" || { echo "make release: VERSION=<name> is required"; exit 2; }
 	$(TUVK) release -design $(DESIGN) -version $(VERSION)
 
-layout drc lvs pex faults hand: deps
+layout drc lvs pex hand: deps
 	$(TUVK) $@ -design $(DESIGN)
+
+# The planted faults of tests/cases/faults/<name>/ (a design with none has nothing to plant).
+faults: deps
+	@if ! $(HAS_FAULTS); then echo "faults: no planted faults for $(DESIGN) (tests/cases/faults/$(notdir $(DESIGN))/)"; exit 0; fi; \
+	$(TUVK) faults -design $(DESIGN)
 
 clean:
 	rm -rf build

@@ -40,6 +40,16 @@ proc ::tuvk::datasheet::inputs {d} {
     return $in
 }
 
+# The PVT run's verdicts (none without -pvt): the same design run at its corners of set pvt, started no
+# earlier than the main run, so the sheet never shows the worst corners of another design state.
+proc ::tuvk::datasheet::pvt_verdicts {in root} {
+    if {$root eq ""} { return {} }
+    set build [file join $root [dict get $in d name]]
+    set run [lindex [::tuvk::datasheet::table [file join $build run.tsv] $::tuvk::core::run_columns "run -set pvt -build $root"] 0]
+    if {[dict get $run started] < [dict get $in start]} { ::tuvk::fail "[file join $build run.tsv]: the PVT run is older than the main run (run: tuvk run -set pvt -build $root)" }
+    ::tuvk::datasheet::table [file join $build verdicts.tsv] $::tuvk::verdict::columns "run -set pvt -build $root"
+}
+
 # Path of a data file a bench wrote in this run at the typical corner (schematic), as the run copied
 # it (data.tsv); else a data problem.
 proc ::tuvk::datasheet::data {in bench file} {
@@ -266,6 +276,10 @@ proc ::tuvk::datasheet::problems {in plots} {
     foreach y [dict get $in yield] {
         if {[string match ERROR* [dict get $y note]]} { lappend out "yield row [dict get $y row]: [dict get $y note]" }
     }
+    set pn [::tuvk::unmet::count [dict get $in pvt] [dict get $in unmet]]
+    foreach k {FAIL ERROR} {
+        if {[dict get $pn $k]} { lappend out "PVT run: [dict get $pn $k] verdict(s) $k" }
+    }
     foreach p $plots {
         if {[dict get $p problem] ne ""} { lappend out "plot [dict get $p name]: [dict get $p problem]" }
     }
@@ -294,6 +308,25 @@ proc ::tuvk::datasheet::spec_table {in} {
             [lmap c $cols {::tuvk::datasheet::cell $views $vs $c}] [list $margin $verdict]
     }]
     ::tuvk::datasheet::md_table $header $rows
+}
+
+# The PVT table: per row its worst cell over the PVT run's corners (smallest margin), with corner and
+# view, and how many cells pass.
+proc ::tuvk::datasheet::pvt_table {in} {
+    set rows {}
+    foreach r [dict get $in spec] {
+        set vs [lmap v [dict get $in pvt] { if {[dict get $v row] eq [dict get $r id]} { set v } else continue }]
+        if {$vs eq ""} continue
+        set judged [lmap v $vs { if {[string is double -strict [dict get $v margin]]} { set v } else continue }]
+        set worst [lindex [lsort -real -index 1 [lmap v $judged {list $v [dict get $v margin]}]] 0 0]
+        set errors [llength [lmap v $vs { if {[dict get $v verdict] eq "ERROR"} { set v } else continue }]]
+        set pass [llength [lmap v $vs { if {[dict get $v verdict] eq "PASS"} { set v } else continue }]]
+        lappend rows [list [dict get $r id] [dict get $r quantity] "[::tuvk::spec::limit_text $r] [dict get $r unit]" \
+            [expr {$worst eq "" ? "-" : [::tuvk::datasheet::value $worst]}] \
+            [expr {$worst eq "" ? "-" : "[dict get $worst corner] ([dict get $worst view])"}] \
+            [expr {$worst eq "" ? "-" : [dict get $worst margin]}] "$pass of [llength $vs][expr {$errors ? ", $errors ERROR" : ""}]"]
+    }
+    ::tuvk::datasheet::md_table {row quantity "our limit" "worst value" "worst corner" "worst margin" "cells passing"} $rows
 }
 
 # The yield table from yield.tsv (percentages, Wilson 95 % interval, mean, sigma, Cpk).
@@ -398,6 +431,12 @@ proc ::tuvk::datasheet::markdown {in plots problems prov plotrel cmd} {
     foreach v [dict get $in verdicts] {
         if {[dict get $v verdict] eq "ERROR"} { lappend lines "- ERROR [dict get $v row] [dict get $v corner] [dict get $v view]: [dict get $v note]" }
     }
+    if {[llength [dict get $in pvt]]} {
+        set pc [lsort -unique [lmap v [dict get $in pvt] {dict get $v corner}]]
+        lappend lines "" "## PVT corners" "" \
+            "Every row at the [llength $pc] corners of set pvt (every process corner at both supply ends and both temperature ends, corners.tsv), [join [lsort -unique [lmap v [dict get $in pvt] {dict get $v view}]] { and }] view: the worst cell of each row (smallest margin) and how many cells pass." \
+            "" [::tuvk::datasheet::pvt_table $in]
+    }
     lappend lines "" "## Yield (Monte Carlo, process and mismatch)" "" \
         "Pass fraction per row with its 95 % Wilson interval; mean and sigma in the row's unit; Cpk one-sided for a min or max limit, the worse side for a range. Rows without Monte Carlo show their single value from the main run." \
         "" [::tuvk::datasheet::yield_table $in] "" "## Plots" ""
@@ -430,6 +469,7 @@ proc ::tuvk::cmd::datasheet {args} {
         {design.arg ""    "design folder, e.g. designs/refchan"}
         {out.arg    ""    "folder for datasheet.md and datasheet/ (default: the design folder)"}
         {build.arg  build "build root"}
+        {pvt.arg    ""    "build root of the PVT run (tuvk run -set pvt) whose worst corners the sheet adds"}
         {draft            "write from a tree with uncommitted changes (the sheet says DRAFT in its first line)"}
     }]
     if {[dict get $o design] eq ""} { ::tuvk::fail "datasheet: -design designs/<name> is required" }
@@ -447,6 +487,7 @@ proc ::tuvk::cmd::datasheet {args} {
     file delete $md
     try {
         set in [dict merge [::tuvk::datasheet::inputs $d] [dict create git $g draft $dirty]]
+        dict set in pvt [::tuvk::datasheet::pvt_verdicts $in [dict get $o pvt]]
         set tmp [file join [dict get $d build] datasheet.png.tmp]
         file delete -force $tmp
         file mkdir $tmp

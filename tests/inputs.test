@@ -48,6 +48,18 @@ tcltest::test corners-refchan-2 {ff and ss are the worst-case supplies of the br
     lmap x [::tuvk::corners::select $c "" ff,ss x] {dict get $x vdd}
 } -result {3.63 2.97}
 
+tcltest::test corners-refchan-3 {refchan's PVT set: every process corner (with its R and C corners) at both supply ends and both temperature ends, each once} -body {
+    set c [::tuvk::corners::load designs/refchan/corners.tsv]
+    set named [dict create]
+    foreach x [::tuvk::corners::select $c main "" x] { dict set named [dict get $x mos] [list [dict get $x res] [dict get $x cap]] }
+    set seen [lsort [lmap x [::tuvk::corners::select $c pvt "" x] {
+        if {[dict get $named [dict get $x mos]] ne [list [dict get $x res] [dict get $x cap]]} { return "[dict get $x name]: R/C not its process corner's" }
+        list [dict get $x mos] [dict get $x vdd] [dict get $x temp]
+    }]]
+    set want [lsort [concat {*}[lmap m {mos_tt mos_ff mos_ss mos_sf mos_fs} { concat {*}[lmap v {2.97 3.63} { lmap t {-30 85} {list $m $v $t} }] }]]]
+    expr {$seen eq $want}
+} -result 1
+
 # Each malformed spec file: exit 2, ONE line, naming the file and the bad row's line, saying what is wrong.
 foreach {case words} {
     cmp "unknown comparison 'atmost'"  unit "missing unit"  unknownunit "unknown unit 'furlong'"

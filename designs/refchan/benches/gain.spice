@@ -1,4 +1,4 @@
-refchan bench: charge gain, 10-90 % rise, undershoot and recovery
+CSA-channel bench (refchan and every channel of its kind, through the pin map): charge gain, 10-90 % rise, undershoot and recovery
 * Sensor (50 um LGAD, gain 15): 6 pF detector and a triangular current pulse
 * pulled out of node in: 0 at t0, peak 2q/tc at t0 + 450 ps, 0 again at
 * t0 + tc (tc = 1.2 ns collection); its integral is q, checked below (1 %).
@@ -15,12 +15,12 @@ refchan bench: charge gain, 10-90 % rise, undershoot and recovery
 * @timeout 900
 .param q=9f t0=20n tc=1.2n
 Vdd vdd 0 {vdd}
-Vref vref 0 1.5
-Ib 0 ib 10u
+Vref vref 0 {tuvk_vref}
+Ib 0 ib {tuvk_ibias}
 Cd in 0 6p
 Vsns in sns 0
 Iin sns 0 pwl(0 0 {t0} 0 {t0+450p} {2*q/tc} {t0+tc} 0)
-Xch in out vref ib vdd 0 refchan
+Xch @dut input=in output=out vref=vref ibias=ib vdd=vdd vss=0
 * discriminator input (comparator gate) loading the output
 Cdisc out 0 50f
 .control
@@ -38,7 +38,7 @@ foreach qq 9e-15 10e-15
   end
   meas tran vb find v(out) at=19n
   meas tran ib0 find i(Vdd) at=19n
-  let dev = vb - v(out)
+  let dev = tuvk_polarity*(v(out) - vb)
   meas tran amp max dev from=19n to=60n
   meas tran tpk max_at dev from=19n to=60n
   let l10 = 0.1*amp
@@ -55,7 +55,7 @@ foreach qq 9e-15 10e-15
   set gain_$qq = $&gain
   set rise_$qq = $&rise
   tran 1n 2.5u 0 1n
-  let dev = $vb_s - v(out)
+  let dev = tuvk_polarity*(v(out) - $vb_s)
   meas tran umin min dev from=$tpk1_s to=2.5u
   let us = -umin/$amp_s
   let outside = abs(dev) - 0.01*$amp_s

@@ -1,4 +1,4 @@
-refchan bench: inputs of the CSA hand model (seed 000, sec. 3, 4.1, app. A) and the ngspice figures beside it
+CSA-channel bench (refchan and every channel of its kind, through the pin map): inputs of the CSA hand model (seed 000, sec. 3, 4.1, app. A) and the ngspice figures beside it
 * Read by `tuvk hand` (kit/hand.tcl); every value in SI.
 *
 * Sensor: 6 pF detector and a triangular current pulled out of node in:
@@ -51,13 +51,13 @@ refchan bench: inputs of the CSA hand model (seed 000, sec. 3, 4.1, app. A) and 
 * @measures sim_wn sim_zeta sim_gain sim_slope sim_noise sim_jitter
 .param q=9f t0=2n tc=1.2n
 Vdd vdd 0 {vdd}
-Vref vref 0 1.5
-Ib 0 ib 10u
+Vref vref 0 {tuvk_vref}
+Ib 0 ib {tuvk_ibias}
 Cd in 0 6p
 * Vsen only senses the sensor current (i(Iin) is no vector in ngspice)
 Vsen in sn 0
 Iin sn 0 dc 0 ac 1 pwl(0 0 {t0} 0 {t0+450p} {2*q/tc} {t0+tc} 0)
-Xch in out vref ib vdd 0 refchan
+Xch @dut input=in output=out vref=vref ibias=ib vdd=vdd vss=0
 .control
 op
 * results go to the const plot, which every later plot still sees

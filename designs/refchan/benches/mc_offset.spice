@@ -1,4 +1,4 @@
-refchan bench: baseline offset under device mismatch (Monte Carlo)
+CSA-channel bench (refchan and every channel of its kind, through the pin map): baseline offset under device mismatch (Monte Carlo)
 * The corner set mc loads the kit's mismatch sections (MOS delvto/factuo per
 * instance, rppd sheet and width, cap_cmim area), redrawn per run by reset.
 * offset = DC output minus vref, the discriminator's intended DC point.
@@ -8,10 +8,10 @@ refchan bench: baseline offset under device mismatch (Monte Carlo)
 * @permeasures offset
 * @runs 40
 Vdd vdd 0 {vdd}
-Vref vref 0 1.5
-Ib 0 ib 10u
+Vref vref 0 {tuvk_vref}
+Ib 0 ib {tuvk_ibias}
 Cd in 0 6p
-Xch in out vref ib vdd 0 refchan
+Xch @dut input=in output=out vref=vref ibias=ib vdd=vdd vss=0
 .control
 let run = 0
 while run < tuvk_runs

@@ -1,4 +1,4 @@
-refchan bench: output noise and its equivalent noise charge
+CSA-channel bench (refchan and every channel of its kind, through the pin map): output noise and its equivalent noise charge
 * .noise at out referred to the sensor current source, integrated over
 * 1 kHz - 10 GHz: the band holds everything the channel passes (its
 * high-pass corner is near 1 MHz and its low-pass near 300 MHz; above
@@ -12,12 +12,12 @@ refchan bench: output noise and its equivalent noise charge
 * @measures enc vnoise_rms gain_q
 .param q=9f t0=20n tc=1.2n
 Vdd vdd 0 {vdd}
-Vref vref 0 1.5
-Ib 0 ib 10u
+Vref vref 0 {tuvk_vref}
+Ib 0 ib {tuvk_ibias}
 Cd in 0 6p
 Iin in 0 dc 0 ac 1
 Iq in 0 pwl(0 0 {t0} 0 {t0+450p} {2*q/tc} {t0+tc} 0)
-Xch in out vref ib vdd 0 refchan
+Xch @dut input=in output=out vref=vref ibias=ib vdd=vdd vss=0
 Cdisc out 0 50f
 .control
 noise v(out) Iin dec 20 1k 10g
@@ -29,7 +29,7 @@ let vn = onoise_total
 set vn_s = $&vn
 tran 10p 60n
 meas tran vb find v(out) at=19n
-let dev = vb - v(out)
+let dev = tuvk_polarity*(v(out) - vb)
 meas tran amp max dev from=19n to=60n
 let gain_q = amp/9e-15
 let vnoise_rms = $vn_s

@@ -13,6 +13,8 @@
 top        teamb_csa
 pins       {VDDA VSSA IREF_SINK VTH_REF SENSOR_IN TO_DISC}
 schematic  {teamb_csa.sch}
+# no benches of our own: refchan's (a channel of the same kind), run through pinmap.tsv
+benches    {../../../../designs/refchan/benches}
 # What a physical operating point is (kit/opcheck.tcl). Windows hold tt/ff/ss/sf/fs and 40
 # mismatch runs at mc/mcff/mcss (xschem netlist, ngspice 45) with room to spare.
 op_sane {

@@ -8,6 +8,45 @@ Entry point: `tclsh kit/tuvk.tcl <command> -design designs/<name> ?options?`
 (the Makefile wraps it). Every generated file goes under
 `build/<name>/` (`<name>` = the design folder's last component).
 
+## From your subcircuit to a datasheet (a newcomer's walk)
+
+You have a CSA-type channel (sensor in, pulse out around a reference, a bias
+current) as a SPICE `.subckt` or an xschem schematic. `tests/cases/designs/teamb_csa`
+is a worked example: another team's xschem drawing whose pins are named and
+ordered unlike refchan's, with a bias current that leaves the channel and a
+positive-going output. You write five small files in one folder and bring no
+bench:
+
+1. **The circuit**: your `*.spice` blocks (process-kit devices only), or your
+   `.sch` with a `.sym` beside the top (its pin order is the `.subckt`'s).
+2. **`design.tcl`** (teamb_csa: 22 lines, most of them `op_sane`): `top`, `pins`
+   in the subckt's order, `netlist {…}` or `schematic {top.sch}`, `benches
+   {../../designs/refchan/benches}` (the kind's benches, relative to your folder),
+   `op_sane` (what a sane DC point of your circuit is: supply current and a few
+   inner nets, each with its reason), `yield_rows`, `yield_typical`,
+   `datasheet_plots`; `hand_model` if your topology has one, `views` once you
+   have a layout.
+3. **`pinmap.tsv`** (7 lines): each pin of your subckt, the role the benches
+   give it and what it needs (`vref voltage=1.65`, `ibias current=10u
+   direction=out`, `output dc=vref polarity=positive`, …), below.
+4. **`spec.tsv`** (one line per figure): the brief's rows, your limits, the
+   bench and measure of each (copy refchan's and change what differs, with a reason).
+5. **`corners.tsv`**: refchan's corner list serves; sets name which run uses a corner.
+
+Then, from the repository root:
+
+    make DESIGN=tests/cases/designs/teamb_csa signoff-test   # every bench at tt/ff/ss: the verdict table
+    make DESIGN=tests/cases/designs/teamb_csa                # the main job: all corners, yield, datasheet.md
+    make DESIGN=tests/cases/designs/teamb_csa test           # what CI runs for a design
+
+The first verdict table of teamb_csa (tt only, `tclsh kit/tuvk.tcl run -design
+tests/cases/designs/teamb_csa -corners tt`) takes about 90 s on this machine
+after cloning (the xschem netlist is made on the way; the jitter bench is the
+long one). Every mistake in those files is one line naming the file and line
+(an unknown role, a pin your subckt lacks or leaves unconnected, a malformed
+spec row or corner). Without `layout/` the kit runs the schematic view only and
+the datasheet says so: no sign-off until the layout is drawn (below).
+
 ## A design folder
 
 | file | what it holds |
@@ -141,14 +180,32 @@ the `_mismatch` section in place of the nominal ones, all read from the PDK's
 corner files. The set `yield` names the one corner `tuvk yield` runs at.
 
 Which corners a row runs at: ordinary benches at the corners of the chosen
-set (`-set test|main`, or an explicit `-corners a,b`); Monte Carlo benches
+set (`-set test|main|pvt`, or an explicit `-corners a,b`); Monte Carlo benches
 (those with `@permeasures`) at the corners of set `mc`. `-set mc` runs the
 Monte Carlo rows only (that is `make mc-full`).
 
+The set `pvt` (refchan: every process corner tt/ff/ss/sf/fs, its R and C
+corners as the named corner has them, at both supply ends 2.97 / 3.63 V and
+both temperature ends −30 / 85 °C: 20 corners) is `make`'s PVT run: `tuvk run
+-set pvt -views schematic -build build/pvt`, in its own build root beside the
+main run, whose worst cell per row the datasheet adds (`-pvt build/pvt`).
+`make test` keeps tt and the two extremes.
+
 ## A bench (`benches/<bench>.spice`)
 A normal ngspice deck written by hand: title line, the sensor, the supplies,
-the `X` instance of the design's `top`, then ONE `.control … .endc` block with
-the bench's own analyses and measures. The bench must not include models,
+the `X` instance of the design's `top` (by its pins, or by role as `X<name> @dut
+role=node …` through the pin map), then ONE `.control … .endc` block with
+the bench's own analyses and measures.
+
+refchan's benches are written by role and serve every CSA-type channel
+(`tests/cases/designs/teamb_csa` runs them unchanged): they drive `vref` at
+`{tuvk_vref}` and the bias at `{tuvk_ibias}`, judge the pulse as `dev =
+tuvk_polarity*(v(out) - baseline)` (positive for either output polarity), count
+the bias current in the channel current only when it enters the channel, and
+probe one inner net by the kind's name: the CSA output `csa_out` of the top cell
+(`v(xch.csa_out)`, damping bench; the same name in both views, as op_sane's
+inner nets). The leading-edge rows read one fixed threshold, 6 mV past the
+baseline, in jitter.spice and walk.spice alike (the reason is in jitter.spice). The bench must not include models,
 set temperature or name the supply value: the kit writes those per corner.
 The kit turns the bench into `build/<name>/<view>/<corner>/<bench>/deck.spice`:
 
@@ -269,7 +326,9 @@ single-deck bench) and copies every data file a bench wrote in its deck folder
 `yield_typical`. The datasheet never reads a deck folder or re-runs a model. The
 table shows every spec row: brief figure, our limit (with the reason when
 revised), the value per corner as `schematic / extracted`, worst margin and
-verdict; then the yield table, the plots and the provenance (git revision and
+verdict; with `-pvt <root>` (what `make` passes) the PVT run's worst cell of each row
+with its corner and how many cells pass (a PVT run older than the main run is bad input,
+a FAIL or ERROR there puts NOT SIGNED OFF up as any other); then the yield table, the plots and the provenance (git revision and
 dirty flag, ngspice / Magic / KLayout / netgen / gnuplot versions as the tools
 report them, the process kit's CHANGELOG head and a sha256 of its ngspice
 models, seeds, dates, wall times).
