@@ -99,3 +99,27 @@ tcltest::test datasheet-5 {sheetcheck: a committed sheet from a clean tree agree
     list [dict get $same rc] [regexp {sheetcheck: dsfix: \d+ cells and 1 yield rows of .* all agree} [dict get $same out]] \
         [dict get $moved rc] [regexp {sheetcheck: gain ss schematic: committed 4.2, this run 4.3} [dict get $moved out]]
 } -result {0 1 1 1}
+
+# The fixture's PVT run (tests/cases/datasheet/pvt) under build/tests/dspvt/dsfix, its run.tsv started
+# `age` seconds from now (negative: before the main run of ::tt::ds_fixture, which starts 60 s ago).
+proc ::tt::ds_pvt {age} {
+    set root [file join $::tt::build dspvt]
+    file delete -force $root
+    file mkdir [file join $root dsfix]
+    file copy tests/cases/datasheet/pvt/verdicts.tsv [file join $root dsfix]
+    ::tuvk::table::write [file join $root dsfix run.tsv] $::tuvk::core::run_columns \
+        [list [dict create started [expr {[clock seconds] + $age}] seconds 40 decks 6]]
+    return $root
+}
+
+tcltest::test datasheet-6 {-pvt: each row's worst PVT cell (smallest margin) with its corner and the cells passing; a PVT FAIL or ERROR is a reason not to sign off; a PVT run older than the main run is bad input} -body {
+    set out [::tt::ds_fixture]
+    set r [::tt::tuvk datasheet -design tests/cases/datasheet/dsfix -out $out -pvt [::tt::ds_pvt -30]]
+    set t [::tt::ds_text $out]
+    set old [::tt::tuvk datasheet -design tests/cases/datasheet/dsfix -out $out -pvt [::tt::ds_pvt -120]]
+    list [dict get $r rc] [string match "*## PVT corners*3 corners of set pvt*" $t] \
+        [string match "*| gain | charge gain | >=4 mV/fC | 4.1 | ss_lo_hot (schematic) | 0.1 | 3 of 3 |*" $t] \
+        [string match "*| noise | output noise | <=0.9 mV | **0.95 FAIL** | ss_lo_hot (schematic) | -0.05 | 1 of 3, 1 ERROR |*" $t] \
+        [string match "*> - PVT run: 1 verdict(s) FAIL*> - PVT run: 1 verdict(s) ERROR*" $t] \
+        [dict get $old rc] [string match "*dspvt/dsfix/run.tsv: the PVT run is older than the main run*" [dict get $old err]]
+} -result {1 1 1 1 1 2 1}
