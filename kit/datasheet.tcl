@@ -47,7 +47,11 @@ proc ::tuvk::datasheet::pvt_verdicts {in root} {
     set build [file join $root [dict get $in d name]]
     set run [lindex [::tuvk::datasheet::table [file join $build run.tsv] $::tuvk::core::run_columns "run -set pvt -build $root"] 0]
     if {[dict get $run started] < [dict get $in start]} { ::tuvk::fail "[file join $build run.tsv]: the PVT run is older than the main run (run: tuvk run -set pvt -build $root)" }
-    ::tuvk::datasheet::table [file join $build verdicts.tsv] $::tuvk::verdict::columns "run -set pvt -build $root"
+    # its Monte Carlo rows ran at the corners of set mc, which the main run has already
+    set pvt [lmap c [::tuvk::corners::select [dict get $in corners] pvt "" -] {dict get $c name}]
+    lmap v [::tuvk::datasheet::table [file join $build verdicts.tsv] $::tuvk::verdict::columns "run -set pvt -build $root"] {
+        if {[dict get $v corner] in $pvt} { set v } else continue
+    }
 }
 
 # Path of a data file a bench wrote in this run at the typical corner (schematic), as the run copied

@@ -112,7 +112,7 @@ proc ::tt::ds_pvt {age} {
     return $root
 }
 
-tcltest::test datasheet-6 {-pvt: each row's worst PVT cell (smallest margin) with its corner and the cells passing; a PVT FAIL or ERROR is a reason not to sign off; a PVT run older than the main run is bad input} -body {
+tcltest::test datasheet-6 {-pvt: each row's worst cell over the corners of set pvt (smallest margin; the run's Monte Carlo corners left out) with its corner and the cells passing; a PVT FAIL or ERROR is a reason not to sign off; a PVT run older than the main run is bad input} -body {
     set out [::tt::ds_fixture]
     set r [::tt::tuvk datasheet -design tests/cases/datasheet/dsfix -out $out -pvt [::tt::ds_pvt -30]]
     set t [::tt::ds_text $out]

@@ -37,12 +37,17 @@ for every child, so a login shell that names another PDK does no harm.
 
 `make` draws the layout, runs DRC (with the guard-ring rule), LVS and the
 extraction, runs every bench at every corner of set `main` on the schematic
-and the extracted netlist, the hand analysis, the per-row yield (40 Monte
-Carlo runs) and writes the datasheet. `make test` runs the kit's own tests,
-the layout pipeline's tests, the same physical checks, every bench at the
-typical and both extreme corners in both views (with the 40-run offset Monte
-Carlo), the hand analysis, the planted faults, the 40-run yield and a
-datasheet under `build/`; it ends with `N passed, N failed` under `.ci/run`.
+and the extracted netlist and at the 20 PVT corners (every process corner at
+both supply ends and at −30 and 85 °C) on the schematic, the hand analysis,
+the per-row yield (40 Monte Carlo runs) and writes the datasheet. `make test`
+runs the kit's own tests, the layout pipeline's tests, the same physical
+checks, every bench at the typical and both extreme corners in both views
+(with the 40-run offset Monte Carlo), the hand analysis, the planted faults,
+the 40-run yield, a datasheet under `build/` held against the committed one,
+and the same sign-off of a foreign channel (`tests/cases/designs/teamb_csa`,
+another team's xschem drawing run through refchan's benches by its pin map);
+it ends with `N passed, N failed` under `.ci/run`. How long it takes on two
+cores and on all: [BENCHMARK.md](BENCHMARK.md).
 
 ## Other targets
 
