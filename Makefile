@@ -5,12 +5,14 @@ DESIGN      ?= designs/refchan
 # (split over the cores, seeds base+k; the offset bench runs the same counts).
 YIELD_RUNS  ?= 40
 MC_RUNS     ?= 500
-# Steps of `make test`, run in this order, all of them even when one fails; the last one prints the list
-# of figures not yet met.
-TEST_STEPS  ?= kit-test phys-test physical signoff-test faults yield-test datasheet-test sheetcheck unmet foreign-test
-# A foreign channel (another team's xschem drawing, its own pins) that make test signs off through
-# refchan's benches and its pin map, as make DESIGN=$(FOREIGN) test would, less the kit's own tests.
-FOREIGN     ?= tests/cases/designs/teamb_csa
+# What `make test` signs off: the kit's own tests (KIT_STEPS) once, then DESIGN_STEPS for each design of
+# TEST_DESIGNS, in this order, every step even when one fails; each design's unmet step prints its list
+# of figures not yet met. TEST_DESIGNS: the reference channel and a foreign channel (another team's
+# xschem drawing with its own pins, run through refchan's benches by its pin map); make DESIGN=x test
+# signs off x alone.
+KIT_STEPS    ?= kit-test phys-test
+DESIGN_STEPS ?= physical signoff-test faults yield-test datasheet-test sheetcheck unmet
+TEST_DESIGNS ?= $(if $(filter command line,$(origin DESIGN)),$(DESIGN),designs/refchan tests/cases/designs/teamb_csa)
 # make DRAFT=1: a datasheet from a tree with uncommitted changes, marked DRAFT (else the kit refuses).
 DRAFT       ?=
 # Debian packages the kit needs beyond ngspice and the PDK (tcllib: csv, statistics, option parsing;
@@ -26,7 +28,7 @@ HAS_PVT     := awk -F'\t' '$$7 ~ /(^|,)pvt(,|$$)/ {f=1} END {exit !f}' $(DESIGN)
 HAS_HAND    := grep -q '^hand_model' $(DESIGN)/design.tcl
 HAS_FAULTS  := test -d tests/cases/faults/$(notdir $(DESIGN))
 
-.PHONY: all main test kit-test phys-test physical signoff-test yield-test datasheet-test sheetcheck unmet foreign-test \
+.PHONY: all main test kit-test phys-test physical signoff-test yield-test datasheet-test sheetcheck unmet \
         mc-full release deps layout drc lvs pex faults hand clean
 
 all: main
@@ -60,12 +62,12 @@ main: deps
 # The CI check: every step runs even when an earlier one fails; each prints its own count or PASS line,
 # and a failed step gets its FAIL line here.
 test: deps
-	@status=0; for step in $(TEST_STEPS); do \
+	@status=0; for step in $(KIT_STEPS); do \
 	  $(MAKE) --no-print-directory $$step || { status=1; echo "check: $$step FAIL"; }; \
-	done; exit $$status
-
-foreign-test: deps
-	@$(MAKE) --no-print-directory DESIGN=$(FOREIGN) TEST_STEPS="physical signoff-test faults yield-test datasheet-test sheetcheck unmet" test
+	done; \
+	for d in $(TEST_DESIGNS); do for step in $(DESIGN_STEPS); do \
+	  $(MAKE) --no-print-directory DESIGN=$$d $$step || { status=1; echo "check: $$d $$step FAIL"; }; \
+	done; done; exit $$status
 
 kit-test: deps
 	tclsh tests/run.tcl
