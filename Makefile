@@ -52,7 +52,7 @@ main: deps
 	@status=0; $(MAKE) --no-print-directory physical || status=1; \
 	$(TUVK) run -design $(DESIGN) -set main -runs $(YIELD_RUNS) || status=1; \
 	pvt=; if $(HAS_PVT); then pvt="-pvt $(PVT_BUILD)"; \
-	  $(TUVK) run -design $(DESIGN) -set pvt -views schematic -build $(PVT_BUILD) || status=1; fi; \
+	  $(TUVK) run -design $(DESIGN) -set pvt -views schematic -producers 0 -build $(PVT_BUILD) || status=1; fi; \
 	if $(HAS_HAND); then $(TUVK) hand -design $(DESIGN) -corners tt || status=1; fi; \
 	$(TUVK) yield -design $(DESIGN) -runs $(YIELD_RUNS) || status=1; \
 	$(TUVK) datasheet -design $(DESIGN) $$pvt $(if $(DRAFT),-draft) || status=1; \

@@ -21,6 +21,7 @@ namespace eval ::tuvk::core {
         {spec.arg       ""          "spec table (default <design>/spec.tsv)"}
         {cornerfile.arg ""          "corner list (default <design>/corners.tsv)"}
         {build.arg      build       "build root"}
+        {producers.arg  1           "1: judge the rows of producer steps (layout, ...); 0: leave them out (a run at extra corners in a build root of its own, which has no such step)"}
     }
 }
 
@@ -32,6 +33,7 @@ proc ::tuvk::core::options {cmd arglist} {
     foreach k {jobs timeout runs seed} {
         if {![string is integer -strict [dict get $o $k]] || [dict get $o $k] < 0} { ::tuvk::fail "$cmd: -$k '[dict get $o $k]' is not a whole number" }
     }
+    if {[dict get $o producers] ni {0 1}} { ::tuvk::fail "$cmd: -producers '[dict get $o producers]' must be 0 or 1" }
     if {[dict get $o jobs] == 0} { dict set o jobs [::tuvk::run::nproc] }
     dict set o d [::tuvk::design::load [dict get $o design] [dict get $o build]]
     if {[dict get $o views] eq ""} { dict set o views [join [::tuvk::design::views [dict get $o d]] ,] }
@@ -51,6 +53,9 @@ proc ::tuvk::core::setup {o} {
     dict set o benches [::tuvk::core::benches $d $rows [dict get $o spec]]
     if {[dict get $o set] eq "mc"} {
         set rows [lmap r $rows { if {[::tuvk::core::is_mc $o $r]} { set r } else continue }]
+    }
+    if {![dict get $o producers]} {
+        set rows [lmap r $rows { if {[dict get $o benches [dict get $r bench]] ne "producer"} { set r } else continue }]
     }
     dict set o rows $rows
     dict set o cells [concat {*}[lmap r $rows { ::tuvk::core::cells $o $r }]]

@@ -99,3 +99,14 @@ tcltest::test deck-nodeset-1 {design.tcl's nodeset is in every deck as one .node
     list [dict get $r rc] [regexp -all -line {^\.nodeset v\(out\)=1\.0$} $text] \
         [expr {[string first .nodeset $text] < [string first .control $text]}]
 } -result {0 1 1}
+
+tcltest::test producers-1 {-producers 0 leaves out the rows of producer steps (a run at extra corners in its own build root); 1 judges them (an ERROR without the step's measures); another value is bad input} -body {
+    set spec tests/cases/spec_producer.tsv
+    file delete -force [file join $::tt::build nmosamp layout]
+    set without [::tt::tuvk run -design [::tt::design nmosamp] -views schematic -spec $spec -corners tt -producers 0]
+    set rows0 [lmap v [::tt::verdicts nmosamp] {dict get $v row}]
+    set with [::tt::tuvk run -design [::tt::design nmosamp] -views schematic -spec $spec -corners tt]
+    set area [lindex [lmap v [::tt::verdicts nmosamp] { if {[dict get $v row] eq "area"} { dict get $v verdict } else continue }] 0]
+    set bad [::tt::tuvk run -design [::tt::design nmosamp] -spec $spec -corners tt -producers 2]
+    list [dict get $without rc] $rows0 [dict get $with rc] $area [dict get $bad rc] [string match "*-producers '2' must be 0 or 1" [dict get $bad err]]
+} -result {0 current 1 ERROR 2 1}

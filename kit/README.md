@@ -187,8 +187,8 @@ Monte Carlo rows only (that is `make mc-full`).
 The set `pvt` (refchan: every process corner tt/ff/ss/sf/fs, its R and C
 corners as the named corner has them, at both supply ends 2.97 / 3.63 V and
 both temperature ends −30 / 85 °C: 20 corners) is `make`'s PVT run: `tuvk run
--set pvt -views schematic -build build/pvt`, in its own build root beside the
-main run, whose worst cell per row the datasheet adds (`-pvt build/pvt`).
+-set pvt -views schematic -producers 0 -build build/pvt`, in its own build root beside the
+main run (`-producers 0`: without the rows of producer steps such as `layout`, which that root has not run), whose worst cell per row the datasheet adds (`-pvt build/pvt`).
 `make test` keeps tt and the two extremes.
 
 ## A bench (`benches/<bench>.spice`)
@@ -272,7 +272,7 @@ own deck folder, by relative name: no two jobs share a folder.
 
 Options: `-set test|main|mc`, `-corners a,b`, `-rows id,id`, `-views
 schematic,extracted`, `-jobs N`, `-timeout S`, `-runs N`, `-seed N`, `-spec
-file`, `-cornerfile file`, `-build dir` (default `build`).
+file`, `-cornerfile file`, `-build dir` (default `build`), `-producers 0|1` (0 leaves out the rows of producer steps).
 
 `verdicts.tsv` columns: `row corner view value unit limit brief verdict margin
 note` — `limit` written `>=4`, `<=1.5` or `1..3` in `unit`; `margin` is the
