@@ -20,14 +20,14 @@ XMB0 ibias ibias vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1
 XMB1 pd ibias vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1
 XMP0 pd pd sp0 vdd sg13_hv_pmos w=1.5u l=0.75u ng=1 m=1
 XRP0 sp0 vdd vss rppd w=0.5u l=118u b=0 m=1
-* pbias filter: rppd 0.5 x 96 um (about 50 kOhm), cap_cmim 36 x 36 um (about 2 pF) to vdd,
-* and a PMOS gate capacitor XCFM (2400 um2 of gate, about 7 pF in inversion: vdd - pbias is
-* 1.8 V) drawn beside the MIM. pbias must follow vdd: the CSA load, the gm-C source and the
+* pbias filter: rppd 0.5 x 96 um (about 50 kOhm), cap_cmim 50 x 50 um (about 3.8 pF) to vdd,
+* and a PMOS gate capacitor XCFM (800 um2 of gate, about 2.4 pF in inversion: vdd - pbias is
+* 1.8 V) drawn under the MIM. pbias must follow vdd: the CSA load, the gm-C source and the
 * cascode branch cancel vdd only as far as it does (the degenerated gm-C source turns a 1 %
-* pbias error into 3 uA/V into RL: XCFM 800 -> 2400 um2 took PSRR at ss from 40 to 45 dB).
+* pbias error into 3 uA/V into RL: 4.4 -> 6.2 pF took PSRR at ss from 40 to 43.3 dB, schematic).
 XRF pd pbias vss rppd w=0.5u l=96u b=0 m=1
-XCF pbias vdd cap_cmim w=36u l=36u m=1
-XCFM vdd pbias vdd vdd sg13_hv_pmos w=10u l=10u ng=1 m=24
+XCF pbias vdd cap_cmim w=50u l=50u m=1
+XCFM vdd pbias vdd vdd sg13_hv_pmos w=10u l=10u ng=1 m=8
 * cascode gate: 10 uA from the PMOS mirror into a long NMOS diode
 XMP1 vcasr pbias sp1 vdd sg13_hv_pmos w=1.5u l=0.75u ng=1 m=1
 XRP1 sp1 vdd vss rppd w=0.5u l=118u b=0 m=1
@@ -44,10 +44,10 @@ XCC vcas vss cap_cmim w=16u l=16u m=1
 * drain near XMNa's (less DIBL mismatch in the 70 mV the core runs on).
 XMPa ptat ptat vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1
 XMPb ng ptat vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1
-XMNa ng ng vss vss sg13_hv_nmos w=20u l=1u ng=1 m=2
-XMNc ptat vref nc vss sg13_hv_nmos w=20u l=1u ng=1 m=1
-XMNb nc ng sr vss sg13_hv_nmos w=20u l=1u ng=1 m=16
-XRT sr vss vss rppd w=0.5u l=128u b=0 m=1
+XMNa ng ng vss vss sg13_hv_nmos w=10u l=1u ng=1 m=2
+XMNc ptat vref nc vss sg13_hv_nmos w=10u l=1u ng=1 m=2
+XMNb nc ng sr vss sg13_hv_nmos w=10u l=1u ng=1 m=16
+XRT sr vss vss rppd w=0.5u l=135u b=0 m=1
 * start-up: at zero current ptat sits at vdd and ng at 0 V; XMsu (gate on the ibias diode,
 * 0.9 V) then conducts from ptat into ng and the core leaves zero. Running, ng is 0.5-0.6 V
 * and XMsu's Vgs is 0.3-0.45 V, under its threshold (below 1 nA, op at ss).

@@ -31,7 +31,7 @@ XCs sz vss cap_cmim w=24.5u l=24.5u m=1
 * the output current source: 20 units of the pbias mirror (200 uA), 1/20 of the unit's
 * source resistor
 XMP out pbias sp vdd sg13_hv_pmos w=1.5u l=0.75u ng=1 m=20
-XRP sp vdd vss rppd w=2u l=23u b=0 m=1
+XRP sp vdd vss rppd w=1u l=11.5u b=0 m=1
 XRL out vref vss rppd w=0.5u l=7.5u b=0 m=1
 * transconductor tail: 3 units of the PTAT core's PMOS (about 4 uA at tt)
 XMAT tail ptat vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=3

@@ -1,3 +1,70 @@
+# refchan, issue 12: headroom, PTAT restorer, noise pole (schematic settled; layout in progress)
+
+Every figure here was printed by ngspice in this worktree (`tclsh kit/tuvk.tcl run -design
+designs/refchan -corners tt,ff,ss,sf,fs -views schematic`, `tuvk hand`); schematic view only:
+the layout scripts are being redrawn for the new devices, so no extracted figure of this
+circuit exists yet and none is quoted.
+
+## What changed and why (hand figure beside ngspice)
+
+1. **PMOS mirror at a sane overdrive, degenerated.** The 1u/4u units ran at 1.66 V of overdrive
+   (hand: square law, W/L 0.25 at 10 uA), so at ss (2.97 V) the CSA load XM3 had 0.24 V over
+   Vdsat, its output resistance fell from 71 to 24 kOhm (hand model R_D) and the CSA peak gain
+   from 3.69 to 3.18 mV/fC (tt to ss, 20 ns settled pulse; the supply alone: 3.18 -> 3.54 at 3.3 V).
+   New unit 1.5u/0.75u: Vov 0.52 V (PSP: vgs 1.19, vth 0.66 without body effect), every leg
+   above an rppd source resistor dropping 0.6 V (60 kOhm per unit, 1/N under N units). Hand:
+   the degenerated source's noise current 4kT(gamma gm + gm^2 R)/(1 + gm R)^2 with gm R = 2 is
+   about the old undegenerated one (1.0 vs 0.8 mS equivalent); ngspice: XM3 + XR3 9.8 % of the
+   output noise power (old XM3 10.2 %). Headroom (Vds - Vdsat, every judged MOS): tt 0.40 V
+   (XM1), ff 0.38 V (XM1), ss 0.22 V (XMAT, then XMP1 0.23 V), sf 0.40, fs 0.38 V (old ss:
+   -0.06 V, XMAT in triode; XM3 0.24 V). Gain tt/ss 5.35/5.05 mV/fC (x0.94; old 6.00/5.21, x0.87).
+2. **PTAT tail for the restorer.** A beta multiplier in the bias block (XMPa/XMPb, XMNa 2 units,
+   XMNb 16 units of 10u/1u in weak inversion, XRT 0.5 x 135 um) gives I = n Ut ln 8 / RT; XMAT
+   mirrors it (3 units). Hand: Gm = I/(2 n Ut) = ln 8 / (2 RT) (n cancels), so Gm no longer
+   falls as 1/T but goes as 1/RT: ff/ss = (1/0.891)/(1/1.111) = 1.25 (rppd corners with TC1).
+   ngspice: tail 2.34 / 2.53 / 2.69 uA (ff/tt/ss; hand T/RT: 2.30 / 2.53 / 2.72), pair gm
+   11.4 / 10.5 / 9.5 uS, ff/ss 1.20. The ff corner pairs low R with low C, so with the MIM
+   Cc the corner spread would stay (1.25 x 1.22 = 1.5); see 3. The cascode XMNc (gate on
+   vref) was needed: without it vdd reached the core's gate node through XMNb's gate-drain
+   capacitance (tail current 1.5 uA/V at 1 MHz, PSRR 38.7 dB tt). Start-up XMsu (gate on the
+   ibias diode): off when running (1e-13 A), conducts at zero current; op_sane window on
+   v(ptat) excludes the zero-current point (ptat at vdd).
+3. **Cc as a PMOS in accumulation (gate g, S/D/well csa_out), 20 x 10u/2u.** Cc is the
+   restorer's integrating capacitance; a MIM moves +-10 % with cap_bcs/cap_wcs in the same sense
+   as 1/RT. The gate capacitance moves with the oxide (+-4 %, thin at ff) and the accumulation
+   depth: ngspice Cgg 0.98 / 1.06 / 1.14 pF (ff/tt/ss): the 0.69-0.84 V across it is not deep
+   accumulation, so it moves +-7 %, not the +-1.5 % of a 1.2 V bias. High-pass corner
+   1.527 / 1.322 / 1.122 MHz, ff/ss 1.36 (old 1.60; hand Gm 1.20 x C 1.16 = 1.39); undershoot
+   1.91 / 1.81 / 1.77 % (old 2.11 / 1.84 / 1.38).
+4. **Noise pole: Rz (300 Ohm) in series with Cs.** The stage's high-frequency gain was gm6 RL
+   (about 7.5); with Rz it is RL/(Rz || Rs + 1/gm6) (hand 4.9), a real pole near
+   1/(2 pi Cs (Rz + 1/gm6)) = 210 MHz. ngspice: noise charge 0.186 -> 0.178 fC at tt, the
+   undershoot per MHz of corner +8 % (the pulse is wider). A MIM at out (10 x 10 um against
+   RL) gave 0.173 fC but +25 % undershoot per MHz and -20 % gain; not taken.
+5. M1 at 1.05 mA (105 units): -0.9 % noise charge (1.1 mA: -1.7 %, current 1.467 mA at ff).
+6. pbias decoupling: XCF 36 -> 50 um (3.8 pF) over XCFM (2.4 pF): the degenerated gm-C source
+   turns a 1 % pbias error into 3 uA/V into RL; PSRR 46.2 / 46.6 / 43.0 dB (tt/ff/ss).
+
+CSA damping (hand bench sim_zeta, schematic): tt 0.995, ff 0.980, ss 1.026, sf 0.989, fs 1.003
+(hand eq. 3.21: 0.97 / 0.92 / 1.13 / 0.98 / 0.97).
+
+## Schematic figures (tt / ff / ss / sf / fs)
+
+current 1.390 / 1.415 / 1.363 / 1.390 / 1.390 mA; gain 5.349 / 5.259 / 5.053 / 5.349 / 5.343
+mV/fC; rise 1.081 / 0.981 / 1.212 / 1.086 / 1.077 ns; noise 0.941 / 0.830 / 0.985 / 0.941 /
+0.939 mV (ENC 0.176 / 0.158 / 0.195 fC); high-pass 1.322 / 1.527 / 1.122 / 1.318 / 1.325 MHz;
+undershoot 1.809 / 1.912 / 1.765 / 1.784 / 1.816 %; PSRR 46.18 / 46.63 / 43.04 / 46.41 / 45.96
+dB; CFD walk 1.7 / 1.8 / 2.5 / 1.8 / 1.7 ps; headroom 0.404 / 0.383 / 0.218 / 0.403 / 0.379 V.
+
+## Not yet met
+
+- noise at ss 0.985 mV (limit 1, aim 0.95) and undershoot at ff 1.91 % (limit 2, aim 1.9) in the
+  schematic: the two trade through the pulse width (a lower pole cuts noise charge and widens
+  the pulse's area/peak); the remaining spread of the high-pass corner is RT's +-10 % and Cc's
+  +-7 % (its accumulation bias).
+- the extracted view: the layout scripts are being redrawn (new devices: degeneration resistors,
+  PTAT core, MOS Cc, Rz); until then LVS does not match and unmet.tsv keeps both rows.
+
 # refchan milestone: the specification table is fixed
 
 Block: charge-sensitive TIA (`csa.spice`) + gm-C AC coupling with baseline
