@@ -20,9 +20,9 @@ op_sane {
     i(vdd)    {0.9e-3 1.8e-3} "channel current from vdd: M1 about 1 mA + follower, gm-C and references (1.25-1.35 mA over the corners)"
     v(in)     {0.5 0.85}      "the CSA input self-biases at M1's gate-source voltage through Rf (0.64-0.70 V over the corners)"
     v(vcas)   {1.0 2.2}       "cascode gate: the NMOS diode XMC at 10 uA (about 1.5 V at tt)"
-    v(pbias)  {0.7 2.4}       "PMOS mirror gate: vdd less the unit source resistor's 0.6 V and a 1.5u/0.75u PMOS diode at 10 uA (1.0 V at ss, 1.46 V at tt, 1.9 V at ff)"
+    v(pbias)  {0.4 2.4}       "PMOS mirror gate: vdd less the unit source resistor's 0.6 V and a 1.5u/0.75u PMOS diode at 10 uA (0.76 V at ss, 1.24 V at tt, 1.72 V at ff; 0.69-0.80 V over 10 Monte Carlo runs at mcss)"
     v(csa_out) {0.5 0.9}      "CSA output: the follower brings n2 down to the input's DC level, Rf carries no DC current"
-    v(ptat)   {1.8 2.9}       "PTAT core PMOS diode: vdd less its Vsg at about 1.4 uA (2.1-2.8 V over the corners); the core stuck at zero current would leave it at vdd (2.97-3.63 V), outside"
+    v(ptat)   {1.8 2.95}      "PTAT core PMOS diode: vdd less its Vsg at about 0.8 uA (2.16 V at ss, 2.49 V at tt, 2.83 V at ff); the start-up XMsu leaves the core no zero-current solution, and a core off would sit near vdd (2.97-3.63 V)"
     v(out)    {1.0 2.0}       "the restorer holds out at vref = 1.5 V within the pair's offset (a few mV); a faulty pair (a systematic offset of 100 mV) is still a physical point and must come out as a FAIL of the offset row, not as an ERROR"
 }
 # where ngspice's operating-point search starts in every deck (bench nodes, V): in self-biases at
