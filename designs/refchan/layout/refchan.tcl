@@ -17,25 +17,46 @@ namespace eval ::refchan {
 
     # Channel tracks (metal4), one per net, 0.7 um apart, the supplies 3 um wide (the CSA draws
     # about 1 mA); their order is chosen below.
-    set nets {vss vdd csa_out vcas pbias ibias}
+    set nets {vss vdd csa_out vcas pbias ibias ptat vref}
     set width [dict create vss 3.0 vdd 3.0]
     proc tw {net} { upvar width width; expr {[dict exists $width $net] ? [dict get $width $net] : 0.5} }
     set yb [expr {$ych + 0.7 * ([llength $nets] + 1) + [tcl::mathop::+ {*}[lmap n $nets {tw $n}]] + 0.3}]   ;# blocks above start here
 
-    # gm-C stage drawn first: the bias block's resistor strip must clear its top.
-    draw refchan_gmc
-    namespace eval ::refchan_bias {}
-    set ::refchan_bias::strip_min [expr {[lindex $::refchan_gmc::bbox 3] + $gap}]
+    # bias block drawn first: the strip's left ends lie under its bus lines.
+    draw refchan_bias
     place refchan_bias Xbias 0 $yb
     set xg [expr {$::refchan_bias::body_right + $gap}]
     place refchan_gmc Xgmc $xg $yb
+    # the bias block's long resistors: a strip under the channel's tracks
+    namespace eval ::refchan_bias_res {}
+    set ::refchan_bias_res::lefts {}
+    foreach {inst net} {XRT sr XRP0 sp0 XRP1 sp1 XRF pd XRV vcasr} {
+        dict set ::refchan_bias_res::lefts $inst [dict get $::refchan_bias::bus $net]
+    }
+    place refchan_bias_res Xres 0 [expr {$ych + 0.4}]
+    # left ends: metal3 straight up to the bias block's bus line of their net (which reaches its
+    # bottom edge)
+    set risers {}
+    foreach inst {XRT XRP0 XRP1 XRF XRV} {
+        lassign [at Xres $inst.l] - x y
+        rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$yb + 0.5}]
+        lappend risers $x
+    }
 
     # Stubs: CSA's from below, the others' from above. A stub from below and one from above at
     # nearly the same x must not overlap: the lower one's track must lie under the upper one's.
     # Track order: the default order above, changed only as these pairs demand.
     set pinned {ibias vdd}
     set below {}; set above {}
-    foreach {inst nets_} {Xcsa {vcas ibias csa_out pbias vdd vss} Xbias {ibias pbias vcas vdd vss} Xgmc {csa_out pbias ibias vdd vss}} {
+    foreach {inst nets_} {Xcsa {vcas ibias csa_out pbias vdd vss} Xbias {ibias pbias vcas ptat vref vdd vss} Xgmc {csa_out pbias ptat vref vdd vss}
+                          Xres {XRT.r vss XRP0.r vdd XRP1.r vdd XRF.r pbias XRV.r vcas}} {
+        if {$inst eq "Xres"} {
+            foreach {c net} $nets_ {
+                lassign [at Xres $c] layer x y
+                lappend below [list $net $x $y strip]
+            }
+            continue
+        }
         foreach net $nets_ {
             lassign [at $inst $net] layer x y
             if {$inst eq "Xcsa"} { lappend below [list $net $x $y] } else { lappend above [list $net $x $y] }
@@ -65,10 +86,19 @@ namespace eval ::refchan {
     set y [expr {$ych + 0.7}]
     foreach net $order { dict set tracks $net [expr {$y + [tw $net] / 2}]; set y [expr {$y + [tw $net] + 0.7}] }
     foreach s [concat $below $above] {
-        lassign $s net x y
+        lassign $s net x y kind
+        foreach r $risers { if {abs($x - $r) < 0.7} { error "refchan: $net stub at $x meets a strip riser at $r" } }
         set ty [dict get $tracks $net]
-        rect m3 [expr {$x - 0.15}] [expr {min($y, $ty)}] [expr {$x + 0.15}] [expr {max($y, $ty)}]
+        # (a strip end's stub as wide as its via pad: no notch between pad and track cluster)
+        set hw [expr {$kind eq "strip" ? 0.25 : 0.15}]
+        rect m3 [expr {$x - $hw}] [expr {min($y, $ty)}] [expr {$x + $hw}] [expr {max($y, $ty)}]
         dict lappend span $net $x
+    }
+    foreach s1 $below {
+        foreach s2 $below {
+            lassign $s1 n1 x1; lassign $s2 n2 x2
+            if {$n1 ne $n2 && abs($x1 - $x2) < 0.7} { error "refchan: stubs $n1 and $n2 from below at $x1 and $x2" }
+        }
     }
     dict for {net xs} $span {
         set ty [dict get $tracks $net]
@@ -105,8 +135,8 @@ namespace eval ::refchan {
     pin in $layer {*}$::refchan_csa::inpin
     pin vss m5 {*}$::refchan_csa::vsspin
     # out, vref: the gm-C stage's metal4 stubs end on its right edge, the cell's right edge.
-    foreach net {out vref} {
-        lassign [at Xgmc $net] layer x y
+    foreach {net c} {out out vref vref_pin} {
+        lassign [at Xgmc $c] layer x y
         pin $net m4 [expr {$x - 0.5}] [expr {$y - 0.25}] $x [expr {$y + 0.25}]
     }
 }

@@ -49,7 +49,7 @@ namespace eval ::refchan_csa {
 
     # XM1 in its guard ring, gate spine on the left; rows spaced for the widened gate bars and
     # source buses.
-    set m1 [mosring XM1 ptap [expr {$rx + 2.0}] $ybase -maxw 30 -gate left -rowgap 0.8]
+    set m1 [mosring XM1 ptap [expr {$rx + 2.0}] $ybase -rows 2 -gate left -rowgap 0.8]
     lassign [dict get $m1 ring] m1x1 m1y1 m1x2 m1y2
     tie $m1 S
 
@@ -59,7 +59,7 @@ namespace eval ::refchan_csa {
     variable inw 4.0
     set ss 0.6; set sg 1.0
     set sgn 4.0           ;# the guard above the run, widened: the detector's ground return (pin vss)
-    lassign [lindex [dict get $m1 gbars] [expr {[llength [dict get $m1 gbars]] / 2}]] - gy1 - gy2
+    lassign [lindex [dict get $m1 gbars] [expr {([llength [dict get $m1 gbars]] - 1) / 2}]] - gy1 - gy2
     set yin [expr {($gy1 + $gy2 + 0.44) / 2}]
     set runb [expr {$yin - $inw / 2}]
     set runt [expr {$yin + $inw / 2}]
@@ -77,16 +77,25 @@ namespace eval ::refchan_csa {
     # XM3: 100 short fingers in many rows; its drain n2 (the CSA's high-impedance node) joins the
     # D columns by vertical metal2 lines (-dlines) instead of a bar across every row's gates.
     set m3 [mosring XM3 ntap [expr {[lindex [dict get $m5 ring] 2] + $gap}] $ybase -maxw 32 -gate right -dlines 1]
-    tie $m3 S
     set xend [lindex [dict get $m3 ring] 2]
 
-    # Heights: n2 runs just above the low rings of
-    # XM2, XM4, XM5 (across XM3's array), the vdd track clears every ring.
-    set rtop [tcl::mathfunc::max {*}[lmap a [list $m1 $m2 $m4 $m5 $m3] {lindex [dict get $a ring] 3}]]
+    # Heights: n2 runs just above the low rings of XM2, XM4, XM5 (across XM3's array). XM3's source
+    # is s3 (not vdd): its source resistor XR3 lies flat above XM3's ring, clear of the n2 track's
+    # via stacks, its left end joined to the S spine's strap, its right end the vdd stub to the top
+    # edge. The vdd track clears every ring and XR3.
     set yn2 [expr {[tcl::mathfunc::max {*}[lmap a [list $m2 $m4 $m5] {lindex [dict get $a ring] 3}]] + 1.5}]
+    set m3ring [dict get $m3 ring]
+    set r [device XR3 0 0 -orient 90]
+    lassign [dict get $r bbox] rx1 ry1 rx2 ry2
+    select cell XR3; delete
+    set r3 [device XR3 [expr {([lindex $m3ring 0] + [lindex $m3ring 2]) / 2}] \
+               [expr {max($yn2, [lindex $m3ring 3]) + 1.2 + ($ry2 - $ry1) / 2}] -orient 90]
+    set r3ends [resends $r3]
+    set rtop [tcl::mathfunc::max {*}[lmap a [list $m1 $m2 $m4 $m5 $m3] {lindex [dict get $a ring] 3}] [lindex [dict get $r3 bbox] 3]]
     set yvdd [expr {$rtop + 1.5}]
     set ptop [expr {max($m1y2 + 2.7, $runt + $ss + $sgn + 0.35)}]   ;# top of XM1's TopMetal1 plate
-    set ytop [expr {max($yvdd + 1.5, $ptop + 0.5)}]
+    # (XM1 in two rows is lower than Rf, whose top end and its shield set the top edge)
+    set ytop [expr {max($yvdd + 1.5, $ptop + 0.5, [lindex [dict get $rends top] 1] + 2.5)}]
 
     # --- input net in: XM1's gate feed, collector, run, stubs, shield ---
     # XM1's rows are fed from their ends, so nothing is added over the fingers (drain n1 keeps its
@@ -147,7 +156,7 @@ namespace eval ::refchan_csa {
     set cbot [expr {$runb - $ss - $sg}]
     rect m5 0 [expr {$runt + $ss}] [expr {$cl - $ss}] $ctop
     rect m6 0 [expr {$cbot - 0.35}] $cl [expr {$ctop + 0.35}]
-    rect m6 [expr {$cl - $ss - $sg - 0.35}] [expr {min($m1y1, $ylo - $ss - $sg - 0.3)}] [expr {$cr + $ss + $sg + 0.35}] $ptop
+    rect m6 [expr {$cl - $ss - $sg - 0.35}] [expr {min($m1y1, $ylo - $ss - $sg - 0.3)}] [expr {$cr + $ss + $sg + 0.35}] [expr {max($ptop, $yhi + $ss + $sg + 0.35)}]
     rect m6 [expr {$cl - $ss - $sg - 0.35}] [expr {$m1y2 - 0.3}] [expr {$sb2 + 0.3}] $ptop
     rect m6 [expr {$sb1 - 0.32}] [expr {$m1y1 + 0.2}] [expr {$sb2 + 0.32}] $ptop
     # one more TopMetal1 band straight across XM1 at the middle row's source bus, a short way
@@ -217,15 +226,33 @@ namespace eval ::refchan_csa {
     # of its drain lines by a via stack (metal2 -> metal4).
     set n2 [list [term $m2 D top] [term $m4 G top]]
     foreach p $n2 { at_track $p $yn2 }
-    foreach l [dict get $m3 dlines] { via m2 m4 [lindex $l 0] $yn2 }
+    # every drain line runs on up (metal2, over the upper rows' gate bars and the ring) to the n2
+    # track's via stack; a line of a longer row's last column only (105 fingers do not fold evenly)
+    # reaches it past the shorter rows' ends
+    foreach l [dict get $m3 dlines] {
+        rect m2 [expr {[lindex $l 0] - 0.15}] [expr {[lindex $l 1] - 0.2}] [expr {[lindex $l 0] + 0.15}] $yn2
+        via m2 m4 [lindex $l 0] $yn2
+    }
     rect m4 [expr {[lindex $n2 0 0] - 0.25}] [expr {$yn2 - 0.25}] [expr {[lindex [dict get $m3 dlines] end 0] + 0.25}] [expr {$yn2 + 0.25}]
-    set pvdd [list [term $m4 D top] [ringvia [dict get $m3 ring] top [expr {([lindex [dict get $m3 ring] 0] + $xend) / 2}]]]
+    set m3ring [dict get $m3 ring]
+    # XM3's ring to the vdd track: a stack on its top side midway between two drain lines
+    set dls [dict get $m3 dlines]
+    set kd [expr {[llength $dls] / 2}]
+    set pvdd [list [term $m4 D top] [ringvia $m3ring top [expr {([lindex $dls $kd-1 0] + [lindex $dls $kd 0]) / 2}]]]
     foreach p $pvdd { at_track $p $yvdd }
-    rect m4 [expr {[lindex $pvdd 0 0] - 0.25}] [expr {$yvdd - 0.25}] [expr {[lindex $pvdd end 0] + 0.25}] [expr {$yvdd + 0.25}]
-    # XM3's load current: a metal3 strap over its source spine straight up to the top edge, where
-    # the top cell's wide vdd track takes it; the vdd track joins the strap on its way.
-    set svdd [strap $m3 $ytop]
-    via m3 m4 [lindex $svdd 0] $yvdd
+    # XM3's load current: a metal3 strap over its source spine up to XR3's left end (s3); XR3's
+    # right end rises in metal3 to the top edge, where the top cell's wide vdd track takes it, and
+    # joins the vdd track here.
+    lassign [dict get $r3ends bot] rbx rby
+    lassign [dict get $r3ends top] rtx rty
+    set s3 [strap $m3 $rby]
+    via m2 m3 $rbx $rby
+    rect m3 [expr {[lindex $s3 0] - 0.3}] [expr {$rby - 0.3}] [expr {$rbx + 0.25}] [expr {$rby + 0.3}]
+    via m2 m3 $rtx $rty
+    rect m3 [expr {$rtx - 0.3}] $rty [expr {$rtx + 0.3}] $ytop
+    via m3 m4 $rtx $yvdd
+    rect m4 [expr {[lindex $pvdd 0 0] - 0.25}] [expr {$yvdd - 0.25}] [expr {$rtx + 0.25}] [expr {$yvdd + 0.25}]
+    set svdd [list $rtx $ytop]
     # vss for the top cell's channel track (the other blocks' return): a cut array from the
     # TopMetal1 band across XM1's top down to metal3 above XM1's source spine, metal3 on up to the
     # top edge

@@ -34,8 +34,8 @@ namespace eval ::refchan_gmc {
     begin refchan_gmc
 
     variable gap 1.5
-    variable t1 {vss 1.0 pt 2.0 ibias 3.0 s6 4.0}
-    variable order {csa_out pbias ibias vdd vss vref s6 pt tail}
+    variable t1 {vss 1.0 s6 2.0}
+    variable order {csa_out pbias ptat vdd vss vref s6 sz sp tail}
     variable bus [dict create]   ;# net -> x, set once the devices are placed
     variable reach [dict create] ;# net -> heights where something joins its bus line
     variable pend {}             ;# metal4 joins waiting for the bus x: {net y x}
@@ -54,17 +54,17 @@ namespace eval ::refchan_gmc {
 
     # NMOS row: XMA4 and XM6 gate-left so that XMA4's drain and XM6's gate (both g) face each
     # other across one ring gap.
-    set nbase [expr {[tcl::mathfunc::max {*}[dict values $t1]] + 2.5}]   ;# T1 2.5 um clear of Cc's bottom edge (the plate's fringe)
+    set nbase [expr {[tcl::mathfunc::max {*}[dict values $t1]] + 2.0}]
     set x 0.0
-    foreach {i side} {XMA4 left XM6 left XMA3 right XMTN right} {
+    foreach {i side} {XMA4 left XM6 left XMA3 right} {
         set a($i) [mosring $i ptap $x $nbase -maxw 14 -gate $side]
         set x [expr {[lindex [dict get $a($i) ring] 2] + $gap}]
     }
-    foreach i {XMTN XMA3 XMA4} { tie $a($i) S }
-    foreach {i t net} {XMTN D pt XMTN G ibias XM6 S s6} {
+    foreach i {XMA3 XMA4} { tie $a($i) S }
+    foreach {i t net} {XM6 S s6} {
         tobus [term $a($i) $t bottom] [dict get $t1 $net] $net
     }
-    foreach i {XMTN XM6 XMA3 XMA4} {
+    foreach i {XM6 XMA3 XMA4} {
         set ring [dict get $a($i) ring]
         tobus [ringvia $ring bottom [expr {([lindex $ring 0] + [lindex $ring 2]) / 2}]] [dict get $t1 vss] vss
     }
@@ -72,7 +72,7 @@ namespace eval ::refchan_gmc {
     set gd [term $a(XMA4) D bottom]
     set gg [term $a(XM6) G bottom]
     rect m3 [expr {[lindex $gd 0] - 0.15}] [expr {[lindex $gd 1] - 0.15}] [expr {[lindex $gg 0] + 0.15}] [expr {[lindex $gg 1] + 0.15}]
-    set ntop [tcl::mathfunc::max {*}[lmap i {XMTN XM6 XMA3 XMA4} {lindex [dict get $a($i) ring] 3}]]
+    set ntop [tcl::mathfunc::max {*}[lmap i {XM6 XMA3 XMA4} {lindex [dict get $a($i) ring] 3}]]
     set nright [expr {$x - $gap}]
     # da: XMA4's gate, XMA3's gate and drain (spines' top ends) rise in metal2 to one metal2 line in
     # the gap between the NMOS and the PMOS row, 0.3 um above the rings' top (XM6's, the tallest),
@@ -122,38 +122,25 @@ namespace eval ::refchan_gmc {
         }
         return [dict get $c bbox]
     }
-    set hc [expr {([dict get [params XCc] w] * 1e6 + 1.2) / 2}]
     set hs [expr {([dict get [params XCs] w] * 1e6 + 1.2) / 2}]
-    # Cc at the cell's left edge, level with the NMOS row's bottom, its right edge short of XM6's
-    # gate spine. Top plate g: a TopMetal1 stub from the plate's lower right corner to a via stack
-    # (metal3 -> TopMetal1) 1.5 um right of the cap, on the g link (extended to it). Bottom plate
-    # csa_out: a via4 in the plate's right margin 6 um up, its metal4 join to the bus above Cs's
-    # (Cs's at 2 and 4 um up).
     set gx [lindex $gg 0]
-    if {2 * $hc > $gx - 0.15} { error "refchan_gmc: Cc ([expr {2 * $hc}] um) reaches XM6's gate spine" }
-    set cc [cap XCc $hc [expr {$nbase + $hc}] "" csa_out 0 6.0]
-    set ctx [expr {[lindex $cc 2] + 1.5}]
-    set cty [lindex $gd 1]
-    via m3 m6 $ctx $cty
-    rect m6 [expr {[lindex $cc 2] - 3.0}] [expr {$cty - 0.82}] [expr {$ctx + 0.82}] [expr {$cty + 0.82}]
-    rect m3 [lindex $gd 0] [expr {$cty - 0.15}] [expr {$ctx + 0.15}] [expr {$cty + 0.15}]
     # Cs over the right end of the NMOS and PMOS rows, level with the NMOS row's bottom
-    set cs [cap XCs [expr {$nright - $hs}] [expr {$nbase + $hs}] s6 vss 4.0]
+    set cs [cap XCs [expr {$nright - $hs}] [expr {$nbase + $hs}] sz vss 4.0]
 
     # PMOS row: XMTP and XMAT under Cc, XMP (its drain is out) right of the g riser and of the
     # pair's join lines above, clear of Cc.
     set x 0.0
-    foreach {i w} {XMTP 22 XMAT 22 XMP 36} {
-        if {$i eq "XMP"} { set x [expr {max($x, $gx + 7.5, [lindex $cc 2] + 1.0)}] }   ;# ring clear of the pair's lines (da's riser)
+    foreach {i w} {XMAT 22 XMP 36} {
+        if {$i eq "XMP"} { set x [expr {max($x, $gx + 7.5)}] }   ;# ring clear of the pair's lines (da's riser)
         set a($i) [mosring $i ntap $x [expr {$ntop + $gap + 0.6}] -maxw $w -gate right]
-        tie $a($i) S
+        if {$i eq "XMAT"} { tie $a($i) S }
         set x [expr {[lindex [dict get $a($i) ring] 2] + $gap + 0.6}]
     }
-    set ptop [tcl::mathfunc::max {*}[lmap i {XMP XMTP XMAT} {lindex [dict get $a($i) ring] 3}]]
+    set ptop [tcl::mathfunc::max {*}[lmap i {XMP XMAT} {lindex [dict get $a($i) ring] 3}]]
     set t2 [dict create]
     set k 0
-    foreach net {out pbias pt tail vdd vref vss} { dict set t2 $net [expr {$ptop + 1.6 + 1.0 * $k}]; incr k }
-    foreach {i t net} {XMP G pbias XMTP D pt XMTP G pt XMAT D tail XMAT G pt} {
+    foreach net {out pbias ptat tail vdd vref vss sp csa_out} { dict set t2 $net [expr {$ptop + 1.6 + 1.0 * $k}]; incr k }
+    foreach {i t net} {XMP G pbias XMP S sp XMAT D tail XMAT G ptat} {
         tobus [term $a($i) $t top] [dict get $t2 $net] $net
     }
     # out (see the header): XM6's drain (its spine's top end) joins XMP's (its spine's bottom end)
@@ -170,7 +157,7 @@ namespace eval ::refchan_gmc {
     set yo2 [dict get $t2 out]
     rect m3 [expr {[lindex $pd 0] - 0.15}] [lindex $pd 1] [expr {[lindex $pd 0] + 0.15}] $yo2
     via m3 m4 [lindex $pd 0] $yo2
-    foreach i {XMP XMTP XMAT} {
+    foreach i {XMP XMAT} {
         set ring [dict get $a($i) ring]
         tobus [ringvia $ring top [expr {([lindex $ring 0] + [lindex $ring 2]) / 2}]] [dict get $t2 vdd] vdd
     }
@@ -212,33 +199,62 @@ namespace eval ::refchan_gmc {
     set ry2 [lindex [dict get $a(XMA4) ring] 3]
     rect m3 [expr {$x1 - 0.45}] [expr {$ry2 - 0.6}] [expr {$x2 + 1.25}] $sy2
     via m1 m3 [expr {$x2 + 0.9}] [expr {$ry2 - 0.3}]   ;# the part left of g's riser: tied to XMA4's ring
-    lassign $pb - - pairx2 pairy2
+    lassign $pb pairx1 - pairx2 pairy2
 
-    # Rs and RL upright, one above the other right of the pair (so each end's metal4 join to the
-    # bus passes no other resistor end).
-    set rx [expr {$pairx2 + 1.5}]
-    set ry [expr {$py + 1.0}]
+    # Cc (PMOS in accumulation: gate g, source, drain and n-well csa_out) left of the pair, level
+    # with it, in its own ntap ring (net csa_out), folded into three rows, its gate spine on the
+    # right: its bottom end joins the pair's g line (metal3) a short way right. Source tied to the
+    # ring, drain spine (metal2) to the ring's left side, the ring down to T2's csa_out track.
+    set cc [mosring XCc ntap 0.0 $py -rows 3 -gate right]
+    set ccr [dict get $cc ring]
+    if {[lindex $ccr 2] > $gx - 0.8} { error "refchan_gmc: Cc's ring ([lindex $ccr 2]) reaches g's line ($gx)" }
+    tie $cc S
+    lassign [dict get $cc D] dx1 dy1 dx2 -
+    set yd [expr {$dy1 + 0.3}]
+    via m1 m2 [expr {[lindex $ccr 0] + 0.3}] $yd
+    rect m2 [expr {[lindex $ccr 0] + 0.3}] [expr {$yd - 0.15}] $dx2 [expr {$yd + 0.15}]
+    tobus [ringvia $ccr bottom [expr {([lindex $ccr 0] + [lindex $ccr 2]) / 2}]] [dict get $t2 csa_out] csa_out
+    set gc [term $cc G bottom]
+    rect m3 [expr {[lindex $gc 0] - 0.15}] [expr {[lindex $gc 1] - 0.15}] [expr {$gx + 0.15}] [expr {[lindex $gc 1] + 0.15}]
+
+    # Resistors upright above the pair, side by side, right of its out line (which rises to out's
+    # top line); bottoms staggered 1.5 um so that each end's metal4 join right to the bus passes
+    # the other resistors' ends 0.8 um or more away. RL's top end rises to out's top line.
+    set rx [expr {$pairx1 + 6.5}]
+    set ry0 [expr {$pairy2 + 1.0}]
     set rltop {}
-    foreach {inst lo hi} {XRs vss s6 XRL vref out} {
-        set r [device $inst $rx 0]
-        lassign [dict get $r bbox] - ry1 - ry2
+    set rends {}   ;# {x y net} of every end joined to the bus
+    set rtop 0
+    set kk 0
+    foreach {inst lo hi} {XRP sp vdd XRL vref out XRs vss s6 XRz s6 sz} {
+        set r [device $inst 0 0]
+        lassign [dict get $r bbox] rx1 ry1 rx2 ry2
         select cell $inst; delete
-        set r [device $inst $rx [expr {$ry + ($ry2 - $ry1) / 2}]]
+        set cx [expr {$rx + ($rx2 - $rx1) / 2}]
+        set r [device $inst $cx [expr {$ry0 + 1.5 * $kk + ($ry2 - $ry1) / 2}]]
         set e [resends $r]
         foreach {k net} [list bot $lo top $hi] {
             lassign [dict get $e $k] ex ey
+            set rtop [expr {max($rtop, $ey)}]
             if {$net eq "out"} { set rltop [list $ex $ey]; continue }   ;# joined to out's top line below
             via m2 m4 $ex $ey
             busvia $net $ey $ex
+            lappend rends [list $ex $ey $net]
         }
-        set ry [expr {[lindex [dict get $e top] 1] + 1.5}]
+        set rx [expr {$rx + ($rx2 - $rx1) + 1.6}]
+        incr kk
     }
-    set rx [expr {$rx + 1.0}]
+    foreach ea $rends {
+        foreach eb $rends {
+            lassign $ea xa ya na; lassign $eb xb_ yb_ nb
+            if {$na ne $nb && $xb_ > $xa && abs($ya - $yb_) < 0.8} { error "refchan_gmc: resistor ends $na ($xa $ya) and $nb ($xb_ $yb_) too close" }
+        }
+    }
 
     # Bus column right of everything; joins drawn now that its x is known.
-    set xb [expr {max($nright, [lindex $cs 2] + 3.0, $rx) + 1.0}]
-    foreach net $order { dict set bus $net $xb; set xb [expr {$xb + 1.2}] }
-    set right [expr {$xb + 0.3}]
+    set xb [expr {max($nright, [lindex $cs 2] + 3.0, $pairx2, $rx) + 1.0}]
+    foreach net $order { dict set bus $net $xb; set xb [expr {$xb + 0.8}] }
+    set right [expr {$xb - 0.8 + 0.5}]
     foreach j $pend {
         lassign $j net y x
         set b [dict get $bus $net]
@@ -246,7 +262,7 @@ namespace eval ::refchan_gmc {
         via m3 m4 $b $y
         dict lappend reach $net $y
     }
-    set celltop [expr {max($pairy2, [lindex $cc 3]) + 0.5}]
+    set celltop [expr {max($pairy2, [lindex $cs 3], $rtop + 2.0, [lindex $ccr 3] + 0.62) + 0.5}]
     # out: the pair's out line (metal3) runs on up to out's top line (metal4), which goes right
     # over the pair's top edge, past the bus (no bus line for out) to the cell's right edge;
     # RL's top end rises to it in metal3.
@@ -263,7 +279,7 @@ namespace eval ::refchan_gmc {
     foreach net $order {
         set b [dict get $bus $net]
         set ys [dict get $reach $net]
-        set lo [expr {$net in {csa_out pbias ibias vdd vss} ? 0 : [tcl::mathfunc::min {*}$ys] - 0.25}]
+        set lo [expr {$net in {csa_out pbias ptat vref vdd vss} ? 0 : [tcl::mathfunc::min {*}$ys] - 0.25}]
         set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
         if {$net eq "vref"} {
             # to the right edge on metal4 above everything else on the bus, under out's top line
@@ -271,10 +287,10 @@ namespace eval ::refchan_gmc {
             set hi [expr {max($hi, $y + 0.25)}]
             via m3 m4 $b $y
             rect m4 [expr {$b - 0.25}] [expr {$y - 0.25}] $right [expr {$y + 0.25}]
-            conn $net m4 $right $y
+            conn vref_pin m4 $right $y
         }
         rect m3 [expr {$b - 0.15}] $lo [expr {$b + 0.15}] $hi
-        if {$net in {csa_out pbias ibias vdd vss}} { conn $net m3 $b 0 }
+        if {$net in {csa_out pbias ptat vref vdd vss}} { conn $net m3 $b 0 }
     }
     variable bbox [list 0 0 $right $celltop]
 }
