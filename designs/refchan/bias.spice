@@ -52,4 +52,11 @@ XRT sr vss vss rppd w=0.5u l=135u b=0 m=1
 * 0.9 V) then conducts from ptat into ng and the core leaves zero. Running, ng is 0.5-0.6 V
 * and XMsu's Vgs is 0.3-0.45 V, under its threshold (below 1 nA, op at ss).
 XMsu ptat ibias ng vss sg13_hv_nmos w=1u l=10u ng=1 m=1
+* ptat filter (issue 12, layout): cap_cmim 56 x 20 um (about 1.7 pF) from ptat to vdd. ptat,
+* the PMOS gate line of the PTAT core and of the restorer's tail XMAT, must follow vdd like pbias:
+* the beta multiplier's loop amplifies any error (schematic: 40 fF from ptat to vss took PSRR at
+* tt from 46.2 to 35.4 dB; the first extracted layout had 39 fF of it, routing to the gm-C stage,
+* and 33 dB). With the MIM, 40 fF cost 2 dB instead of 11. Drawn over the CSA's load, no
+* substrate area (bottom plate vdd).
+XCPT ptat vdd cap_cmim w=56u l=20u m=1
 .ends refchan_bias

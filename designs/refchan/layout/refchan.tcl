@@ -17,10 +17,12 @@ namespace eval ::refchan {
 
     # Channel tracks (metal4), one per net, 0.7 um apart, the supplies 3 um wide (the CSA draws
     # about 1 mA); their order is chosen below.
-    set nets {vss vdd csa_out vcas pbias ibias ptat vref}
+    # pbias and ptat (PMOS gates: they must follow vdd) on either side of the vdd track, pbias
+    # 1.5 um from the track below it
+    set nets {vss csa_out vcas ibias vref pbias vdd ptat}
     set width [dict create vss 3.0 vdd 3.0]
     proc tw {net} { upvar width width; expr {[dict exists $width $net] ? [dict get $width $net] : 0.5} }
-    set yb [expr {$ych + 0.7 * ([llength $nets] + 1) + [tcl::mathop::+ {*}[lmap n $nets {tw $n}]] + 0.3}]   ;# blocks above start here
+    set yb [expr {$ych + 0.7 * ([llength $nets] + 1) + [tcl::mathop::+ {*}[lmap n $nets {tw $n}]] + 0.3 + 0.8 + 0.5}]   ;# blocks above start here
 
     # bias block drawn first: the strip's left ends lie under its bus lines.
     draw refchan_bias
@@ -34,6 +36,20 @@ namespace eval ::refchan {
         dict set ::refchan_bias_res::lefts $inst [dict get $::refchan_bias::bus $net]
     }
     place refchan_bias_res Xres 0 [expr {$ych + 0.4}]
+    # XCPT (ptat filter, bottom plate vdd) over the CSA's load, above its n2 track: its bottom
+    # plate by a via4 in its left margin onto the CSA's vdd track (metal4), its top plate by a
+    # TopMetal1 strip straight up over the channel to a stack onto the ptat track.
+    draw refchan_bias_cpt
+    lassign $::refchan_bias_cpt::bbox cb1 cb2 cb3 cb4
+    set cpx1 86.0
+    set cpy1 [expr {$::refchan_csa::yn2 + 2.2}]
+    set cp [place refchan_bias_cpt Xcpt [expr {$cpx1 - $cb1}] [expr {$cpy1 - $cb2}]]
+    set cpx2 [expr {$cpx1 + $cb3 - $cb1}]
+    set cpy2 [expr {$cpy1 + $cb4 - $cb2}]
+    if {$cpx2 > $::refchan_csa::xend - 0.5} { error "refchan: XCPT ($cpx2) past the CSA ($::refchan_csa::xend)" }
+    via m4 m5 [expr {$cpx1 + 0.3}] $::refchan_csa::yvdd
+    rect m4 [expr {$cpx1 + 0.05}] [expr {$::refchan_csa::yvdd - 0.25}] [expr {$cpx1 + 6.0}] [expr {$::refchan_csa::yvdd + 0.25}]
+    set cptx [expr {($cpx1 + $cpx2) / 2}]
     # left ends: metal3 straight up to the bias block's bus line of their net (which reaches its
     # bottom edge)
     set risers {}
@@ -59,15 +75,16 @@ namespace eval ::refchan {
         }
         foreach net $nets_ {
             lassign [at $inst $net] layer x y
-            if {$inst eq "Xcsa"} { lappend below [list $net $x $y] } else { lappend above [list $net $x $y] }
+            # the CSA's vdd stub (XM3's 1 mA through XR3) 2 um wide, on a cut array into its track
+            if {$inst eq "Xcsa"} { lappend below [list $net $x $y [expr {$net eq "vdd" ? "wide" : ""}]] } else { lappend above [list $net $x $y] }
         }
     }
     set after [dict create]   ;# net -> nets whose track must lie under it
     foreach b $below {
-        lassign $b n1 x1
+        lassign $b n1 x1 - k1
         foreach a $above {
             lassign $a n2 x2
-            if {$n1 ne $n2 && abs($x1 - $x2) < 1.2} { dict lappend after $n2 $n1 }
+            if {$n1 ne $n2 && abs($x1 - $x2) < 1.2 + ($k1 eq "wide" ? 0.85 : 0)} { dict lappend after $n2 $n1 }
         }
     }
     set order {}
@@ -84,13 +101,18 @@ namespace eval ::refchan {
     }
     set tracks [dict create]
     set y [expr {$ych + 0.7}]
-    foreach net $order { dict set tracks $net [expr {$y + [tw $net] / 2}]; set y [expr {$y + [tw $net] + 0.7}] }
+    foreach net $order {
+        if {$net eq "pbias"} { set y [expr {$y + 0.8}] }
+        dict set tracks $net [expr {$y + [tw $net] / 2}]; set y [expr {$y + [tw $net] + 0.7}]
+    }
+    set wide [dict create]
     foreach s [concat $below $above] {
         lassign $s net x y kind
         foreach r $risers { if {abs($x - $r) < 0.7} { error "refchan: $net stub at $x meets a strip riser at $r" } }
         set ty [dict get $tracks $net]
         # (a strip end's stub as wide as its via pad: no notch between pad and track cluster)
-        set hw [expr {$kind eq "strip" ? 0.25 : 0.15}]
+        set hw [expr {$kind eq "strip" ? 0.25 : $kind eq "wide" ? 1.0 : 0.15}]
+        if {$kind eq "wide"} { dict lappend wide $net $x }
         rect m3 [expr {$x - $hw}] [expr {min($y, $ty)}] [expr {$x + $hw}] [expr {max($y, $ty)}]
         dict lappend span $net $x
     }
@@ -116,9 +138,11 @@ namespace eval ::refchan {
         lappend clusters $cl
         foreach cl $clusters {
             set xa [lindex $cl 0]; set xb [lindex $cl end]
-            if {$xb > $xa} { rect m3 [expr {$xa - 0.3}] [expr {$ty - 0.25}] [expr {$xb + 0.3}] [expr {$ty + 0.25}] }
+            set pw 0.3
+            if {[dict exists $wide $net]} { foreach x $cl { if {$x in [dict get $wide $net]} { set pw 1.0 } } }
+            if {$xb > $xa} { rect m3 [expr {$xa - $pw}] [expr {$ty - 0.25}] [expr {$xb + $pw}] [expr {$ty + 0.25}] }
             if {$h > 0} {
-                viarect m3 m4 [expr {$xa - 0.3}] [expr {$ty - $h}] [expr {$xb + 0.3}] [expr {$ty + $h}]
+                viarect m3 m4 [expr {$xa - $pw}] [expr {$ty - $h}] [expr {$xb + $pw}] [expr {$ty + $h}]
             } else {
                 via m3 m4 [expr {($xa + $xb) / 2}] $ty
             }
@@ -128,6 +152,11 @@ namespace eval ::refchan {
         rect m4 $lo [expr {$ty - $h}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$ty + $h}]
         if {$net in $pinned} { pin $net m4 0 [expr {$ty - $h}] 0.5 [expr {$ty + $h}] }
     }
+
+    # XCPT's top plate up to the ptat track
+    set ypt [dict get $tracks ptat]
+    rect m6 [expr {$cptx - 0.82}] [expr {$cpy2 - 3.0}] [expr {$cptx + 0.82}] [expr {$ypt + 0.82}]
+    via m4 m6 $cptx $ypt
 
     # in and vss: the CSA's input run and the grounded guard above it (both metal5) reach the left
     # edge next to XM1: the detector's loop closes there.

@@ -21,7 +21,8 @@ namespace eval ::refchan_bias {
 
     variable gap 1.5
     # bus lines (metal3, x): the resistor nets first (the strip's left ends lie under them)
-    set bnets {sr sp0 sp1 pd vcasr ibias vss pbias vdd vcas ptat vref ng nc}
+    # (ptat, the PTAT core's PMOS gate line, between vdd and the devices; pbias beside vdd)
+    set bnets {sr sp0 sp1 pd vcasr ibias vss vcas vref ng nc pbias vdd ptat}
     variable bus {}
     set k 0
     foreach nn $bnets { lappend bus $nn [expr {1.0 + 0.8 * $k}]; incr k }
@@ -29,7 +30,7 @@ namespace eval ::refchan_bias {
     set tp 0.9   ;# track pitch
     set t1 {}
     set k 0
-    foreach nn {vss ibias pd vcasr ptat ng} { lappend t1 $nn [expr {1.0 + $tp * $k}]; incr k }
+    foreach nn {vss ng ibias vcasr ptat pd} { lappend t1 $nn [expr {1.0 + $tp * $k}]; incr k }
     set nbase [expr {1.0 + $tp * ($k - 1) + 1.5}]   ;# N1 rings' bottom
 
     proc bx {net} { variable bus; dict get $bus $net }
@@ -79,7 +80,7 @@ namespace eval ::refchan_bias {
     set n2top [tcl::mathfunc::max {*}[lmap i {XMNa XMNc XMNb} {lindex [dict get $n($i) ring] 3}]]
     set tm {}
     set k 0
-    foreach nn {vss ng ptat vref nc sr  pd vcasr pbias sp0 sp1 vdd ptat2 ng2} {
+    foreach nn {vss ng sr nc vref ptat  pd pbias sp0 vdd ptat2 sp1 vcasr ng2} {
         lappend tm $nn [expr {$n2top + 1.0 + $tp * $k}]; incr k
     }
     set tmtop [expr {$n2top + 1.0 + $tp * ($k - 1)}]

@@ -247,11 +247,21 @@ namespace eval ::refchan_csa {
     lassign [dict get $r3ends top] rtx rty
     set s3 [strap $m3 $rby]
     via m2 m3 $rbx $rby
-    rect m3 [expr {[lindex $s3 0] - 0.3}] [expr {$rby - 0.3}] [expr {$rbx + 0.25}] [expr {$rby + 0.3}]
-    via m2 m3 $rtx $rty
-    rect m3 [expr {$rtx - 0.3}] $rty [expr {$rtx + 0.3}] $ytop
-    via m3 m4 $rtx $yvdd
-    rect m4 [expr {[lindex $pvdd 0 0] - 0.25}] [expr {$yvdd - 0.25}] [expr {$rtx + 0.25}] [expr {$yvdd + 0.25}]
+    # XR3 carries XM3's 1 mA: each end takes a via1/via2 cut array along its whole head into a
+    # metal3 plate (a single cut and a 0.6 um line were 26 ohm each side against XR3's 575)
+    lassign [dict get $r3 heads] h1 h2
+    lassign $h1 ha hb hc hd
+    viarect m1 m3 [expr {$ha - 0.55}] [expr {$hb + 0.05}] [expr {$ha - 0.05}] [expr {$hd - 0.05}]
+    rect m3 [expr {[lindex $s3 0] - 0.3}] [expr {$hb + 0.05}] [expr {$ha - 0.05}] [expr {$hd - 0.05}]
+    lassign $h2 ha hb hc hd
+    viarect m1 m3 [expr {$hc + 0.05}] [expr {$hb + 0.05}] [expr {$hc + 0.55}] [expr {$hd - 0.05}]
+    rect m3 [expr {$hc + 0.05}] [expr {$hb + 0.05}] [expr {$hc + 2.05}] $ytop
+    # a band along the top edge takes it left over XR3, where the top cell's 2 um vdd stub meets
+    # no stub of the gm-C stage's bus column
+    rect m3 [expr {$hc - 9.0}] [expr {$ytop - 1.5}] [expr {$hc + 2.05}] $ytop
+    set rtx [expr {$hc - 8.0}]
+    via m3 m4 [expr {$hc + 1.05}] $yvdd
+    rect m4 [expr {[lindex $pvdd 0 0] - 0.25}] [expr {$yvdd - 0.25}] [expr {$hc + 1.3}] [expr {$yvdd + 0.25}]
     set svdd [list $rtx $ytop]
     # vss for the top cell's channel track (the other blocks' return): a cut array from the
     # TopMetal1 band across XM1's top down to metal3 above XM1's source spine, metal3 on up to the

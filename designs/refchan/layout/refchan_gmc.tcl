@@ -34,8 +34,8 @@ namespace eval ::refchan_gmc {
     begin refchan_gmc
 
     variable gap 1.5
-    variable t1 {vss 1.0 s6 2.0}
-    variable order {csa_out pbias ptat vdd vss vref s6 sz sp tail}
+    variable t1 {vss 1.0}
+    variable order {csa_out pbias ptat vdd vss vref tail}
     variable bus [dict create]   ;# net -> x, set once the devices are placed
     variable reach [dict create] ;# net -> heights where something joins its bus line
     variable pend {}             ;# metal4 joins waiting for the bus x: {net y x}
@@ -55,15 +55,43 @@ namespace eval ::refchan_gmc {
     # NMOS row: XMA4 and XM6 gate-left so that XMA4's drain and XM6's gate (both g) face each
     # other across one ring gap.
     set nbase [expr {[tcl::mathfunc::max {*}[dict values $t1]] + 2.0}]
+    # An upright rppd with its left edge at x and its bottom end's via at height yv: returns the
+    # device geo plus ends (resends: bot, top via points) and right (its right edge).
+    proc upres {inst x yv} {
+        set r [device $inst 0 0]
+        lassign [dict get $r bbox] bx1 - bx2 -
+        set hb [lindex [dict get $r heads] 0 1]
+        select cell $inst; delete
+        set r [device $inst [expr {$x - $bx1 + 0.2}] [expr {$yv - ($hb - 0.3)}]]
+        dict set r ends [resends $r]
+        dict set r right [expr {$x + ($bx2 - $bx1) + 0.4}]
+        return $r
+    }
     set x 0.0
-    foreach {i side} {XMA4 left XM6 left XMA3 right} {
+    foreach {i side} {XMA4 left XM6 left} {
         set a($i) [mosring $i ptap $x $nbase -maxw 14 -gate $side]
         set x [expr {[lindex [dict get $a($i) ring] 2] + $gap}]
     }
+    # The stage's degeneration beside XM6 (its source s6 the shortest way): Rz, then Rs, upright
+    # right of XM6's ring, their bottom ends level with XM6's source spine's bottom end, joined to
+    # it by one metal3 line; Rs's top end on metal4 to the vss bus, Rz's top end (sz) to
+    # Cs's top plate by a stack at Cs's left edge (drawn with Cs below).
+    set ps6 [term $a(XM6) S bottom]
+    set x [expr {$x - $gap + 1.2}]
+    set rz [upres XRz $x [lindex $ps6 1]]
+    set rs [upres XRs [expr {[dict get $rz right] + 1.0}] [lindex $ps6 1]]
+    set x [expr {[dict get $rs right] + 1.2}]
+    foreach r [list $rz $rs] { via m2 m3 {*}[dict get $r ends bot] }
+    rect m3 [expr {[lindex $ps6 0] - 0.15}] [expr {[lindex $ps6 1] - 0.15}] \
+            [expr {[lindex [dict get $rs ends bot] 0] + 0.15}] [expr {[lindex $ps6 1] + 0.15}]
+    set a(XMA3) [mosring XMA3 ptap $x $nbase -maxw 14 -gate right]
+    set x [expr {[lindex [dict get $a(XMA3) ring] 2] + $gap}]
+    lassign [dict get $rs ends top] rsx rsy
+    # (metal2 up 1.5 um first: clear of Rz's top end and its metal3 line to Cs)
+    rect m2 [expr {$rsx - 0.25}] $rsy [expr {$rsx + 0.25}] [expr {$rsy + 1.5}]
+    via m2 m4 $rsx [expr {$rsy + 1.5}]
+    busvia vss [expr {$rsy + 1.5}] $rsx
     foreach i {XMA3 XMA4} { tie $a($i) S }
-    foreach {i t net} {XM6 S s6} {
-        tobus [term $a($i) $t bottom] [dict get $t1 $net] $net
-    }
     foreach i {XM6 XMA3 XMA4} {
         set ring [dict get $a($i) ring]
         tobus [ringvia $ring bottom [expr {([lindex $ring 0] + [lindex $ring 2]) / 2}]] [dict get $t1 vss] vss
@@ -125,7 +153,13 @@ namespace eval ::refchan_gmc {
     set hs [expr {([dict get [params XCs] w] * 1e6 + 1.2) / 2}]
     set gx [lindex $gg 0]
     # Cs over the right end of the NMOS and PMOS rows, level with the NMOS row's bottom
-    set cs [cap XCs [expr {$nright - $hs}] [expr {$nbase + $hs}] sz vss 4.0]
+    set cs [cap XCs [expr {$nright - $hs}] [expr {$nbase + $hs}] "" vss 4.0]
+    lassign [dict get $rz ends top] rzx rzy
+    set sx [expr {[lindex $cs 0] - 1.5}]
+    via m2 m3 $rzx $rzy
+    rect m3 [expr {$rzx - 0.15}] [expr {$rzy - 0.15}] [expr {$sx + 0.15}] [expr {$rzy + 0.15}]
+    via m3 m6 $sx $rzy
+    rect m6 [expr {$sx - 0.82}] [expr {$rzy - 0.82}] [expr {[lindex $cs 0] + 3.0}] [expr {$rzy + 0.82}]
 
     # PMOS row: XMTP and XMAT under Cc, XMP (its drain is out) right of the g riser and of the
     # pair's join lines above, clear of Cc.
@@ -136,13 +170,42 @@ namespace eval ::refchan_gmc {
         if {$i eq "XMAT"} { tie $a($i) S }
         set x [expr {[lindex [dict get $a($i) ring] 2] + $gap + 0.6}]
     }
-    set ptop [tcl::mathfunc::max {*}[lmap i {XMP XMAT} {lindex [dict get $a($i) ring] 3}]]
+    # XMP's source resistor XRP and the load RL upright right of XMP's ring: XRP's bottom end in
+    # metal1 into XMP's ring (vdd), its top end (sp) up to T2's sp track, which only runs left to
+    # XMP's source spine; RL's top end (out) up to out's T2 track, its bottom end (vref) to the bus.
+    set pb [expr {$ntop + $gap + 0.6}]
+    set xr0 [expr {[lindex [dict get $a(XMP) ring] 2] + 0.62 + 1.0}]
+    set rp [upres XRP $xr0 [expr {$pb + 0.6}]]
+    set rl [upres XRL [expr {[dict get $rp right] + 1.0}] [expr {$pb + 0.6}]]
+    lassign [dict get $rp ends bot] rpx rpy
+    rect m1 [expr {[lindex [dict get $a(XMP) ring] 2] - 0.3}] [expr {$rpy - 0.15}] [expr {$rpx + 0.15}] [expr {$rpy + 0.15}]
+    lassign [dict get $rl ends bot] rlx rly
+    via m2 m4 $rlx $rly
+    busvia vref $rly $rlx
+    if {[dict get $rl right] > $nright} { error "refchan_gmc: RL ([dict get $rl right]) past the NMOS row ($nright)" }
+    set ptop [tcl::mathfunc::max {*}[lmap i {XMP XMAT} {lindex [dict get $a($i) ring] 3}] \
+                  [expr {[lindex [dict get $rp ends top] 1] + 0.5}] [expr {[lindex [dict get $rl ends top] 1] + 0.5}]]
     set t2 [dict create]
     set k 0
-    foreach net {out pbias ptat tail vdd vref vss sp csa_out} { dict set t2 $net [expr {$ptop + 1.6 + 1.0 * $k}]; incr k }
-    foreach {i t net} {XMP G pbias XMP S sp XMAT D tail XMAT G ptat} {
+    # ptat between pbias and vdd (nets that follow vdd), far from vref and vss
+    foreach net {out vref vss csa_out tail sp pbias ptat vdd} { dict set t2 $net [expr {$ptop + 1.6 + 1.0 * $k}]; incr k }
+    foreach {i t net} {XMP G pbias XMAT D tail XMAT G ptat} {
         tobus [term $a($i) $t top] [dict get $t2 $net] $net
     }
+    set psp [term $a(XMP) S top]
+    set ysp [dict get $t2 sp]
+    lassign [dict get $rp ends top] rtx rty
+    foreach p [list $psp [list $rtx $rty]] {
+        lassign $p px py
+        if {$px == $rtx} { via m2 m3 $px $py }
+        rect m3 [expr {$px - 0.15}] $py [expr {$px + 0.15}] $ysp
+        via m3 m4 $px $ysp
+    }
+    rect m4 [expr {[lindex $psp 0] - 0.25}] [expr {$ysp - 0.25}] [expr {$rtx + 0.25}] [expr {$ysp + 0.25}]
+    lassign [dict get $rl ends top] rltx rlty
+    via m2 m3 $rltx $rlty
+    rect m3 [expr {$rltx - 0.15}] $rlty [expr {$rltx + 0.15}] [dict get $t2 out]
+    via m3 m4 $rltx [dict get $t2 out]
     # out (see the header): XM6's drain (its spine's top end) joins XMP's (its spine's bottom end)
     # by a metal4 jumper, first straight up over the shield's cover (which screens it from the da
     # line), then across into XMP's ring; XMP's drain (top end) to out's T2 track, which only runs
@@ -174,7 +237,7 @@ namespace eval ::refchan_gmc {
     lassign [at Xpair out] - xo ypo
     rect m3 [expr {$xo - 0.15}] $yo2 [expr {$xo + 0.15}] $ypo
     via m3 m4 $xo $yo2
-    rect m4 [expr {min($xo, [lindex $pd 0]) - 0.25}] [expr {$yo2 - 0.25}] [expr {max($xo, [lindex $pd 0]) + 0.25}] [expr {$yo2 + 0.25}]
+    rect m4 [expr {min($xo, [lindex $pd 0]) - 0.25}] [expr {$yo2 - 0.25}] [expr {max($xo, [lindex $pd 0], $rltx) + 0.25}] [expr {$yo2 + 0.25}]
     rect m3 [expr {$gx - 0.15}] [lindex $gg 1] [expr {$gx + 0.15}] [lindex [at Xpair g] 2]
     # da: a metal3 riser from the pair's da line straight down across T2 and the PMOS row's gap
     # (XMP's ring starts 7.5 um right of g's riser, 3 um right of this one) to the da line
@@ -217,42 +280,8 @@ namespace eval ::refchan_gmc {
     set gc [term $cc G bottom]
     rect m3 [expr {[lindex $gc 0] - 0.15}] [expr {[lindex $gc 1] - 0.15}] [expr {$gx + 0.15}] [expr {[lindex $gc 1] + 0.15}]
 
-    # Resistors upright above the pair, side by side, right of its out line (which rises to out's
-    # top line); bottoms staggered 1.5 um so that each end's metal4 join right to the bus passes
-    # the other resistors' ends 0.8 um or more away. RL's top end rises to out's top line.
-    set rx [expr {$pairx1 + 6.5}]
-    set ry0 [expr {$pairy2 + 1.0}]
-    set rltop {}
-    set rends {}   ;# {x y net} of every end joined to the bus
-    set rtop 0
-    set kk 0
-    foreach {inst lo hi} {XRP sp vdd XRL vref out XRs vss s6 XRz s6 sz} {
-        set r [device $inst 0 0]
-        lassign [dict get $r bbox] rx1 ry1 rx2 ry2
-        select cell $inst; delete
-        set cx [expr {$rx + ($rx2 - $rx1) / 2}]
-        set r [device $inst $cx [expr {$ry0 + 1.5 * $kk + ($ry2 - $ry1) / 2}]]
-        set e [resends $r]
-        foreach {k net} [list bot $lo top $hi] {
-            lassign [dict get $e $k] ex ey
-            set rtop [expr {max($rtop, $ey)}]
-            if {$net eq "out"} { set rltop [list $ex $ey]; continue }   ;# joined to out's top line below
-            via m2 m4 $ex $ey
-            busvia $net $ey $ex
-            lappend rends [list $ex $ey $net]
-        }
-        set rx [expr {$rx + ($rx2 - $rx1) + 1.6}]
-        incr kk
-    }
-    foreach ea $rends {
-        foreach eb $rends {
-            lassign $ea xa ya na; lassign $eb xb_ yb_ nb
-            if {$na ne $nb && $xb_ > $xa && abs($ya - $yb_) < 0.8} { error "refchan_gmc: resistor ends $na ($xa $ya) and $nb ($xb_ $yb_) too close" }
-        }
-    }
-
     # Bus column right of everything; joins drawn now that its x is known.
-    set xb [expr {max($nright, [lindex $cs 2] + 3.0, $pairx2, $rx) + 1.0}]
+    set xb [expr {max($nright, [lindex $cs 2] + 3.0, $pairx2) + 1.0}]
     foreach net $order { dict set bus $net $xb; set xb [expr {$xb + 0.8}] }
     set right [expr {$xb - 0.8 + 0.5}]
     foreach j $pend {
@@ -262,18 +291,12 @@ namespace eval ::refchan_gmc {
         via m3 m4 $b $y
         dict lappend reach $net $y
     }
-    set celltop [expr {max($pairy2, [lindex $cs 3], $rtop + 2.0, [lindex $ccr 3] + 0.62) + 0.5}]
+    set celltop [expr {max($pairy2, [lindex $cs 3], [lindex $ccr 3] + 0.62) + 0.5 + 2.0}]
     # out: the pair's out line (metal3) runs on up to out's top line (metal4), which goes right
     # over the pair's top edge, past the bus (no bus line for out) to the cell's right edge;
-    # RL's top end rises to it in metal3.
     set yo [expr {$celltop - 1.0}]
-    lassign $rltop ex ey
-    if {$ey > $yo - 1.0} { error "refchan_gmc: RL's top end reaches out's top line" }
     rect m3 [expr {$xo - 0.15}] $ypo [expr {$xo + 0.15}] $yo
     via m3 m4 $xo $yo
-    via m2 m3 $ex $ey
-    rect m3 [expr {$ex - 0.15}] $ey [expr {$ex + 0.15}] $yo
-    via m3 m4 $ex $yo
     rect m4 [expr {$xo - 0.25}] [expr {$yo - 0.25}] $right [expr {$yo + 0.25}]
     conn out m4 $right $yo
     foreach net $order {
