@@ -47,7 +47,12 @@ XMPb ng ptat vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1
 XMNa ng ng vss vss sg13_hv_nmos w=10u l=1u ng=1 m=2
 XMNc ptat vref nc vss sg13_hv_nmos w=10u l=1u ng=1 m=2
 XMNb nc ng sr vss sg13_hv_nmos w=10u l=1u ng=1 m=16
-XRT sr vss vss rppd w=0.5u l=135u b=0 m=1
+* XRT 131 um (was 135, issue 12 layout): the extracted view's high-pass corner sat 11 % under the
+* schematic's (at ss 0.994 MHz against 1.121: Cc's own gate poly and metal over its csa_out
+* n-well, 72 fF from g to csa_out, and the mirror node da's 53 fF to the substrate); 3 % more
+* PTAT current re-centres it between the extracted ss corner (>= 1 MHz) and the schematic ff
+* undershoot (<= 2 %).
+XRT sr vss vss rppd w=0.5u l=131u b=0 m=1
 * start-up: at zero current ptat sits at vdd and ng at 0 V; XMsu (gate on the ibias diode,
 * 0.9 V) then conducts from ptat into ng and the core leaves zero. Running, ng is 0.5-0.6 V
 * and XMsu's Vgs is 0.3-0.45 V, under its threshold (below 1 nA, op at ss).

@@ -1,12 +1,18 @@
 # refchan: the channel's top cell (subckt refchan: in out vref ibias vdd vss).
 #
-# The CSA runs along the bottom; above it a channel of metal4 tracks joins the blocks (ibias,
-# pbias, vcas, csa_out, vdd, vss); above the channel the bias block on the left and the gm-C
-# stage on the right, under the right part of the bias block's resistor strip. Every block ends
-# the nets it shares as metal3 stubs on its edge facing the channel; pins are labelled here only:
-# in at the CSA's shielded input run (metal5) on the left edge and vss on the widened guard just
-# above it (metal5: the detector's loop closes next to XM1), ibias and vdd at the channel tracks'
-# left ends, out and vref at the gm-C stage's right edge.
+# The CSA runs along the bottom; above it a channel of metal4 tracks joins the blocks (bottom up
+# vss, csa_out, vcas, ibias, vref, pbias, vdd, ptat: the two PMOS gate lines, which must follow
+# vdd, on either side of the vdd track); above the channel the bias block on the left and the
+# gm-C stage on the right. Under the channel's tracks lies a strip of the bias block's five long
+# rppd (refchan_bias_res): their inner ends rise in metal3 into the bias block's bus lines, their
+# outer ends are stubbed to the channel tracks (XRT's vss end goes back along the strip on metal2
+# to the bias block's vss bus: the PTAT core's reference). The ptat filter MIM XCPT
+# (refchan_bias_cpt) lies over the CSA's load, under the channel: bottom plate on the CSA's vdd
+# track, top plate by TopMetal1 up to the ptat track. Every block ends the nets it shares as
+# metal3 stubs on its edge facing the channel; pins are labelled here only: in at the CSA's
+# shielded input run (metal5) on the left edge and vss on the widened guard just above it
+# (metal5: the detector's loop closes next to XM1), ibias at its track's left end, vdd at its
+# track's right end (next to the CSA's 2 um vdd stub), out and vref at the gm-C stage's right edge.
 namespace eval ::refchan {
     namespace path ::tuvk::lay
     begin refchan
@@ -50,6 +56,16 @@ namespace eval ::refchan {
     via m4 m5 [expr {$cpx1 + 0.3}] $::refchan_csa::yvdd
     rect m4 [expr {$cpx1 + 0.05}] [expr {$::refchan_csa::yvdd - 0.25}] [expr {$cpx1 + 6.0}] [expr {$::refchan_csa::yvdd + 0.25}]
     set cptx [expr {($cpx1 + $cpx2) / 2}]
+    # XRT's vss end: a metal2 line back along the strip (between XRT and XRP0) to the bias block's
+    # vss bus line, not to the channel's vss track: the gm-C stage's return current runs along that
+    # track, and the PTAT core's current is n Ut ln 8 less the vss difference between XRT's end and
+    # XMNa's source, over RT (1 mV is 1.4 %)
+    lassign [at Xres XRT.r] - xrt yrt
+    set yret [expr {$yrt + 1.3}]
+    set xvb [dict get $::refchan_bias::bus vss]
+    rect m2 [expr {$xrt - 0.25}] $yrt [expr {$xrt + 0.25}] [expr {$yret + 0.15}]
+    rect m2 [expr {$xvb - 0.25}] [expr {$yret - 0.15}] [expr {$xrt + 0.25}] [expr {$yret + 0.15}]
+    via m2 m3 $xvb $yret
     # left ends: metal3 straight up to the bias block's bus line of their net (which reaches its
     # bottom edge)
     set risers {}
@@ -62,10 +78,16 @@ namespace eval ::refchan {
     # Stubs: CSA's from below, the others' from above. A stub from below and one from above at
     # nearly the same x must not overlap: the lower one's track must lie under the upper one's.
     # Track order: the default order above, changed only as these pairs demand.
+    # ibias's pin at the channel's left end; vdd's at its right end, next to the CSA's 2 um stub:
+    # the CSA's 1 mA then runs a few um of track, and the bias block's vdd tap (the PTAT core's
+    # PMOS sources) and the gm-C stage's (its tail XMAT, a weak-inversion mirror of that core:
+    # 1 mV between them is 3 % of tail current, 4 mV of track drop cost 5 % of the high-pass corner)
+    # sit on one potential
     set pinned {ibias vdd}
+    set xright [expr {max([lindex $::refchan_csa::bbox 2] + 0.62, [lindex [bbox Xgmc] 2])}]
     set below {}; set above {}
     foreach {inst nets_} {Xcsa {vcas ibias csa_out pbias vdd vss} Xbias {ibias pbias vcas ptat vref vdd vss} Xgmc {csa_out pbias ptat vref vdd vss}
-                          Xres {XRT.r vss XRP0.r vdd XRP1.r vdd XRF.r pbias XRV.r vcas}} {
+                          Xres {XRP0.r vdd XRP1.r vdd XRF.r pbias XRV.r vcas}} {
         if {$inst eq "Xres"} {
             foreach {c net} $nets_ {
                 lassign [at Xres $c] layer x y
@@ -78,13 +100,18 @@ namespace eval ::refchan {
             # the CSA's vdd stub (XM3's 1 mA through XR3) 2 um wide, on a cut array into its track
             if {$inst eq "Xcsa"} { lappend below [list $net $x $y [expr {$net eq "vdd" ? "wide" : ""}]] } else { lappend above [list $net $x $y] }
         }
+        # the gm-C stage's source current returns by a 2 um stub under Cs
+        if {$inst eq "Xgmc"} {
+            lassign [at Xgmc vss_w] - x y
+            lappend above [list vss $x $y wide]
+        }
     }
     set after [dict create]   ;# net -> nets whose track must lie under it
     foreach b $below {
         lassign $b n1 x1 - k1
         foreach a $above {
-            lassign $a n2 x2
-            if {$n1 ne $n2 && abs($x1 - $x2) < 1.2 + ($k1 eq "wide" ? 0.85 : 0)} { dict lappend after $n2 $n1 }
+            lassign $a n2 x2 - k2
+            if {$n1 ne $n2 && abs($x1 - $x2) < 1.2 + ($k1 eq "wide" ? 0.85 : 0) + ($k2 eq "wide" ? 0.85 : 0)} { dict lappend after $n2 $n1 }
         }
     }
     set order {}
@@ -148,9 +175,11 @@ namespace eval ::refchan {
             }
         }
         set h [expr {[tw $net] / 2}]
-        set lo [expr {$net in $pinned ? 0 : [tcl::mathfunc::min {*}$xs] - 0.3}]
-        rect m4 $lo [expr {$ty - $h}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$ty + $h}]
-        if {$net in $pinned} { pin $net m4 0 [expr {$ty - $h}] 0.5 [expr {$ty + $h}] }
+        set lo [expr {$net eq "ibias" ? 0 : [tcl::mathfunc::min {*}$xs] - 0.3}]
+        set hi [expr {$net eq "vdd" ? $xright : [tcl::mathfunc::max {*}$xs] + 0.3}]
+        rect m4 $lo [expr {$ty - $h}] $hi [expr {$ty + $h}]
+        if {$net eq "ibias"} { pin $net m4 0 [expr {$ty - $h}] 0.5 [expr {$ty + $h}] }
+        if {$net eq "vdd"} { pin $net m4 [expr {$hi - 0.5}] [expr {$ty - $h}] $hi [expr {$ty + $h}] }
     }
 
     # XCPT's top plate up to the ptat track

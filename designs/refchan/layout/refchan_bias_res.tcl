@@ -3,8 +3,9 @@
 # strip under its channel of metal4 tracks (the resistors are poly: the channel's metal3 stubs and
 # metal4 tracks pass over them). Each resistor's left end (its inner net: sr, sp0, sp1, pd, vcasr)
 # lies under that net's bus line of refchan_bias, whose x the parent gives in `lefts` before
-# drawing; its right end (vss, vdd, vdd, pbias, vcas) is a channel net. Both ends end in a via2:
-# conn points <inst>.l and <inst>.r (metal3) for the parent.
+# drawing; its right end (vss, vdd, vdd, pbias, vcas) is a channel net. Both ends end in a via2
+# (XRT's vss end only in its metal2 pad: the parent takes it back along the strip on metal2):
+# conn points <inst>.l and <inst>.r for the parent.
 namespace eval ::refchan_bias_res {
     namespace path ::tuvk::lay
     begin refchan_bias_res refchan_bias
@@ -23,7 +24,8 @@ namespace eval ::refchan_bias_res {
         set e [resends $r]
         foreach {key side} {bot l top r} {
             lassign [dict get $e $key] ex ey
-            via m2 m3 $ex $ey
+            # (XRT's vss end goes back on metal2: no via2 there, under the channel's stubs)
+            if {!($inst eq "XRT" && $side eq "r")} { via m2 m3 $ex $ey }
             conn $inst.$side m3 $ex $ey
             dict set ends $inst.$side [list $ex $ey]
         }

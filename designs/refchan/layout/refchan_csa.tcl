@@ -1,9 +1,11 @@
 # refchan_csa: the charge-sensitive amplifier (subckt refchan_csa). Sizes come from the netlist;
 # multi-finger devices are folded into rows (kit mosring/mosarray), each in its own tap ring.
 #
-# Left to right along one row of devices: Cf, Rf (upright), XM1 (input, gate spine on the left,
-# inside the closed ptap guard ring), a source bar, XM2, XM4, XM5 (two rows, as low as XM2 and XM4),
-# XM3 (PMOS load, in an n-well ntap ring). Under the row a channel of metal4 tracks (vss, csa_out,
+# Left to right along one row of devices: Cf, Rf (upright), XM1 (input, two rows, gate spine on
+# the left, inside the closed ptap guard ring), a source bar, XM2, XM4, XM5 (two rows, as low as
+# XM2 and XM4), XM3 (PMOS load, in an n-well ntap ring) with its source resistor XR3 lying flat
+# above it (its ends on cut arrays and metal3 plates: XM3's 1 mA; the vdd end by a band along the
+# top edge to the top cell's 2 um vdd stub). Under the row a channel of metal4 tracks (vss, csa_out,
 # n1). n2 (XM2's drain, XM4's gate, XM3's drain: the high-impedance node) is kept short and low:
 # XM3's drain takes the inner finger columns, joined by vertical metal2 lines through its rows (kit
 # mosarray -dlines, no drain bars across the gates), and one metal4 track just above the rings of
@@ -191,6 +193,18 @@ namespace eval ::refchan_csa {
     set p2 [term $m2 S bottom]
     drop $p1 n1; drop $p2 n1
     track n1 [expr {[lindex $p1 0] - 0.25}] [expr {[lindex $p2 0] + 0.25}]
+    # n1 carries XM1's 1 mA and is the cascode's source: single vias (20 ohm each in the
+    # extraction, 54 ohm in all) lowered the CSA's damping 3 %. Cut arrays over both spines'
+    # bottom extensions, drops 0.5 um wide, the track 0.9 um wide with two cuts at each drop.
+    set yt [dict get $tracks n1]
+    foreach {arr t lo} [list $m1 D m2 $m2 S m1] p [list $p1 $p2] {
+        lassign [dict get $arr $t] sx1 sy1 sx2 -
+        viarect $lo m3 [expr {$sx1 - 0.1}] $sy1 [expr {$sx2 + 0.1}] [expr {$sy1 + 1.0}]
+        set xc [lindex $p 0]
+        rect m3 [expr {$xc - 0.25}] [expr {$yt - 0.45}] [expr {$xc + 0.25}] [expr {$sy1 + 1.0}]
+        viarect m3 m4 [expr {$xc - 0.25}] [expr {$yt - 0.45}] [expr {$xc + 0.25}] [expr {$yt + 0.45}]
+    }
+    rect m4 [expr {[lindex $p1 0] - 0.25}] [expr {$yt - 0.45}] [expr {[lindex $p2 0] + 0.25}] [expr {$yt + 0.45}]
     # csa_out: Rf bottom end, Cf top plate, XM4 source, XM5 drain
     lassign [dict get $rends bot] rbx rby
     via m2 m3 $rbx $rby

@@ -1,34 +1,37 @@
 # refchan_gmc: the gm-C stage (subckt refchan_gmc). Sizes come from the netlist.
 #
-# A column of metal3 bus lines on the right (one per net) joins everything except g and out; vref
-# leaves it on metal4 to the cell's right edge, the nets the top cell joins from below (csa_out
-# pbias ibias vdd vss) end as metal3 stubs on the bottom edge (y = 0). Left of the bus, bottom up:
-# channel T1 (metal4 tracks of the NMOS terminals), the NMOS row (XMA4, XM6, XMA3, XMTN, ptap
-# rings), the PMOS row (XMTP, XMAT, a gap, XMP, ntap rings), channel T2 (tracks of the PMOS
-# terminals and of the matched pair, refchan_gmc_pair, which sits above T2) with Rs and RL beside
-# the pair. The caps sit over the MOS rows to save area: Cc on the left over XMA4, XMTP and XMAT,
-# Cs on the right over XMA3, XMTN and XMP.
-# out (the channel's output: every fF on it slows the channel) is joined locally, with no T1
-# track and no bus line: XM6's drain (its spine's top end) to XMP's (its spine's bottom end) by a
-# short metal4 jumper over the da shield's cover; XMP's drain (top end) on a short T2 track left
-# to the pair's out line (metal3), which runs on up past the pair's top to out's metal4 top line;
-# that line runs over the pair's top edge to the cell's right edge (the pin, above vref's), and
-# RL's top end rises to it in metal3.
-# g (Cc's top plate, TopMetal1, the integrating node: high impedance; the bottom plate, metal5,
-# is csa_out, so its parasitic to the substrate loads the CSA's follower, not g) is kept short
-# and away from out and the other moving nets: XMA4's drain (outer right spine) and XM6's gate
-# (outer left spine) meet across the ring gap by a metal3 link that runs on past XM6's gate spine
-# to a via stack up to a TopMetal1 stub from Cc's top plate; from XM6's gate a single metal3
-# riser goes straight up through the gap in the PMOS row and across T2 into the pair's g line
-# (its outermost one). Nothing of out lies under Cc; no track runs beside g (the riser only
-# crosses the csa_out join, three T2 tracks and the da line).
+# A column of metal3 bus lines on the right (one per net: csa_out pbias ptat vdd vss vref tail)
+# joins the nets the stage shares; vref leaves it on metal4 to the cell's right edge, the nets the
+# top cell joins from below end as metal3 stubs on the bottom edge (y = 0), and a 2 um vss stub
+# under Cs (conn vss_w) takes the stage's source current down to the channel. Left of the bus,
+# bottom up: channel T1 (the vss track, 1.4 um wide), the NMOS row (XMA4, XM6, then XM6's
+# degeneration Rz and Rs upright, then XMA3; ptap rings), the PMOS row (XMAT, a gap, XMP, then
+# XMP's source resistor XRP and the load RL upright; ntap rings), channel T2 (tracks of the PMOS
+# terminals, of the matched pair and of Cc's csa_out), and above T2 the matched pair
+# (refchan_gmc_pair) with Cc left of it. Cs (MIM) lies over the right end of both rows.
+# s6 and sz are local: XM6's source spine (both ends) to Rz's and Rs's bottom ends by one metal3
+# line, Rz's top end by metal3 to a stack at Cs's left edge, Rs's top end on a metal4 line down
+# to T1's vss track; sp (XMP's source) is a short T2 track to XRP's top end, XRP's vdd end on
+# metal4 straight to the bus (XMP's 200 uA share no path with XMAT's source).
+# out (every fF on it slows the channel) is joined locally, with no bus line: XM6's drain (its
+# spine's top end) to XMP's (its spine's bottom end) by a short metal4 jumper over the da
+# shield's cover; XMP's drain (top end) on out's T2 track, which runs left to the pair's out line
+# (metal3) and right to RL's top end; the pair's out line runs on up past the pair's top to out's
+# metal4 top line, which runs over the pair's top edge to the cell's right edge (the pin, above
+# vref's).
+# g (the integrating node: high impedance) is kept short and away from out and the other moving
+# nets: XMA4's drain (outer right spine) and XM6's gate (outer left spine) meet across the ring
+# gap by a metal3 link; from XM6's gate a single metal3 riser goes straight up through the gap in
+# the PMOS row and across T2 into the pair's g line (its outermost one); Cc (a PMOS in
+# accumulation: gate g, source, drain and its own n-well csa_out, three rows) sits left of the
+# pair, its gate spine's bottom end joined to that line by a short metal3 jog.
 # da (the mirror node: XMA3's drain and gate, XMA4's gate, XMA1's drains) touches no channel
 # track and no bus line: coupled to vdd, s6 or tail it costs PSRR. The three gate/drain spines'
 # top ends rise in metal2 to one metal2 line in the gap between the NMOS and the PMOS row,
 # shielded by vss (a metal1 strip under it joined to XM6's ring, a metal2 guard between it and the
-# PMOS rings, a metal3 cover over both and over XMA4's riser under Cc; all cut round g's riser);
-# one metal3 riser from that line straight up, clear of the PMOS rings, across T2 into the pair's
-# da line, which runs between a vss line and vref inside the pair (see refchan_gmc_pair).
+# PMOS rings, a metal3 cover over both; all cut round g's riser); one metal3 riser from that line
+# straight up, clear of the PMOS rings, across T2 into the pair's da line, which runs between a
+# vss line and vref inside the pair (see refchan_gmc_pair).
 namespace eval ::refchan_gmc {
     namespace path ::tuvk::lay
     begin refchan_gmc
@@ -82,15 +85,27 @@ namespace eval ::refchan_gmc {
     set rs [upres XRs [expr {[dict get $rz right] + 1.0}] [lindex $ps6 1]]
     set x [expr {[dict get $rs right] + 1.2}]
     foreach r [list $rz $rs] { via m2 m3 {*}[dict get $r ends bot] }
+    # (a single via is 20 ohm in the extraction, against Rz's 309: Rz's ends take cut arrays
+    # along their 4 um heads, XM6's source spine a second stack at its top end)
+    lassign [dict get $rz heads] h1 h2
+    lassign $h1 ha hb hc hd
+    viarect m1 m3 [expr {$ha + 0.05}] [expr {$hb - 0.55}] [expr {$hc - 0.05}] [expr {$hb - 0.05}]
+    lassign $h2 ha hb hc hd
+    viarect m1 m3 [expr {$ha + 0.05}] [expr {$hd + 0.05}] [expr {$hc - 0.05}] [expr {$hd + 0.55}]
+    set ps6t [term $a(XM6) S top]
+    rect m3 [expr {[lindex $ps6t 0] - 0.15}] [lindex $ps6 1] [expr {[lindex $ps6t 0] + 0.15}] [lindex $ps6t 1]
     rect m3 [expr {[lindex $ps6 0] - 0.15}] [expr {[lindex $ps6 1] - 0.15}] \
             [expr {[lindex [dict get $rs ends bot] 0] + 0.15}] [expr {[lindex $ps6 1] + 0.15}]
     set a(XMA3) [mosring XMA3 ptap $x $nbase -maxw 14 -gate right]
     set x [expr {[lindex [dict get $a(XMA3) ring] 2] + $gap}]
     lassign [dict get $rs ends top] rsx rsy
-    # (metal2 up 1.5 um first: clear of Rz's top end and its metal3 line to Cs)
+    # (metal2 up 1.5 um first: clear of Rz's top end and its metal3 line to Cs), then a metal4
+    # line 0.8 um wide straight down to T1's vss track (widened below): the stage's source current
+    # returns to vss without a bus line (every ohm there is degeneration: A2 and the high-pass
+    # corner)
     rect m2 [expr {$rsx - 0.25}] $rsy [expr {$rsx + 0.25}] [expr {$rsy + 1.5}]
     via m2 m4 $rsx [expr {$rsy + 1.5}]
-    busvia vss [expr {$rsy + 1.5}] $rsx
+    rect m4 [expr {$rsx - 0.4}] [expr {[dict get $t1 vss] - 0.5}] [expr {$rsx + 0.4}] [expr {$rsy + 1.75}]
     foreach i {XMA3 XMA4} { tie $a($i) S }
     foreach i {XM6 XMA3 XMA4} {
         set ring [dict get $a($i) ring]
@@ -154,12 +169,21 @@ namespace eval ::refchan_gmc {
     set gx [lindex $gg 0]
     # Cs over the right end of the NMOS and PMOS rows, level with the NMOS row's bottom
     set cs [cap XCs [expr {$nright - $hs}] [expr {$nbase + $hs}] "" vss 4.0]
+    # Cs's bottom plate (vss) also by a via4 array along its bottom margin and a metal4 plate
+    # straight down to T1's vss track
+    lassign $cs cx1 cy1 cx2 cy2
+    viarect m4 m5 [expr {$cx1 + 3.0}] [expr {$cy1 + 0.05}] [expr {$cx2 - 3.0}] [expr {$cy1 + 0.55}]
+    rect m4 [expr {$cx1 + 3.0}] [expr {[dict get $t1 vss] - 0.5}] [expr {$cx2 - 3.0}] [expr {$cy1 + 0.55}]
     lassign [dict get $rz ends top] rzx rzy
     set sx [expr {[lindex $cs 0] - 1.5}]
     via m2 m3 $rzx $rzy
-    rect m3 [expr {$rzx - 0.15}] [expr {$rzy - 0.15}] [expr {$sx + 0.15}] [expr {$rzy + 0.15}]
-    via m3 m6 $sx $rzy
-    rect m6 [expr {$sx - 0.82}] [expr {$rzy - 0.82}] [expr {[lindex $cs 0] + 3.0}] [expr {$rzy + 0.82}]
+    # (the stack 3.5 um above Rz's top end: clear of Rs's metal4 line to vss)
+    set szy [expr {$rzy + 3.5}]
+    rect m3 [expr {$rzx - 0.3}] [expr {$rzy - 0.3}] [expr {$sx + 0.3}] [expr {$rzy + 0.3}]
+    rect m3 [expr {$sx - 0.35}] [expr {$rzy - 0.3}] [expr {$sx + 0.1}] $szy   ;# (0.26 um from Rs's vss stack)
+    viarect m3 m5 [expr {$sx - 0.6}] [expr {$szy - 0.6}] [expr {$sx + 0.6}] [expr {$szy + 0.6}]
+    via m5 m6 $sx $szy
+    rect m6 [expr {$sx - 0.82}] [expr {$szy - 0.82}] [expr {[lindex $cs 0] + 3.0}] [expr {$szy + 0.82}]
 
     # PMOS row: XMTP and XMAT under Cc, XMP (its drain is out) right of the g riser and of the
     # pair's join lines above, clear of Cc.
@@ -170,15 +194,19 @@ namespace eval ::refchan_gmc {
         if {$i eq "XMAT"} { tie $a($i) S }
         set x [expr {[lindex [dict get $a($i) ring] 2] + $gap + 0.6}]
     }
-    # XMP's source resistor XRP and the load RL upright right of XMP's ring: XRP's bottom end in
-    # metal1 into XMP's ring (vdd), its top end (sp) up to T2's sp track, which only runs left to
+    # XMP's source resistor XRP and the load RL upright right of XMP's ring: XRP's bottom end
+    # (vdd) to the bus, its top end (sp) up to T2's sp track, which only runs left to
     # XMP's source spine; RL's top end (out) up to out's T2 track, its bottom end (vref) to the bus.
     set pb [expr {$ntop + $gap + 0.6}]
     set xr0 [expr {[lindex [dict get $a(XMP) ring] 2] + 0.62 + 1.0}]
     set rp [upres XRP $xr0 [expr {$pb + 0.6}]]
-    set rl [upres XRL [expr {[dict get $rp right] + 1.0}] [expr {$pb + 0.6}]]
+    set rl [upres XRL [expr {[dict get $rp right] + 1.0}] [expr {$pb + 2.1}]]
+    # XRP's vdd end straight to the vdd bus on metal4 (under RL's lower end): XMP's 200 uA then
+    # share no path with XMAT's source (its ring on T2's vdd track), whose vdd must be the PTAT
+    # core's (a weak-inversion mirror: 1 mV is 3 % of tail current)
     lassign [dict get $rp ends bot] rpx rpy
-    rect m1 [expr {[lindex [dict get $a(XMP) ring] 2] - 0.3}] [expr {$rpy - 0.15}] [expr {$rpx + 0.15}] [expr {$rpy + 0.15}]
+    via m2 m4 $rpx $rpy
+    busvia vdd $rpy $rpx
     lassign [dict get $rl ends bot] rlx rly
     via m2 m4 $rlx $rly
     busvia vref $rly $rlx
@@ -315,5 +343,14 @@ namespace eval ::refchan_gmc {
         rect m3 [expr {$b - 0.15}] $lo [expr {$b + 0.15}] $hi
         if {$net in {csa_out pbias ptat vref vdd vss}} { conn $net m3 $b 0 }
     }
+    # T1's vss track widened (1.4 um) from the left end to the bus, and a 2 um metal3 stub from it
+    # to the bottom edge under Cs (conn vss_w): the top cell takes it straight down to the channel's
+    # vss track
+    set yv [dict get $t1 vss]
+    rect m4 0 [expr {$yv - 0.7}] [dict get $bus vss] [expr {$yv + 0.7}]
+    set xw [expr {[lindex $cs 2] - 8.0}]
+    viarect m3 m4 [expr {$xw - 1.0}] [expr {$yv - 0.7}] [expr {$xw + 1.0}] [expr {$yv + 0.7}]
+    rect m3 [expr {$xw - 1.0}] 0 [expr {$xw + 1.0}] [expr {$yv + 0.7}]
+    conn vss_w m3 $xw 0
     variable bbox [list 0 0 $right $celltop]
 }
