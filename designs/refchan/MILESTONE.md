@@ -1,9 +1,75 @@
-# refchan, issue 12: headroom, PTAT restorer, noise pole (schematic settled; layout in progress)
+# refchan, issue 12: headroom, PTAT restorer, noise pole (schematic settled; layout drawn)
 
 Every figure here was printed by ngspice in this worktree (`tclsh kit/tuvk.tcl run -design
-designs/refchan -corners tt,ff,ss,sf,fs -views schematic`, `tuvk hand`); schematic view only:
-the layout scripts are being redrawn for the new devices, so no extracted figure of this
-circuit exists yet and none is quoted.
+designs/refchan -corners tt,ff,ss,sf,fs -views schematic`, `tuvk hand`). The sections from "What
+changed and why" on are the schematic before the layout (without XCPT, XRT 135 um); the first
+section gives the layout, the extracted view and the two schematic changes it asked for.
+
+## Layout and the extracted view (issue 12, layout)
+
+Every figure in this section was printed in this worktree by `make DESIGN=designs/refchan physical`
+and `tclsh kit/tuvk.tcl run -design designs/refchan -corners tt,ff,ss -views schematic,extracted`.
+
+Floor plan, 147.2 x 146.7 um (was 137.5 um on a side): the CSA along the bottom (XM1 in two rows
+of 48 fingers, XR3 flat above XM3); above it the channel of metal4 tracks (bottom up vss,
+csa_out, vcas, ibias, vref, pbias, vdd, ptat), and under the tracks a strip of the bias block's
+five long rppd (XRT, XRP0, XRP1, XRF, XRV, new leaf cell refchan_bias_res); above the channel the
+bias block (two NMOS rows, the PMOS row, XCFM, XCF over them, XCC) and the gm-C stage (Cc as a
+three-row PMOS left of the pair, Rz/Rs beside XM6, XRP/RL beside XMP, Cs over both rows).
+DRC 0 errors (full deck, nothing waived), guard ring closed on vss, LVS match in KLayout and
+netgen, PEX .op check pass (vdd 1361 uA extracted against 1380 uA schematic).
+
+What the first extraction showed, and what was done (extracted, tt unless named):
+
+1. PSRR 33.0 / 33.1 / 34.4 dB (tt/ff/ss; schematic 46). ptat, the PTAT core's PMOS gate line
+   (and XMAT's), must follow vdd like pbias, and the beta multiplier's loop amplifies its error:
+   in the schematic, 40 fF from ptat to vss alone takes PSRR (tt) from 46.2 to 35.4 dB; the layout
+   had 39 fF of it (the long track to the gm-C stage beside vref and ibias). Layout: ptat's
+   tracks and bus lines moved beside vdd and pbias. **Schematic change: XCPT, cap_cmim 56 x 20 um
+   (1686 fF extracted) from ptat to vdd**, drawn over the CSA's load (no substrate area; leaf cell
+   refchan_bias_cpt): with 1.2 pF there, 40 fF on ptat cost 2.0 dB instead of 10.8 (schematic,
+   tt, a hand-made PSRR deck). PSRR now
+   52.27 / 47.89 / 47.84 dB extracted, 53.68 / 57.27 / 42.36 dB schematic.
+2. A single via is 20 ohm in this extraction. Paths that carry current or set a gain were cut
+   arrays or moved: XR3's ends (s3 and vdd paths were 26 ohm each against XR3's 575: -5 % of
+   channel current), the gm-C stage's s6 and sz (Rz/Rs were on bus lines: 112-127 ohm against Rz's
+   309), XRP and RL beside XMP, n1 (54 -> 31 ohm; CSA damping at ff 0.899 -> 0.910).
+3. Supply drops between the PTAT core and its mirror XMAT (weak inversion: 1 mV is about 3 % of
+   tail current): the vdd pin moved to the channel track's right end beside the CSA's 2 um vdd
+   stub, XMP's 200 uA taken to the vdd bus apart from XMAT's source, XRT's vss end taken back on
+   metal2 to the bias block's vss bus (kelvin) instead of the channel track.
+4. High-pass corner: 1.086 / 1.227 / 0.939 MHz extracted after 1. and 2. against 1.32 / 1.525 /
+   1.121 schematic. Of the 11 % still missing at ss after the layout fixes (0.994 MHz), parasitic
+   capacitance is most: g to csa_out 72 fF (Cc's gate poly and metal over its own csa_out n-well,
+   7 % of Cc) and the mirror node da's 53 fF to the substrate; removing either in the extracted
+   netlist raises the ss corner 4 % and the ff undershoot as much (the corner and the undershoot
+   move together). **Schematic change: XRT 135 -> 131 um** (3 % more PTAT current): the smallest
+   step that puts the extracted ss corner over 1 MHz while the schematic's ff undershoot stays
+   under 2 %.
+
+Extracted (tt / ff / ss): current 1.371 / 1.393 / 1.346 mA; gain 4.873 / 4.767 / 4.601 mV/fC;
+rise 1.21 / 1.106 / 1.345 ns; noise 0.8689 / 0.7616 / 0.9101 mV (ENC 0.1783 / 0.1598 / 0.1978 fC);
+high-pass 1.184 / 1.357 / 1.012 MHz; undershoot 1.773 / 1.885 / 1.776 %; PSRR 52.27 / 47.89 / 47.84
+dB; damping 0.9392 / 0.9098 / 0.9859; headroom 0.3728 / 0.351 / 0.2146 V; recovery 172 / 158.2 /
+195.9 ns; leading-edge walk 430.3 / 402.1 / 489.2 ps; linearity 0.02728 / 0.0319 / 0.019 %.
+
+Extracted jitter (tt / ff / ss): jitter9 23.76 / 19.04 / 29.51 ps, jitter3 67.84 / 54.88 / 84.22
+ps, jitter9_le 37.28 / 29.11 / 43.39 ps, jitter3_le 68.47 / 55.13 / 84.15 ps. Offset, 40 Monte
+Carlo runs (mc / mcff / mcss): extracted rms 1.09 / 1.064 / 1.122 mV, schematic 1.155 / 1.137 /
+1.176 mV.
+
+Schematic with XCPT and XRT 131 um (tt / ff / ss): current 1.39 / 1.415 / 1.363 mA; gain 5.347 /
+5.257 / 5.051 mV/fC; rise 1.081 / 0.9811 / 1.212 ns; noise 0.9391 / 0.8281 / 0.9828 mV; high-pass
+1.345 / 1.554 / 1.142 MHz; undershoot 1.835 / 1.964 / 1.809 %; PSRR 53.68 / 57.27 / 42.36 dB;
+damping 0.9954 / 0.9797 / 1.026; headroom 0.4043 / 0.383 / 0.2134 V.
+
+sf / fs (`-corners sf,fs`, both views): extracted noise 0.8692 / 0.8673 mV, undershoot 1.758 /
+1.792 %, high-pass 1.18 / 1.187 MHz, PSRR 52.35 / 52.22 dB, damping 0.9334 / 0.9454, gain 4.872 /
+4.868 mV/fC; schematic noise 0.9395 / 0.9377 mV, undershoot 1.832 / 1.843 %. Noise and undershoot
+now pass at every corner of set main in both views: removed from unmet.tsv.
+
+Thin margins left: extracted high-pass at ss 1.012 MHz (1.2 %), schematic undershoot at ff
+1.964 % (1.8 %), extracted damping at ff 0.9098 (1.1 %), schematic noise at ss 0.9828 mV (1.7 %).
 
 ## What changed and why (hand figure beside ngspice)
 
@@ -62,8 +128,9 @@ dB; CFD walk 1.7 / 1.8 / 2.5 / 1.8 / 1.7 ps; headroom 0.404 / 0.383 / 0.218 / 0.
   schematic: the two trade through the pulse width (a lower pole cuts noise charge and widens
   the pulse's area/peak); the remaining spread of the high-pass corner is RT's +-10 % and Cc's
   +-7 % (its accumulation bias).
-- the extracted view: the layout scripts are being redrawn (new devices: degeneration resistors,
-  PTAT core, MOS Cc, Rz); until then LVS does not match and unmet.tsv keeps both rows.
+- the extracted view now exists (see "Layout and the extracted view"); noise and undershoot pass
+  at tt, ff and ss in both views; the high-pass corner and the undershoot are re-centred between
+  the extracted ss corner and the schematic ff undershoot with little room (XRT 131 um).
 
 # refchan milestone: the specification table is fixed
 
