@@ -47,9 +47,21 @@ XMPb ng ptat vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1
 XMNa ng ng vss vss sg13_hv_nmos w=10u l=1u ng=1 m=2
 XMNc ptat vref nc vss sg13_hv_nmos w=10u l=1u ng=1 m=2
 XMNb nc ng sr vss sg13_hv_nmos w=10u l=1u ng=1 m=16
-XRT sr vss vss rppd w=0.5u l=135u b=0 m=1
+* XRT 131 um (was 135, issue 12 layout): the extracted view's high-pass corner sat 11 % under the
+* schematic's (at ss 0.994 MHz against 1.121: Cc's own gate poly and metal over its csa_out
+* n-well, 72 fF from g to csa_out, and the mirror node da's 53 fF to the substrate); 3 % more
+* PTAT current re-centres it between the extracted ss corner (>= 1 MHz) and the schematic ff
+* undershoot (<= 2 %).
+XRT sr vss vss rppd w=0.5u l=131u b=0 m=1
 * start-up: at zero current ptat sits at vdd and ng at 0 V; XMsu (gate on the ibias diode,
 * 0.9 V) then conducts from ptat into ng and the core leaves zero. Running, ng is 0.5-0.6 V
 * and XMsu's Vgs is 0.3-0.45 V, under its threshold (below 1 nA, op at ss).
 XMsu ptat ibias ng vss sg13_hv_nmos w=1u l=10u ng=1 m=1
+* ptat filter (issue 12, layout): cap_cmim 56 x 20 um (about 1.7 pF) from ptat to vdd. ptat,
+* the PMOS gate line of the PTAT core and of the restorer's tail XMAT, must follow vdd like pbias:
+* the beta multiplier's loop amplifies any error (schematic: 40 fF from ptat to vss took PSRR at
+* tt from 46.2 to 35.4 dB; the first extracted layout had 39 fF of it, routing to the gm-C stage,
+* and 33 dB). With the MIM, 40 fF cost 2 dB instead of 11. Drawn over the CSA's load, no
+* substrate area (bottom plate vdd).
+XCPT ptat vdd cap_cmim w=56u l=20u m=1
 .ends refchan_bias

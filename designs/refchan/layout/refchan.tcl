@@ -1,12 +1,18 @@
 # refchan: the channel's top cell (subckt refchan: in out vref ibias vdd vss).
 #
-# The CSA runs along the bottom; above it a channel of metal4 tracks joins the blocks (ibias,
-# pbias, vcas, csa_out, vdd, vss); above the channel the bias block on the left and the gm-C
-# stage on the right, under the right part of the bias block's resistor strip. Every block ends
-# the nets it shares as metal3 stubs on its edge facing the channel; pins are labelled here only:
-# in at the CSA's shielded input run (metal5) on the left edge and vss on the widened guard just
-# above it (metal5: the detector's loop closes next to XM1), ibias and vdd at the channel tracks'
-# left ends, out and vref at the gm-C stage's right edge.
+# The CSA runs along the bottom; above it a channel of metal4 tracks joins the blocks (bottom up
+# vss, csa_out, vcas, ibias, vref, pbias, vdd, ptat: the two PMOS gate lines, which must follow
+# vdd, on either side of the vdd track); above the channel the bias block on the left and the
+# gm-C stage on the right. Under the channel's tracks lies a strip of the bias block's five long
+# rppd (refchan_bias_res): their inner ends rise in metal3 into the bias block's bus lines, their
+# outer ends are stubbed to the channel tracks (XRT's vss end goes back along the strip on metal2
+# to the bias block's vss bus: the PTAT core's reference). The ptat filter MIM XCPT
+# (refchan_bias_cpt) lies over the CSA's load, under the channel: bottom plate on the CSA's vdd
+# track, top plate by TopMetal1 up to the ptat track. Every block ends the nets it shares as
+# metal3 stubs on its edge facing the channel; pins are labelled here only: in at the CSA's
+# shielded input run (metal5) on the left edge and vss on the widened guard just above it
+# (metal5: the detector's loop closes next to XM1), ibias at its track's left end, vdd at its
+# track's right end (next to the CSA's 2 um vdd stub), out and vref at the gm-C stage's right edge.
 namespace eval ::refchan {
     namespace path ::tuvk::lay
     begin refchan
@@ -17,36 +23,95 @@ namespace eval ::refchan {
 
     # Channel tracks (metal4), one per net, 0.7 um apart, the supplies 3 um wide (the CSA draws
     # about 1 mA); their order is chosen below.
-    set nets {vss vdd csa_out vcas pbias ibias}
+    # pbias and ptat (PMOS gates: they must follow vdd) on either side of the vdd track, pbias
+    # 1.5 um from the track below it
+    set nets {vss csa_out vcas ibias vref pbias vdd ptat}
     set width [dict create vss 3.0 vdd 3.0]
     proc tw {net} { upvar width width; expr {[dict exists $width $net] ? [dict get $width $net] : 0.5} }
-    set yb [expr {$ych + 0.7 * ([llength $nets] + 1) + [tcl::mathop::+ {*}[lmap n $nets {tw $n}]] + 0.3}]   ;# blocks above start here
+    set yb [expr {$ych + 0.7 * ([llength $nets] + 1) + [tcl::mathop::+ {*}[lmap n $nets {tw $n}]] + 0.3 + 0.8 + 0.5}]   ;# blocks above start here
 
-    # gm-C stage drawn first: the bias block's resistor strip must clear its top.
-    draw refchan_gmc
-    namespace eval ::refchan_bias {}
-    set ::refchan_bias::strip_min [expr {[lindex $::refchan_gmc::bbox 3] + $gap}]
+    # bias block drawn first: the strip's left ends lie under its bus lines.
+    draw refchan_bias
     place refchan_bias Xbias 0 $yb
     set xg [expr {$::refchan_bias::body_right + $gap}]
     place refchan_gmc Xgmc $xg $yb
+    # the bias block's long resistors: a strip under the channel's tracks
+    namespace eval ::refchan_bias_res {}
+    set ::refchan_bias_res::lefts {}
+    foreach {inst net} {XRT sr XRP0 sp0 XRP1 sp1 XRF pd XRV vcasr} {
+        dict set ::refchan_bias_res::lefts $inst [dict get $::refchan_bias::bus $net]
+    }
+    place refchan_bias_res Xres 0 [expr {$ych + 0.4}]
+    # XCPT (ptat filter, bottom plate vdd) over the CSA's load, above its n2 track: its bottom
+    # plate by a via4 in its left margin onto the CSA's vdd track (metal4), its top plate by a
+    # TopMetal1 strip straight up over the channel to a stack onto the ptat track.
+    draw refchan_bias_cpt
+    lassign $::refchan_bias_cpt::bbox cb1 cb2 cb3 cb4
+    set cpx1 86.0
+    set cpy1 [expr {$::refchan_csa::yn2 + 2.2}]
+    set cp [place refchan_bias_cpt Xcpt [expr {$cpx1 - $cb1}] [expr {$cpy1 - $cb2}]]
+    set cpx2 [expr {$cpx1 + $cb3 - $cb1}]
+    set cpy2 [expr {$cpy1 + $cb4 - $cb2}]
+    if {$cpx2 > $::refchan_csa::xend - 0.5} { error "refchan: XCPT ($cpx2) past the CSA ($::refchan_csa::xend)" }
+    via m4 m5 [expr {$cpx1 + 0.3}] $::refchan_csa::yvdd
+    rect m4 [expr {$cpx1 + 0.05}] [expr {$::refchan_csa::yvdd - 0.25}] [expr {$cpx1 + 6.0}] [expr {$::refchan_csa::yvdd + 0.25}]
+    set cptx [expr {($cpx1 + $cpx2) / 2}]
+    # XRT's vss end: a metal2 line back along the strip (between XRT and XRP0) to the bias block's
+    # vss bus line, not to the channel's vss track: the gm-C stage's return current runs along that
+    # track, and the PTAT core's current is n Ut ln 8 less the vss difference between XRT's end and
+    # XMNa's source, over RT (1 mV is 1.4 %)
+    lassign [at Xres XRT.r] - xrt yrt
+    set yret [expr {$yrt + 1.3}]
+    set xvb [dict get $::refchan_bias::bus vss]
+    rect m2 [expr {$xrt - 0.25}] $yrt [expr {$xrt + 0.25}] [expr {$yret + 0.15}]
+    rect m2 [expr {$xvb - 0.25}] [expr {$yret - 0.15}] [expr {$xrt + 0.25}] [expr {$yret + 0.15}]
+    via m2 m3 $xvb $yret
+    # left ends: metal3 straight up to the bias block's bus line of their net (which reaches its
+    # bottom edge)
+    set risers {}
+    foreach inst {XRT XRP0 XRP1 XRF XRV} {
+        lassign [at Xres $inst.l] - x y
+        rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$yb + 0.5}]
+        lappend risers $x
+    }
 
     # Stubs: CSA's from below, the others' from above. A stub from below and one from above at
     # nearly the same x must not overlap: the lower one's track must lie under the upper one's.
     # Track order: the default order above, changed only as these pairs demand.
+    # ibias's pin at the channel's left end; vdd's at its right end, next to the CSA's 2 um stub:
+    # the CSA's 1 mA then runs a few um of track, and the bias block's vdd tap (the PTAT core's
+    # PMOS sources) and the gm-C stage's (its tail XMAT, a weak-inversion mirror of that core:
+    # 1 mV between them is 3 % of tail current, 4 mV of track drop cost 5 % of the high-pass corner)
+    # sit on one potential
     set pinned {ibias vdd}
+    set xright [expr {max([lindex $::refchan_csa::bbox 2] + 0.62, [lindex [bbox Xgmc] 2])}]
     set below {}; set above {}
-    foreach {inst nets_} {Xcsa {vcas ibias csa_out pbias vdd vss} Xbias {ibias pbias vcas vdd vss} Xgmc {csa_out pbias ibias vdd vss}} {
+    foreach {inst nets_} {Xcsa {vcas ibias csa_out pbias vdd vss} Xbias {ibias pbias vcas ptat vref vdd vss} Xgmc {csa_out pbias ptat vref vdd vss}
+                          Xres {XRP0.r vdd XRP1.r vdd XRF.r pbias XRV.r vcas}} {
+        if {$inst eq "Xres"} {
+            foreach {c net} $nets_ {
+                lassign [at Xres $c] layer x y
+                lappend below [list $net $x $y strip]
+            }
+            continue
+        }
         foreach net $nets_ {
             lassign [at $inst $net] layer x y
-            if {$inst eq "Xcsa"} { lappend below [list $net $x $y] } else { lappend above [list $net $x $y] }
+            # the CSA's vdd stub (XM3's 1 mA through XR3) 2 um wide, on a cut array into its track
+            if {$inst eq "Xcsa"} { lappend below [list $net $x $y [expr {$net eq "vdd" ? "wide" : ""}]] } else { lappend above [list $net $x $y] }
+        }
+        # the gm-C stage's source current returns by a 2 um stub under Cs
+        if {$inst eq "Xgmc"} {
+            lassign [at Xgmc vss_w] - x y
+            lappend above [list vss $x $y wide]
         }
     }
     set after [dict create]   ;# net -> nets whose track must lie under it
     foreach b $below {
-        lassign $b n1 x1
+        lassign $b n1 x1 - k1
         foreach a $above {
-            lassign $a n2 x2
-            if {$n1 ne $n2 && abs($x1 - $x2) < 1.2} { dict lappend after $n2 $n1 }
+            lassign $a n2 x2 - k2
+            if {$n1 ne $n2 && abs($x1 - $x2) < 1.2 + ($k1 eq "wide" ? 0.85 : 0) + ($k2 eq "wide" ? 0.85 : 0)} { dict lappend after $n2 $n1 }
         }
     }
     set order {}
@@ -63,12 +128,26 @@ namespace eval ::refchan {
     }
     set tracks [dict create]
     set y [expr {$ych + 0.7}]
-    foreach net $order { dict set tracks $net [expr {$y + [tw $net] / 2}]; set y [expr {$y + [tw $net] + 0.7}] }
+    foreach net $order {
+        if {$net eq "pbias"} { set y [expr {$y + 0.8}] }
+        dict set tracks $net [expr {$y + [tw $net] / 2}]; set y [expr {$y + [tw $net] + 0.7}]
+    }
+    set wide [dict create]
     foreach s [concat $below $above] {
-        lassign $s net x y
+        lassign $s net x y kind
+        foreach r $risers { if {abs($x - $r) < 0.7} { error "refchan: $net stub at $x meets a strip riser at $r" } }
         set ty [dict get $tracks $net]
-        rect m3 [expr {$x - 0.15}] [expr {min($y, $ty)}] [expr {$x + 0.15}] [expr {max($y, $ty)}]
+        # (a strip end's stub as wide as its via pad: no notch between pad and track cluster)
+        set hw [expr {$kind eq "strip" ? 0.25 : $kind eq "wide" ? 1.0 : 0.15}]
+        if {$kind eq "wide"} { dict lappend wide $net $x }
+        rect m3 [expr {$x - $hw}] [expr {min($y, $ty)}] [expr {$x + $hw}] [expr {max($y, $ty)}]
         dict lappend span $net $x
+    }
+    foreach s1 $below {
+        foreach s2 $below {
+            lassign $s1 n1 x1; lassign $s2 n2 x2
+            if {$n1 ne $n2 && abs($x1 - $x2) < 0.7} { error "refchan: stubs $n1 and $n2 from below at $x1 and $x2" }
+        }
     }
     dict for {net xs} $span {
         set ty [dict get $tracks $net]
@@ -86,18 +165,27 @@ namespace eval ::refchan {
         lappend clusters $cl
         foreach cl $clusters {
             set xa [lindex $cl 0]; set xb [lindex $cl end]
-            if {$xb > $xa} { rect m3 [expr {$xa - 0.3}] [expr {$ty - 0.25}] [expr {$xb + 0.3}] [expr {$ty + 0.25}] }
+            set pw 0.3
+            if {[dict exists $wide $net]} { foreach x $cl { if {$x in [dict get $wide $net]} { set pw 1.0 } } }
+            if {$xb > $xa} { rect m3 [expr {$xa - $pw}] [expr {$ty - 0.25}] [expr {$xb + $pw}] [expr {$ty + 0.25}] }
             if {$h > 0} {
-                viarect m3 m4 [expr {$xa - 0.3}] [expr {$ty - $h}] [expr {$xb + 0.3}] [expr {$ty + $h}]
+                viarect m3 m4 [expr {$xa - $pw}] [expr {$ty - $h}] [expr {$xb + $pw}] [expr {$ty + $h}]
             } else {
                 via m3 m4 [expr {($xa + $xb) / 2}] $ty
             }
         }
         set h [expr {[tw $net] / 2}]
-        set lo [expr {$net in $pinned ? 0 : [tcl::mathfunc::min {*}$xs] - 0.3}]
-        rect m4 $lo [expr {$ty - $h}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$ty + $h}]
-        if {$net in $pinned} { pin $net m4 0 [expr {$ty - $h}] 0.5 [expr {$ty + $h}] }
+        set lo [expr {$net eq "ibias" ? 0 : [tcl::mathfunc::min {*}$xs] - 0.3}]
+        set hi [expr {$net eq "vdd" ? $xright : [tcl::mathfunc::max {*}$xs] + 0.3}]
+        rect m4 $lo [expr {$ty - $h}] $hi [expr {$ty + $h}]
+        if {$net eq "ibias"} { pin $net m4 0 [expr {$ty - $h}] 0.5 [expr {$ty + $h}] }
+        if {$net eq "vdd"} { pin $net m4 [expr {$hi - 0.5}] [expr {$ty - $h}] $hi [expr {$ty + $h}] }
     }
+
+    # XCPT's top plate up to the ptat track
+    set ypt [dict get $tracks ptat]
+    rect m6 [expr {$cptx - 0.82}] [expr {$cpy2 - 3.0}] [expr {$cptx + 0.82}] [expr {$ypt + 0.82}]
+    via m4 m6 $cptx $ypt
 
     # in and vss: the CSA's input run and the grounded guard above it (both metal5) reach the left
     # edge next to XM1: the detector's loop closes there.
@@ -105,8 +193,8 @@ namespace eval ::refchan {
     pin in $layer {*}$::refchan_csa::inpin
     pin vss m5 {*}$::refchan_csa::vsspin
     # out, vref: the gm-C stage's metal4 stubs end on its right edge, the cell's right edge.
-    foreach net {out vref} {
-        lassign [at Xgmc $net] layer x y
+    foreach {net c} {out out vref vref_pin} {
+        lassign [at Xgmc $c] layer x y
         pin $net m4 [expr {$x - 0.5}] [expr {$y - 0.25}] $x [expr {$y + 0.25}]
     }
 }
