@@ -56,7 +56,7 @@ main: deps
 	if $(HAS_HAND); then $(TUVK) hand -design $(DESIGN) -corners tt || status=1; fi; \
 	$(TUVK) yield -design $(DESIGN) -runs $(YIELD_RUNS) || status=1; \
 	$(TUVK) datasheet -design $(DESIGN) $$pvt $(if $(DRAFT),-draft) || status=1; \
-	$(TUVK) unmet -design $(DESIGN) || status=1; \
+	$(TUVK) unmet -design $(DESIGN) $$pvt || status=1; \
 	exit $$status
 
 # The CI check: every step runs even when an earlier one fails; each prints its own count or PASS line,

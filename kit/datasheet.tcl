@@ -40,18 +40,13 @@ proc ::tuvk::datasheet::inputs {d} {
     return $in
 }
 
-# The PVT run's verdicts (none without -pvt): the same design run at its corners of set pvt, started no
-# earlier than the main run, so the sheet never shows the worst corners of another design state.
+# The PVT run's verdicts (none without -pvt), started no earlier than the main run, so the sheet never
+# shows the worst corners of another design state.
 proc ::tuvk::datasheet::pvt_verdicts {in root} {
     if {$root eq ""} { return {} }
-    set build [file join $root [dict get $in d name]]
-    set run [lindex [::tuvk::datasheet::table [file join $build run.tsv] $::tuvk::core::run_columns "run -set pvt -build $root"] 0]
-    if {[dict get $run started] < [dict get $in start]} { ::tuvk::fail "[file join $build run.tsv]: the PVT run is older than the main run (run: tuvk run -set pvt -build $root)" }
-    # its Monte Carlo rows ran at the corners of set mc, which the main run has already
-    set pvt [lmap c [::tuvk::corners::select [dict get $in corners] pvt "" -] {dict get $c name}]
-    lmap v [::tuvk::datasheet::table [file join $build verdicts.tsv] $::tuvk::verdict::columns "run -set pvt -build $root"] {
-        if {[dict get $v corner] in $pvt} { set v } else continue
-    }
+    lassign [::tuvk::verdict::pvt_run [dict get $in d] $root] started verdicts
+    if {$started < [dict get $in start]} { ::tuvk::fail "[file join $root [dict get $in d name] run.tsv]: the PVT run is older than the main run (run: tuvk run -set pvt -build $root)" }
+    return $verdicts
 }
 
 # Path of a data file a bench wrote in this run at the typical corner (schematic), as the run copied
@@ -267,7 +262,7 @@ proc ::tuvk::datasheet::problems {in plots} {
     set out {}
     set n [::tuvk::unmet::count [dict get $in verdicts] [dict get $in unmet]]
     if {[dict get $n FAIL]} { lappend out "[dict get $n FAIL] verdict(s) FAIL" }
-    foreach row [dict get $n met] { lappend out "row $row passes everywhere but unmet.tsv still lists it" }
+    foreach row [dict get $n met] { lappend out "row $row passes at its corners but unmet.tsv still lists it" }
     if {[dict get $n ERROR]} { lappend out "[dict get $n ERROR] verdict(s) ERROR" }
     set judged [lsort -unique [lmap v [dict get $in verdicts] {dict get $v row}]]
     foreach r [dict get $in spec] {
@@ -284,6 +279,7 @@ proc ::tuvk::datasheet::problems {in plots} {
     foreach k {FAIL ERROR} {
         if {[dict get $pn $k]} { lappend out "PVT run: [dict get $pn $k] verdict(s) $k" }
     }
+    foreach row [dict get $pn met] { lappend out "row $row passes at its PVT corners but unmet.tsv still lists it" }
     foreach p $plots {
         if {[dict get $p problem] ne ""} { lappend out "plot [dict get $p name]: [dict get $p problem]" }
     }
@@ -424,7 +420,7 @@ proc ::tuvk::datasheet::markdown {in plots problems prov plotrel cmd} {
         lappend lines "> **NOT SIGNED OFF: schematic view only.** [dict get $d name] declares no other view (no layout: no DRC, LVS or extraction); every row it has passes in the schematic."
     } elseif {[dict size $unmet]} {
         lappend lines "> **NOT SIGNED OFF: [dict size $unmet] figure(s) of the brief not yet met** (unmet.tsv; every other row passes):" ">"
-        foreach l [lrange [::tuvk::unmet::lines $d $unmet [dict get $in verdicts]] 1 end] { lappend lines "> - [string trim [string range $l 6 end]]" }
+        foreach l [lrange [::tuvk::unmet::lines $d $unmet [concat [dict get $in verdicts] [dict get $in pvt]]] 1 end] { lappend lines "> - [string trim [string range $l 6 end]]" }
     } else {
         lappend lines "> Signed off by this run: every row PASSES at every corner and view, the yield ran without error and every plot has its data."
     }

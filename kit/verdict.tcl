@@ -61,3 +61,17 @@ proc ::tuvk::verdict::write {file verdicts} {
     variable columns
     ::tuvk::table::write $file $columns $verdicts
 }
+
+# A PVT run (tuvk run -set pvt -build root): its start time and its verdicts at the corners of set pvt
+# (its Monte Carlo rows ran at set mc, which the main run has already); bad input when it is missing.
+proc ::tuvk::verdict::pvt_run {d root} {
+    set build [file join $root [dict get $d name]]
+    foreach f {run.tsv verdicts.tsv} {
+        if {![file isfile [file join $build $f]]} { ::tuvk::fail "no [file join $build $f] (run: tuvk run -set pvt -build $root)" }
+    }
+    set started [dict get [lindex [::tuvk::table::read [file join $build run.tsv] $::tuvk::core::run_columns] 0] started]
+    set pvt [lmap c [::tuvk::corners::select [::tuvk::corners::load [file join [dict get $d dir] corners.tsv]] pvt "" -] {dict get $c name}]
+    list $started [lmap v [::tuvk::table::read [file join $build verdicts.tsv] $::tuvk::verdict::columns] {
+        if {[dict get $v corner] in $pvt} { set v } else continue
+    }]
+}

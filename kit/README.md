@@ -113,20 +113,23 @@ folder, searched in order, default `benches`): a channel names the kind's shared
 folder after its own.
 
 ## The list of figures not yet met (`unmet.tsv`, kit/unmet.tcl)
-`row brief reason`, tab-separated, `#` comments: every row whose brief figure
-the design does not yet meet as the brief writes it. A listed row must be a
-row of `spec.tsv`, quote its `brief` exactly and not be `revised` (it is
-judged against the brief's own figure). A FAIL of a listed row is the only
-verdict a check may report without failing: `run` counts it apart
-(`verdicts: … PASS, … FAIL, … ERROR, N FAIL listed as not yet met`) and its
-exit status ignores it; an ERROR of a listed row is still an ERROR; a listed
-row that PASSES in every cell of a run fails the run (the list only shrinks:
-remove the row). `tclsh kit/tuvk.tcl unmet -design …` prints the list
-(`unmet:` lines) with each row's worst value of the build's run, its corner
-and view; `make` and `make test` end with it and `.ci/run` prints it again
-just before its count. The datasheet of a design with listed rows says NOT
-SIGNED OFF with the list (exit 0 if nothing else is wrong), and
-`make release` refuses while the list holds a row.
+`row brief corners reason`, tab-separated, `#` comments: every row whose brief figure
+the design does not yet meet as the brief writes it, and the corners (a comma list of
+corners.tsv names) where it misses it. A listed row must be a row of `spec.tsv`, quote
+its `brief` exactly and not be `revised` (it is judged against the brief's own figure).
+A FAIL of a listed row at one of its corners is the only verdict a check may report
+without failing: `run` counts it apart (`verdicts: … PASS, … FAIL, … ERROR, N FAIL
+listed as not yet met`) and its exit status ignores it; a FAIL of the same row at
+another corner is a FAIL like any other, and an ERROR is still an ERROR. A listed row
+that a run judged at some of its corners and that PASSES at every one of them fails
+the run (the list only shrinks: remove the row or correct its corners); a run that
+judged none of its corners (CI's set test, for a row missed only at corners of make's
+PVT run) says so and holds nothing against the list. `tclsh kit/tuvk.tcl unmet -design
+… ?-pvt build/pvt?` prints the list (`unmet:` lines) with each row's worst value at its
+corners in the build's run (and the PVT run's), its corner and view; `make` and `make
+test` end with it and `.ci/run` prints it again just before its count. The datasheet
+of a design with listed rows says NOT SIGNED OFF with the list (exit 0 if nothing else
+is wrong), and `make release` refuses while the list holds a row.
 
 ## Operating points (`op_sane`, kit/opcheck.tcl)
 Every operating point a figure is taken from is checked, in every corner,
