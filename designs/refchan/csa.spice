@@ -14,7 +14,9 @@ XM3 n2 pbias s3 vdd sg13_hv_pmos w=1.5u l=0.75u ng=1 m=105
 XR3 s3 vdd vss rppd w=10.5u l=23u b=0 m=1
 XM4 vdd n2 csa_out vss sg13_hv_nmos w=10u l=0.45u ng=1 m=8
 XM5 csa_out ibias vss vss sg13_hv_nmos w=4u l=2u ng=1 m=10
-* Rf: rppd 0.5 x 31 um (about 15.7 kOhm); Cf: cap_cmim 10 x 10 um (about 150 fF)
+* Rf: rppd 0.5 x 31 um (about 15.7 kOhm); Cf: cap_cmim 11 x 11 um (about 180 fF; 10 x 10 um left the
+* CSA at zeta 0.86 at ff and 85 C, issue 12's PVT run: Cf raises zeta, with Cs of the gm-C stage
+* scaled by the same 1.21 so that the pole-zero cancellation Rs Cs = Rf Cf holds and gain stays)
 XRf csa_out in vss rppd w=0.5u l=31u b=0 m=1
-XCf csa_out in cap_cmim w=10u l=10u m=1
+XCf csa_out in cap_cmim w=11u l=11u m=1
 .ends refchan_csa

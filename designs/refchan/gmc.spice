@@ -27,7 +27,8 @@ XCc csa_out g csa_out csa_out sg13_hv_pmos w=10u l=2u ng=1 m=20
 XM6 out g s6 vss sg13_hv_nmos w=10u l=0.45u ng=1 m=4
 XRs s6 vss vss rppd w=0.5u l=5u b=0 m=1
 XRz s6 sz vss rppd w=4u l=4.5u b=0 m=1
-XCs sz vss cap_cmim w=24.5u l=24.5u m=1
+* Cs 26.9 x 26.9 um: scaled with Cf (x 1.21, csa.spice) to keep the pole-zero cancellation
+XCs sz vss cap_cmim w=26.9u l=26.9u m=1
 * the output current source: 20 units of the pbias mirror (200 uA), 1/20 of the unit's
 * source resistor
 XMP out pbias sp vdd sg13_hv_pmos w=1.5u l=0.75u ng=1 m=20
