@@ -106,9 +106,12 @@ unmet: deps
 	@$(TUVK) unmet -design $(DESIGN) && echo "check: unmet PASS"
 
 # The long Monte Carlo: offset and per-row yield with MC_RUNS runs in both views, in their own build
-# root so the main job's verdicts stay as they are (the rows without Monte Carlo come from the main run's).
+# root so the main job's verdicts stay as they are (the rows without Monte Carlo come from the main run's);
+# the extracted view is drawn and extracted there first (deterministic: the main run's netlist).
 mc-full: deps
-	@status=0; $(TUVK) run -design $(DESIGN) -set mc -runs $(MC_RUNS) -build build/mc-full || status=1; \
+	@status=0; if [ -d $(DESIGN)/layout ]; then for step in layout pex; do \
+	  $(TUVK) $$step -design $(DESIGN) -build build/mc-full || status=1; done; fi; \
+	$(TUVK) run -design $(DESIGN) -set mc -runs $(MC_RUNS) -build build/mc-full || status=1; \
 	$(TUVK) yield -design $(DESIGN) -runs $(MC_RUNS) -build build/mc-full -main build || status=1; \
 	exit $$status
 

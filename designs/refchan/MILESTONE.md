@@ -1,9 +1,64 @@
-# refchan, issue 12: headroom, PTAT restorer, noise pole (schematic settled; layout drawn)
+# refchan, issue 12: the brief's figures as limits, headroom, the rows a critically damped channel implies
 
-Every figure here was printed by ngspice in this worktree (`tclsh kit/tuvk.tcl run -design
-designs/refchan -corners tt,ff,ss,sf,fs -views schematic`, `tuvk hand`). The sections from "What
-changed and why" on are the schematic before the layout (without XCPT, XRT 135 um); the first
-section gives the layout, the extracted view and the two schematic changes it asked for.
+Sections, newest first: this one (the rows added, the last circuit change, the PVT run and what is
+not yet met), then the layout and the extracted view, then the schematic redesign, then the first
+milestone (history: its two revised rows are no longer revised; spec.tsv carries the brief's figures).
+Every figure here was printed in one run of the committed tree: `tclsh kit/tuvk.tcl run -design
+designs/refchan -set test` (tt/ff/ss, schematic and extracted), the PVT run `-set pvt -views
+schematic` (20 corners), the faults and the 500-run offset Monte Carlo (`-set mc -runs 500`).
+
+## Rows the brief implies (spec.tsv gives each limit's reason)
+
+| row | limit | schematic tt / ff / ss | extracted tt / ff / ss | PVT worst (schematic) |
+|---|---|---|---|---|
+| damping (CSA zeta, AC at csa_out) | 0.9–1.5 | 1.132 / 1.104 / 1.167 | 1.067 / 1.026 / 1.120 | 0.963 ff_lo_hot, 1.324 ss_hi_cold |
+| recovery after 10 fC (within 1 % of amplitude) | ≤ 300 ns | 153 / 140 / 175 | 172 / 157 / 193 | |
+| leading-edge walk 3–10 fC at 6 mV | ≤ 700 ps | 363 / 335 / 414 | 426 / 396 / 485 | |
+| leading-edge jitter 9 fC at 6 mV | ≤ 60 ps | 33.9 / 29.2 / 40.7 | 37.4 / 29.5 / 43.4 | |
+| leading-edge jitter 3 fC at 6 mV | ≤ 200 ps | 59.8 / 47.9 / 74.2 | 68.3 / 55.0 / 83.9 | |
+| gain linearity 3–10 fC | ≤ 1 % | 0.037 / 0.042 / 0.002 | 0.030 / 0.034 / 0.011 | |
+| headroom (min Vds − Vdsat, every MOS) | ≥ 0.1 V | 0.404 / 0.383 / 0.213 | 0.373 / 0.351 / 0.215 | |
+
+The fixed threshold of the leading-edge rows is 6 mV past the baseline (6 σ of the 1 mV noise
+row; half of the 3 fC pulse at the 4 mV/fC floor): at 9 fC the jitter there is 1.7× the
+half-amplitude figure (33.9 against 20.4 ps at tt), at 3 fC the same (the threshold sits near half
+of that pulse). The planted fault `rf_half` (Rf at half length) gives zeta 0.76 / 0.75 / 0.78 and
+fails the damping row at every corner of the sign-off.
+
+## The last circuit change: Cf and Cs together (PVT damping)
+
+The PVT run put the CSA at zeta 0.857 at ff and 85 °C (10 × 10 µm Cf): gm1 falls with
+temperature and zeta with it (×0.89 from −30 to 85 °C at every process corner). Cf raises zeta
+(eq. 3.21: the Rf·Cf·(1 + G0) term of the numerator); alone, 11 × 11 µm broke the pole-zero
+cancellation (undershoot at ff 1.96 → 2.14 %). With Cs scaled by the same 1.21 (24.5 → 26.9 µm,
+Rs·Cs = Rf·Cf kept) the gain did not move (tt 5.347 → 5.365 mV/fC), the rise shortened (1.081 →
+1.064 ns), the undershoot at ff fell (1.964 → 1.941 %) and zeta rose ×1.14 (PVT minimum 0.963);
+the output noise rose 1.3 % (ss 0.983 → 0.993 mV). The layout follows the schematic sizes:
+148.2 µm on a side, DRC, LVS and PEX clean.
+
+## The brief's rows at tt / ff / ss (schematic ; extracted)
+
+noise 0.952 / 0.845 / 0.993 ; 0.883 / 0.780 / 0.921 mV; undershoot 1.832 / 1.941 / 1.796 ;
+1.760 / 1.866 / 1.768 %; gain 5.365 / 5.310 / 5.057 ; 4.901 / 4.825 / 4.616 mV/fC; rise 1.064 /
+0.966 / 1.194 ; 1.190 / 1.087 / 1.325 ns; high-pass 1.343 / 1.552 / 1.140 ; 1.183 / 1.356 / 1.011
+MHz; PSRR 53.7 / 57.2 / 42.4 ; 52.3 / 47.9 / 47.8 dB; current 1.390 / 1.415 / 1.363 ; 1.371 /
+1.393 / 1.346 mA; jitter 9 fC 20.4 / 16.2 / 25.5 ; 23.5 / 18.9 / 29.3 ps; 3 fC 58.4 / 47.0 / 73.0 ;
+67.2 / 54.4 / 83.6 ps; CFD walk ≤ 3.0 ps; offset (40 runs, rms) 1.155 / 1.137 / 1.176 ; 1.144 /
+1.122 / 1.171 mV (500 runs: 1.101 / 1.082 / 1.126 ; 1.189 / 1.164 / 1.218 mV, every run within
+−2.8…+3.5 mV in the extracted view, 4 of 1500 extracted operating points re-solved by route 3).
+Every row passes at tt, ff and ss in both views; the thinnest margins are the extracted high-pass
+corner at ss (1.1 %) and the schematic noise at ss (0.7 %).
+
+## Not yet met: the PVT run (unmet.tsv)
+
+`make` runs every bench at the 20 corners of set pvt in the schematic view. Two figures of the
+brief miss there, so refchan is not signed off: the output noise at 3.63 V and 85 °C (1.023–1.067
+mV at tt/ss/sf/fs_hi_hot; the noise in charge rises ×1.27 from −30 to 85 °C while the gain rises
+4–8 % with the supply, and the lowest gain, ff_lo_hot, leaves no room to lower it) and the
+undershoot at ff, 2.97 V, −30 °C (2.0002 %, the high-pass corner there 1.576 MHz while the
+extracted ss corner sits at 1.011 MHz). The next levers: the supply dependence of the CSA's gain
+(a 3u/1.5u PMOS load barely changed it), and the high-pass spread (×1.39 over PVT: the PTAT
+resistor's ±10 % and the accumulation Cc's ±7 %). PVT in the extracted view is not run.
 
 ## Layout and the extracted view (issue 12, layout)
 
