@@ -30,7 +30,7 @@ fails the damping row at every corner of the sign-off.
 The PVT run put the CSA at zeta 0.857 at ff and 85 °C (10 × 10 µm Cf): gm1 falls with
 temperature and zeta with it (×0.89 from −30 to 85 °C at every process corner). Cf raises zeta
 (eq. 3.21: the Rf·Cf·(1 + G0) term of the numerator); alone, 11 × 11 µm broke the pole-zero
-cancellation (undershoot at ff 1.96 → 2.14 %). With Cs scaled by the same 1.21 (24.5 → 26.9 µm,
+cancellation (undershoot at ff_lo_cold 2.03 → 2.14 %). With Cs scaled by the same 1.21 (24.5 → 26.9 µm,
 Rs·Cs = Rf·Cf kept) the gain did not move (tt 5.347 → 5.365 mV/fC), the rise shortened (1.081 →
 1.064 ns), the undershoot at ff fell (1.964 → 1.941 %) and zeta rose ×1.14 (PVT minimum 0.963);
 the output noise rose 1.3 % (ss 0.983 → 0.993 mV). The layout follows the schematic sizes:
