@@ -91,8 +91,10 @@ signoff-test: deps
 	elif $(TUVK) hand -design $(DESIGN); then echo "check: hand PASS"; else echo "check: hand FAIL"; status=1; fi; \
 	exit $$status
 
+# The per-row yield of make test: the schematic view only (the extracted view's decks take three to
+# five times as long; make and make mc-full run both, and sheetcheck holds the rows this one has).
 yield-test: deps
-	$(TUVK) yield -design $(DESIGN) -runs $(YIELD_RUNS)
+	$(TUVK) yield -design $(DESIGN) -runs $(YIELD_RUNS) -views schematic
 
 datasheet-test: deps
 	$(TUVK) datasheet -design $(DESIGN) -out $(TEST_SHEET)

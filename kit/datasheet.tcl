@@ -570,11 +570,14 @@ proc ::tuvk::cmd::sheetcheck {args} {
         incr n
         if {[dict get $c cells $key] ne $now} { lappend bad "[join $key { }]: committed [dict get $c cells $key], this run $now" }
     }
+    # the yield rows of the views this run's yield has (make test's runs the schematic view only)
     set fresh [lrange [split [::tuvk::datasheet::yield_table [dict create yield $yield]] \n] 2 end]
-    if {$fresh ne [dict get $c yield]} {
-        foreach a [dict get $c yield] b $fresh { if {$a ne $b} { lappend bad "yield: committed '$a', this run '$b'" } }
+    set yviews [lsort -unique [lmap y $yield {dict get $y view}]]
+    set held [lmap l [dict get $c yield] { if {[string trim [lindex [split $l |] 2]] in $yviews} { set l } else continue }]
+    if {$fresh ne $held} {
+        foreach a $held b $fresh { if {$a ne $b} { lappend bad "yield: committed '$a', this run '$b'" } }
     }
     foreach l [lrange $bad 0 19] { puts "sheetcheck: $l" }
-    puts "sheetcheck: [dict get $d name]: $n cells and [llength $fresh] yield rows of $md against this run ($build): [expr {$bad eq "" ? "all agree" : "[llength $bad] difference(s)"}]"
+    puts "sheetcheck: [dict get $d name]: $n cells and [llength $fresh] yield rows ([join $yviews {, }]) of $md against this run ($build): [expr {$bad eq "" ? "all agree" : "[llength $bad] difference(s)"}]"
     expr {$bad ne ""}
 }

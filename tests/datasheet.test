@@ -96,7 +96,7 @@ tcltest::test datasheet-5 {sheetcheck: a committed sheet from a clean tree agree
     set f [open $vfile]; set text [read $f]; close $f
     set f [open $vfile w]; puts -nonewline $f [string map {"\t4.2\t" "\t4.3\t"} $text]; close $f
     set moved [::tt::tuvk sheetcheck -design $dir]
-    list [dict get $same rc] [regexp {sheetcheck: dsfix: \d+ cells and 1 yield rows of .* all agree} [dict get $same out]] \
+    list [dict get $same rc] [regexp {sheetcheck: dsfix: \d+ cells and 1 yield rows \(schematic\) of .* all agree} [dict get $same out]] \
         [dict get $moved rc] [regexp {sheetcheck: gain ss schematic: committed 4.2, this run 4.3} [dict get $moved out]]
 } -result {0 1 1 1}
 
@@ -123,3 +123,22 @@ tcltest::test datasheet-6 {-pvt: each row's worst cell over the corners of set p
         [string match "*> - PVT run: 1 verdict(s) FAIL*> - PVT run: 1 verdict(s) ERROR*" $t] \
         [dict get $old rc] [string match "*dspvt/dsfix/run.tsv: the PVT run is older than the main run*" [dict get $old err]]
 } -result {1 1 1 1 1 2 1}
+
+tcltest::test datasheet-7 {sheetcheck holds the yield rows of the views this run's yield has (make test: schematic only) against the committed sheet's, and names one that moved} -body {
+    set dir [::tt::ds_repo]
+    set yfile [file join $::tt::build dsfix yield.tsv]
+    set f [open $yfile]; set text [read $f]; close $f
+    set rows [split [string trimright $text \n] \n]
+    # the committed sheet: a yield in both views (the fixture's schematic row and the same row extracted)
+    set f [open $yfile w]; puts $f [join [concat $rows [list [string map {"\tschematic\t" "\textracted\t"} [lindex $rows 1]]]] \n]; close $f
+    ::tt::tuvk datasheet -design $dir
+    exec git -C [file dirname $dir] -c user.name=t -c user.email=t@t add -A
+    exec git -C [file dirname $dir] -c user.name=t -c user.email=t@t commit -qm sheet
+    # this run: the schematic view only
+    set f [open $yfile w]; puts $f [join $rows \n]; close $f
+    set same [::tt::tuvk sheetcheck -design $dir]
+    set f [open $yfile w]; puts $f [join [list [lindex $rows 0] [string map {"\t4.8\t" "\t4.9\t"} [lindex $rows 1]]] \n]; close $f
+    set moved [::tt::tuvk sheetcheck -design $dir]
+    list [dict get $same rc] [regexp {1 yield rows \(schematic\) of .* all agree} [dict get $same out]] \
+        [dict get $moved rc] [regexp {yield: committed '\| gain \| schematic .*4\.8 .*this run '\| gain \| schematic .*4\.9 } [dict get $moved out]]
+} -result {0 1 1 1}
