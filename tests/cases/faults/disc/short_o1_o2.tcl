@@ -1,0 +1,10 @@
+# Patch (Magic, top cell disc): a metal3 strap from the o1 column to the o2 column at the height of
+# the middle of the comparator cell (both columns run through it).
+namespace eval ::fault_short_o1_o2 {
+    namespace path ::tuvk::lay
+    set x1 [dict get $::disclay::gcols o1]
+    set x2 [dict get $::disclay::gcols o2]
+    lassign [bbox Xcmp] - by1 - by2
+    set y [expr {($by1 + $by2) / 2}]
+    rect m3 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]
+}
