@@ -8,4 +8,5 @@ namespace eval ::disc_bias {
     dict for {p n} $pm { dict set cols $p [dict get $::disclay::gcols $n] }
     set res [rows {{n {XMB0 XMB1}} {p {XPD XPR}}} -x0 1.0 -cols $cols -lx0 $::disclay::lx0]
     variable bbox [dict get $res bbox]
+    variable span [dict get $res span]
 }

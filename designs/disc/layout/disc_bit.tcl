@@ -10,4 +10,5 @@ namespace eval ::disc_bit {
     variable bbox [dict get $res bbox]
     variable cols [dict get $res cols]
     variable exits [dict get $res exits]
+    variable span [dict get $res span]
 }

@@ -22,4 +22,5 @@ namespace eval ::disc_cmp {
         [list r {XRL1 XRL2 XRL3 XRL4}]]
     set res [rows $rowlist -x0 1.0 -cols $cols -lx0 $::disclay::lx0 -ring {0 8}]
     variable bbox [dict get $res bbox]
+    variable span [dict get $res span]
 }

@@ -6,7 +6,7 @@
 # gradient of threshold or oxide cancels in every bit, the pedestal and the reference alike. Pairs
 # are handed out from the centre outwards, each to the device that has the largest share of its
 # pairs still to place, so every device spreads over the whole array. Above the array a row of the
-# twelve gate switches and the two cascodes.
+# two cascodes (left: next to the comparator's o1 and o2 columns) and the twelve gate switches.
 namespace eval ::disc_dac {
     namespace path {::tuvk::lay ::disclay}
     begin disc_dac
@@ -68,7 +68,8 @@ namespace eval ::disc_dac {
         for {set c 0} {$c < $C} {incr c} { lappend slots [dict get $slot "$r,$c"] }
         lappend rowlist [list n $slots]
     }
-    lappend rowlist {n {XSP0 XSN0 XSP1 XSN1 XSP2 XSN2 XSP3 XSN3 XSP4 XSN4 XSP5 XSN5 XKC XKP}}
+    lappend rowlist {n {XKC XKP XSP0 XSN0 XSP1 XSN1 XSP2 XSN2 XSP3 XSN3 XSP4 XSN4 XSP5 XSN5}}
     set res [rows $rowlist -x0 1.0 -cols $cols -lx0 $::disclay::lx0]
     variable bbox [dict get $res bbox]
+    variable span [dict get $res span]
 }

@@ -11,9 +11,10 @@
 #   the two bands of one channel between two rows are kept apart, so a stub from below and one from
 #   above never meet; only when both are gate bars at least 1.6 um long (the DAC's units) do they
 #   share tracks, the lower row's stubs at the bars' left ends, the upper row's at the right;
-# - each net's tracks end on its column, a vertical metal3 line right of the rows (via2 on it): a
-#   column of a block-level net lies at the x the top cell gives that net (every cell of the stack
-#   puts it there; the top draws the line through the stack), others in the cell's own columns.
+# - a net on more than one track joins its tracks by its column, a vertical metal3 line (via2 on
+#   it): a block-level net's column lies right of the rows at the x the top cell gives that net
+#   (every cell of the stack puts it there; the top draws the line between the cells' tracks), a
+#   cell-local net's just right of its own stubs.
 namespace eval ::disclay {
     namespace path ::tuvk::lay
     variable pitch 0.9
@@ -45,7 +46,7 @@ proc ::disclay::portmap {parent inst} {
 # dummy drawn like inst with every terminal on that net. Options: -x0 (row start), -y0 (bottom of
 # the cell), -cols (net -> column x for nets with a fixed column), -lx0 (first local column),
 # -exits (nets whose column also leaves on metal4 to x = -xexit, default a pad on the column). Returns a dict: bbox, cols
-# (net -> x), tracks (net -> ys), exits (net -> y). -ring {r n}: a closed ptap ring round the first n
+# (net -> x), tracks (net -> ys), exits (net -> y), span (net -> {lowest highest} track y). -ring {r n}: a closed ptap ring round the first n
 # slots of row r (a guard ring: the row's left tap is its left side, 0.6 um wide diffusion stripes
 # 0.3 um above and below the row its top and bottom, one after the n-th slot its right side; the
 # stubs cross it in metal1 where it has no contact).
@@ -232,25 +233,50 @@ proc ::disclay::rows {rows args} {
         incr r
     }
     # --- 5. columns, tracks, exits
+    # A net with a fixed column (a port of the block, a net shared by stacked cells) runs its tracks
+    # to that column. A cell-local net on two or more tracks gets its own column just right of its
+    # stubs (the first free x, 0.9 um from any other column over the same heights), so its tracks stay
+    # as short as its devices' spread: every um of track is capacitance on the node (a far column
+    # put 86 fF on the comparator's OTA output). A local net on one track needs no column.
     set cols [dict get $o -cols]
-    set lx [dict get $o -lx0]
-    if {$lx < $xmax + 1.5} { error "disc layout: rows reach x = $xmax, past the first local column $lx" }
-    foreach x [dict values $cols] { if {$x < $xmax + 1.5} { error "disc layout: rows reach x = $xmax, past a fixed column at $x" } }
     set used [dict create]
-    dict for {net ys} $tracks {
-        if {![dict exists $cols $net]} { dict set cols $net $lx; set lx [expr {$lx + $pitch}] }
-        dict set used $net [dict get $cols $net]
+    set taken {}   ;# {x y1 y2} of columns
+    foreach x [dict values $cols] { lappend taken [list $x -1e9 1e9] }
+    foreach net [lsort [dict keys $tracks]] {
+        set ys [lsort -unique -real [dict get $tracks $net]]
+        if {[dict exists $cols $net]} { dict set used $net [dict get $cols $net]; continue }
+        if {[llength $ys] < 2 && $net ni [dict get $o -exits]} continue
+        set y1 [expr {[lindex $ys 0] - 0.6}]; set y2 [expr {[lindex $ys end] + 0.6}]
+        set x0n [expr {[tcl::mathfunc::max {*}[dict get $stubx $net]] + 0.9}]
+        for {set k 0} {1} {incr k} {
+            set x [expr {$x0n + 0.9 * $k}]
+            set ok 1
+            foreach t $taken {
+                lassign $t tx ty1 ty2
+                if {abs($tx - $x) < 0.9 && $ty1 < $y2 && $ty2 > $y1} { set ok 0; break }
+            }
+            if {$ok} break
+        }
+        lappend taken [list $x $y1 $y2]
+        dict set used $net $x
     }
     set exits [dict create]
+    set span [dict create]
     dict for {net ys} $tracks {
-        set cx [dict get $cols $net]
+        set ys [lsort -unique -real $ys]
         set xs [dict get $stubx $net]
         set xl [tcl::mathfunc::min {*}$xs]
-        foreach yy [lsort -unique -real $ys] {
-            rect m2 [expr {$xl - 0.25}] [expr {$yy - 0.15}] [expr {$cx + 0.25}] [expr {$yy + 0.15}]
+        set y1 [lindex $ys 0]; set y2 [lindex $ys end]
+        dict set span $net [list $y1 $y2]
+        if {![dict exists $used $net]} {
+            foreach yy $ys { rect m2 [expr {$xl - 0.25}] [expr {$yy - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$yy + 0.15}] }
+            continue
+        }
+        set cx [dict get $used $net]
+        foreach yy $ys {
+            rect m2 [expr {min($xl, $cx) - 0.25}] [expr {$yy - 0.15}] [expr {max([tcl::mathfunc::max {*}$xs], $cx) + 0.25}] [expr {$yy + 0.15}]
             via m2 m3 $cx $yy
         }
-        set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
         rect m3 [expr {$cx - 0.15}] [expr {$y1 - 0.25}] [expr {$cx + 0.15}] [expr {$y2 + 0.25}]
         conn $net m3 $cx $y1
         if {$net in [dict get $o -exits]} {
@@ -260,8 +286,8 @@ proc ::disclay::rows {rows args} {
             dict set exits $net $y1
         }
     }
-    set xend [expr {max($lx, [tcl::mathfunc::max {*}[dict values $used]] + 0.5)}]
-    return [dict create bbox [list [expr {$x0 - 0.62}] [dict get $o -y0] $xend $ytop] cols $used tracks $tracks exits $exits]
+    set xend [expr {max($xmax, [tcl::mathfunc::max {*}[concat 0 [dict values $used]]]) + 0.5}]
+    return [dict create bbox [list [expr {$x0 - 0.62}] [dict get $o -y0] $xend $ytop] cols $used tracks $tracks exits $exits span $span]
 }
 
 # A tap of a row (ptap, or ntap for a PMOS row: inset 0.62 um from the row's n-well edges) 0.6 um

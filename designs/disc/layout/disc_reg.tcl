@@ -11,6 +11,16 @@ namespace eval ::disc_reg {
     dict set shared rdb [expr {$::disclay::lx0 + $::disclay::pitch}]
     variable bitlx [expr {$::disclay::lx0 + 2 * $::disclay::pitch}]
     set res [rows {{n {XWN XDN}} {p {XWP XDP}}} -x0 1.0 -cols $shared -lx0 $bitlx]
+    # span: net -> {lowest highest} height where a block-level net is joined in this cell
+    variable span [dict get $res span]
+    proc widen {net y1 y2} {
+        variable span
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] a b
+            set y1 [expr {min($a, $y1)}]; set y2 [expr {max($b, $y2)}]
+        }
+        dict set span $net [list $y1 $y2]
+    }
     lassign [dict get $res bbox] - - - y
     set ylo [lindex [dict get $res tracks wrb] 0]
     set y [expr {$y + 1.5}]
@@ -25,6 +35,13 @@ namespace eval ::disc_reg {
             rect m4 [expr {$gx - 0.25}] [expr {$yy - 0.15}] [expr {$cx + 0.25}] [expr {$yy + 0.15}]
             via m3 m4 $gx $yy
             conn $gn m3 $gx $yy
+            widen $gn $yy $yy
+        }
+        foreach n {wr rd vdd vss wrb rdb} {
+            if {[dict exists $::disc_bit::span $n]} {
+                lassign [dict get $::disc_bit::span $n] a b
+                widen $n [expr {$y + $a}] [expr {$y + $b}]
+            }
         }
         lassign $::disc_bit::bbox - - - by2
         set y [expr {$y + $by2 + 1.5}]
