@@ -49,15 +49,16 @@ namespace eval ::refchan_hit {
     foreach n {in out vref ibias vdd vss} { if {![dict exists $lr $n]} { error "refchan_hit: refchan has no pin $n" } }
     foreach n [dict get $::tuvk::lay::ckts disc pins] { if {![dict exists $ld $n]} { error "refchan_hit: disc has no pin $n" } }
 
-    # refchan at the origin; the discriminator right of it, 8 um clear, placed so that its in column
-    # (a metal3 line from the in label up through its comparator) passes 2 um above refchan's out pin
+    # refchan at the origin; the discriminator right of it, 8 um clear, placed so that its in track
+    # (the metal3 pad of its in column: its pin rectangle's lower end + 0.25 um) lies level with
+    # refchan's out pin
     place refchan Xch 0 0
     lassign [bbox Xch] rx1 ry1 rx2 ry2
     lassign [dict get $lr out] - ox1 oy1 ox2 oy2
     lassign [dict get $lr vref] - vx1 vy1 vx2 vy2
     lassign [dict get $ld in] - ix1 iy1 ix2 iy2
     set dx [expr {$rx2 + 8.0}]
-    set dy [expr {min($oy1, $vy1) - 2.0 - $iy1}]
+    set dy [expr {($oy1 + $oy2) / 2 - ($iy1 + 0.25)}]
     place disc Xd $dx $dy
     lassign [bbox Xd] dx1 dy1 dx2 dy2
 
@@ -71,8 +72,8 @@ namespace eval ::refchan_hit {
             # vref's column starts lower (it runs through the DAC too): the crossing point is on it
             set ylo [expr {$dy + [lindex [dict get $ld vref] 2]}]
             if {$y < $ylo} { error "refchan_hit: vref column starts above refchan's vref pin" }
-        } elseif {$y < $dy + $iy1 + 1.0} {
-            error "refchan_hit: in column starts above refchan's out pin"
+        } elseif {abs($y - ($dy + $iy1 + 0.25)) > 0.01} {
+            error "refchan_hit: refchan's out pin is not level with the discriminator's in track"
         }
         rect m4 $a2 [expr {$y - 0.25}] [expr {$cx + 0.25}] [expr {$y + 0.25}]
         via m3 m4 $cx $y
