@@ -15,6 +15,15 @@ The reference design is the timing-pixel channel in `designs/refchan/`
 layout scripts `layout/`, the milestone `MILESTONE.md` and the datasheet
 `datasheet.md`. Another design is another folder (`make DESIGN=designs/<name> …`).
 
+The leading-edge discriminator for that channel, with its per-pixel 6-bit
+threshold-trim DAC and trim register, is `designs/disc/` (milestone and hand
+analysis in its `MILESTONE.md`); the channel from the sensor to the digital hit,
+refchan and disc by reference, is `designs/refchan_hit/`. Their planted faults are
+in `tests/cases/faults/disc/`. They are signed off by `make DESIGN=designs/disc
+test` and `make DESIGN=designs/refchan_hit test`, not by the default `make test`:
+their extracted views cost far more than CI's budget (designs/disc/MILESTONE.md,
+'What extraction changed').
+
 ## Two commands
 
 On a machine with ngspice 45, Magic 8.3, KLayout 0.30, netgen and the
