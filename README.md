@@ -19,9 +19,10 @@ The leading-edge discriminator for that channel, with its per-pixel 6-bit
 threshold-trim DAC and trim register, is `designs/disc/` (milestone and hand
 analysis in its `MILESTONE.md`); the channel from the sensor to the digital hit,
 refchan and disc by reference, is `designs/refchan_hit/`. Their planted faults are
-in `tests/cases/faults/disc/`. They are signed off by `make DESIGN=designs/disc
-test` and `make DESIGN=designs/refchan_hit test`, not by the default `make test`:
-their extracted views cost far more than CI's budget (designs/disc/MILESTONE.md,
+in `tests/cases/faults/disc/`. `make test` signs off refchan_hit in the schematic
+view (its layout, with disc's, drawn and checked: DRC, LVS, PEX); disc itself is
+signed off by `make DESIGN=designs/disc test` (about an hour), outside CI: its
+extracted view's decks cost 20-50x the schematic's (designs/disc/MILESTONE.md,
 'What extraction changed').
 
 ## Two commands

@@ -106,8 +106,71 @@ channel' below).
   133 × 453 µm bounding box. A hand-routed register and DAC array would take a
   fraction of it; the row is a bound on the drawn block, not a pixel target.
 
+## The channel: sensor to hit (designs/refchan_hit)
+
+refchan and disc by reference (design.tcl names both designs' netlist files and
+the layout places both designs' cells, joined in its own top cell). Rows read at
+the digital hit with the trim code at 28 (a 6 mV threshold):
+- **threshold in charge** through refchan's gain: the DC threshold of 6 mV is
+  1.0–1.4 fC (4.4–6.0 mV/fC); the measured noiseless 50 % point is higher,
+  1.5–1.9 fC over tt/ff/ss: a short pulse (2 fC stays above 3 mV for 3.5 ns)
+  must pass the threshold by 3–5 mV for the comparator to turn over in time (its
+  dynamic threshold). The trim's step in charge is 0.10–0.13 fC, the top of
+  the range (code 63) 5.0–6.6 fC.
+- **walk at the hit** (3–10 fC, one threshold): 0.62–0.97 ns, the pulse's own
+  leading-edge walk (refchan's walk_le, ≈ 0.5 ns) and the comparator's.
+- **jitter at the hit** from noisy transients (refchan's noise model, 10 pairs of
+  pulses): 26–44 ps at 9 fC, 68–137 ps at 3 fC against the brief's 60 and
+  200 ps. The 3 fC figure is above refchan's analogue leading-edge jitter
+  (≈ 60 ps at 6 mV) because the comparator's dynamic threshold reads the pulse
+  higher on its edge, where it is flatter, and its delay at small overdrive
+  moves with the noise.
+- The channel's Monte Carlo is not run: its threshold dispersion before
+  trimming is the discriminator's (this block's row pretrim) and refchan's
+  baseline offset (its row offset, 1.0 mV) in quadrature, 3.7 ⊕ 1.0 = 3.8 mV;
+  the trim removes both, since the calibration trims the pixel's total
+  threshold, and leaves the DAC's steps (row posttrim). The channel's own DC
+  threshold cannot be swept (refchan's restorer holds its output at vref), and
+  a trimmed charge-scan Monte Carlo costs about a minute of transients per run.
+
+## What extraction changed
+
+- The first layout put every local net's column at the cell's right edge: each
+  comparator node carried 15–100 fF of track (o1 103 fF, half of it the
+  coupling to o2 on the next column; the OTA output 86 fF) and the extracted
+  comparator answered 3 fC after 85 ns. Columns now sit beside each net's own
+  devices, in/o1/vref/o2 over the input row, o1 and o2 six static lines
+  apart: o1 33 fF, in 7.5 fF.
+- Still, every comparator node keeps 15–35 fF of routing, three to five times
+  its devices' own: the extracted comparator's delay at 3 fC is 5.6 / 4.5 ns
+  at tt / ff (schematic 1.9 / 1.7) and its walk 2.3 / 1.6 ns (0.51 / 0.42); at
+  ss extracted the 3 fC pulse turns the hit over only 30 ns late (4 hits of 5).
+  The same capacitances put by hand on the schematic's nodes give 4.2 ns at tt:
+  o1/o2, p1/p2, the OTA's mirrors and its output c3/c4 each add 0.3–0.8 ns. A
+  1:2 OTA with 40 µA tails and 12 kΩ stage-2 loads (+50 µA) bought only 10 %
+  (5.6 → 5.1 ns at tt); the cure is a hand-routed comparator cell (nodes of a
+  few fF), not current. **The delay, walk and hits rows FAIL in the extracted
+  view and stay as they are**: the limits come from the hand analysis of the
+  circuit, and the layout, not the circuit, misses them; the block is not
+  signed off until that cell is drawn.
+- DC rows move little: extracted LSB +0.5 %, DNL 0.09 → 0.19 LSB at tt (the
+  vss network's IR drops reach the units' sources); the trimmed Monte Carlo
+  gives 0.146 mV rms schematic, 0.140 mV extracted (pre-trim 3.5 / 2.8 mV).
+- Cost: the supply nets' resistor meshes (about 4 900 parasitic R, 3 400 of them
+  on vss) make every extracted operating point need gmin or source stepping
+  (1.5–3 s; 0.08 s in the schematic) and every DC point 50 ms (1.5 ms): the
+  extracted decks take 20–50× the schematic's. This is why disc and
+  refchan_hit are not in the default `make test` (CI budget), and why the
+  channel is simulated in the schematic view only.
+
 ## Rows
 
-See the table in `datasheet.md` for every corner and view; the
-figures at tt/ff/ss of this milestone's run are in the commit message of the
-layout checkpoint and in the report of issue 14.
+`datasheet.md` has every row at tt/ff/ss, schematic / extracted, from
+`tuvk run -set test -runs 40` and `tuvk yield -runs 40` on the committed tree
+(the main job's sf/fs corners in both views would add about an hour of
+extracted decks). In short: supply, current (195–202 µA), LSB (0.43–0.54 mV),
+range (−8.8…−6.7 mV to 20.6…25.4 mV), DNL ≤ 0.19 LSB, INL ≤ 0.25 LSB,
+monotonic (smallest step 0.83 LSB), pre-trim 3.5 / 2.8 mV and post-trim
+0.146 / 0.140 mV rms, the register's 120 checks with no error, and the
+schematic's delay (1.7–2.2 ns) and walk (0.42–0.64 ns) pass in every corner
+and view; the extracted delay, walk and (ss) hits rows fail (above).
