@@ -22,11 +22,11 @@ op_sane {
     v(o1)     {2.3 3.7}       "stage-1 load node: vdd (2.97-3.63 V) less RL1 x (half the 50 uA tail + the code current), 0.2-0.45 V below vdd"
     v(o2)     {2.3 3.7}       "stage-1 load node: vdd less RL1 x (half the tail + the pedestal), about 0.3 V below vdd"
 }
-# tuvk yield: rows re-run in every Monte Carlo run (cheap benches); every other row is taken from the
-# main run at corner yield_typical in the same view (the transfer, delay and register benches are
-# transient or 8-code sweeps, minutes per deck in the extracted view; the trim's own Monte Carlo is
-# the mc_trim bench's rows)
-yield_rows    {current}
+# tuvk yield: rows re-run in every Monte Carlo run: the current and the trimmed Monte Carlo's two rows
+# (with global process variation too: each run is a pixel of another die); every other row is taken
+# from the main run at corner yield_typical in the same view (the transfer, delay and register benches
+# are transients or 8-code sweeps, minutes per deck in the extracted view)
+yield_rows    {current pretrim posttrim}
 yield_typical tt
 # tuvk datasheet: plots as name kind spec (kit/README.md: datasheet), data from this run at yield_typical
 datasheet_plots {
