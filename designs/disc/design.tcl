@@ -30,6 +30,6 @@ yield_rows    {current pretrim posttrim}
 yield_typical tt
 # tuvk datasheet: plots as name kind spec (kit/README.md: datasheet), data from this run at yield_typical
 datasheet_plots {
-    hit     wave   {delay wave_hit.txt "in and hit, five pulses of 3-10 fC (5 mV/fC)"}
+    input   wave   {delay wave_hit.txt "in: the delay bench's five pulses of 3-10 fC (5 mV/fC)"}
     layout  layout {}
 }
