@@ -142,20 +142,23 @@ the digital hit with the trim code at 28 (a 6 mV threshold):
   devices, in/o1/vref/o2 over the input row, o1 and o2 six static lines
   apart: o1 33 fF, in 7.5 fF.
 - Still, every comparator node keeps 15–35 fF of routing, three to five times
-  its devices' own: the extracted comparator's delay at 3 fC is 5.6 / 4.5 ns
-  at tt / ff (schematic 1.9 / 1.7) and its walk 2.3 / 1.6 ns (0.51 / 0.42); at
-  ss extracted the 3 fC pulse turns the hit over only 30 ns late (4 hits of 5).
-  The same capacitances put by hand on the schematic's nodes give 4.2 ns at tt:
-  o1/o2, p1/p2, the OTA's mirrors and its output c3/c4 each add 0.3–0.8 ns. A
-  1:2 OTA with 40 µA tails and 12 kΩ stage-2 loads (+50 µA) bought only 10 %
-  (5.6 → 5.1 ns at tt); the cure is a hand-routed comparator cell (nodes of a
-  few fF), not current. **The delay, walk and hits rows FAIL in the extracted
-  view and stay as they are**: the limits come from the hand analysis of the
-  circuit, and the layout, not the circuit, misses them; the block is not
-  signed off until that cell is drawn.
+  its devices' own. The same capacitances put by hand on the schematic's nodes
+  give 4.2 ns at tt: o1/o2, p1/p2, the OTA's mirrors and its output c3/c4 each
+  add 0.3–0.8 ns. A 1:2 OTA with 40 µA tails and 12 kΩ stage-2 loads (+50 µA)
+  bought only 10 % (5.6 → 5.1 ns at tt); ordering the comparator's rows so that
+  the OTA output and the inverters are joined at the rows' left ends, the load
+  resistors next to the input row, bought more (5.6 → 4.4 ns at tt; at ss the
+  3 fC pulse had turned the hit over 30 ns late, now 5.5 ns). The extracted
+  comparator's delay at 3 fC is 4.4 / 3.7 / 5.5 ns at tt / ff / ss (schematic
+  1.9 / 1.7 / 2.2) and its walk 1.6 / 1.2 / 2.3 ns (0.51 / 0.42 / 0.64). The
+  cure is a hand-routed comparator cell (nodes of a few fF), not current.
+  **The delay and walk rows FAIL in the extracted view and stay as they are**:
+  the limits come from the hand analysis of the circuit, and the layout, not
+  the circuit, misses them; the block is not signed off until that cell is
+  drawn.
 - DC rows move little: extracted LSB +0.5 %, DNL 0.09 → 0.19 LSB at tt (the
   vss network's IR drops reach the units' sources); the trimmed Monte Carlo
-  gives 0.146 mV rms schematic, 0.140 mV extracted (pre-trim 3.5 / 2.8 mV).
+  gives 0.146 mV rms schematic, 0.145 mV extracted (pre-trim 3.5 / 3.1 mV).
 - Cost: the supply nets' resistor meshes (about 4 900 parasitic R, 3 400 of them
   on vss) make every extracted operating point need gmin or source stepping
   (1.5–3 s; 0.08 s in the schematic) and every DC point 50 ms (1.5 ms): the
@@ -169,8 +172,8 @@ the digital hit with the trim code at 28 (a 6 mV threshold):
 `tuvk run -set test -runs 40` and `tuvk yield -runs 40` on the committed tree
 (the main job's sf/fs corners in both views would add about an hour of
 extracted decks). In short: supply, current (195–202 µA), LSB (0.43–0.54 mV),
-range (−8.8…−6.7 mV to 20.6…25.4 mV), DNL ≤ 0.19 LSB, INL ≤ 0.25 LSB,
-monotonic (smallest step 0.83 LSB), pre-trim 3.5 / 2.8 mV and post-trim
-0.146 / 0.140 mV rms, the register's 120 checks with no error, and the
-schematic's delay (1.7–2.2 ns) and walk (0.42–0.64 ns) pass in every corner
-and view; the extracted delay, walk and (ss) hits rows fail (above).
+range (−8.7…−6.7 mV to 20.6…25.4 mV), DNL ≤ 0.19 LSB, INL ≤ 0.19 LSB,
+monotonic (smallest step 0.81 LSB), pre-trim 3.5 / 3.1 mV and post-trim
+0.146 / 0.145 mV rms, the register's 120 checks with no error, one hit per
+pulse, and the schematic's delay (1.7–2.2 ns) and walk (0.42–0.64 ns) pass in
+every corner and view; the extracted delay and walk rows fail (above).
