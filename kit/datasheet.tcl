@@ -572,7 +572,15 @@ proc ::tuvk::cmd::sheetcheck {args} {
         set now [expr {[dict get $v verdict] eq "ERROR" ? "ERROR" : [dict get $v value]}]
         if {![dict exists $c cells $key]} { lappend bad "[join $key { }]: this run $now, the committed sheet has no such cell"; continue }
         incr n
-        if {[dict get $c cells $key] ne $now} { lappend bad "[join $key { }]: committed [dict get $c cells $key], this run $now" }
+        # a value the sheet shows in exponent form (5.698e+04) reads back from verdicts.tsv as 56980.0:
+        # numbers compare in the verdict's own %.4g form
+        set was [dict get $c cells $key]
+        if {[string is double -strict $was] && [string is double -strict $now]} {
+            set same [expr {[format %.4g $was] eq [format %.4g $now]}]
+        } else {
+            set same [expr {$was eq $now}]
+        }
+        if {!$same} { lappend bad "[join $key { }]: committed $was, this run $now" }
     }
     set fresh [lrange [split [::tuvk::datasheet::yield_table [dict create yield $yield]] \n] 2 end]
     if {$fresh ne [dict get $c yield]} {
