@@ -15,15 +15,15 @@ The reference design is the timing-pixel channel in `designs/refchan/`
 layout scripts `layout/`, the milestone `MILESTONE.md` and the datasheet
 `datasheet.md`. Another design is another folder (`make DESIGN=designs/<name> …`).
 
-The leading-edge discriminator for that channel, with its per-pixel 6-bit
-threshold-trim DAC and trim register, is `designs/disc/` (milestone and hand
-analysis in its `MILESTONE.md`); the channel from the sensor to the digital hit,
-refchan and disc by reference, is `designs/refchan_hit/`. Their planted faults are
-in `tests/cases/faults/disc/`. `make test` signs off refchan_hit in the schematic
-view (its layout, with disc's, drawn and checked: DRC, LVS, PEX); disc itself is
-signed off by `make DESIGN=designs/disc test` (about an hour), outside CI: its
-extracted view's decks cost 20-50x the schematic's (designs/disc/MILESTONE.md,
-'What extraction changed').
+In progress (issue 14, not signed off, outside `make test`): the leading-edge
+discriminator with its per-pixel 6-bit threshold-trim DAC and trim register,
+`designs/disc/` (hand analysis and status in its `MILESTONE.md`: after extraction
+its delay and walk rows fail), and the channel from the sensor to the digital hit,
+refchan and disc by reference, `designs/refchan_hit/` (schematic view; its
+datasheet is to be written again against the redesigned refchan). Their planted
+faults are in `tests/cases/faults/disc/`. `make DESIGN=designs/disc test` signs
+disc off by itself (about an hour: its extracted view's decks cost 20-50x the
+schematic's).
 
 ## Two commands
 
