@@ -18,6 +18,7 @@ Both clones passed with byte-identical `verdicts.tsv` and `yield.tsv` for refcha
 |---|---|---|
 | 2 (`taskset -c 0,1`) | 30 min 38 s | 277 passed, 0 failed |
 | 6 (`taskset -c 2-7`) | 14 min 44 s | 277 passed, 0 failed |
+| 8 (a third clone, afterwards) | 14 min 41 s | 277 passed, 0 failed |
 
 Where the two-core time goes (the kit's own lines in the log):
 
@@ -38,7 +39,7 @@ Where the two-core time goes (the kit's own lines in the log):
 | issue 9's sign-off (old refchan, 40-run yield in both views; that stop's note) | 30 min 12 s | 13 min 4 s (8 cores) |
 | the start of this session (the same refchan, issue 11's and 13's kit work) | not measured | 9 min 5 s (8 cores) |
 | + the new rows and teamb_csa, old refchan | 25 min 24 s | |
-| + the redesigned refchan, yield in both views | over 60 min (stopped: signoff 1213 s, the yield at 134 of 480 runs after 720 s) | |
+| + the redesigned refchan, yield in both views | on course for over 60 min (stopped: signoff 1213 s, the yield at 134 of 480 runs after 720 s) | |
 | + make test's yield in the schematic view only (this commit) | 30 min 38 s | 14 min 44 s (6 cores) |
 
 The redesigned refchan's extracted netlist has 163 nodes, 921 resistors and 376 capacitors (the
