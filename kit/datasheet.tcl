@@ -12,12 +12,6 @@ proc ::tuvk::datasheet::nodata {msg} {
     return -code error -errorcode {TUVK DATA} $msg
 }
 
-# Read a kit table, or stop with the step that writes it.
-proc ::tuvk::datasheet::table {file columns step} {
-    if {![file isfile $file]} { ::tuvk::fail "no $file (run: tuvk $step)" }
-    ::tuvk::table::read $file $columns
-}
-
 # Everything the tables need, checked: spec, corners, verdicts, decks and yield of one run.
 proc ::tuvk::datasheet::inputs {d} {
     set build [dict get $d build]
@@ -26,13 +20,13 @@ proc ::tuvk::datasheet::inputs {d} {
     dict set in spec [::tuvk::spec::load [file join [dict get $d dir] spec.tsv]]
     dict set in unmet [::tuvk::unmet::load $d [dict get $in spec]]
     dict set in corners [::tuvk::corners::load [file join [dict get $d dir] corners.tsv]]
-    dict set in verdicts [::tuvk::datasheet::table [file join $build verdicts.tsv] $::tuvk::verdict::columns run]
-    dict set in decks [::tuvk::datasheet::table [file join $build decks.tsv] $::tuvk::core::deck_columns run]
-    dict set in yield [::tuvk::datasheet::table [file join $build yield.tsv] $::tuvk::yield::columns yield]
-    dict set in yieldrun [lindex [::tuvk::datasheet::table [file join $build yield run.tsv] $::tuvk::yield::run_columns yield] 0]
-    dict set in run [lindex [::tuvk::datasheet::table [file join $build run.tsv] $::tuvk::core::run_columns run] 0]
-    dict set in measures [::tuvk::datasheet::table [file join $build measures.tsv] $::tuvk::core::measure_columns run]
-    dict set in data [::tuvk::datasheet::table [file join $build data.tsv] $::tuvk::core::data_columns run]
+    dict set in verdicts [::tuvk::table::need [file join $build verdicts.tsv] $::tuvk::verdict::columns run]
+    dict set in decks [::tuvk::table::need [file join $build decks.tsv] $::tuvk::core::deck_columns run]
+    dict set in yield [::tuvk::table::need [file join $build yield.tsv] $::tuvk::yield::columns yield]
+    dict set in yieldrun [lindex [::tuvk::table::need [file join $build yield run.tsv] $::tuvk::yield::run_columns yield] 0]
+    dict set in run [lindex [::tuvk::table::need [file join $build run.tsv] $::tuvk::core::run_columns run] 0]
+    dict set in measures [::tuvk::table::need [file join $build measures.tsv] $::tuvk::core::measure_columns run]
+    dict set in data [::tuvk::table::need [file join $build data.tsv] $::tuvk::core::data_columns run]
     dict set in start [dict get $in run started]
     foreach f [list [file join $build yield.tsv] [file join $build yield run.tsv]] {
         if {[file mtime $f] < [dict get $in start]} { ::tuvk::fail "$f is older than the main run (run: tuvk yield)" }
@@ -558,8 +552,8 @@ proc ::tuvk::cmd::sheetcheck {args} {
     set md [file join [dict get $d dir] datasheet.md]
     set c [::tuvk::datasheet::read_committed $md [::tuvk::design::views $d]]
     set build [dict get $d build]
-    set verdicts [::tuvk::datasheet::table [file join $build verdicts.tsv] $::tuvk::verdict::columns run]
-    set yield [::tuvk::datasheet::table [file join $build yield.tsv] $::tuvk::yield::columns yield]
+    set verdicts [::tuvk::table::need [file join $build verdicts.tsv] $::tuvk::verdict::columns run]
+    set yield [::tuvk::table::need [file join $build yield.tsv] $::tuvk::yield::columns yield]
     set bad {}
     if {[dict get $c draft] || ![dict get $c clean]} { lappend bad "$md is a draft or was written from a tree with uncommitted changes" }
     set n 0

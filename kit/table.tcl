@@ -2,6 +2,12 @@
 package require csv
 namespace eval ::tuvk::table {}
 
+# Read a table a kit step writes, or stop with that step ("no <file> (run: tuvk <step>)").
+proc ::tuvk::table::need {file columns step} {
+    if {![file isfile $file]} { ::tuvk::fail "no $file (run: tuvk $step)" }
+    ::tuvk::table::read $file $columns
+}
+
 # Read a table whose header must be exactly $columns; returns a list of dicts with a 'line' key.
 proc ::tuvk::table::read {file columns} {
     if {![file isfile $file]} { ::tuvk::fail "$file: no such file" }

@@ -66,12 +66,10 @@ proc ::tuvk::verdict::write {file verdicts} {
 # (its Monte Carlo rows ran at set mc, which the main run has already); bad input when it is missing.
 proc ::tuvk::verdict::pvt_run {d root} {
     set build [file join $root [dict get $d name]]
-    foreach f {run.tsv verdicts.tsv} {
-        if {![file isfile [file join $build $f]]} { ::tuvk::fail "no [file join $build $f] (run: tuvk run -set pvt -build $root)" }
-    }
-    set started [dict get [lindex [::tuvk::table::read [file join $build run.tsv] $::tuvk::core::run_columns] 0] started]
+    set step "run -set pvt -build $root"
+    set started [dict get [lindex [::tuvk::table::need [file join $build run.tsv] $::tuvk::core::run_columns $step] 0] started]
     set pvt [lmap c [::tuvk::corners::select [::tuvk::corners::load [file join [dict get $d dir] corners.tsv]] pvt "" -] {dict get $c name}]
-    list $started [lmap v [::tuvk::table::read [file join $build verdicts.tsv] $::tuvk::verdict::columns] {
+    list $started [lmap v [::tuvk::table::need [file join $build verdicts.tsv] $::tuvk::verdict::columns $step] {
         if {[dict get $v corner] in $pvt} { set v } else continue
     }]
 }
