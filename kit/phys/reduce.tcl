@@ -25,7 +25,10 @@
 #  3. Every node that is not a device terminal, a tied node or a named node (pin, label) is
 #     eliminated exactly (star-mesh / Kron reduction: the DC resistances between the kept nodes
 #     are unchanged); its capacitance weight moves to its neighbours in proportion to their
-#     conductance (its DC voltage is that weighted mean of theirs).
+#     conductance (its DC voltage is that weighted mean of theirs). On a net with more than
+#     `dense` kept nodes (a supply) only nodes of degree 2 (series) are eliminated: eliminating
+#     the rest joins its terminals pairwise (a dense matrix, every extracted transient about twice
+#     as slow on refchan), while keeping them changes no resistance between kept nodes.
 #  4. Then the fingers of a group share every node: one instance, m = N, ad/as/pd/ps the mean
 #     over the fingers (sums kept: junction areas and perimeters are linear in the model).
 #  5. Capacitance: each net's ground and coupling capacitances (C-only extraction, exact totals)
@@ -41,12 +44,19 @@
 #     (4kT gamma/gm, about 35 ohm); on refchan gain, rise, noise and PSRR moved by < 0.1 %. What
 #     it buys: conductances of up to 300 S (3 mohm) next to a few fF made ngspice's last
 #     transient step fail (timestep 1e-23 at tstop, walk bench), a stiffness no circuit needs.
+#     On a dense net (rule 3) only resistances below rshort_dense (0.1 ohm) are shorted: its mesh
+#     keeps many 0.1-1 ohm pieces whose sum is the supply path (ohms, a mV at these currents:
+#     refchan's PTAT tail moves by 3 % per mV).
 namespace eval ::tuvk::red {
     # 1: no reduction at all (every finger its own instance, every node kept, capacitance spread
     # over all nodes by weight): the reference the reduced netlist is checked against
     variable full 0
     # rule 6: resistances below this (ohm) left after the reduction are shorted
     variable rshort 1.0
+    # rule 3: on a net with more kept nodes than this, only series nodes (degree 2) are eliminated
+    variable dense 16
+    # rule 6 on such a net: its resistors below this (ohm) are shorted
+    variable rshort_dense 0.1
 }
 
 # Net of a node: Magic names a network's nodes <net>.t<k> (device terminals) and <net>.n<k>; the
@@ -443,6 +453,7 @@ proc ::tuvk::red::reduce {rcfile cfile resext} {
     }
     # --- Kron reduction per net (rule 3)
     set fold [dict create]   ;# net -> {node weight}
+    set densenet [dict create]
     set res {}
     dict for {n x} $adj {
         set ties [dict create]
@@ -453,7 +464,11 @@ proc ::tuvk::red::reduce {rcfile cfile resext} {
         set keep [dict create]
         foreach m [dict keys $x] { if {[dict exists $owner $m] || [dict exists $comps $m] || [net $m] eq $m} { dict set keep $m 1 } }
         if {$::tuvk::red::full} { dict for {m -} $x { dict set keep $m 1 } }
-        lassign [eliminate $x $keep $w {}] x w
+        # a net with many terminals (a supply) keeps its inner nodes of degree 3 and more: their
+        # elimination would join its terminals pairwise, a dense matrix (rule 3)
+        set maxdeg [expr {[dict size $keep] > $::tuvk::red::dense ? 2 : ""}]
+        if {$maxdeg ne ""} { dict set densenet $n 1 }
+        lassign [eliminate $x $keep $w {} $maxdeg] x w
         # every kept node exists, even one left without resistors
         foreach m [dict keys $keep] { if {![dict exists $w $m]} { dict set w $m 0.0 } }
         dict set fold $n $w
@@ -475,6 +490,7 @@ proc ::tuvk::red::reduce {rcfile cfile resext} {
         foreach x [lsort -real -index 2 $res] {
             lassign $x a b v
             if {$v >= $::tuvk::red::rshort} break
+            if {[dict exists $densenet [net $a]] && $v >= $::tuvk::red::rshort_dense} continue
             set ra [find lp $a]; set rb [find lp $b]
             if {$ra eq $rb} continue
             # keep a pin/label name, else a tied node's, else the first

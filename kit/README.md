@@ -453,7 +453,14 @@ rules in full:
    checks total W per model and the Req of a two-finger line.
 4. **Nodes that are no terminal eliminated exactly** (star-mesh: resistances between the kept
    nodes unchanged), then resistances below 1 Ω **shorted** (ngspice's last transient step failed
-   on 3 mΩ / 300 S conductances next to fF; ≤ about a mV at these currents).
+   on 3 mΩ / 300 S conductances next to fF; ≤ about a mV at these currents). On a net with more
+   than 16 kept nodes (the supplies) only series nodes (degree 2) are eliminated and only
+   resistances below 0.1 Ω are shorted: eliminating its inner nodes joined its terminals pairwise
+   (refchan's vss: 1006 of the 1842 resistor ends of the netlist), a dense matrix that made every
+   extracted transient about twice as slow, and shorting its mesh's 0.1–1 Ω resistors lost a few
+   ohms of the supply path (refchan at tt against the unreduced netlist: high-pass corner 1.183 →
+   1.184 MHz, PSRR 52.29 → 52.21 dB, headroom 0.3728 → 0.3720 V, unreduced 1.186 MHz, 52.21 dB,
+   0.3698 V).
 5. **Inner net names.** `tuvk layout` writes `layout/netlabels.txt` (a child's connection point
    on each inner net of the top cell); `pex` labels the flattened copy with it, so the netlist
    has the schematic's `csa_out`, `pbias`, `vcas` (a bench may probe `v(xch.csa_out)` in both
