@@ -163,7 +163,7 @@ proc ::tuvk::datasheet::plot_hist {in out spec} {
     set bin [expr {max($span / 30.0, 1e-12)}]
     ::tuvk::datasheet::gnuplot hist.gp $out $file $bin "[dict get $r id] per run ([dict get $r unit])" \
         [expr {[tcl::mathfunc::min {*}$all] - 0.1 * $span}] [expr {[tcl::mathfunc::max {*}$all] + 0.1 * $span}] {*}$lims
-    return "Monte Carlo (process and mismatch) of [dict get $r id], [llength $x] runs; red: the limit [::tuvk::spec::limit_text $r] [dict get $r unit][expr {[string match *_rms [dict get $r measure]] ? " on the magnitude" : ""}]."
+    return "Monte Carlo (process and mismatch) of [dict get $r id], [llength $x] runs; red: the limit [::tuvk::datasheet::limit_cell [::tuvk::spec::limit_text $r] [dict get $r unit]][expr {[string match *_rms [dict get $r measure]] ? " on the magnitude" : ""}]."
 }
 
 # The layout picture, downscaled to at most 480 pixels wide with gnuplot: spec {} (build/<name>/layout/<top>.png).
@@ -287,6 +287,16 @@ proc ::tuvk::datasheet::md_table {header rows} {
     join $lines \n
 }
 
+# A limit and its unit as one cell ("0.9..1.5" for a dimensionless row, "<=60 ps" otherwise).
+proc ::tuvk::datasheet::limit_cell {limit unit} {
+    string trim "$limit [::tuvk::units::shown $unit]"
+}
+
+# A row of ours: its reason, said once to be ours (most reasons already open with "ours").
+proc ::tuvk::datasheet::ours {reason} {
+    expr {[string match -nocase ours* $reason] ? $reason : "ours: $reason"}
+}
+
 # The specification table: every row, brief figure, our limit (reason if revised), values, margin, verdict.
 proc ::tuvk::datasheet::spec_table {in} {
     set cols [::tuvk::datasheet::columns $in]
@@ -294,10 +304,10 @@ proc ::tuvk::datasheet::spec_table {in} {
     set header [concat {row quantity brief "our limit"} [lmap c $cols {expr {$c eq "-" ? "step" : $c}}] {"worst margin" verdict}]
     set rows [lmap r [dict get $in spec] {
         set vs [lmap v [dict get $in verdicts] { if {[dict get $v row] eq [dict get $r id]} { set v } else continue }]
-        set limit "[::tuvk::spec::limit_text $r] [dict get $r unit]"
+        set limit [::tuvk::datasheet::limit_cell [::tuvk::spec::limit_text $r] [dict get $r unit]]
         if {[dict get $r revised] eq "yes"} { append limit " (revised: [dict get $r reason])" }
         lassign [::tuvk::datasheet::worst $vs] verdict margin
-        set brief [expr {[dict get $r brief] eq "-" ? "– (ours: [dict get $r reason])" : [dict get $r brief]}]
+        set brief [expr {[dict get $r brief] eq "-" ? "– ([::tuvk::datasheet::ours [dict get $r reason]])" : [dict get $r brief]}]
         concat [list [dict get $r id] [dict get $r quantity] $brief $limit] \
             [lmap c $cols {::tuvk::datasheet::cell $views $vs $c}] [list $margin $verdict]
     }]
@@ -315,7 +325,7 @@ proc ::tuvk::datasheet::pvt_table {in} {
         set worst [lindex [lsort -real -index 1 [lmap v $judged {list $v [dict get $v margin]}]] 0 0]
         set errors [llength [lmap v $vs { if {[dict get $v verdict] eq "ERROR"} { set v } else continue }]]
         set pass [llength [lmap v $vs { if {[dict get $v verdict] eq "PASS"} { set v } else continue }]]
-        lappend rows [list [dict get $r id] [dict get $r quantity] "[::tuvk::spec::limit_text $r] [dict get $r unit]" \
+        lappend rows [list [dict get $r id] [dict get $r quantity] [::tuvk::datasheet::limit_cell [::tuvk::spec::limit_text $r] [dict get $r unit]] \
             [expr {$worst eq "" ? "-" : [::tuvk::datasheet::value $worst]}] \
             [expr {$worst eq "" ? "-" : "[dict get $worst corner] ([dict get $worst view])"}] \
             [expr {$worst eq "" ? "-" : [dict get $worst margin]}] "$pass of [llength $vs][expr {$errors ? ", $errors ERROR" : ""}]"]
@@ -329,7 +339,7 @@ proc ::tuvk::datasheet::yield_table {in} {
     set rows [lmap y [dict get $in yield] {
         set ci [expr {[dict get $y ci95_lo] eq "-" ? "-" : "[dict get $y ci95_lo]–[dict get $y ci95_hi] %"}]
         set pct [expr {[string match ERROR* [dict get $y note]] ? "**ERROR**" : [dict get $y pass_pct]}]
-        list [dict get $y row] [dict get $y view] [dict get $y quantity] "[dict get $y limit] [dict get $y unit]" [dict get $y n] $pct $ci \
+        list [dict get $y row] [dict get $y view] [dict get $y quantity] [::tuvk::datasheet::limit_cell [dict get $y limit] [dict get $y unit]] [dict get $y n] $pct $ci \
             [dict get $y mean] [dict get $y sigma] [dict get $y cpk] [dict get $y source]
     }]
     ::tuvk::datasheet::md_table $header $rows

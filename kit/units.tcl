@@ -20,6 +20,11 @@ proc ::tuvk::units::known {unit} {
     dict exists $factor $unit
 }
 
+# A unit as printed beside a number: the dimensionless 1 (a damping factor, a ratio) as nothing.
+proc ::tuvk::units::shown {unit} {
+    expr {$unit eq "1" ? "" : $unit}
+}
+
 # Express an SI value in the given unit (e.g. 4e12 V/C -> 4 mV/fC).
 proc ::tuvk::units::from_si {value unit} {
     variable factor
