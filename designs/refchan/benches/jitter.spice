@@ -15,10 +15,18 @@ CSA-channel bench (refchan and every channel of its kind, through the pin map): 
 * from setseed, so a deck repeats exactly. The pulses start at t0 = 20.1 ns,
 * off the 200 ps noise grid (at 20 ns the extracted view aborted).
 * Check (tolerance 15 %): the rms of out with noise and no signal over
-* 3 us agrees with .noise (1 kHz - 10 GHz); otherwise no jitter is written.
+* 1.5 us (after 0.5 us, about 4 restorer time constants, for the noise to
+* reach its steady state) agrees with .noise (1 kHz - 10 GHz); otherwise no
+* jitter is written.
 * Signal: a train of sensor pulses (triangle, 450 ps rise, 1.2 ns; pulse()
 * with a 1 ps top, peak q/0.601 ns so the area is q), 9 fC at
-* t0 + k*100 ns and 3 fC 50 ns later, 80 pairs after 1 us of settling.
+* t0 + k*50 ns and 3 fC 25 ns later, 80 pairs after 1 us of settling. The
+* period: refchan's 9 fC pulse is back within 0.1 mV of its baseline 10 ns
+* after it starts (then its undershoot, under 1 mV, returns over about
+* 150 ns: the same in every period of the train, so it moves no crossing
+* from one pair to the next); 50 ns instead of 100 ns halves the noisy
+* transient (its 200 ps noise steps make ngspice take about 4 steps per
+* noise step: this bench was 84 % of CI's deck time).
 * Thresholds: (a) half of each charge's noiseless amplitude (in the train's
 * steady state), the best a constant-fraction discriminator can do:
 * jit9, jit3 = sigma of those crossing times, jit9_est, jit3_est =
@@ -32,7 +40,7 @@ CSA-channel bench (refchan and every channel of its kind, through the pin map): 
 * for either output polarity (the pin map's output role).
 * @measures jit9 jit3 jit9_est jit3_est jit9_le jit3_le vn_tran vn_ratio
 * @timeout 1200
-.param t0=20.1n per=100n na_i=0 na_e=0 qa=9f qb=3f
+.param t0=20.1n per=50n na_i=0 na_e=0 qa=9f qb=3f
 Vdd vdd 0 {vdd}
 Vref vref 0 {tuvk_vref}
 Ib 0 ib {tuvk_ibias}
@@ -69,16 +77,18 @@ set nai_s = $&nai
 set nae_s = $&nae
 setplot noise2
 set vn_ac = $&onoise_total
-* 2. noiseless train: baseline, amplitudes, thresholds and slopes
-tran 20p 1.1u
+* 2. noiseless train: baseline, amplitudes, thresholds and slopes (pair 20,
+* the first after 1 us: 9 fC at 1.0201 us, 3 fC at 1.0451 us; 50 ps steps,
+* a 20th of the 1 ns edge)
+tran 50p 1.07u
 meas tran vb find v(out) at=1.019u
 let dev = tuvk_polarity*(v(out) - vb)
-meas tran a9 max dev from=1.02u to=1.06u
-meas tran a3 max dev from=1.07u to=1.1u
+meas tran a9 max dev from=1.02u to=1.04u
+meas tran a3 max dev from=1.045u to=1.065u
 let th9 = 0.5*a9
 let th3 = 0.5*a3
 meas tran c9 when dev=th9 rise=1 from=1.02u
-meas tran c3 when dev=th3 rise=1 from=1.07u
+meas tran c3 when dev=th3 rise=1 from=1.045u
 let sl = deriv(dev)
 meas tran s9 find sl at=c9
 meas tran s3 find sl at=c3
@@ -93,18 +103,19 @@ alterparam na_e = $nae_s
 alterparam qa = 0
 alterparam qb = 0
 reset
-tran 200p 4u 0 200p
-meas tran vavg avg v(out) from=1u to=4u
+tran 200p 2u 0 200p
+meas tran vavg avg v(out) from=0.5u to=2u
 let vz = v(out) - vavg
-meas tran vn_tran rms vz from=1u to=4u
+meas tran vn_tran rms vz from=0.5u to=2u
 let vn_ratio = vn_tran/$vn_ac
 set vn_tran_s = $&vn_tran
 set vn_ratio_s = $&vn_ratio
-* 4. noisy train: one crossing per pulse, in its own window
+* 4. noisy train: one crossing per pulse, in its own window (from 5 ns
+* before the pulse to 15 ns after it; the 80 pairs from 1.0201 us)
 alterparam qa = 9f
 alterparam qb = 3f
 reset
-tran 200p 9.1u 0 200p
+tran 200p 5.02u 0 200p
 let np = 80
 let t9 = vector(80)
 let t3 = vector(80)
@@ -113,10 +124,10 @@ let u3 = vector(80)
 let devn = tuvk_polarity*(v(out) - $vb_s)
 let k = 0
 while k < np
-  let w9 = 1u + 10n + k*100n
-  let w9b = w9 + 40n
-  let w3 = w9 + 50n
-  let w3b = w3 + 40n
+  let w9 = 1.0151u + k*50n
+  let w9b = w9 + 20n
+  let w3 = w9 + 25n
+  let w3b = w3 + 20n
   set w9_s = $&w9
   set w9b_s = $&w9b
   set w3_s = $&w3
@@ -125,10 +136,10 @@ while k < np
   meas tran x3 when devn=$th3_s rise=1 from=$w3_s to=$w3b_s
   meas tran y9 when devn=$vth_le rise=1 from=$w9_s to=$w9b_s
   meas tran y3 when devn=$vth_le rise=1 from=$w3_s to=$w3b_s
-  let t9[k] = x9 - k*100n
-  let t3[k] = x3 - k*100n
-  let u9[k] = y9 - k*100n
-  let u3[k] = y3 - k*100n
+  let t9[k] = x9 - k*50n
+  let t3[k] = x3 - k*50n
+  let u9[k] = y9 - k*50n
+  let u3[k] = y3 - k*50n
   let k = k + 1
 end
 let m9 = mean(t9)
