@@ -1,14 +1,17 @@
 # The corner list of a design: model sections, supply and temperature per named corner.
 namespace eval ::tuvk::corners {
     variable columns {name mos res cap vdd temp sets reason}
-    # Which corner library each column selects a section of.
-    variable libs {mos cornerMOShv.lib res cornerRES.lib cap cornerCAP.lib}
+    # With SiGe HBTs (npn13G2 family) a design adds column hbt after cap: a section of cornerHBT.lib.
+    variable columns_hbt {name mos res cap hbt vdd temp sets reason}
+    # Which corner library each column selects a section of (hbt only where the file has the column).
+    variable libs {mos cornerMOShv.lib res cornerRES.lib cap cornerCAP.lib hbt cornerHBT.lib}
 }
 
 # Load and check corners.tsv; sections are checked against the PDK's own corner files.
 proc ::tuvk::corners::load {file} {
     variable columns
-    set rows [::tuvk::table::read $file $columns]
+    variable columns_hbt
+    set rows [::tuvk::table::read $file [expr {[::tuvk::corners::has_hbt $file] ? $columns_hbt : $columns}]]
     set seen {}
     foreach c $rows {
         set where "$file line [dict get $c line] (corner '[dict get $c name]')"
@@ -19,11 +22,25 @@ proc ::tuvk::corners::load {file} {
     return $rows
 }
 
+# Whether a corner file's header names the optional hbt column (first non-comment line).
+proc ::tuvk::corners::has_hbt {file} {
+    if {![file isfile $file]} { return 0 }
+    set f [open $file]
+    set lines [split [read $f] \n]
+    close $f
+    foreach l $lines {
+        if {[string trim $l] eq "" || [string index [string trimleft $l] 0] eq "#"} continue
+        return [expr {"hbt" in [split [string trim $l] \t]}]
+    }
+    return 0
+}
+
 # Check one corner: a folder-safe name, real library sections, numeric VDD and temperature, sets.
 proc ::tuvk::corners::check {c where} {
     variable libs
     if {![regexp {^[A-Za-z0-9_]+$} [dict get $c name]]} { ::tuvk::fail "$where: name must be letters, digits or _" }
     dict for {col lib} $libs {
+        if {![dict exists $c $col]} continue
         set s [string tolower [dict get $c $col]]
         set has [join [::tuvk::pdk::sections $lib] {, }]
         set base [::tuvk::corners::statmm_base $s]
@@ -59,6 +76,7 @@ proc ::tuvk::corners::lib_lines {c} {
     variable libs
     set lines {}
     dict for {col lib} $libs {
+        if {![dict exists $c $col]} continue
         set s [string tolower [dict get $c $col]]
         set base [::tuvk::corners::statmm_base $s]
         if {$base eq ""} {

@@ -110,3 +110,12 @@ tcltest::test producers-1 {-producers 0 leaves out the rows of producer steps (a
     set bad [::tt::tuvk run -design [::tt::design nmosamp] -spec $spec -corners tt -producers 2]
     list [dict get $without rc] $rows0 [dict get $with rc] $area [dict get $bad rc] [string match "*-producers '2' must be 0 or 1" [dict get $bad err]]
 } -result {0 current 1 ERROR 2 1}
+
+tcltest::test deck-hbt-1 {a corner file with the hbt column loads that cornerHBT.lib section (fasttia at ff: hbt_bcs); one without it loads none (nmosamp)} -body {
+    set r [::tt::tuvk decks -design designs/fasttia -corners ff -rows current]
+    set text [::tt::slurp [lindex [split [dict get $r out] \n] 0]]
+    set r2 [::tt::tuvk decks -design [::tt::design nmosamp] -corners ff -rows current]
+    set text2 [::tt::slurp [lindex [split [dict get $r2 out] \n] 0]]
+    set models [file join [::tuvk::pdk::ngspice_dir] models]
+    list [dict get $r rc] [string match "*\n.lib $models/cornerHBT.lib hbt_bcs\n*" $text] [string match "*cornerHBT*" $text2]
+} -result {0 1 0}

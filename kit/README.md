@@ -170,7 +170,10 @@ cornerMOShv.lib (`mos_tt`, `mos_ff`, …, `mos_tt_mismatch` …), `res` of
 cornerRES.lib, `cap` of cornerCAP.lib, `vdd` in V, `temp` in °C, `sets` a
 comma list of the runs that use the corner (`test`, `main`, `mc`). `reason`
 says why the corner is worst for something. Section names are checked
-against the PDK's corner files.
+against the PDK's corner files. A design with SiGe HBTs (the npn13G2 family)
+adds a column `hbt` after `cap` (`name mos res cap hbt vdd temp sets reason`): a
+section of cornerHBT.lib (`hbt_typ`, `hbt_bcs`, `hbt_wcs`, their `_mismatch`,
+`hbt_typ_stat+mismatch`); a file without it loads no HBT models.
 
 A column may also read `<section>_stat+mismatch` (e.g. `mos_tt_stat+mismatch`,
 `res_typ_stat+mismatch`, `cap_typ_stat+mismatch`): global process variation
