@@ -7,7 +7,7 @@
 #   row     spec only: the spec row id; optional set, corners, runs (as tuvk run's options)
 #   plant   {file <spice file> inst <instance> from <token> to <token>}: a netlist substitution
 #   patch   Magic .tcl / KLayout .py files beside the fault file, applied by `tuvk layout -patch`
-# Each fault works under <build>/faults/<fault>/ (design copy in src/, results in <name>/).
+# Each fault works under <build>/faults/<fault>/ (design copy under src/, results in <name>/).
 namespace eval ::tuvk::cmd {}
 namespace eval ::tuvk::faults {
     variable optlist {
@@ -112,12 +112,44 @@ proc ::tuvk::faults::substitute {f file spice} {
     join [lreplace $lines $i $i [join $tokens ""]] \n
 }
 
-# Fresh folder for the fault: the design copied to src/<name> with the netlist plant made there.
+# Where the fault's design copy lives: src/ plus the design folder's path below the working
+# directory (the repository root), so that design.tcl's references to another folder
+# (../refchan/gmc.spice, ../../designs/refchan/benches) resolve in the copy; src/<name> otherwise.
+proc ::tuvk::faults::copydir {d dir} {
+    set parts [file split [file normalize [dict get $d dir]]]
+    set root [file split [file normalize [pwd]]]
+    if {[lrange $parts 0 [llength $root]-1] ne $root || [llength $parts] == [llength $root]} {
+        return [file join $dir src [dict get $d name]]
+    }
+    file join $dir src {*}[lrange $parts [llength $root] end]
+}
+
+# Links in the fault's src/ tree to every entry of the working directory's tree beside the design
+# copy's path (the other designs, topologies): the copy sees the repository around it (not the
+# build root that holds the fault folder).
+proc ::tuvk::faults::surround {d dir copy} {
+    set rel [lrange [file split $copy] [llength [file split [file join $dir src]]] end]
+    set orig [pwd]
+    set here [file join $dir src]
+    set own [file normalize $dir]/
+    foreach part $rel {
+        foreach e [glob -nocomplain -tails -directory $orig *] {
+            set target [file normalize [file join $orig $e]]
+            if {$e eq $part || [string first $target/ $own] == 0} continue
+            file link -symbolic [file join $here $e] $target
+        }
+        set orig [file join $orig $part]
+        set here [file join $here $part]
+    }
+}
+
+# Fresh folder for the fault: the design copied (copydir) with the netlist plant made there.
 proc ::tuvk::faults::prepare {d root f} {
     set dir [file join $root [dict get $f name]]
     file delete -force $dir
-    file mkdir [file join $dir src]
-    set copy [file join $dir src [dict get $d name]]
+    set copy [::tuvk::faults::copydir $d $dir]
+    file mkdir [file dirname $copy]
+    ::tuvk::faults::surround $d $dir $copy
     file copy [dict get $d dir] $copy
     if {[dict exists $f plant]} {
         set dst [file join $copy [dict get $f plant file]]
@@ -135,7 +167,7 @@ proc ::tuvk::faults::step {f} {
 proc ::tuvk::faults::job {d root f step {jobs 1}} {
     set dir [file join $root [dict get $f name]]
     set cmd [list [info nameofexecutable] [file join $::tuvk::kitdir tuvk.tcl] $step \
-        -design [file join $dir src [dict get $d name]] -build $dir]
+        -design [::tuvk::faults::copydir $d $dir] -build $dir]
     if {$step eq "layout" && [dict exists $f patch]} { lappend cmd -patch [dict get $f patch] }
     if {$step eq "run"} {
         # a planted netlist fault lives in the schematic view only (the copy has no extraction)

@@ -18,3 +18,14 @@ tcltest::test faults-noop-1 {a plant that changes nothing is reported NOT caught
     list [dict get $r rc] [dict get $row fault] [dict get $row caught] [string match "gain tt PASS *" [dict get $row fired]] \
         [regexp -line {^same_width\s+spec FAIL\s+gain tt PASS .*\s+no$} [dict get $r out]]
 } -result {1 same_width no 1 1}
+
+tcltest::test faults-copy-1 {a fault's design copy sits at the design's own path under src/, beside links to the rest of the tree, so design.tcl's references to another folder (fasttia: ../refchan/gmc.spice) resolve; no link to the build root that holds it} -body {
+    set dir [file join $::tt::build faults-copy-1]
+    file delete -force $dir
+    set d [dict create dir designs/fasttia name fasttia]
+    set copy [::tuvk::faults::copydir $d $dir]
+    file mkdir [file dirname $copy]
+    ::tuvk::faults::surround $d $dir $copy
+    list [string range $copy [string length $dir] end] [file type [file join $dir src designs refchan]] \
+        [file isfile [file join [file dirname $copy] refchan gmc.spice]] [file exists [file join $dir src build]]
+} -result {/src/designs/fasttia link 1 0}
