@@ -1,0 +1,159 @@
+# fasttia, issue 15: a fast-TIA reference channel through refchan's pin map (schematic milestone)
+
+Every figure here was printed in this worktree by the committed tree's runs:
+`tclsh kit/tuvk.tcl run -design designs/fasttia -set test -views schematic -runs 40` (tt/ff/ss and
+the 40-run offset Monte Carlo at mc/mcff/mcss), `tclsh kit/tuvk.tcl hand -design designs/fasttia`,
+`tclsh kit/tuvk.tcl faults -design designs/fasttia`. refchan's figures are its committed
+`designs/refchan/datasheet.md` (schematic / extracted).
+
+**Status: schematic view signed off at tt/ff/ss (every row PASS) but for the brief's area row, which
+is an ERROR until the layout exists. Not done: layout, DRC/LVS/PEX, the extracted view, the
+layout faults, PVT, yield, datasheet (below, "Not done").** The design is not in TEST_DESIGNS.
+
+## The channel
+
+`channel.spice`: refchan's bias block (`../refchan/bias.spice`, refchan_bias) + the fast TIA
+(`tia.spice`, fasttia_tia) + refchan's gm-C stage (`../refchan/gmc.spice`, refchan_gmc), both of
+refchan's blocks by reference (design.tcl `netlist`), pins and pin map as refchan's, refchan's
+benches by role (design.tcl `benches {benches ../../designs/refchan/benches}`; the own folder holds
+only `hand.spice`, which probes this topology's devices).
+
+### Why a SiGe HBT (npn13G2) and not the 3.3 V NMOS
+
+Series noise in charge at the sensor goes as `Cin·sqrt(1/gm)`, and at this sensor (6 pF) and
+current (0.9 mA in the input device) the HBT wins on both:
+
+| input device at 0.9-1.05 mA | gm | capacitance added to the 6 pF | source |
+|---|---|---|---|
+| refchan's hv NMOS, 960 um / 0.45 um at 1.05 mA | about 16 mS | about 1.3 pF of gate | shared/notes/sg13g2-hv-facts.md (640-1280 um: 16.5-20.5 mS at 1.2 mA, 0.59-1.04 pF) |
+| npn13G2, Nx = 10 at 0.9 mA | 33.0 mS (tt), 41.9 (ff), 26.8 (ss) | cbe + cbep + cbc = 0.046 pF | `hand_gm`, `hand_Cin` of benches/hand.spice |
+
+The price: vce_max of the model is 1.6 V (BVceo), so the collector is held by an NMOS cascode
+(XQ1's collector 0.59-0.70 V over the corners, an op_sane window); the emitter and base resistances
+are series noise too, hence ten emitters (a lone CE stage at 1 mA: 2.15 nV/sqrt(Hz) input noise at
+Nx = 1, 1.19 at 4, 0.85 at 10, ngspice); the base current (1.5 uA, beta 600-700) flows in Rf and is
+shot noise (its share below, small: r_pi = 24 kOhm, not the seed's 300 Ohm). The kit learned an
+optional `hbt` column in corners.tsv for cornerHBT.lib (hbt_typ; hbt_bcs with ff, hbt_wcs with ss;
+`_mismatch` and `hbt_typ_stat+mismatch` for the Monte Carlo sets).
+
+### Why refchan's gm-C stage fits, and what it asks of the TIA (zeta 1.6)
+
+refchan's gm-C stage is reused unchanged. Its degeneration Rs || (Rz + Cs) has a zero at
+(Rs + Rz) Cs = 2.8 ns (tuned to refchan's Rf Cf) that cancels a pole there. A critically damped TIA
+with tau = 1.2 ns has a double pole at 1.2 ns that this zero cannot cancel: the pulse then undershoots.
+Schematic tt scans of Rf and Cf (channel undershoot against TIA zeta): zeta 0.85 -> 17.5 %, 1.05
+-> 10.4 %, 1.26 -> 6.9 %, 1.38 -> 4.3 %, 1.46 -> 2.6 %, 1.87 -> 1.5 %, 2.30 -> 1.7 %. So this TIA is
+over-damped on purpose: its natural frequency stays at the collection time (tau = 1/wn = 1.03 ns at
+tt from the AC response; eq. 3.23), its slower real pole sits near the gm-C zero (cancelled) and its
+faster one at tau/(zeta + sqrt(zeta^2 - 1)) = 0.4 ns: the channel's edge is the fast pole and the
+gm-C stage's own Rz Cs pole (rise 0.83 ns at 9 fC against refchan's 1.06). The damping row is
+revised once at this milestone for it (below). A stage of our own with a smaller Cs and a critically
+damped TIA was not tried: the reuse meets every row.
+
+### Sizing (tia.spice)
+
+XQ1 npn13G2 Nx = 10; cascode XM2 320/0.45 um (at 160 um XQ1's base-collector junction was forward
+by 0.29 V at ff, now 0.24 V); load XM3 = 90 units of refchan's pbias mirror (0.9 mA) over a 1/90 rppd
+source resistor; follower XM4 80/0.45 um with 100 uA from XM5 (10 units of the ibias mirror); Rf =
+rppd 0.5 x 24 um (12.2 kOhm), Cf = cap_cmim 13.5 x 13.5 um (276 fF). Channel current 1.241 mA at tt
+against refchan's 1.390 (schematic) / 1.371 (extracted).
+
+## Hand analysis beside ngspice (topologies/fasttia/hand.tcl, benches/hand.spice)
+
+The script carries the closed forms of sec. 4.2 and appendix B: wn (4.44), zeta (4.45), Rm0 (4.48)
+and its approximation g_m R* R_in (4.49), the peak of 4.70 at T_peak (5.31), the steepest slope (4.73
+when tc < tau, else 4.55), the noise terms B.3 (base shot), B.13 (collector shot, R_out of B.8), B.16
+(RC), B.20 (Rf), and the jitter 4.75 = noise / slope. Inputs are read from the instances at each
+corner (bench comments). Standalone on the seed's own example (sec. 4.2.4: gm 0.78 S, r_pi 300,
+RC 35, Rf 4k, Cf 60 fF, Cin 1.5 pF, CL 6 pF, 2 fC in 150 ps): wn 5.62e9 rad/s (seed 5.61e9), tau 178
+ps (178), zeta 1.069 (1.09), Rm0 2616 Ohm (2.61k), peak 10.5 mV (10.24), slope 0.071 mV/ps (0.071),
+sigma_RC 18.1 uV (18.5); sigma_b 364 uV against the printed 449.9, sigma_Rf 145 (119.5), sigma_c 68
+(57.8), jitter 5.6 ps (6.61): the printed noise terms come from the seed's numerical PSD (fig. 13),
+not from its closed forms at zeta = 1.
+
+This TIA at the TIA output csa_out (`tuvk hand`, ratio = hand / ngspice):
+
+| corner | wn (rad/s) | zeta | gain (V/C) | slope (V/s) | noise 1 MHz-10 GHz (V) | jitter 9 fC (s) |
+|---|---|---|---|---|---|---|
+| tt | 8.60e8 / 9.70e8 = 0.887 | 1.535 / 1.581 = 0.971 | 3.69e12 / 3.42e12 = 1.079 | 2.89e7 / 4.11e7 = 0.702 | 381 uV / 535 uV = 0.713 | 13.2 / 13.0 ps = 1.015 |
+| ff | 1.059e9 / 1.189e9 = 0.891 | 1.515 / 1.555 = 0.974 | 3.97e12 / 3.67e12 = 1.081 | 3.18e7 / 4.85e7 = 0.656 | 364 / 514 uV = 0.709 | 11.5 / 10.6 ps = 1.081 |
+| ss | 7.10e8 / 7.88e8 = 0.901 | 1.575 / 1.605 = 0.982 | 3.42e12 / 3.10e12 = 1.104 | 2.61e7 / 3.37e7 = 0.773 | 399 / 535 uV = 0.744 | 15.3 / 15.9 ps = 0.963 |
+
+Hand noise terms at tt (V rms at csa_out): collector shot 344 uV, Rf 147 uV, base shot 73 uV, RC
+9 uV: the series (collector) term leads, unlike the seed's example (r_pi = 300 Ohm there).
+Differences over 30 %: only the slope at ff (0.656; tt 0.702 and ss 0.773 just inside). Reason
+(hand_notes.tsv): the hand form takes the seed's rectangular pulse (q/tc for 1.2 ns) and zeta = 1;
+the benches' sensor current is a triangle that peaks at 2q/tc at 450 ps; convolved numerically with
+the same poles (tau 1.16 ns) the triangle's steepest slope is x1.30 the rectangle's at zeta = 1 and
+x1.43 at zeta = 1.58. The noise ratio (0.71-0.74) is inside 30 %: what the two-pole model leaves out
+(the follower and the cascode node as poles, the base and emitter resistances' thermal noise, the
+load's and follower's noise) all add noise. Slope and noise err the same way, so the jitter agrees
+within 8 %.
+
+## Specification (spec.tsv): every row of refchan's, brief column unchanged, plus two
+
+Every row of refchan's table is copied with the brief's figure and its limit unchanged, and with
+refchan's reason where it is ours (enc, recovery, walk_le, jitter9_le, jitter3_le, linearity,
+headroom: their reasons hold for any channel of the kind at the brief's gain floor and rise).
+Changed or added at this milestone:
+
+- **damping** (ours; revised = yes, once, here): 1.45..2.4 instead of refchan's CSA window 0.9..1.5.
+  Reason in the row: the TIA is over-damped on purpose so that refchan's gm-C zero cancels its slow
+  pole (scan above); the window holds the design (1.56-1.61 over tt/ff/ss) and fails Rf at half
+  length (1.02-1.06) and Cf at 0.44 of its area (0.72) before any brief row moves in the first case.
+  The row now reads "TIA damping" and probes the same net csa_out.
+- **jitter3_ref** (ours, issue 15): jitter at 3 fC <= 67.2 ps, refchan's extracted tt figure, judged at
+  every corner and view (stricter than the issue's tt-extracted reading).
+- **current_ref** (ours, issue 15): channel current <= 1.37 mA, refchan's extracted tt figure, judged
+  at every corner and view.
+- Leading-edge and CFD walk are stated by refchan's rows walk (CFD, brief <= 100 ps) and walk_le
+  (one fixed 6 mV threshold, ours <= 700 ps).
+- area (brief <= 150 x 150 um, producer step `layout`): kept; an ERROR until the layout exists.
+
+## Schematic sign-off, tt / ff / ss (all PASS; area ERROR: no layout)
+
+| row | limit | fasttia tt / ff / ss | refchan schematic tt / ff / ss (extracted) |
+|---|---|---|---|
+| current | <= 1.5 mA | 1.241 / 1.262 / 1.217 | 1.390 / 1.415 / 1.363 (1.371 / 1.393 / 1.346) |
+| gain | >= 4 mV/fC | 5.318 / 5.524 / 4.910 | 5.365 / 5.310 / 5.057 |
+| rise | <= 1.5 ns | 0.828 / 0.744 / 0.935 | 1.064 / 0.966 / 1.194 |
+| noise | <= 1 mV | 0.800 / 0.728 / 0.830 | 0.952 / 0.845 / 0.993 |
+| enc | <= 0.25 fC | 0.150 / 0.132 / 0.169 | |
+| jitter9 | <= 60 ps | **12.95 / 10.32 / 16.42** | 20.38 / 16.24 / 25.48 (23.49 / 18.94 / 29.32) |
+| jitter3 | <= 200 ps | **37.12 / 30.20 / 46.53** | 58.38 / 46.99 / 72.97 (67.23 / 54.43 / 83.58) |
+| walk (CFD) | <= 100 ps | 4.2 / 3.8 / 4.2 | 2.1 / 2.0 / 2.6 |
+| walk_le (6 mV) | <= 700 ps | 297.9 / 264.5 / 345.5 | 363 / 335 / 414 |
+| jitter9_le / jitter3_le | <= 60 / 200 ps | 21.99 / 18.73 / 28.19 ; 38.45 / 30.87 / 47.16 | 33.9 / 29.2 / 40.7 ; 59.8 / 47.9 / 74.2 |
+| highpass | 1..3 MHz | 1.423 / 1.689 / 1.166 | 1.343 / 1.552 / 1.140 |
+| undershoot | <= 2 % | 1.49 / 1.523 / 1.45 | 1.832 / 1.941 / 1.796 |
+| offset (40 runs, rms, mc/mcff/mcss) | <= 2 mV | 1.050 / 1.042 / 1.060 | 1.155 / 1.137 / 1.176 |
+| psrr | >= 40 dB | 56.01 / 58.98 / 43.8 | 53.66 / 57.23 / 42.37 |
+| damping | 1.45..2.4 | 1.581 / 1.555 / 1.605 | (refchan: 0.9..1.5) |
+| recovery | <= 300 ns | 126.5 / 113.5 / 144.9 | |
+| linearity | <= 1 % | 0.019 / 0.025 / 0.004 | |
+| headroom (MOS) | >= 0.1 V | 0.463 / 0.485 / 0.213 | 0.404 / 0.383 / 0.213 |
+| jitter3_ref | <= 67.2 ps | 37.12 / 30.20 / 46.53 | |
+| current_ref | <= 1.37 mA | 1.241 / 1.262 / 1.217 | |
+
+Against refchan at 3 fC: x0.64 at tt in the schematic view (37.1 against 58.4 ps) with 11 % less
+current; refchan's extracted view was x1.15 its schematic at every corner, which would put this
+channel at about 43 ps (tt) and 54 ps (ss) extracted, inside 67.2 ps; not yet shown (no layout).
+op checks: 180 operating points inside op_sane, none re-solved.
+
+## Planted faults (tests/cases/faults/fasttia, `tuvk faults`: 3 caught, 26-29 s)
+
+cf_small (Cf 13.5 x 6 um): undershoot 23.8 / 24.9 / 21.1 % FAIL; rf_half (Rf 12 um): damping 1.036 /
+1.017 / 1.056 FAIL; q1_one_emitter (Nx 10 -> 1): noise 1.332 / 1.223 / 1.272 mV FAIL. All three are
+netlist faults judged in the schematic view; the layout faults (guard ring, shield, LVS) wait for
+the layout. The kit's fault copy now sits at the design's own path under src/ beside links to the
+rest of the tree, so a design that names another folder's files runs its faults.
+
+## Not done
+
+- **Layout, DRC, LVS, PEX, extracted view.** The kit's layout helpers (kit/phys/magic_lib.tcl
+  `device`/`genparams`) draw MOS, rppd and cap_cmim only; an npn13G2 needs the generator's
+  parameters and terminals in the kit, LVS of the HBT in KLayout and netgen, and the PEX reduction
+  of a Q card, before the channel's cells (refchan's bias and gm-C layouts placed from the other
+  design folder, the TIA in its guard ring with a shielded input) can be drawn. Until then the brief's
+  area row is an ERROR and the jitter comparison stands in the schematic view only.
+- make's PVT run, the yield, the datasheet and the side-by-side page (step 5).
