@@ -125,7 +125,7 @@ proc ::cmp::main {argv} {
     }
     close $f
     set png [file join $here compare jitter.png]
-    set plot "set terminal pngcairo size 720,480; set output '$png'; set logscale xy; set xrange [1:12]; set xlabel 'charge (fC)'; set ylabel 'jitter (ps)'; set grid; set key top right; plot"
+    set plot "set terminal pngcairo size 720,480; set output '$png'; set logscale xy; set xrange \[1:12\]; set xlabel 'charge (fC)'; set ylabel 'jitter (ps)'; set grid; set key top right; plot"
     set parts {}
     set i 0
     foreach s $series {
