@@ -539,7 +539,9 @@ comment lines):
 | `plant` | `{file <spice> inst <instance> from <token> to <token>}`: the token replaced on that instance's line of the copy |
 | `patch` | Magic `.tcl` / KLayout `.py` files beside the fault file, given to `tuvk layout -patch` |
 
-Each fault works in `<build>/faults/<fault>/`: the design copied to `src/<name>/` (plant made
+Each fault works in `<build>/faults/<fault>/`: the design copied to `src/<its path in the repository>/`
+(e.g. `src/designs/fasttia/`, beside links to the repository's other entries, so that design.tcl's
+references to another folder such as `../refchan/gmc.spice` resolve; plant made
 there), results of `layout` and the check under `<name>/`, consoles in `<step>.log`. The patched
 layouts run first, then every check, both through the kit's parallel runner (`-jobs` at once,
 default nproc). The command prints the table fault / catcher / what fired / caught, writes
