@@ -8,7 +8,9 @@ the 40-run offset Monte Carlo at mc/mcff/mcss), `tclsh kit/tuvk.tcl hand -design
 
 **Status: schematic view signed off at tt/ff/ss (every row PASS) but for the brief's area row, which
 is an ERROR until the layout exists. Not done: layout, DRC/LVS/PEX, the extracted view, the
-layout faults, PVT, yield, datasheet (below, "Not done").** The design is not in TEST_DESIGNS.
+layout faults, the jitter rows at PVT, yield, datasheet (below, "Not done"). The PVT run of the other
+rows passes every brief figure at 20 corners; our own damping row fails at six hot ones (below).**
+The design is not in TEST_DESIGNS.
 
 ## The channel
 
@@ -100,7 +102,7 @@ Changed or added at this milestone:
 - **damping** (ours; revised = yes, once, here): 1.45..2.4 instead of refchan's CSA window 0.9..1.5.
   Reason in the row: the TIA is over-damped on purpose so that refchan's gm-C zero cancels its slow
   pole (scan above); the window holds the design (1.56-1.61 over tt/ff/ss) and fails Rf at half
-  length (1.02-1.06) and Cf at 0.44 of its area (0.72) before any brief row moves in the first case.
+  length (1.02-1.06) and Cf at 0.44 of its area (0.72) (the planted faults rf_half and cf_small; both also fail the undershoot row).
   The row now reads "TIA damping" and probes the same net csa_out.
 - **jitter3_ref** (ours, issue 15): jitter at 3 fC <= 67.2 ps, refchan's extracted tt figure, judged at
   every corner and view (stricter than the issue's tt-extracted reading).
@@ -140,6 +142,26 @@ current; refchan's extracted view was x1.15 its schematic at every corner, which
 channel at about 43 ps (tt) and 54 ps (ss) extracted, inside 67.2 ps; not yet shown (no layout).
 op checks: 180 operating points inside op_sane, none re-solved.
 
+## PVT (make's set pvt, schematic, every row but the jitter, walk and linearity benches)
+
+`tclsh kit/tuvk.tcl run -design designs/fasttia -set pvt -views schematic -producers 0 -build build/pvt
+-rows supply,current,gain,rise,noise,enc,highpass,undershoot,psrr,damping,recovery,headroom,current_ref`
+(20 corners, 10 min on two cores under a machine load of about 17): 254 PASS, 6 FAIL. Every row of the
+brief passes at all 20 corners, including the two refchan does not meet there (its unmet.tsv): noise
+at most 0.877 mV (ss_hi_hot; refchan 1.067) and undershoot at most 1.59 % (fs_lo_cold; refchan 2.0002 %
+at ff_lo_cold). Worst cells: gain 4.91 mV/fC (ss_lo_hot), rise 0.935 ns (ss_lo_hot), ENC 0.170 fC
+(ss_hi_hot), high-pass 1.164-1.711 MHz, PSRR 43.8 dB (ss_lo_hot), headroom 0.182 V (ss_lo_cold),
+current 1.211-1.262 mA.
+
+**Our damping row FAILS at six hot corners**: 1.244 (ff_lo_hot), 1.265 (ff_hi_hot), 1.421-1.449
+(tt_lo_hot, sf_lo_hot, sf_hi_hot, fs_lo_hot), against its 1.45 floor, while the undershoot it stands
+for stays at 1.37-1.56 % there (ff_lo_hot 1.518 %). Its window came from tt scans (zeta 1.26 gave
+6.9 % at tt); over temperature the gm-C zero and the TIA's poles move together, so zeta alone does not
+predict the channel's undershoot. Not revised again here (the row was revised once at this
+milestone): the next step is to judge what the row stands for directly (the TIA's slow pole against
+the gm-C zero) or to widen the window with this PVT reason at the next milestone. The PVT run of the
+jitter bench (20 decks of 3-8 min) was not run.
+
 ## Planted faults (tests/cases/faults/fasttia, `tuvk faults`: 3 caught, 26-29 s)
 
 cf_small (Cf 13.5 x 6 um): undershoot 23.8 / 24.9 / 21.1 % FAIL; rf_half (Rf 12 um): damping 1.036 /
@@ -156,4 +178,20 @@ rest of the tree, so a design that names another folder's files runs its faults.
   of a Q card, before the channel's cells (refchan's bias and gm-C layouts placed from the other
   design folder, the TIA in its guard ring with a shielded input) can be drawn. Until then the brief's
   area row is an ERROR and the jitter comparison stands in the schematic view only.
-- make's PVT run, the yield, the datasheet and the side-by-side page (step 5).
+- The jitter, walk and linearity rows at the PVT corners (not run; the rest above), the per-row
+  yield (started with `make yield-test`: 36 of 240 runs in 628 s under the machine's load, stopped),
+  the datasheet (NOT SIGNED OFF while area is an ERROR).
+- The side-by-side page `compare.md` (step 5) is written from this run by `tclsh
+  designs/fasttia/compare.tcl`, in the schematic view only (refchan's cells from its committed
+  datasheet, both views).
+
+## CI cost on two cores (taskset -c 5,6; the machine's load average was 15-19 on 8 cores throughout)
+
+`make DESIGN=designs/fasttia signoff-test`: 797 s (the three jitter decks 298 / 302 / 464 s of the
+1309 deck-seconds; the gain deck 11.7 s at tt). `make DESIGN=designs/fasttia faults`: 56 s (26-29 s in
+lighter moments). Per deck this channel costs what refchan does: refchan's gain deck 9.9 s against
+11.9 s here at the same moment; the tt jitter deck took 162 s here with one other deck beside it,
+refchan's schematic jitter decks 98-113 s in BENCHMARK.md (unloaded). The HBT's self-heating node
+costs little (gain deck 11.9 s with it, 10.6 s without). So the schematic sign-off should take about
+5-6 min unloaded; the extracted view, when it exists, will add refchan-like extracted jitter decks
+(478-535 s each there).
