@@ -142,6 +142,14 @@ current; refchan's extracted view was x1.15 its schematic at every corner, which
 channel at about 43 ps (tt) and 54 ps (ss) extracted, inside 67.2 ps; not yet shown (no layout).
 op checks: 180 operating points inside op_sane, none re-solved.
 
+## sf / fs (set main's skewed corners, schematic)
+
+`tclsh kit/tuvk.tcl run -design designs/fasttia -corners sf,fs -views schematic -producers 0 -build
+/tmp/h15/bsf`: 44 PASS. sf / fs: gain 5.294 / 5.340 mV/fC, noise 0.794 / 0.805 mV, jitter9 12.98 /
+12.94 ps, jitter3 37.13 / 37.14 ps, CFD walk 4.2 / 4.1 ps, undershoot 1.47 / 1.511 %, PSRR 55.93 /
+55.94 dB, damping 1.576 / 1.586, current 1.241 mA (the offset row there is the systematic part only,
+0.20 mV: those corners carry no mismatch).
+
 ## PVT (make's set pvt, schematic, every row but the jitter, walk and linearity benches)
 
 `tclsh kit/tuvk.tcl run -design designs/fasttia -set pvt -views schematic -producers 0 -build build/pvt
