@@ -170,6 +170,14 @@ milestone): the next step is to judge what the row stands for directly (the TIA'
 the gm-C zero) or to widen the window with this PVT reason at the next milestone. The PVT run of the
 jitter bench (20 decks of 3-8 min) was not run.
 
+## Per-row yield (`tclsh kit/tuvk.tcl yield -design designs/fasttia -runs 40 -views schematic`, mcpm)
+
+40 runs of global process variation and mismatch (870 s on two cores under load): 100 % for current
+(mean 1.243 mA, sigma 0.025), gain (5.297, 0.114 mV/fC), rise, noise (0.800, 0.024 mV), ENC, high-pass
+(1.439, 0.058 MHz), undershoot (1.49, 0.052 %), PSRR; offset 95 % (38 of 40 within 2 mV; mean 0.745,
+sigma 0.585 mV: refchan's gm-C pair, refchan's own schematic yield 90 %). The area row is an ERROR
+there too (no layout).
+
 ## Planted faults (tests/cases/faults/fasttia, `tuvk faults`: 3 caught, 26-29 s)
 
 cf_small (Cf 13.5 x 6 um): undershoot 23.8 / 24.9 / 21.1 % FAIL; rf_half (Rf 12 um): damping 1.036 /
@@ -186,9 +194,8 @@ rest of the tree, so a design that names another folder's files runs its faults.
   of a Q card, before the channel's cells (refchan's bias and gm-C layouts placed from the other
   design folder, the TIA in its guard ring with a shielded input) can be drawn. Until then the brief's
   area row is an ERROR and the jitter comparison stands in the schematic view only.
-- The jitter, walk and linearity rows at the PVT corners (not run; the rest above), the per-row
-  yield (started with `make yield-test`: 36 of 240 runs in 628 s under the machine's load, stopped),
-  the datasheet (NOT SIGNED OFF while area is an ERROR).
+- The jitter, walk and linearity rows at the PVT corners (not run; the rest above), the datasheet
+  (NOT SIGNED OFF while area is an ERROR).
 - The side-by-side page `compare.md` (step 5) is written from this run by `tclsh
   designs/fasttia/compare.tcl`, in the schematic view only (refchan's cells from its committed
   datasheet, both views).
