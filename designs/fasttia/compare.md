@@ -2,7 +2,7 @@
 
 Written by `tclsh designs/fasttia/compare.tcl` from the runs; do not edit by hand.
 
-fasttia: build/fasttia/verdicts.tsv (2026-12-16 22:43 UTC). refchan: refchan's committed datasheet (designs/refchan/datasheet.md).
+fasttia: build/fasttia/verdicts.tsv (2026-12-16 23:05 UTC). refchan: refchan's committed datasheet (designs/refchan/datasheet.md).
 
 Each cell: schematic / extracted (n/r: the view was not run). fasttia's spec rows (designs/fasttia/spec.tsv) in its order; its limit beside the row.
 
