@@ -112,15 +112,21 @@ proc ::tuvk::faults::substitute {f file spice} {
     join [lreplace $lines $i $i [join $tokens ""]] \n
 }
 
-# Fresh folder for the fault: the design copied to src/<name> with the netlist plant made there.
+# Fresh folder for the fault: the design copied to src/<name> with the netlist plant made there, its
+# sibling folders linked beside the copy (a design may take blocks or benches from ../<sibling>/).
 proc ::tuvk::faults::prepare {d root f} {
     set dir [file join $root [dict get $f name]]
     file delete -force $dir
     file mkdir [file join $dir src]
     set copy [file join $dir src [dict get $d name]]
     file copy [dict get $d dir] $copy
+    foreach sib [glob -nocomplain -type d -directory [file dirname [dict get $d dir]] *] {
+        if {[file tail $sib] ne [dict get $d name]} { file link -symbolic [file join $dir src [file tail $sib]] $sib }
+    }
     if {[dict exists $f plant]} {
         set dst [file join $copy [dict get $f plant file]]
+        # a plant writes into the copy only, never through a link into a sibling design
+        if {[string first $copy/ [file normalize $dst]] != 0} { ::tuvk::fail "[dict get $f file]: plant file [dict get $f plant file] lies outside the design folder" }
         set text [::tuvk::faults::substitute $f [dict get $f file] $dst]
         set ch [open $dst w]; puts -nonewline $ch $text; close $ch
     }

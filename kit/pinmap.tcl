@@ -3,7 +3,8 @@
 #     X<name> @dut role=node role=node ...
 # and the kit writes the call in the subcircuit's own pin order; what a role needs (the reference
 # voltage, the bias current and its direction, the output's polarity) reaches the bench as
-# .param tuvk_<...> and control vectors.
+# .param tuvk_<...> and control vectors. A clock pin (role clock) is driven by the kit's own pulse
+# source on node tuvk_clk in every deck unless the bench wires clock=<node> itself.
 namespace eval ::tuvk::pinmap {
     variable columns {role pin needs}
     # role -> the keys of its needs (a key without '=' is a word that must be there), and how often
@@ -17,7 +18,13 @@ namespace eval ::tuvk::pinmap {
         vss      {needs {ground}              count one}
         tie_high {needs {}                    count many}
         tie_low  {needs {}                    count many}
+        clock    {needs {period duty}         count one}
     }
+    # the clock source: high (the phase a switched-capacitor block runs its auto-zero in) from the
+    # operating point to this time (s), so every analysis at the op sees that phase settled
+    variable clock_start 5e-9
+    # its edges (s)
+    variable clock_edge 1e-9
     # tie roles take the bench node of this role
     variable ties {tie_high vdd tie_low vss}
 }
@@ -63,24 +70,39 @@ proc ::tuvk::pinmap::needs {role text where} {
     foreach k [dict keys $got] {
         if {$k ni $want} { ::tuvk::fail "$where: role $role has no need '$k' ([expr {$want eq "" ? "it takes none" : [join [lmap k $want {::tuvk::pinmap::form $k}] { }]}])" }
     }
-    foreach {k ok} {current number voltage number direction {in out} polarity {positive negative} dc {vref}} {
+    foreach {k ok} {current number voltage number direction {in out} polarity {positive negative} dc {vref}
+            period number duty number} {
         if {![dict exists $got $k]} continue
         set v [dict get $got $k]
         if {$ok eq "number" ? [catch {::tuvk::spice::num $v}] : $v ni $ok} {
             ::tuvk::fail "$where: $k '$v' must be [expr {$ok eq "number" ? "a number (SPICE units)" : [join $ok { or }]}]"
         }
     }
+    ::tuvk::pinmap::clock_check $got $where
     return $got
+}
+
+# A clock's period must hold its two edges, and its duty (the high fraction) lie strictly in 0..1.
+proc ::tuvk::pinmap::clock_check {got where} {
+    variable clock_edge
+    if {[dict exists $got period] && [::tuvk::spice::num [dict get $got period]] <= 4 * $clock_edge} {
+        ::tuvk::fail "$where: period '[dict get $got period]' must be longer than [expr {4 * $clock_edge}] s (the clock's edges are $clock_edge s)"
+    }
+    if {[dict exists $got duty] && ([::tuvk::spice::num [dict get $got duty]] <= 0 || [::tuvk::spice::num [dict get $got duty]] >= 1)} {
+        ::tuvk::fail "$where: duty '[dict get $got duty]' must lie between 0 and 1 (the fraction of the period the clock is high)"
+    }
 }
 
 # How a need is written, for messages.
 proc ::tuvk::pinmap::form {k} {
     dict get {sensor sensor supply supply ground ground dc dc=vref polarity polarity=positive|negative
-        voltage voltage=<V> current current=<A> direction direction=in|out} $k
+        voltage voltage=<V> current current=<A> direction direction=in|out
+        period period=<s> duty duty=<0..1>} $k
 }
 
 # What the benches read from the pin map: .param lines (tuvk_vref in V, tuvk_ibias in A, positive
-# into the pin) and control lines (tuvk_polarity: +1 for a positive-going output pulse, -1 for negative).
+# into the pin; with a clock, its source and tuvk_clk_period/duty/start) and control lines
+# (tuvk_polarity: +1 for a positive-going output pulse, -1 for negative; the clock's figures).
 proc ::tuvk::pinmap::params {pm} {
     set par {}
     set ctl {}
@@ -90,7 +112,28 @@ proc ::tuvk::pinmap::params {pm} {
         lappend par [format tuvk_ibias=%.6g [expr {[dict get $pm needs ibias direction] eq "in" ? $i : -$i}]]
     }
     if {[dict exists $pm needs output]} { lappend ctl "let tuvk_polarity = [expr {[dict get $pm needs output polarity] eq "positive" ? 1 : -1}]" }
-    list [expr {$par eq "" ? {} : [list ".param [join $par]"]}] $ctl
+    set src {}
+    if {[dict exists $pm needs clock]} {
+        lassign [::tuvk::pinmap::clock $pm] cpar line cctl
+        lappend par {*}$cpar
+        lappend src $line
+        lappend ctl {*}$cctl
+    }
+    list [concat [expr {$par eq "" ? {} : [list ".param [join $par]"]}] $src] $ctl
+}
+
+# The clock role's .param words, its source line (node tuvk_clk: high at the operating point until
+# clock_start, then low for period*(1-duty) and high for period*duty, edge to edge) and control lines.
+proc ::tuvk::pinmap::clock {pm} {
+    variable clock_start
+    variable clock_edge
+    set t [::tuvk::spice::num [dict get $pm needs clock period]]
+    set k [::tuvk::spice::num [dict get $pm needs clock duty]]
+    set par [list [format tuvk_clk_period=%.6g $t] [format tuvk_clk_duty=%.6g $k] [format tuvk_clk_start=%.6g $clock_start]]
+    set low [format %.6g [expr {$t * (1 - $k) - $clock_edge}]]
+    set src [format "Vtuvk_clk tuvk_clk 0 pulse({vdd} 0 %.6g %.6g %.6g %s %.6g)" $clock_start $clock_edge $clock_edge $low $t]
+    set ctl [list [format "let tuvk_clk_period = %.6g" $t] [format "let tuvk_clk_duty = %.6g" $k] [format "let tuvk_clk_start = %.6g" $clock_start]]
+    list $par $src $ctl
 }
 
 # A bench's lines with every '@dut' instance written as a call of the top in its own pin order.
@@ -119,6 +162,7 @@ proc ::tuvk::pinmap::call {d pm name rest where} {
     set nodes [lmap pin [dict get $d pins] {
         set role [dict get $pm pin $pin]
         set from [expr {[dict exists $ties $role] ? [dict get $ties $role] : $role}]
+        if {$role eq "clock" && ![dict exists $wired clock]} { dict set wired clock tuvk_clk }
         if {![dict exists $wired $from]} { ::tuvk::fail "$where: pin '$pin' (role $role) would be left unconnected: the bench wires no '$from'" }
         dict get $wired $from
     }]

@@ -18,3 +18,15 @@ tcltest::test faults-noop-1 {a plant that changes nothing is reported NOT caught
     list [dict get $r rc] [dict get $row fault] [dict get $row caught] [string match "gain tt PASS *" [dict get $row fired]] \
         [regexp -line {^same_width\s+spec FAIL\s+gain tt PASS .*\s+no$} [dict get $r out]]
 } -result {1 same_width no 1 1}
+
+tcltest::test faults-sibling-1 {the design's sibling folders are linked beside its copy (a design may take blocks from ../<sibling>/), the copy itself is a copy} -body {
+    set src [file join $::tt::build faults same_width src]
+    list [file type [file join $src rc]] [file type [file join $src nmosamp]] \
+        [expr {[file normalize [file join $src rc rcnet.spice]] eq [file normalize [::tt::design rc]/rcnet.spice]}]
+} -result {link directory 1}
+
+tcltest::test faults-bad-3 {a plant in a file outside the design folder (a linked sibling's) stops the kit with one line naming the fault file} -body {
+    set r [::tt::tuvk faults -design [::tt::design nmosamp] -faults tests/cases/faults/bad_plant -jobs 1]
+    list [dict get $r rc] [llength [split [dict get $r err] \n]] \
+        [string match "*tests/cases/faults/bad_plant/outside.fault: plant file ../rc/rcnet.spice lies outside the design folder*" [dict get $r err]]
+} -result {2 1 1}

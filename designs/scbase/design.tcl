@@ -1,0 +1,22 @@
+# scbase: refchan's CSA and bias + a switched-capacitor baseline with auto-zero (issue 16) in place
+# of refchan's gm-C stage; kit/README.md: design folder. MILESTONE.md: the hand analysis.
+top      scbase
+pins     {in out vref ibias clk vdd vss}
+netlist  {../refchan/bias.spice ../refchan/csa.spice sc.spice channel.spice}
+ground   vss
+# benches: the switched-capacitor kind's own (benches/), then refchan's CSA-channel benches, which
+# serve where a clocked stage is judged as they are (kit/README.md: pin map, role clock)
+benches  {benches ../refchan/benches}
+# What a physical operating point is (kit/opcheck.tcl). Every op here is the auto-zero phase (the
+# kit's clock source is high at t = 0): out tied to vref through the 60 kOhm reset path, g to the
+# replica's gate voltage.
+op_sane {
+    i(vdd)      {1.0e-3 1.9e-3} "channel current from vdd: refchan's CSA (M1 1.05 mA, follower, references) + the gain stage's 200 uA + the replica's 10 uA; the clock logic draws nothing at rest"
+    v(in)       {0.5 0.85}      "the CSA input self-biases at M1's gate-source voltage through Rf (refchan's window)"
+    v(csa_out)  {0.5 0.9}       "CSA output: the follower brings n2 down to the input's DC level (refchan's window)"
+    v(amp_out)  {1.3 1.7}       "the gain stage's output: vref plus RL times the difference of XMP's and XM6's currents (XM6 biased by its 1/20 replica): tens of mV; a stage whose replica failed would leave it at a rail"
+    v(out)      {1.45 1.55}     "auto-zero: out tied to vref through XRR and the closed switch XSO, no DC current in the path (Co blocks it)"
+}
+nodeset  {in 0.68 out 1.5}
+yield_rows    {current gain rise noise enc highpass undershoot psrr offset inject}
+yield_typical tt

@@ -100,6 +100,22 @@ role it plays and says what the role needs:
 | `vdd` | `supply` | the corner's supply |
 | `vss` | `ground` | ground |
 | `tie_high`, `tie_low` | `-` | an enable or mode pin tied to the bench's vdd or vss node (any number) |
+| `clock` | `period=<s> duty=<0..1>` | driven by the kit's own pulse source (below); a bench may wire `clock=<node>` to drive it itself |
+
+A clocked channel (a switched-capacitor stage, `designs/scbase`) has one clock pin, role `clock`.
+The clock source lives in the bench, never in the block: every deck of such a design gets
+`Vtuvk_clk tuvk_clk 0 pulse({vdd} 0 5n 1n 1n <period·(1−duty)−1n> <period>)`, and a bench that
+does not wire `clock` gets its pin on node `tuvk_clk`. The clock is high (the phase in which a
+switched-capacitor block runs its auto-zero) at the operating point and until 5 ns, so every
+analysis at the operating point (`op`, `ac`, `noise`) sees that phase settled and every transient
+starts in it; then it is low for `period·(1−duty)` and high for `period·duty`, edge midpoints apart,
+1 ns edges. The bench reads `.param tuvk_clk_period`, `tuvk_clk_duty`, `tuvk_clk_start` (5 ns) and
+the same names as control vectors, to place its pulses against the phases. refchan's benches run
+unchanged on such a channel where an analysis means the same with the clock (`supply`, `damping`,
+`walk`, `ac`: the auto-zero phase's corner); a kind of benches written for clocked stages lives in
+the design's own bench folder, first in design.tcl's `benches` (designs/scbase/benches: gain, noise,
+psrr, jitter, Monte Carlo offset, charge injection, rate), by role so another clocked channel reuses
+them (`tests/pinmap.test`: pinmap-4, pinmap-5).
 
 A bench calls the design as `X<name> @dut role=node role=node …`; the kit
 writes the call with the subckt's own pins in their own order. One line,
