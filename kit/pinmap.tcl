@@ -21,8 +21,10 @@ namespace eval ::tuvk::pinmap {
         clock    {needs {period duty}         count one}
     }
     # the clock source: high (the phase a switched-capacitor block runs its auto-zero in) from the
-    # operating point to this time (s), so every analysis at the op sees that phase settled
-    variable clock_start 5e-9
+    # operating point to this time (s), so every analysis at the op sees that phase settled; off the
+    # 200 ps grid of the jitter benches' noise sources (a clock breakpoint on it, 5 ns, stopped
+    # ngspice 45 with "timestep too small" at that instant)
+    variable clock_start 5.03e-9
     # its edges (s)
     variable clock_edge 1e-9
     # tie roles take the bench node of this role

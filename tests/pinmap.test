@@ -59,12 +59,12 @@ tcltest::test pinmap-3 {a bench against the map: a role it wires that the map la
     lappend res [string match "b.spice line 2: the bench wires the design by role (@dut), but nowhere has no pinmap.tsv" $msg]
 } -result {1 1 1 1}
 
-tcltest::test pinmap-4 {a clock pin: the kit's pulse source on tuvk_clk (high from the operating point to 5 ns, then low for period*(1-duty)), the clock's figures as .param and control lines, a bench's own clock node} -body {
+tcltest::test pinmap-4 {a clock pin: the kit's pulse source on tuvk_clk (high from the operating point to 5.03 ns, then low for period*(1-duty)), the clock's figures as .param and control lines, a bench's own clock node} -body {
     set d [dict replace [::tt::pm_design [concat $::tt::pm_good {{clock CK {period=10u duty=0.1}}}]] pins {VDDA VSSA IREF DIN EN AOUT VTH CK}]
     set pm [::tuvk::pinmap::load $d]
     set b [dict create file b.spice pre {{Xch @dut input=in output=out vref=vr ibias=ib vdd=vdd vss=0} {Xch2 @dut input=in output=out vref=vr ibias=ib vdd=vdd vss=0 clock=myck}}]
     list [::tuvk::pinmap::expand $d $pm $b] {*}[::tuvk::pinmap::params $pm]
-} -result {{{Xch vdd 0 ib in vdd out vr tuvk_clk ext} {Xch2 vdd 0 ib in vdd out vr myck ext}} {{.param tuvk_vref=1.2 tuvk_ibias=-1e-05 tuvk_clk_period=1e-05 tuvk_clk_duty=0.1 tuvk_clk_start=5e-09} {Vtuvk_clk tuvk_clk 0 pulse({vdd} 0 5e-09 1e-09 1e-09 8.999e-06 1e-05)}} {{let tuvk_polarity = 1} {let tuvk_clk_period = 1e-05} {let tuvk_clk_duty = 0.1} {let tuvk_clk_start = 5e-09}}}
+} -result {{{Xch vdd 0 ib in vdd out vr tuvk_clk ext} {Xch2 vdd 0 ib in vdd out vr myck ext}} {{.param tuvk_vref=1.2 tuvk_ibias=-1e-05 tuvk_clk_period=1e-05 tuvk_clk_duty=0.1 tuvk_clk_start=5.03e-09} {Vtuvk_clk tuvk_clk 0 pulse({vdd} 0 5.03e-09 1e-09 1e-09 8.999e-06 1e-05)}} {{let tuvk_polarity = 1} {let tuvk_clk_period = 1e-05} {let tuvk_clk_duty = 0.1} {let tuvk_clk_start = 5.03e-09}}}
 
 tcltest::test pinmap-5 {bad clock needs: a missing duty, a duty outside 0..1, a period shorter than its edges, a misspelt need} -body {
     set cases {

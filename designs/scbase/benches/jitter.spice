@@ -5,8 +5,13 @@ SC-channel bench (a CSA channel with a clocked baseline stage, through the pin m
 * phase: a .noise at out sees the operating point's auto-zero phase (out tied to vref through the
 * reset path), not the phase the pulses are timed in; (2) every transient stays inside the first
 * amplify phase (the kit's clock opens it at tuvk_clk_start and the next auto-zero starts a
-* period*(1 - duty) later, 9 us with this kit's clock needs): the train's last window ends at 9.0 us.
-* The held kT/C sample is constant within a phase and moves no crossing.
+* period*(1 - duty) later, 9 us with scbase's clock): the train ends at 5.1 us.
+* The held kT/C sample is constant within a phase and moves no crossing. (3) For CI's time, 40
+* pairs (not 80: the sigma of 40 crossings is known to +-11 %, against margins of 3x in refchan's
+* schematic figures) and 2 us of noise alone for the check (not 3 us); the train then ends at 5 us.
+* (4) Gear integration: with trrandom sources in the circuit, ngspice 45's trapezoidal rule stopped
+* at the clock's first edge ("timestep too small" at tuvk_clk_start, at ff and ss; without the
+* noise sources, or with gear, the same deck runs through).
 * Noise model sized from this corner's .noise: the input-referred noise of
 * the channel (inoise, A/sqrt(Hz) at the sensor) is fitted as i^2(f) =
 * a + b f^2 at 20 MHz and 316 MHz (parallel white noise plus series noise
@@ -23,10 +28,10 @@ SC-channel bench (a CSA channel with a clocked baseline stage, through the pin m
 * from setseed, so a deck repeats exactly. The pulses start at t0 = 20.1 ns,
 * off the 200 ps noise grid (at 20 ns the extracted view aborted).
 * Check (tolerance 15 %): the rms of out with noise and no signal over
-* 3 us agrees with .noise at amp_out (1 kHz - 10 GHz); otherwise no jitter is written.
+* 2 us agrees with .noise at amp_out (1 kHz - 10 GHz); otherwise no jitter is written.
 * Signal: a train of sensor pulses (triangle, 450 ps rise, 1.2 ns; pulse()
 * with a 1 ps top, peak q/0.601 ns so the area is q), 9 fC at
-* t0 + k*100 ns and 3 fC 50 ns later, 80 pairs after 1 us of settling.
+* t0 + k*100 ns and 3 fC 50 ns later, 40 pairs after 1 us of settling.
 * Thresholds: (a) half of each charge's noiseless amplitude (in the train's
 * steady state), the best a constant-fraction discriminator can do:
 * jit9, jit3 = sigma of those crossing times, jit9_est, jit3_est =
@@ -40,6 +45,7 @@ SC-channel bench (a CSA channel with a clocked baseline stage, through the pin m
 * for either output polarity (the pin map's output role).
 * @measures jit9 jit3 jit9_est jit3_est jit9_le jit3_le vn_tran vn_ratio
 * @timeout 1200
+.options method=gear
 .param t0=20.1n per=100n na_i=0 na_e=0 qa=9f qb=3f
 Vdd vdd 0 {vdd}
 Vref vref 0 {tuvk_vref}
@@ -101,10 +107,10 @@ alterparam na_e = $nae_s
 alterparam qa = 0
 alterparam qb = 0
 reset
-tran 200p 4u 0 200p
-meas tran vavg avg v(out) from=1u to=4u
+tran 200p 3u 0 200p
+meas tran vavg avg v(out) from=1u to=3u
 let vz = v(out) - vavg
-meas tran vn_tran rms vz from=1u to=4u
+meas tran vn_tran rms vz from=1u to=3u
 let vn_ratio = vn_tran/$vn_ac
 set vn_tran_s = $&vn_tran
 set vn_ratio_s = $&vn_ratio
@@ -112,12 +118,12 @@ set vn_ratio_s = $&vn_ratio
 alterparam qa = 9f
 alterparam qb = 3f
 reset
-tran 200p 9.1u 0 200p
-let np = 80
-let t9 = vector(80)
-let t3 = vector(80)
-let u9 = vector(80)
-let u3 = vector(80)
+tran 200p 5.1u 0 200p
+let np = 40
+let t9 = vector(40)
+let t3 = vector(40)
+let u9 = vector(40)
+let u3 = vector(40)
 let devn = tuvk_polarity*(v(out) - $vb_s)
 let k = 0
 while k < np
@@ -150,8 +156,8 @@ let jit3_est = $vn_tran_s/abs($s3_s)
 let vn_tran = $vn_tran_s
 let vn_ratio = $vn_ratio_s
 let t_az = tuvk_clk_start + tuvk_clk_period*(1 - tuvk_clk_duty)
-if t_az < 9.0u
-  echo "tuvk bench: the amplify phase ends at $&t_az s, before the train's last window (9.0 us)"
+if t_az < 5.1u
+  echo "tuvk bench: the amplify phase ends at $&t_az s, before the train's end (5.1 us)"
   unlet jit9 jit3 jit9_le jit3_le
 end
 if abs(vn_ratio - 1) > 0.15

@@ -104,12 +104,13 @@ role it plays and says what the role needs:
 
 A clocked channel (a switched-capacitor stage, `designs/scbase`) has one clock pin, role `clock`.
 The clock source lives in the bench, never in the block: every deck of such a design gets
-`Vtuvk_clk tuvk_clk 0 pulse({vdd} 0 5n 1n 1n <period·(1−duty)−1n> <period>)`, and a bench that
+`Vtuvk_clk tuvk_clk 0 pulse({vdd} 0 5.03n 1n 1n <period·(1−duty)−1n> <period>)`, and a bench that
 does not wire `clock` gets its pin on node `tuvk_clk`. The clock is high (the phase in which a
-switched-capacitor block runs its auto-zero) at the operating point and until 5 ns, so every
+switched-capacitor block runs its auto-zero) at the operating point and until 5.03 ns (off the 200 ps grid of the jitter benches' noise
+sources: a breakpoint on it stopped ngspice), so every
 analysis at the operating point (`op`, `ac`, `noise`) sees that phase settled and every transient
 starts in it; then it is low for `period·(1−duty)` and high for `period·duty`, edge midpoints apart,
-1 ns edges. The bench reads `.param tuvk_clk_period`, `tuvk_clk_duty`, `tuvk_clk_start` (5 ns) and
+1 ns edges. The bench reads `.param tuvk_clk_period`, `tuvk_clk_duty`, `tuvk_clk_start` (5.03 ns) and
 the same names as control vectors, to place its pulses against the phases. refchan's benches run
 unchanged on such a channel where an analysis means the same with the clock (`supply`, `damping`,
 `walk`, `ac`: the auto-zero phase's corner); a kind of benches written for clocked stages lives in
@@ -558,3 +559,15 @@ layouts run first, then every check, both through the kit's parallel runner (`-j
 default nproc). The command prints the table fault / catcher / what fired / caught, writes
 `<build>/<name>/faults.tsv` (`fault check expect fired caught`) and exits 1 if any fault slips
 through, 2 on a bad fault file (one line naming it).
+
+## Two designs side by side (`compare`, kit/compare.tcl)
+
+`tclsh kit/tuvk.tcl compare -design designs/<a> -with designs/<b> ?-build build? ?-hist
+mc_offset.offset? ?-corner mc? ?-view schematic? ?-out path?` reads both designs' runs in one build
+root (run each first, with the same set) and writes `<out>.md`: one line per spec row of `a`, corner
+and view, `a`'s value and verdict beside `b`'s cell of the row with the same id (`-` where `b` has
+none), and `<out>.png`: the per-run values of one Monte Carlo measure (`-hist bench.measure`, every
+chunk of the bench at `-corner`/`-view`, in the unit of `a`'s row that judges it) of both on one
+histogram, with each one's runs, mean and rms under it. Default `<out>`: `build/<a>/compare_<b>`.
+A missing run or Monte Carlo, or a measure no row of `a` judges, is one line (`tests/compare.test`).
+designs/scbase/comparison.md (a switched-capacitor baseline against refchan's gm-C stage) is one.
