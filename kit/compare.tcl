@@ -29,7 +29,7 @@ proc ::tuvk::cmd::compare {args} {
     set runs [lmap d [list $a $b] { ::tuvk::compare::perrun $d [dict get $o view] [dict get $o corner] $bench $measure $unit }]
     set lines [::tuvk::compare::page $a $b $spec [lmap d [list $a $b] {::tuvk::compare::cells $d}] [list [dict get $o design] [dict get $o with]]]
     lappend lines "" "!\[$measure per run\]([file tail $out].png)" "" \
-        [::tuvk::compare::plot $out.png [list [dict get $a name] [dict get $b name]] $runs "$measure per run at [dict get $o corner], [dict get $o view] ($unit)"]
+        [::tuvk::compare::plot $out.png [file join [dict get $a build] compare_data] [list [dict get $a name] [dict get $b name]] $runs "$measure per run at [dict get $o corner], [dict get $o view] ($unit)"]
     set f [open $out.md w]
     fconfigure $f -encoding utf-8
     puts $f [join $lines \n]
@@ -95,14 +95,16 @@ proc ::tuvk::compare::started {d} {
     clock format [dict get $r started] -format "%Y-%m-%d %H:%M UTC" -gmt 1
 }
 
-# Both designs' per-run values on one histogram (same bins); returns the caption.
-proc ::tuvk::compare::plot {png names runs label} {
+# Both designs' per-run values on one histogram (same bins; the values written under datadir, never
+# beside the picture, which may lie in a design folder); returns the caption.
+proc ::tuvk::compare::plot {png datadir names runs label} {
     set all [concat {*}$runs]
     set lo [tcl::mathfunc::min {*}$all]
     set hi [tcl::mathfunc::max {*}$all]
     set bin [expr {max(($hi - $lo) / 40.0, 1e-12)}]
     set dats [lmap n $names x $runs {
-        set file [file rootname $png]_$n.dat
+        file mkdir $datadir
+        set file [file join $datadir [file tail [file rootname $png]]_$n.dat]
         set f [open $file w]
         puts $f [join $x \n]
         close $f
