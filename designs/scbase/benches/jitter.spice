@@ -5,13 +5,17 @@ SC-channel bench (a CSA channel with a clocked baseline stage, through the pin m
 * phase: a .noise at out sees the operating point's auto-zero phase (out tied to vref through the
 * reset path), not the phase the pulses are timed in; (2) every transient stays inside the first
 * amplify phase (the kit's clock opens it at tuvk_clk_start and the next auto-zero starts a
-* period*(1 - duty) later, 9 us with scbase's clock): the train ends at 5.1 us.
+* period*(1 - duty) later, 9 us with scbase's clock): the train ends at 4.3 us.
 * The held kT/C sample is constant within a phase and moves no crossing. (3) For CI's time, 40
 * pairs (not 80: the sigma of 40 crossings is known to +-11 %, against margins of 3x in refchan's
-* schematic figures) and 2 us of noise alone for the check (not 3 us); the train then ends at 5 us.
+* schematic figures) and 1 us of noise alone for the check (not 3 us).
 * (4) Gear integration: with trrandom sources in the circuit, ngspice 45's trapezoidal rule stopped
 * at the clock's first edge ("timestep too small" at tuvk_clk_start, at ff and ss; without the
-* noise sources, or with gear, the same deck runs through).
+* noise sources, or with gear, the same deck runs through). (5) The train is judged from tset =
+* 200 ns (0.2u below), not 1 us: refchan's 1 us lets its restorer settle on the train's mean; here nothing
+* high-passes the train (the CSA's feedback and the stage's pole-zero settle in 3-4 ns, the kit's
+* clock opened the auto-zero at 5 ns), and each transient is 0.8 us shorter (the deck's time:
+* three noisy transients of 1 us take 33 s each at 200 ps steps).
 * Noise model sized from this corner's .noise: the input-referred noise of
 * the channel (inoise, A/sqrt(Hz) at the sensor) is fitted as i^2(f) =
 * a + b f^2 at 20 MHz and 316 MHz (parallel white noise plus series noise
@@ -28,10 +32,10 @@ SC-channel bench (a CSA channel with a clocked baseline stage, through the pin m
 * from setseed, so a deck repeats exactly. The pulses start at t0 = 20.1 ns,
 * off the 200 ps noise grid (at 20 ns the extracted view aborted).
 * Check (tolerance 15 %): the rms of out with noise and no signal over
-* 2 us agrees with .noise at amp_out (1 kHz - 10 GHz); otherwise no jitter is written.
+* 1 us agrees with .noise at amp_out (1 kHz - 10 GHz); otherwise no jitter is written.
 * Signal: a train of sensor pulses (triangle, 450 ps rise, 1.2 ns; pulse()
 * with a 1 ps top, peak q/0.601 ns so the area is q), 9 fC at
-* t0 + k*100 ns and 3 fC 50 ns later, 40 pairs after 1 us of settling.
+* t0 + k*100 ns and 3 fC 50 ns later, 40 pairs after tset = 200 ns of settling.
 * Thresholds: (a) half of each charge's noiseless amplitude (in the train's
 * steady state), the best a constant-fraction discriminator can do:
 * jit9, jit3 = sigma of those crossing times, jit9_est, jit3_est =
@@ -84,15 +88,15 @@ set nae_s = $&nae
 setplot noise2
 set vn_ac = $&onoise_total
 * 2. noiseless train: baseline, amplitudes, thresholds and slopes
-tran 20p 1.1u
-meas tran vb find v(out) at=1.019u
+tran 20p 0.3u
+meas tran vb find v(out) at=0.219u
 let dev = tuvk_polarity*(v(out) - vb)
-meas tran a9 max dev from=1.02u to=1.06u
-meas tran a3 max dev from=1.07u to=1.1u
+meas tran a9 max dev from=0.22u to=0.26u
+meas tran a3 max dev from=0.27u to=0.3u
 let th9 = 0.5*a9
 let th3 = 0.5*a3
-meas tran c9 when dev=th9 rise=1 from=1.02u
-meas tran c3 when dev=th3 rise=1 from=1.07u
+meas tran c9 when dev=th9 rise=1 from=0.22u
+meas tran c3 when dev=th3 rise=1 from=0.27u
 let sl = deriv(dev)
 meas tran s9 find sl at=c9
 meas tran s3 find sl at=c3
@@ -107,10 +111,10 @@ alterparam na_e = $nae_s
 alterparam qa = 0
 alterparam qb = 0
 reset
-tran 200p 3u 0 200p
-meas tran vavg avg v(out) from=1u to=3u
+tran 200p 1.2u 0 200p
+meas tran vavg avg v(out) from=0.2u to=1.2u
 let vz = v(out) - vavg
-meas tran vn_tran rms vz from=1u to=3u
+meas tran vn_tran rms vz from=0.2u to=1.2u
 let vn_ratio = vn_tran/$vn_ac
 set vn_tran_s = $&vn_tran
 set vn_ratio_s = $&vn_ratio
@@ -118,7 +122,7 @@ set vn_ratio_s = $&vn_ratio
 alterparam qa = 9f
 alterparam qb = 3f
 reset
-tran 200p 5.1u 0 200p
+tran 200p 4.3u 0 200p
 let np = 40
 let t9 = vector(40)
 let t3 = vector(40)
@@ -127,7 +131,7 @@ let u3 = vector(40)
 let devn = tuvk_polarity*(v(out) - $vb_s)
 let k = 0
 while k < np
-  let w9 = 1u + 10n + k*100n
+  let w9 = 0.2u + 10n + k*100n
   let w9b = w9 + 40n
   let w3 = w9 + 50n
   let w3b = w3 + 40n
@@ -156,8 +160,8 @@ let jit3_est = $vn_tran_s/abs($s3_s)
 let vn_tran = $vn_tran_s
 let vn_ratio = $vn_ratio_s
 let t_az = tuvk_clk_start + tuvk_clk_period*(1 - tuvk_clk_duty)
-if t_az < 5.1u
-  echo "tuvk bench: the amplify phase ends at $&t_az s, before the train's end (5.1 us)"
+if t_az < 4.3u
+  echo "tuvk bench: the amplify phase ends at $&t_az s, before the train's end (4.3 us)"
   unlet jit9 jit3 jit9_le jit3_le
 end
 if abs(vn_ratio - 1) > 0.15
