@@ -110,8 +110,9 @@ Hand analysis first, ngspice beside it (tt unless named).
    larger than the residual offset: the baseline's total spread per period is sqrt(0.02² + 0.1²)
    = 0.1 mV.
 7. **Droop.** The hold nodes (out, g) see only the off switches' junctions and the gate of XM6:
-   leakage at 85 C of order 10 fA moves 2 pF by 45 uV in 9 us; ngspice: 0.000 mV (the PSP
-   junction leakage is below the 1 uV print).
+   leakage at 85 C of order 10 fA moves 2 pF by 45 uV in 9 us; ngspice: 0 (the two samples of out
+   9 us apart are equal: the models put no leakage on these nodes that the transient resolves).
+   The row stays for a hold node with a real path: a switch that does not open, a resistive short.
 8. **Current and area.** Current: refchan's CSA and bias + XMP 200 uA + the replica's 10 uA; the
    clock logic draws C V^2 f: 20 gates x 10 fF x 3.3² x 2 x 100 kHz, 0.4 uW. ngspice 1.386 / 1.409
    / 1.360 mA (refchan 1.390 / 1.415 / 1.363 mA). Area (hand, no layout yet): the MIMs Cc and Co
@@ -146,13 +147,38 @@ figures beside them (refchan MILESTONE.md).
 | walk (CFD) | ≤ 100 ps | ≤ 100 ps | 2.3 / 2.3 / 2.7 | 1.7 / 1.8 / 2.5 |
 | walk_le | ≤ 700 ps | - | 394 / 357 / 462 | 363 / 335 / 414 |
 | linearity | ≤ 1 % | - | 0.038 / 0.045 / 0.003 | 0.037 / 0.042 / 0.002 |
-| jitter9, jitter3 | ≤ 60 / 200 ps | ≤ 60 ps at 9 fC, ≤ 200 ps at 3 fC | see the run below | 20.4 / 16.2 / 25.5; 58.4 / 47.0 / 73.0 |
+| jitter9 | ≤ 60 ps | ≤ 60 ps at 9 fC | 21.3 / 17.4 / 26.2 (40 crossings: ±11 %) | 20.4 / 16.2 / 25.5 |
+| jitter3 | ≤ 200 ps | ≤ 200 ps at 3 fC | 48.3 / 38.4 / 62.3 (slope estimate 61 ps at tt) | 58.4 / 47.0 / 73.0 |
 | area | ≤ 150 µm side | ≤ 150 × 150 µm | no layout yet: ERROR in every run | 148.2 |
 
 No row is revised: every limit of the brief is the brief's figure. The rows of ours say in
 spec.tsv why they are there and where their limit comes from. Not in the table: refchan's headroom
 row (the kit judges every MOS with drain and source on two nets as an amplifier device; a closed
 switch has Vds = 0), and the leading-edge jitter rows (printed by the jitter bench, not judged).
+
+## Benches: refchan's where they mean the same, the clocked stage's own where they do not
+
+The channel runs through the pin map (`pinmap.tsv`, the kit's role `clock`: kit/README.md). The kit
+drives the clock pin from its own pulse source in every deck, high (auto-zero) from the operating
+point to 5.03 ns, then 9 us low and 1 us high. refchan's benches that serve as they are (design.tcl
+`benches {benches ../refchan/benches}`, the first folder wins): `supply` and `damping` (operating
+point and .ac of the CSA), `walk` (10 ps transients, each with its own baseline), `ac` (the
+auto-zero phase's corner, see 1.). The clocked stage's own, written by role in `benches/` so another
+clocked channel reuses them: `gain` (refchan's, each run with its own baseline after the clock
+edge), `noise` (continuous + held), `psrr` (a transient in the amplify phase: an .ac at the
+operating point would see out tied to vref), `jitter` (refchan's, the noise fit at amp_out and the
+train inside one amplify phase), `mc_offset` (a transient per run: the operating point is the
+auto-zero phase, where out is vref by construction), `sc_inject`, `rate`. Two facts of ngspice 45
+they carry: the switches' charge (fC) lies under the default chgtol (10 fC), and the held step moved
+by 0.2 mV with the time step and the method until `.options reltol=1e-4 chgtol=1e-17` (then within
+0.01 mV whatever the step and method); and with trrandom noise sources in the circuit the
+trapezoidal rule stopped at the clock's first edge at ff and ss (gear runs through).
+
+## Time (two cores, `taskset -c 7,6`, this machine shared with three other sessions)
+
+`tuvk run -set test -runs 40` (schematic, 42 decks): 384 s, of which the three jitter decks 132 s
+each; faults 5 s; yield (40 runs, schematic): see the report; no extracted view yet (refchan's
+extracted decks take three to five times the schematic's).
 
 ## Planted faults (tests/cases/faults/scbase)
 
