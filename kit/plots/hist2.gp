@@ -7,6 +7,7 @@ set xlabel ARG3
 set xrange [real(ARG4):real(ARG5)]
 set ylabel "runs"
 set style fill solid 0.4
+set boxwidth bw absolute
 set yrange [0:*]
 plot ARG6 using (bin($1)):(1.0) smooth frequency with boxes title ARG7, \
      ARG8 using (bin($1)):(1.0) smooth frequency with boxes title ARG9

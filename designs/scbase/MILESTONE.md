@@ -191,5 +191,6 @@ extracted decks take three to five times the schematic's).
 
 - Layout (Magic Tcl), DRC / LVS / PEX and the extracted view: not started. The area row is an ERROR
   until then, and the design is not in TEST_DESIGNS.
-- The comparison page (gm-C against SC from one run, offset distributions on one plot): the table
-  above is from two runs (refchan's MILESTONE figures beside this run).
+- The comparison from the runs is `comparison.md` (with `comparison.png`, both designs' offsets per
+  Monte Carlo run on one histogram), written by the kit's new `tuvk compare` from refchan's and this
+  design's runs (`-set test -views schematic -runs 40`, one build root); schematic view only.
