@@ -22,7 +22,7 @@ nodeset  {in 0.68 out 1.5}
 # from the main run at yield_typical. Not re-run: the gain bench's rows (gain, rise, undershoot,
 # recovery: two 2.5 us tails, 17 s a run, 11 min of CI's two cores for 40 runs; they spread over the
 # corners by 4.55-4.93 mV/fC, 0.99-1.26 ns, 0.07-0.12 %), jitter and walk (as refchan's).
-yield_rows    {current noise enc ktc highpass psrr offset offset_az inject feed}
+yield_rows    {current noise enc ktc highpass psrr offset offset_az offset_raw inject feed}
 yield_typical tt
 # tuvk datasheet: as teamb_csa's (no jitter plot: it draws kit/hand.tcl's CS-TIA model from refchan's
 # hand bench; no layout plot: no layout yet). noise: the continuous density at amp_out.
