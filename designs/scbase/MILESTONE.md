@@ -151,6 +151,12 @@ figures beside them (refchan MILESTONE.md).
 | jitter3 | ≤ 200 ps | ≤ 200 ps at 3 fC | 48.3 / 38.4 / 62.3 (slope estimate 61 ps at tt) | 58.4 / 47.0 / 73.0 |
 | area | ≤ 150 µm side | ≤ 150 × 150 µm | no layout yet: ERROR in every run | 148.2 |
 
+sf / fs (`-corners sf,fs`, schematic, build root build/sffs): current 1.385 / 1.386 mA, gain 4.90 /
+4.89 mV/fC, rise 1.107 / 1.101 ns, noise 0.867 / 0.862 mV, ENC 0.177 / 0.176 fC, held 0.096 / 0.095
+mV, jitter9 21.4 / 21.2 ps, jitter3 48.5 / 48.0 ps, highpass 1.745 / 1.760 MHz, undershoot 0.090 /
+0.092 %, inject -0.035 / +0.023 mV, feed 0.72 / 0.81 mV, PSRR 44.4 / 44.3 dB, rate 9.26 / 9.25 MHz,
+damping 1.11 / 1.12: every row passes.
+
 No row is revised: every limit of the brief is the brief's figure. The rows of ours say in
 spec.tsv why they are there and where their limit comes from. Not in the table: refchan's headroom
 row (the kit judges every MOS with drain and source on two nets as an amplifier device; a closed
@@ -176,9 +182,12 @@ trapezoidal rule stopped at the clock's first edge at ff and ss (gear runs throu
 
 ## Time (two cores, `taskset -c 7,6`, this machine shared with three other sessions)
 
-`tuvk run -set test -runs 40` (schematic, 42 decks): 384 s, of which the three jitter decks 132 s
-each; faults 5 s; yield (40 runs, schematic): see the report; no extracted view yet (refchan's
-extracted decks take three to five times the schematic's).
+`tuvk run -set test -runs 40` (schematic, 42 decks): 272 s (384 s in a busier hour), of which the
+three jitter decks 130-210 s each; faults 4 s; yield (40 runs x 6 benches at mcpm, schematic)
+159 s; datasheet 1 s: about 7.5 min of make test's design steps, schematic only. There is no
+extracted view yet: refchan's extracted decks take three to five times the schematic's, so with a
+layout this design would add roughly 20-25 min to CI's two cores unless its extracted jitter decks
+are cut (the jitter rows are the CSA's and the shaper's, which refchan already signs off extracted).
 
 ## Planted faults (tests/cases/faults/scbase)
 
