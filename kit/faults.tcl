@@ -153,6 +153,8 @@ proc ::tuvk::faults::prepare {d root f} {
     file copy [dict get $d dir] $copy
     if {[dict exists $f plant]} {
         set dst [file join $copy [dict get $f plant file]]
+        # a plant writes into the copy only, never through a link into a sibling design
+        if {[string first $copy/ [file normalize $dst]] != 0} { ::tuvk::fail "[dict get $f file]: plant file [dict get $f plant file] lies outside the design folder" }
         set text [::tuvk::faults::substitute $f [dict get $f file] $dst]
         set ch [open $dst w]; puts -nonewline $ch $text; close $ch
     }

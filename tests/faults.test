@@ -29,3 +29,9 @@ tcltest::test faults-copy-1 {a fault's design copy sits at the design's own path
     list [string range $copy [string length $dir] end] [file type [file join $dir src designs refchan]] \
         [file isfile [file join [file dirname $copy] refchan gmc.spice]] [file exists [file join $dir src build]]
 } -result {/src/designs/fasttia link 1 0}
+
+tcltest::test faults-bad-3 {a plant in a file outside the design folder (a linked sibling's) stops the kit with one line naming the fault file} -body {
+    set r [::tt::tuvk faults -design [::tt::design nmosamp] -faults tests/cases/faults/bad_plant -jobs 1]
+    list [dict get $r rc] [llength [split [dict get $r err] \n]] \
+        [string match "*tests/cases/faults/bad_plant/outside.fault: plant file ../rc/rcnet.spice lies outside the design folder*" [dict get $r err]]
+} -result {2 1 1}
