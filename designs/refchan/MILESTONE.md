@@ -7,6 +7,98 @@ Every figure here was printed in one run of the committed tree: `tclsh kit/tuvk.
 designs/refchan -set test` (tt/ff/ss, schematic and extracted), the PVT run `-set pvt -views
 schematic` (20 corners), the faults and the 500-run offset Monte Carlo (`-set mc -runs 500`).
 
+## PVT analysis: why noise and undershoot miss at the PVT corners (no circuit change yet)
+
+Printed in worktree `refchan-pvt` from the committed circuit: `tuvk run -corners ss_hi_hot,tt_hi_hot,ss_lo_hot,ff_lo_hot,ff_lo_cold,ff_hi_cold,tt
+-views schematic -rows noise,enc,gain,undershoot,highpass,rise,damping,current`, `tuvk hand -corners ss_lo_hot,ss_hi_hot,ff_lo_cold,ff_lo_hot`,
+and hand-made decks of the same netlists (`.op` device values, `.noise` with `pts_per_summary 1`, the 9 fC pulse at csa_out and out).
+The circuit is unchanged: the two rows stay in unmet.tsv with the causes below.
+
+**Why the gain rises with the supply** (ss, 85 °C, 2.97 → 3.63 V; ngspice: gain 5.057 → 5.444 mV/fC, +7.7 %).
+The CSA's peak at csa_out rises 3.108 → 3.278 mV/fC (+5.5 %), the gm-C stage's gain 1.627 → 1.661 (+2.1 %).
+n2 sits at csa_out + Vgs4 ≈ 1.56 V whatever the supply, so the whole supply step lands on the load XM3:
+Vds 0.749 → 1.406 V against Vdsat 0.441 / 0.444 V, gds 71.3 → 18.2 µS (ro3 14.0 → 55.0 kΩ). With its source
+resistor (XR3 633 Ω at res_wcs, gm3 3.10 / 3.22 mS) the load is ro3(1 + gm3 R3) + R3 = 42.2 → 167.8 kΩ, in
+parallel with the cascode's (1 + gm2 ro2) ro1 = 109.6 / 106.5 kΩ: RD 30.5 → 65.2 kΩ, open-loop gain
+A0 = gm1 RD 445 → 969 (gm1 14.60 → 14.86 mS: M1's current 1.033 → 1.059 mA follows XM3's ro). The charge
+lands on Cf + Cin/(1 + A0) (Cin 7.50 pF, Cf 201.5 fF at ss): 218.3 → 209.2 fF, hand **+4.3 %**, with
+sqrt(gm1) in 1/tau **+5.3 %** against ngspice **+5.5 %** at csa_out. (The kit's hand model takes RD = ro3 ‖ Rcasc
+without the degeneration: +2.1 %, ngspice in the same deck +4.7 %.) The stage: RL ‖ ro(XMP) with XMP's gds
+10.6 → 3.3 µS, hand +3.1 %, ngspice +2.1 %. A longer XM3 at the same W/L keeps Vdsat and barely moves this
+(earlier section); a wider XM3 (3u/0.75u, lower Vdsat) raised M1's current to 1.22 mA and lowered ro3.
+
+**Why that decides the noise row.** Output noise power at ss_hi_hot (1.067 mV): M1 72.7 % (channel 55.5 %,
+induced gate 15.4 %, gate resistance 0.7 %, flicker 0.6 %), the CSA load 9.9 % (XR3 7.6 %, XM3 2.3 %), Rf 2.9 %,
+M2 2.0 %, M4 1.1 %, the gm-C stage 12.3 % (XM6 3.4, XMP 2.4, RL 2.1, Rz 1.9, XRP 1.3, Rs 1.2 %). The noise in
+volts is gain × ENC, and the gain floor is set elsewhere: the lowest gain is ff_lo_hot (4.586 mV/fC, about
+4.17 extracted at ×0.91), the highest ss_hi_hot (5.444): max/min **1.187**, of which the CSA gives 1.01
+(3.278 / 3.244) and the gm-C stage **1.175** (1.661 / 1.414). That stage's high-frequency gain is
+RL/(Rz‖Rs + 1/gm6) with 1/gm6 (560–590 Ω) 69 % of the degeneration, so RL's ±10 % (res_wcs with ss) is
+only partly cancelled: hand 4196/(290 + 582) against 3433/(238 + 560) = 1.12, ngspice 1.175 (the rest: the
+out node's RL·Cout pole, XMA1's 72 µm² gate sits on out). Bound: with the schematic gain floor at 4.53 mV/fC
+(4.12 extracted, 3 % over the row) noise_max ≥ 4.53 × 1.187 × 0.196 fC = **1.05 mV**; 0.97 mV (3 % margin)
+needs gain spread × ENC 8 % lower.
+
+**Why the undershoot peaks at ff_lo_cold.** The high-pass corner f = A2·Gm/(2π Cg) is highest there
+(`.op`, ff_lo_cold against ss_hi_hot): pair Gm 11.76 against 9.65 µS (×1.22: the PTAT tail's 1/RT, RT at
+−10 %), Cc 0.972 against 1.156 pF (×1.19: Cc sits 0.67 V against 0.86 V deep in accumulation, on the
+steep part of its C–V), A2 = RL/(Rs + 1/gm6) 1.25 against 1.24: hand ×1.46, ngspice 1.576 / 1.138 = ×1.385.
+The temperature alone (ff, −30 against 85 °C): Gm ×1.03, Cc ×1.107, A2 ×1.04 (gm6 2.22 against 1.79 mS):
+hand ×1.18, ngspice ×1.14. The undershoot is the first-order 2π·f·(area/peak) less what decays while the
+restorer's second pole (the NMOS mirror node da, XMA3/XMA4 20 µm long) delays it: area/peak of the 9 fC
+pulse (20–60 ns) 2.18 ns at ff_lo_cold (the shortest pulse of the four), hand 2π × 1.576 MHz × 2.18 ns =
+**2.16 %**, ngspice **2.00 %** (ratio 0.93; ff_lo_hot 2.18 / 1.94 %, tt 2.07 / 1.83 %, ss_hi_hot 1.98 / 1.69 %,
+ratio 0.85–0.89: at cold the mirror pole is fastest and least of the undershoot is lost). Bound: with the
+extracted ss corner ≥ 1.03 MHz (3 % margin, extracted ×0.887 of schematic) the schematic ss corner is ≥ 1.16
+MHz and ff_lo_cold at ×1.385 undershoots 1.27 %/MHz × 1.61 MHz = 2.04 %; 1.94 % needs the spread or the
+undershoot per MHz 5 % lower.
+
+**Cc's C–V (the high-pass spread's lever).** Cgg of the 20 × 10u/2u accumulation PMOS (pF) against the
+voltage g − csa_out, at ff −30 / ff 85 / tt 27 / ss −30 / ss 85 °C:
+
+| V | 0.6 | 0.8 | 1.0 | 1.2 | 1.4 | 1.6 |
+|---|---|---|---|---|---|---|
+| ff −30 | 0.925 | 1.086 | 1.299 | 1.487 | 1.646 | 1.738 |
+| ff 85 | 0.981 | 1.153 | 1.337 | 1.495 | 1.619 | 1.703 |
+| tt 27 | 0.941 | 1.103 | 1.285 | 1.444 | 1.574 | 1.656 |
+| ss −30 | 0.906 | 1.055 | 1.238 | 1.395 | 1.533 | 1.614 |
+| ss 85 | 0.957 | 1.111 | 1.267 | 1.401 | 1.509 | 1.582 |
+
+At 1.2 V and above Cc is flat in temperature and ff sits 6.5 % over ss (thin oxide), against the 1/RT
+spread; at today's 0.67–0.86 V it moves the wrong way. g − csa_out = s6 + Vgs6 − Vgs1: Rs at 5 kΩ (s6 ≈ 1 V)
+gave 1.21–1.54 V, Cc 1.045–1.095 pF over the six corners and a high-pass spread ×1.32 (variant C2 below),
+but the stage then needs its gain and pulse shape re-designed (XM6's Vds, the out pole).
+
+**Levers measured** (schematic, the seven corners above; each row one change against the committed circuit;
+noise and undershoot the worst of the seven; the figures of merit noise_max/gain_min and
+undershoot_max/highpass_min are what a re-centred RL and XRT would leave):
+
+| variant | noise max (mV) | undershoot max (%) | gain min (mV/fC) | high-pass (MHz), spread | rise max (ns) | damping min |
+|---|---|---|---|---|---|---|
+| committed | 1.067 ss_hi_hot | 2.000 ff_lo_cold | 4.586 ff_lo_hot | 1.138–1.576, ×1.385 | 1.194 | 0.963 |
+| XM1 m 96 → 80 | 1.092 | 1.942 ff_lo_cold | 4.733 | 1.145–1.582, ×1.382 | 1.193 | 0.945 |
+| XM1 m 96 → 64 | 1.122 | 2.340 ff_lo_hot | 4.870 | 1.155–1.591, ×1.377 | 1.197 | 0.924 |
+| XM6 m 4 → 8 | 1.041 | 2.080 ff_lo_cold | 4.491 | 1.179–1.603, ×1.360 | 1.209 | 0.950 |
+| Rz 294 → 600 Ω (4u × 9u) | 0.974 | 2.070 ff_lo_cold | 4.453 | 1.139–1.576, ×1.384 | 1.279 | 0.963 |
+| Cs 26.9 → 29 µm | 1.125 | 2.589 ff_lo_hot | 4.887 | unchanged | 1.213 | 0.963 |
+| Cs 26.9 → 25 µm | 1.011 | 2.131 ff_lo_cold | 4.306 | unchanged | 1.177 | 0.963 |
+| XM1 80 + Rz 600 Ω | 0.997 | 2.601 ff_lo_hot | 4.594 | 1.146–1.583 | 1.278 | 0.945 |
+| XM4 m 8 → 16 | 0.995 | 2.197 ff_lo_hot | 4.353 | unchanged | 1.278 | **0.886** |
+| C1: Rs 3.8k, Rz 600, Cs 21.7, RL 9.6u | 0.882 | 1.732 ff_lo_cold | 3.886 | 0.898–1.220, ×1.358 | 1.245 | 0.963 |
+| C2: Rs 5.1k, Rz 600, Cs 19.2, RL 13u, Cc m 14, XRT 110u | 0.799 | 2.535 ff_lo_cold | 3.635 | 1.226–1.618, ×1.320 | 1.253 | 0.964 |
+| C4: Rs 5.1k, Cs 19.6, Cc m 12, XRT 100u | 0.718 | 1.515 ff_lo_hot | 2.796 | 0.947–1.256, ×1.326 | 1.068 | 0.964 |
+
+noise_max/gain_min (fC-like, lower is better; 0.214 reaches 0.97 mV at 4.53 mV/fC): committed 0.233, XM1 80
+0.231, Rz 600 Ω 0.219, XM1 80 + Rz 0.217, C1 0.227, C4 0.257. undershoot_max × 1.14 MHz / highpass_min (%,
+the undershoot once the ss corner is re-centred at 1.14 MHz; 1.94 is the aim): committed 2.00, XM1 80 1.93,
+Rz 600 Ω 2.07, C1 2.20, C4 1.82. Each sizing lever buys one row with the other: the noise pole (Rz) widens the
+pulse, a shorter pulse (Rs·Cs, C4) raises the ENC, the PZ balance (Cs) trades the cold corners' slow tail for
+the hot corners' lobe. Meeting both with margin needs a circuit change, in this order: (1) the gm-C stage
+biased so that Cc sits ≥ 1.2 V in accumulation (high-pass spread ×1.32 or less) with its gain restored
+without a slower out pole; (2) a gain that does not follow RL's corner (a stage gain set by a resistor ratio:
+1/gm6 small against Rz‖Rs) and an XM3 with headroom at 2.97 V (the supply's +7.7 %); (3) XM1 at 80 fingers
+(−3.5 % undershoot for the same ENC, damping 0.945 at ff_lo_hot). The layout has to follow each.
+
 ## Rows the brief implies (spec.tsv gives each limit's reason)
 
 | row | limit | schematic tt / ff / ss | extracted tt / ff / ss | PVT worst (schematic) |
