@@ -52,16 +52,19 @@ XMNb nc ng sr vss sg13_hv_nmos w=10u l=1u ng=1 m=16
 * n-well, 72 fF from g to csa_out, and the mirror node da's 53 fF to the substrate); 3 % more
 * PTAT current re-centres it between the extracted ss corner (>= 1 MHz) and the schematic ff
 * undershoot (<= 2 %).
-XRT sr vss vss rppd w=0.5u l=131u b=0 m=1
+* XRT 125 um (was 131, issue 12 PVT): RL's 7.2 um lowered the restorer's loop gain A2 and the
+* high-pass corner 1.5 %; re-centred at the same schematic ss corner (1.14 MHz, extracted 1.01).
+XRT sr vss vss rppd w=0.5u l=125u b=0 m=1
 * start-up: at zero current ptat sits at vdd and ng at 0 V; XMsu (gate on the ibias diode,
 * 0.9 V) then conducts from ptat into ng and the core leaves zero. Running, ng is 0.5-0.6 V
 * and XMsu's Vgs is 0.3-0.45 V, under its threshold (below 1 nA, op at ss).
 XMsu ptat ibias ng vss sg13_hv_nmos w=1u l=10u ng=1 m=1
-* ptat filter (issue 12, layout): cap_cmim 56 x 20 um (about 1.7 pF) from ptat to vdd. ptat,
+* ptat filter (issue 12, layout): cap_cmim 52.5 x 21.4 um (about 1.7 pF; 56 x 20 um until XM1 went to
+* 80 fingers and the CSA under it got narrower than 56 um of MIM) from ptat to vdd. ptat,
 * the PMOS gate line of the PTAT core and of the restorer's tail XMAT, must follow vdd like pbias:
 * the beta multiplier's loop amplifies any error (schematic: 40 fF from ptat to vss took PSRR at
 * tt from 46.2 to 35.4 dB; the first extracted layout had 39 fF of it, routing to the gm-C stage,
 * and 33 dB). With the MIM, 40 fF cost 2 dB instead of 11. Drawn over the CSA's load, no
 * substrate area (bottom plate vdd).
-XCPT ptat vdd cap_cmim w=56u l=20u m=1
+XCPT ptat vdd cap_cmim w=52.5u l=21.4u m=1
 .ends refchan_bias

@@ -5,8 +5,13 @@
 * and the feedback Rf (rppd) || Cf (cap_cmim) from that output to the input.
 * M1 runs at 1.05 mA (105 units of the pbias mirror): -0.9 % of noise charge
 * against 1.0 mA (issue 12; 1.1 mA gave -1.7 % but left 2 % of current margin at ff).
+* XM1 80 fingers (was 96, issue 12 PVT): the input 0.24 pF lighter (7.58 -> 7.34 pF at tt) and
+* M1's gate-drain capacitance with it: the CSA 2 % faster (ngspice wn at ff_lo_cold 6.47 -> 6.61e8
+* rad/s) and its pulse shorter for the same noise charge (ENC 0.196 fC at ss_hi_hot either way: the
+* input is near its capacitive optimum): undershoot per MHz of high-pass corner -3.2 % (ff_lo_cold
+* 1.269 -> 1.228 %/MHz).
 .subckt refchan_csa in csa_out pbias vcas ibias vdd vss
-XM1 n1 in vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=96
+XM1 n1 in vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=80
 XM2 n2 vcas n1 vss sg13_hv_nmos w=10u l=0.45u ng=1 m=12
 XM3 n2 pbias s3 vdd sg13_hv_pmos w=1.5u l=0.75u ng=1 m=105
 * XM3's source resistor: 1/105 of the unit's 60 kOhm (0.6 V at 1.05 mA). The load has

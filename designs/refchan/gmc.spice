@@ -33,7 +33,8 @@ XCs sz vss cap_cmim w=26.9u l=26.9u m=1
 * source resistor
 XMP out pbias sp vdd sg13_hv_pmos w=1.5u l=0.75u ng=1 m=20
 XRP sp vdd vss rppd w=1u l=11.5u b=0 m=1
-XRL out vref vss rppd w=0.5u l=7.5u b=0 m=1
+* RL 7.2 um (was 7.5, issue 12 PVT): the gain that XM1's 80 fingers added (+3 %) taken back
+XRL out vref vss rppd w=0.5u l=7.2u b=0 m=1
 * transconductor tail: 3 units of the PTAT core's PMOS (about 4 uA at tt)
 XMAT tail ptat vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=3
 * the matched pair (common centroid in layout): XMA1 senses out, XMA2 vref

@@ -66,6 +66,9 @@ namespace eval ::refchan {
     rect m2 [expr {$xrt - 0.25}] $yrt [expr {$xrt + 0.25}] [expr {$yret + 0.15}]
     rect m2 [expr {$xvb - 0.25}] [expr {$yret - 0.15}] [expr {$xrt + 0.25}] [expr {$yret + 0.15}]
     via m2 m3 $xvb $yret
+    # (metal3 up to the bus line's bottom end: the bus reaches down only to the channel's vss
+    # track, whose height follows the track order)
+    rect m3 [expr {$xvb - 0.3}] [expr {$yret - 0.15}] [expr {$xvb + 0.3}] [expr {$yb + 0.5}]
     # left ends: metal3 straight up to the bias block's bus line of their net (which reaches its
     # bottom edge)
     set risers {}

@@ -1,18 +1,22 @@
 # refchan, issue 12: the brief's figures as limits, headroom, the rows a critically damped channel implies
 
-Sections, newest first: this one (the rows added, the last circuit change, the PVT run and what is
-not yet met), then the layout and the extracted view, then the schematic redesign, then the first
-milestone (history: its two revised rows are no longer revised; spec.tsv carries the brief's figures).
-Every figure here was printed in one run of the committed tree: `tclsh kit/tuvk.tcl run -design
-designs/refchan -set test` (tt/ff/ss, schematic and extracted), the PVT run `-set pvt -views
-schematic` (20 corners), the faults and the 500-run offset Monte Carlo (`-set mc -runs 500`).
+Sections, newest first: this one (XM1 at 80 fingers: the undershoot met at every PVT corner; the
+noise still not), then the PVT analysis that led to it (why noise and undershoot missed, the levers
+measured), then the rows added and the earlier circuit changes, the layout and the extracted view, the
+schematic redesign, and the first milestone (history: its two revised rows are no longer revised;
+spec.tsv carries the brief's figures). The figures of the first section were printed from its commit:
+`tclsh kit/tuvk.tcl run -design designs/refchan -set test -runs 40` (tt/ff/ss, schematic and
+extracted), `-corners sf,fs` (both views), the PVT run `-set pvt -views schematic -producers 0 -build
+build/pvt` (20 corners) and `make DESIGN=designs/refchan faults`; the older sections' figures are
+those of their own commits.
 
-## PVT analysis: why noise and undershoot miss at the PVT corners (no circuit change yet)
+## PVT analysis: why noise and undershoot missed at the PVT corners (on the circuit before XM1 at 80 fingers)
 
 Printed in worktree `refchan-pvt` from the committed circuit: `tuvk run -corners ss_hi_hot,tt_hi_hot,ss_lo_hot,ff_lo_hot,ff_lo_cold,ff_hi_cold,tt
 -views schematic -rows noise,enc,gain,undershoot,highpass,rise,damping,current`, `tuvk hand -corners ss_lo_hot,ss_hi_hot,ff_lo_cold,ff_lo_hot`,
 and hand-made decks of the same netlists (`.op` device values, `.noise` with `pts_per_summary 1`, the 9 fC pulse at csa_out and out).
-The circuit is unchanged: the two rows stay in unmet.tsv with the causes below.
+Every figure of this section is of the circuit before the change of the section above (XM1 96 fingers, RL
+7.5 µm, XRT 131 µm).
 
 **Why the gain rises with the supply** (ss, 85 °C, 2.97 → 3.63 V; ngspice: gain 5.057 → 5.444 mV/fC, +7.7 %).
 The CSA's peak at csa_out rises 3.108 → 3.278 mV/fC (+5.5 %), the gm-C stage's gain 1.627 → 1.661 (+2.1 %).
