@@ -10,6 +10,69 @@ extracted), `-corners sf,fs` (both views), the PVT run `-set pvt -views schemati
 build/pvt` (20 corners) and `make DESIGN=designs/refchan faults`; the older sections' figures are
 those of their own commits.
 
+## XM1 at 80 fingers: the undershoot met at every PVT corner (the noise not yet)
+
+What changed (schematic and layout): XM1 96 → 80 fingers (two rows of 40), RL 7.5 → 7.2 µm, XRT 131 →
+125 µm, XCPT 56 × 20 → 52.5 × 21.4 µm (the same 1.7 pF; 56 µm of MIM no longer fit over the narrower
+CSA), and in the top cell's layout XRT's vss return now rises in metal3 to the bias block's vss bus line
+(the bus reaches down only to the channel's vss track, whose height follows the track order, which the
+narrower CSA changed: the first extraction left XRT's vss end open, LVS caught it). Layout 144.5 ×
+147.7 µm (was 148.2 µm on a side), DRC 0, LVS match in KLayout and netgen, PEX .op pass.
+
+Why (the analysis in the next section): the undershoot at ff_lo_cold is 2π·f_hp·(area/peak) less what the
+restorer's second pole loses; with the high-pass spread (×1.385) fixed by the extracted ss floor, only the
+undershoot per MHz of corner could move. A lighter input (Cin 7.58 → 7.34 pF at tt, and M1's gate-drain
+capacitance) makes the CSA faster (ngspice wn at ff_lo_cold 6.47 → 6.61 × 10⁸ rad/s, +2.1 %) and its pulse
+shorter for the same noise charge (ENC 0.196 → 0.197 fC at ss_hi_hot: the input sits near its capacitive
+optimum): undershoot per MHz at ff_lo_cold 1.269 → 1.228 %/MHz (−3.2 %). The hand model does not see
+this: with gm1 −5.6 % and Cin −3.3 % its wn falls 1.2 % (it has no M1 gate-drain capacitance and takes n1
+as AC ground, hand_notes.tsv); ngspice is taken. RL −4 % takes back the gain the faster CSA added
+(ss_hi_hot 5.56 → 5.43 mV/fC) and lowers the loop gain A2 = RL/(Rs + 1/gm6) of the restorer; XRT −4.6 %
+(PTAT tail +4.8 %) re-centres the high-pass corner at the ss floor (schematic ss 1.143 MHz, extracted
+1.012 MHz, as before).
+
+Every row (set test: schematic and extracted at tt / ff / ss, the offset at mc / mcff / mcss with 40
+runs; PVT: make's run, 20 corners, schematic; margin in the row's unit):
+
+| row | limit | schematic tt / ff / ss | extracted tt / ff / ss | PVT worst (schematic), cells passing |
+|---|---|---|---|---|
+| supply | 2.97..3.63 V | 3.3 / 3.63 / 2.97 | 3.3 / 3.63 / 2.97 | 2.97 tt_lo_cold (margin 0), 20/20 |
+| current | <=1.5 mA | 1.391 / 1.415 / 1.362 | 1.372 / 1.393 / 1.345 | 1.415 ff_hi_cold (margin 0.0848), 20/20 |
+| gain | >=4 mV/fC | 5.375 / 5.347 / 5.015 | 4.928 / 4.878 / 4.592 | 4.615 ff_lo_hot (margin 0.615), 20/20 |
+| rise | <=1.5 ns | 1.055 / 0.9582 / 1.183 | 1.179 / 1.078 / 1.312 | 1.183 ss_lo_hot (margin 0.317), 20/20 |
+| noise | <=1 mV | 0.9603 / 0.8564 / 0.9924 | 0.891 / 0.7898 / 0.9208 | 1.073 ss_hi_hot (margin -0.0735), 16/20 |
+| enc | <=0.25 fC | 0.1787 / 0.1602 / 0.1979 | 0.1808 / 0.1619 / 0.2005 | 0.206 ff_hi_hot (margin 0.044), 20/20 |
+| jitter9 | <=60 ps | 20.38 / 16.26 / 25.4 | 23.52 / 18.95 / 29.07 | 25.4 ss_lo_hot (margin 34.6), 20/20 |
+| jitter3 | <=200 ps | 58.4 / 46.95 / 72.88 | 66.95 / 54.14 / 83.07 | 72.88 ss_lo_hot (margin 127), 20/20 |
+| walk | <=100 ps | 2.2 / 2.1 / 2.8 | 2.5 / 2.5 / 3.3 | 3.2 ss_lo_cold (margin 96.8), 20/20 |
+| highpass | 1..3 MHz | 1.347 / 1.556 / 1.143 | 1.184 / 1.356 / 1.012 | 1.141 ss_hi_hot (margin 0.141), 20/20 |
+| undershoot | <=2 % | 1.778 / 1.846 / 1.759 | 1.695 / 1.762 / 1.722 | 1.923 ff_lo_cold (margin 0.0772), 20/20 |
+| offset | <=2 mV | 1.154 / 1.137 / 1.175 | 1.153 / 1.142 / 1.169 | 1.175 mcss (margin 0.825), 3/3 |
+| psrr | >=40 dB | 54.1 / 57.46 / 42.87 | 48.94 / 45.76 / 51.7 | 42.87 ss_lo_hot (margin 2.87), 20/20 |
+| area | <=150 um | 147.7 (layout) |  |  |
+| damping | 0.9..1.5 1 | 1.116 / 1.084 / 1.157 | 1.053 / 1.007 / 1.112 | 0.9454 ff_lo_hot (margin 0.0454), 20/20 |
+| recovery | <=300 ns | 148.2 / 134 / 169.4 | 166.3 / 150.1 / 189.9 | 169.4 ss_lo_hot (margin 131), 20/20 |
+| walk_le | <=700 ps | 360.1 / 331.8 / 412.8 | 421.1 / 390.9 / 482.6 | 412.8 ss_lo_hot (margin 287), 20/20 |
+| jitter9_le | <=60 ps | 34.14 / 29.36 / 40.37 | 37.63 / 29.54 / 43.12 | 40.91 ss_hi_hot (margin 19.1), 20/20 |
+| jitter3_le | <=200 ps | 59.94 / 48.11 / 74 | 68.22 / 54.86 / 83.4 | 74 ss_lo_hot (margin 126), 20/20 |
+| linearity | <=1 % | 0.03688 / 0.0439 / 0.004534 | 0.02997 / 0.03546 / 0.01781 | 0.04986 ff_hi_hot (margin 0.95), 20/20 |
+| headroom | >=0.1 V | 0.4003 / 0.3791 / 0.206 | 0.3693 / 0.3475 / 0.2078 | 0.206 ss_lo_hot (margin 0.106), 20/20 |
+
+sf / fs (`-corners sf,fs`, schematic ; extracted): noise 0.960 / 0.960 ; 0.891 / 0.890 mV, undershoot
+1.775 / 1.782 ; 1.672 / 1.700 %, high-pass 1.343 / 1.350 ; 1.180 / 1.186 MHz, gain 5.367 / 5.377 ; 4.920 /
+4.930 mV/fC, damping 1.109 / 1.122 ; 1.048 / 1.059, PSRR 54.3 / 53.9 ; 49.0 / 48.9 dB, headroom 0.399 /
+0.391 ; 0.368 / 0.369 V.
+
+Margins (worst cell): undershoot 3.9 % (PVT ff_lo_cold 1.923 %; was −0.01 %), extracted ss high-pass 1.2 %
+(1.012 MHz), extracted ff damping 0.7 % (1.007; was 1.026: the faster CSA is less damped, PVT schematic
+ff_lo_hot 0.945), schematic ss noise 0.8 % (0.9924 mV), PSRR 7 % (ss 42.87 dB). Noise at 3.63 V and 85 °C
+still misses (1.033–1.073 mV at tt/ss/sf/fs_hi_hot, unmet.tsv): the gain spread × ENC bound of the next
+section, 8 % over, is a circuit change (XM3's headroom at 2.97 V; a gm-C gain set by a resistor ratio;
+Cc deeper in accumulation for the high-pass spread, which would also give the undershoot room for a
+lower noise pole). Faults (`make faults`): 7 caught, 0 slipped through; Rf at half length fails the damping
+row (zeta 0.748 / 0.730 / 0.777 at tt / ff / ss). `tclsh tests/run.tcl` 84 passed, `tclsh tests/phys/run.tcl`
+17 passed. Not run: the 500-run yield (`make mc-full`).
+
 ## PVT analysis: why noise and undershoot missed at the PVT corners (on the circuit before XM1 at 80 fingers)
 
 Printed in worktree `refchan-pvt` from the committed circuit: `tuvk run -corners ss_hi_hot,tt_hi_hot,ss_lo_hot,ff_lo_hot,ff_lo_cold,ff_hi_cold,tt
@@ -101,7 +164,7 @@ the hot corners' lobe. Meeting both with margin needs a circuit change, in this 
 biased so that Cc sits ≥ 1.2 V in accumulation (high-pass spread ×1.32 or less) with its gain restored
 without a slower out pole; (2) a gain that does not follow RL's corner (a stage gain set by a resistor ratio:
 1/gm6 small against Rz‖Rs) and an XM3 with headroom at 2.97 V (the supply's +7.7 %); (3) XM1 at 80 fingers
-(−3.5 % undershoot for the same ENC, damping 0.945 at ff_lo_hot). The layout has to follow each.
+(−3.5 % undershoot for the same ENC, damping 0.945 at ff_lo_hot). The layout has to follow each. Over all 25 corners (set pvt and tt/ff/ss/sf/fs, schematic): XM1 80 with RL 7.3 µm gave noise 1.080 mV, undershoot 1.885 %, gain min 4.656 mV/fC, ss high-pass 1.121 MHz; with Rz 4 × 7 µm and Cs 26 µm added, noise 1.002 mV and undershoot 1.981 % (gain min 4.461 mV/fC, ss high-pass 1.121 MHz: under 1 MHz extracted): both rows at zero margin, not taken. XM1 80 with RL 7.2 µm and XRT 125 µm is the section above.
 
 ## Rows the brief implies (spec.tsv gives each limit's reason)
 
