@@ -15,9 +15,9 @@ Values in the row's unit, `schematic / extracted` per corner (`n/r`: view not ru
 | gain | charge gain | ≥ 4 mV/fC | >=4 mV/fC | 4.736 | 4.93 | 4.33 | 4.752 | 4.715 |  |  |  | 0.33 | PASS |
 | rise | 10–90 % rise time at 9 fC | ≤ 1.5 ns at 9 fC | <=1.5 ns | 1.039 | 0.949 | 1.153 | 1.038 | 1.042 |  |  |  | 0.347 | PASS |
 | noise | output noise, rms at TO_DISC over 1 kHz - 10 GHz | ≤ 1 mV rms | <=1 mV | 0.8932 | 0.8356 | 0.9025 | 0.8999 | 0.8858 |  |  |  | 0.0975 | PASS |
-| enc | output noise as charge at the sensor (rms output noise / charge gain) | – (ours: ours, not a row of the brief: its 1 mV at its 4 mV/fC gain floor, so that a gain change cannot hide a noise change) | <=0.25 fC | 0.1886 | 0.1695 | 0.2084 | 0.1894 | 0.1879 |  |  |  | 0.0416 | PASS |
-| jitter9 | jitter at 9 fC | ≤ 60 ps at 9 fC | <=60 ps | 20.16 | 16.6 | 24.75 | 20.25 | 20.16 |  |  |  | 35.3 | PASS |
-| jitter3 | jitter at 3 fC | ≤ 200 ps at 3 fC | <=200 ps | 58.61 | 48.01 | 71.5 | 58.72 | 58.55 |  |  |  | 128 | PASS |
+| enc | output noise as charge at the sensor (rms output noise / charge gain) | – (ours, not a row of the brief: its 1 mV at its 4 mV/fC gain floor, so that a gain change cannot hide a noise change) | <=0.25 fC | 0.1886 | 0.1695 | 0.2084 | 0.1894 | 0.1879 |  |  |  | 0.0416 | PASS |
+| jitter9 | jitter at 9 fC | ≤ 60 ps at 9 fC | <=60 ps | 21.27 | 17.46 | 25.92 | 21.38 | 21.22 |  |  |  | 34.1 | PASS |
+| jitter3 | jitter at 3 fC | ≤ 200 ps at 3 fC | <=200 ps | 64.4 | 51.9 | 80.93 | 64.47 | 64.28 |  |  |  | 119 | PASS |
 | walk | CFD walk over 3–10 fC | ≤ 100 ps | <=100 ps | 0.4 | 0.1 | 2 | 0.4 | 0.3 |  |  |  | 98 | PASS |
 | highpass | high-pass corner | 1–3 MHz | 1..3 MHz | 1.39 | 1.733 | 1.121 | 1.395 | 1.385 |  |  |  | 0.121 | PASS |
 | undershoot | undershoot | ≤ 2 % | <=2 % | 1.816 | 1.98 | 1.755 | 1.818 | 1.815 |  |  |  | 0.0201 | PASS |
@@ -37,8 +37,8 @@ Pass fraction per row with its 95 % Wilson interval; mean and sigma in the row's
 | rise | schematic | 10–90 % rise time at 9 fC | <=1.5 ns | 40 | 100.0 | 91.2–100.0 % | 1.038 | 0.0107 | 14.39 | Monte Carlo at mcpm |
 | noise | schematic | output noise, rms at TO_DISC over 1 kHz - 10 GHz | <=1 mV | 40 | 100.0 | 91.2–100.0 % | 0.8931 | 0.0084 | 4.24 | Monte Carlo at mcpm |
 | enc | schematic | output noise as charge at the sensor (rms output noise / charge gain) | <=0.25 fC | 40 | 100.0 | 91.2–100.0 % | 0.1891 | 0.00168 | 12.04 | Monte Carlo at mcpm |
-| jitter9 | schematic | jitter at 9 fC | <=60 ps | 1 | 100.0 | - | 20.16 | - | - | main run at tt, no Monte Carlo |
-| jitter3 | schematic | jitter at 3 fC | <=200 ps | 1 | 100.0 | - | 58.61 | - | - | main run at tt, no Monte Carlo |
+| jitter9 | schematic | jitter at 9 fC | <=60 ps | 1 | 100.0 | - | 21.27 | - | - | main run at tt, no Monte Carlo |
+| jitter3 | schematic | jitter at 3 fC | <=200 ps | 1 | 100.0 | - | 64.4 | - | - | main run at tt, no Monte Carlo |
 | walk | schematic | CFD walk over 3–10 fC | <=100 ps | 1 | 100.0 | - | 0.4 | - | - | main run at tt, no Monte Carlo |
 | highpass | schematic | high-pass corner | 1..3 MHz | 40 | 100.0 | 91.2–100.0 % | 1.396 | 0.0318 | 4.15 | Monte Carlo at mcpm |
 | undershoot | schematic | undershoot | <=2 % | 40 | 97.5 | 87.1–99.6 % | 1.816 | 0.0846 | 0.73 | Monte Carlo at mcpm |
@@ -79,9 +79,9 @@ Monte Carlo (process and mismatch) of offset, 40 runs; red: the limit <=2 mV on 
 
 ## Provenance
 
-- git revision: c278fe02bfb7f70320f94e28393d18de55112e01 (clean)
+- git revision: 9191da7857dd248038b96c06a1fe144cda1cf72d (clean)
 - ngspice 45; Magic 8.3.629; KLayout 0.30.8; netgen 1.5.321; gnuplot 6.0 patchlevel 2
 - process kit: IHP-Open-PDK ihp-sg13g2 at /opt/pdk/ihp-sg13g2, CHANGELOG head '[Unreleased] - 2024-10-14', models sha256 3f27113981511015 (over 32 files in libs.tech/ngspice/models)
-- main run: started 2026-12-16 17:03:41 UTC, 47 decks, wall time 84 s (decks written to verdicts.tsv); Monte Carlo deck seeds: 1,2,3,4
-- yield: 40 runs per bench and view (schematic) at corner mcpm, base seed 1 (chunk k: seed+k; looped benches draw run r of chunk seed s with seed 1000*s+r), 8 jobs, wall time 45 s
-- datasheet written 2026-12-16 17:05:51 UTC in 0.7 s by tuvk datasheet
+- main run: started 2026-12-16 23:59:25 UTC, 47 decks, wall time 287 s (decks written to verdicts.tsv); Monte Carlo deck seeds: 1,2,3,4
+- yield: 40 runs per bench and view (schematic) at corner mcpm, base seed 1 (chunk k: seed+k; looped benches draw run r of chunk seed s with seed 1000*s+r), 3 jobs, wall time 391 s
+- datasheet written 2026-12-17 00:10:44 UTC in 0.5 s by tuvk datasheet
