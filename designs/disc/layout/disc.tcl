@@ -29,10 +29,11 @@ namespace eval ::disc_top {
     }
     set ::disclay::lx0 [expr {$x + 1.0}]
     # in, o1, vref, o2 (the comparator's input and first stage, joined to the DAC's cascodes at the
-    # left end of its switch row) on columns over the comparator's input row, beside the pair, so
-    # their tracks stay a few um long: a track run out to the right-hand columns put 30 fF on o1
+    # left end of its switch row) on columns over the comparator's input pair (disc_cmp.tcl: its
+    # tracks of in and vref above the pair, of o1 and o2 below it, span x = 3.4 .. 22.2), so their
+    # tracks stay a few um long: a track run out to the right-hand columns put 30 fF on o1
     # (o1-o2 coupling) and 28 fF on in
-    foreach n {in o1 vref o2} x {24.5 26.3 28.1 29.9} { dict set ::disclay::gcols $n $x }
+    foreach n {in o1 vref o2} x {13.2 8.0 12.0 10.0} { dict set ::disclay::gcols $n $x }
 
     set y 0.0
     set span [dict create]
