@@ -13,6 +13,12 @@ Discriminator bench: write-and-read pattern test of the trim register at transis
 * (10 patterns x 6 bits x 2 = 120: a bench that compares nothing fails).
 * Each read line carries a column's load: 50 fF and a 10 MOhm keeper to vss.
 * @measures reg_errors reg_checks
+* KLU, ngspice's sparse solver for large circuits: the extracted view's supply networks (about
+* 5000 parasitic resistors after reduction, star-mesh cliques on vss and vdd) make every Newton
+* step a factorisation of a dense-ish 500-node matrix; KLU factors it about 4x faster than the
+* default solver, and gives the same figures (delay bench, extracted, tt: 2.90961 ns and
+* 0.92751 ns both ways, every digit ngspice prints).
+.options klu
 Vdd vdd 0 {vdd}
 Vref vref 0 1.5
 Vin in 0 1.5

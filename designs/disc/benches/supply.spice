@@ -6,6 +6,12 @@ Discriminator bench: supply voltage and pixel current at the operating point
 * register transparent (wr high: the latches pass the data lines, no
 * contention; the data lines and strobes carry no DC current).
 * @measures vdd_op i_vdd
+* KLU, ngspice's sparse solver for large circuits: the extracted view's supply networks (about
+* 5000 parasitic resistors after reduction, star-mesh cliques on vss and vdd) make every Newton
+* step a factorisation of a dense-ish 500-node matrix; KLU factors it about 4x faster than the
+* default solver, and gives the same figures (delay bench, extracted, tt: 2.90961 ns and
+* 0.92751 ns both ways, every digit ngspice prints).
+.options klu
 Vdd vdd 0 {vdd}
 Vref vref 0 1.5
 Vin in 0 1.5

@@ -21,6 +21,12 @@ Discriminator bench: threshold transfer of the trim DAC (LSB, range, DNL, INL, m
 * th_hi = th63 (V). Writes transfer.txt (code, th).
 * @measures lsb dnl_max inl_max mono_step th_lo th_hi
 * @timeout 1200
+* KLU, ngspice's sparse solver for large circuits: the extracted view's supply networks (about
+* 5000 parasitic resistors after reduction, star-mesh cliques on vss and vdd) make every Newton
+* step a factorisation of a dense-ish 500-node matrix; KLU factors it about 4x faster than the
+* default solver, and gives the same figures (delay bench, extracted, tt: 2.90961 ns and
+* 0.92751 ns both ways, every digit ngspice prints).
+.options klu
 Vdd vdd 0 {vdd}
 Vref vref 0 1.5
 Vin in 0 1.5

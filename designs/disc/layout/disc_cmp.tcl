@@ -7,11 +7,14 @@
 #   centre) in a closed ptap ring (design.tcl guarded), drains and sources down to o1 o2 t1, gates
 #   up to in and vref; stage 2 (XM3 XM4) beside the ring, gates down to o1 o2, drains up to p1 p2;
 #   then the loads RL1 RL2 (lower heads on o1 o2) and RL3 RL4 (lower heads on p1 p2) standing up;
-# - the OTA and the inverters as eight stacks of one NMOS finger (gate on top) under one PMOS
-#   finger (gate at the bottom): each stack's drains joined by a metal1 line beside its gates,
-#   the gate nets on short metal2 lines in the channel between the two rows (one height per net),
-#   the inverters' gates joined straight across. Sources go outward to t3/vss and vdd lines that
-#   carry the row's tap strip.
+# - the OTA's input pair and mirrors as four stacks of one NMOS finger (gate on top) under one PMOS
+#   finger (gate at the bottom): each stack's drains joined by a metal1 line beside its gates, the
+#   gate nets on short metal2 lines in the channel between the two rows (one height per net);
+# - the OTA output c3 and the inverters, the nodes the 3 fC delay is most sensitive to (extracted,
+#   ss: 0.1 ns per fF on c3): the output pair XNO (two fingers, gates at the bottom) under XPO
+#   (gates on top) with their shared middle diffusion as the drain, so c3 is one metal1 line
+#   between them; the inverters as stacks beside it, gates joined straight across; c3, c4 and hit
+#   run in metal1 at one height across a channel that holds only the vss and vdd lines.
 # The pins join the block's metal3 columns (disc.tcl gives in, o1, vref and o2 theirs over the
 # pair; hit's column is put right of the last inverter here).
 namespace eval ::disc_cmp {
@@ -121,9 +124,11 @@ namespace eval ::disc_cmp {
     set vrefY [expr {$inY + 0.9}]
     # channel levels over stage 2 and the OTA
     set L {}
-    for {set k 0} {$k < 8} {incr k} { lappend L [expr {$rowT + 0.8 + 0.9 * $k}] }
-    lassign $L p1Y p2Y t2uY c3Y c4Y hitY a2Y a1Y
-    set a3Y $t2uY                  ;# a3 over the OTA, t2 over stage 2 (their spans do not meet)
+    for {set k 0} {$k < 5} {incr k} { lappend L [expr {$rowT + 0.8 + 0.9 * $k}] }
+    # p1 and p2 one height apart (their coupling counts twice); a3 over the OTA and t2 over stage 2
+    # share the height between them (their spans do not meet)
+    lassign $L p1Y t2uY p2Y a2Y a1Y
+    set a3Y $t2uY
 
     # ---------------------------------------------------------------- input pair in its ring
     set ringL 1.0
@@ -201,8 +206,8 @@ namespace eval ::disc_cmp {
     foreach {inst net ny} [list XRL1 o1 $o1Y XRL2 o2 $o2Y XRL3 p1 $p1Y XRL4 p2 $p2Y] {
         set len [dict get [params $inst] l]
         set h [expr {$len * 1e6 + 0.86}]
-        # lower head just above the highest track it must cross (o1, or the channel's t2 level)
-        set yb [expr {$net in {o1 o2} ? $o1Y + 0.55 : $t2uY + 0.55}]
+        # lower head just above the highest track it must reach (o1, or p2)
+        set yb [expr {$net in {o1 o2} ? $o1Y + 0.55 : $p2Y + 0.55}]
         set g [fet $inst $x [expr {$yb + $h / 2}]]
         lassign [lsort -real -index 1 [dict get $g heads]] h1 h2
         foreach hd [list $h1 $h2] {
@@ -218,51 +223,53 @@ namespace eval ::disc_cmp {
         set x [expr {$x + 1.5}]
     }
 
-    # ---------------------------------------------------------------- OTA and inverters
+    # ---------------------------------------------------------------- OTA: input pair and mirrors
     # stacks: NMOS finger, PMOS finger, what the NMOS gate joins (a net's channel line, or 'diode'
-    # to its own drains), the PMOS gate likewise ('same': the NMOS gate's net, an inverter), the
-    # drains' net, the NMOS source net
+    # to its own drains), the PMOS gate likewise, the drains' net, the NMOS source net
     set stacks {
-        {XM5  XPA1  p1 diode a1 t3}
-        {XM6  XPA2  p2 diode a2 t3}
-        {XNA  XPB   diode a1 a3 vss}
-        {XNA  XPB   diode a1 a3 vss}
-        {XNO  XPO   a3 a2 c3 vss}
-        {XNO  XPO   a3 a2 c3 vss}
-        {XI1N XI1P  c3 same c4 vss}
-        {XI2N XI2P  c4 same hit vss}
+        {XM5 XPA1 p1 diode a1 t3}
+        {XM6 XPA2 p2 diode a2 t3}
+        {XNA XPB diode a1 a3 vss}
+        {XNA XPB diode a1 a3 vss}
     }
-    set level [dict create p1 $p1Y p2 $p2Y a3 $a3Y c3 $c3Y c4 $c4Y hit $hitY a2 $a2Y a1 $a1Y]
+    set level [dict create p1 $p1Y p2 $p2Y a3 $a3Y a2 $a2Y a1 $a1Y]
     set ngY [expr {$p1Y - 0.7}]    ;# NMOS gate contacts
     set pgY [expr {$a1Y + 0.7}]    ;# PMOS gate contacts
     set x [expr {$x + 1.5}]
     set xs0 $x
     set nlow 1e9; set phigh -1e9
-    set fingers [dict create]
-    set ngs {}; set pgs {}
+    variable fingers [dict create]
+    set nsrc {}; set psrc {}; set pbox {}
+    # One finger of inst (named <inst>_r<k> when the instance has several) at x with its gate
+    # contact centred at height gy; opts: generator options. Returns its geometry.
+    proc finger {inst x gy opts} {
+        variable fingers
+        dict incr fingers $inst
+        set p [params $inst]
+        set nm $inst
+        if {[getdef $p m 1] * [getdef $p ng 1] > 1} { set nm ${inst}_r[expr {[dict get $fingers $inst] - 1}] }
+        set off [gateoff $inst {*}$opts]
+        return [fet $inst $x [expr {$gy - $off}] -name $nm {*}$opts]
+    }
+    # A metal1 line from a contact column at x (its end at y0, the column's metal1 reaching 0.045
+    # um past it) to height y1, 0.06 um off the column's axis on side (-1 left, +1 right, away
+    # from a gate contact beside it), full width over the column's end.
+    proc oline {x y0 y1 side} {
+        set a [expr {$x + $side * 0.06}]
+        set s [expr {$y1 > $y0 ? 1 : -1}]
+        rect m1 [expr {$a - 0.08}] [expr {$y0 - $s * 0.3}] [expr {$a + 0.08}] $y1
+        rect m1 [expr {min($a - 0.08, $x - 0.09)}] [expr {$y0 - $s * 0.3}] [expr {max($a + 0.08, $x + 0.09)}] [expr {$y0 + $s * 0.045}]
+    }
     foreach st $stacks {
         lassign $st ni pi ng pg dn sn
-        foreach inst [list $ni $pi] kind {n p} {
-            dict incr fingers $inst
-            set nm ${inst}_r[expr {[dict get $fingers $inst] - 1}]
-            if {[dict get [params $inst] m] == 1 && [getdef [params $inst] ng 1] == 1} { set nm $inst }
-            set opt [expr {$kind eq "n" ? {nf 1 topc 1 botc 0} : {nf 1 topc 0 botc 1}}]
-            set off [gateoff $inst {*}$opt]
-            set yy [expr {($kind eq "n" ? $ngY : $pgY) - $off}]
-            set g [fet $inst $x $yy -name $nm {*}$opt]
-            dict set geo $kind $g
-        }
-        set gn [dict get $geo n]; set gp [dict get $geo p]
+        set gn [finger $ni $x $ngY {nf 1 topc 1 botc 0}]
+        set gp [finger $pi $x $pgY {nf 1 topc 0 botc 1}]
         lassign [lindex [dict get $gn D] 0] dx1 - dx2 ndtop
         lassign [lindex [dict get $gp D] 0] - pdbot - -
         set xd [expr {($dx1 + $dx2) / 2}]
-        # drains joined beside the gates, 0.06 um left of the contact columns' axis (0.19 um clear of
-        # the gate contacts' metal1)
-        # (full width over the columns' ends, where the contacts' metal1 reaches past the contacts)
-        rect m1 [expr {$xd - 0.14}] [expr {$ndtop - 0.3}] [expr {$xd + 0.02}] [expr {$pdbot + 0.3}]
-        rect m1 [expr {$xd - 0.14}] [expr {$ndtop - 0.3}] [expr {$xd + 0.09}] [expr {$ndtop + 0.045}]
-        rect m1 [expr {$xd - 0.14}] [expr {$pdbot - 0.045}] [expr {$xd + 0.09}] [expr {$pdbot + 0.3}]
-        # gate contacts
+        # drains joined beside the gates
+        oline $xd $ndtop [expr {($ndtop + $pdbot) / 2}] -1
+        oline $xd $pdbot [expr {($ndtop + $pdbot) / 2}] -1
         lassign [lindex [dict get $gn G] 0] gx1 gny1 gx2 gny2
         lassign [lindex [dict get $gp G] 0] - gpy1 - gpy2
         rect m1 $gx1 $gny1 $gx2 $gny2
@@ -272,47 +279,101 @@ namespace eval ::disc_cmp {
             rect m1 [expr {$xd - 0.14}] [expr {$ndtop - 0.3}] [expr {$xd + 0.09}] $gny2
             rect m1 [expr {$xd - 0.14}] $gny1 $gx2 $gny2
         } else {
-            set yend [expr {$pg eq "same" ? $gpy2 : [dict get $level $ng]}]
-            rect m1 [expr {$xr - 0.13}] $gny1 [expr {$xr + 0.13}] $yend
-            if {$pg eq "same"} {
-                via m1 m2 $xr [dict get $level $ng]
-                mark $ng [dict get $level $ng] $xr
-            } else {
-                via m1 m2 $xr [dict get $level $ng]
-                mark $ng [dict get $level $ng] $xr
-            }
+            rect m1 [expr {$xr - 0.13}] $gny1 [expr {$xr + 0.13}] [dict get $level $ng]
+            via m1 m2 $xr [dict get $level $ng]
+            mark $ng [dict get $level $ng] $xr
         }
         if {$pg eq "diode"} {
             rect m1 [expr {$xd - 0.14}] $gpy1 [expr {$xd + 0.09}] [expr {$pdbot + 0.3}]
             rect m1 [expr {$xd - 0.14}] $gpy1 $gx2 $gpy2
-        } elseif {$pg ne "same"} {
+        } else {
             rect m1 [expr {$xr - 0.13}] [dict get $level $pg] [expr {$xr + 0.13}] $gpy2
             via m1 m2 $xr [dict get $level $pg]
             mark $pg [dict get $level $pg] $xr
         }
         # the drains' net on its channel line, the via pad left of the drain line
         set xp [expr {$xd - 0.17}]
-        rect m1 [expr {$xp - 0.25}] [expr {[dict get $level $dn] - 0.25}] [expr {$xd + 0.08}] [expr {[dict get $level $dn] + 0.25}]
         via m1 m2 $xp [dict get $level $dn]
         mark $dn [dict get $level $dn] $xp
         # sources outward
-        foreach c [dict get $gn S] {
-            lassign $c sx1 sy1 sx2 -
-            lappend nsrc [list [expr {($sx1 + $sx2) / 2}] $sy1 $sn]
-        }
-        foreach c [dict get $gp S] {
-            lassign $c sx1 - sx2 sy2
-            lappend psrc [list [expr {($sx1 + $sx2) / 2}] $sy2]
-        }
+        foreach c [dict get $gn S] { lassign $c sx1 sy1 sx2 -; lappend nsrc [list [expr {($sx1 + $sx2) / 2}] $sy1 $sn] }
+        foreach c [dict get $gp S] { lassign $c sx1 - sx2 sy2; lappend psrc [list [expr {($sx1 + $sx2) / 2}] $sy2] }
         set nlow [expr {min($nlow, [lindex [dict get $gn bbox] 1])}]
         set phigh [expr {max($phigh, [lindex [dict get $gp bbox] 3])}]
         lappend pbox [dict get $gp bbox]
         set xlast $x
         set x [expr {$x + 2.0}]
     }
+    set xw1 [expr {$xlast + 1.21}]   ;# right edge of the OTA's n-well
+
+    # ---------------------------------------------------------------- OTA output and inverters
+    # the output channel: vss line, c3/c4/hit (metal1), vdd line
+    set y1 [expr {$ngY + 1.0}]
+    set y2 [expr {$y1 + 1.3}]
+    set yc3 [expr {($y1 + $y2) / 2}]
+    set xo [expr {$xlast + 3.2}]
+    set gno [fet XNO $xo [expr {$y1 - 0.8}] topc 0 botc 1 conn_gates 1]
+    set gpo [fet XPO $xo [expr {$y2 + 1.3}] topc 1 botc 0 conn_gates 1]
+    lappend pbox [dict get $gpo bbox]
+    # the shared middle diffusion (the generator's S column) is the drain c3, the outer ones sources
+    lassign [lindex [dict get $gno S] 0] - - - nmt
+    lassign [lindex [dict get $gpo S] 0] - pmb - -
+    rect m1 [expr {$xo - 0.09}] [expr {$nmt - 0.3}] [expr {$xo + 0.09}] [expr {$pmb + 0.3}]
+    foreach c [dict get $gno D] { lassign $c a - b t; stub vss [expr {($a + $b) / 2}] $t $y1 }
+    foreach c [dict get $gpo D] { lassign $c a bb b -; stub vdd [expr {($a + $b) / 2}] $bb $y2 }
+    # gates outward: a3 to the bar under XNO, a2 to the bar over XPO, each by a metal3 drop left of
+    # the pair from its channel line and a metal2 jog
+    foreach g [list $gno $gpo] net {a3 a2} xm [list [expr {$xo - 1.7}] [expr {$xo - 2.4}]] \
+            xv [list [expr {$xo - 0.35}] [expr {$xo + 0.35}]] dir {-1 1} {
+        set gl [lsort -real -index 0 [dict get $g G]]
+        lassign [lindex $gl 0] gx1 gy1 - gy2
+        rect m1 $gx1 $gy1 [lindex $gl end 2] $gy2
+        set yv [expr {$dir < 0 ? $gy1 - 0.17 : $gy2 + 0.17}]
+        via m1 m2 $xv $yv
+        mark $net $yv $xv
+        link $net $xm [dict get $level $net] $yv
+    }
+    # inverters: NMOS gate on top, PMOS gate at the bottom, gates joined straight across; the
+    # right-hand column is the drain, the left one the source
+    set x [expr {$xo + 2.4}]
+    set xin {}
+    foreach ni {XI1N XI2N} pi {XI1P XI2P} {
+        set gn [finger $ni $x [expr {$y1 - 0.7}] {nf 1 topc 1 botc 0}]
+        set gp [finger $pi $x [expr {$y2 + 0.7}] {nf 1 topc 0 botc 1}]
+        lappend pbox [dict get $gp bbox]
+        lassign [lindex [dict get $gn G] 0] gx1 gny1 gx2 gny2
+        lassign [lindex [dict get $gp G] 0] - gpy1 - gpy2
+        rect m1 $gx1 $gny1 $gx2 $gny2
+        rect m1 $gx1 $gpy1 $gx2 $gpy2
+        rect m1 [expr {$x - 0.13}] $gny1 [expr {$x + 0.13}] $gpy2
+        lassign [lindex [dict get $gn S] 0] a - b t
+        lassign [lindex [dict get $gp S] 0] - bb - -
+        set xd [expr {($a + $b) / 2}]
+        oline $xd $t [expr {($t + $bb) / 2}] 1
+        oline $xd $bb [expr {($t + $bb) / 2}] 1
+        lassign [lindex [dict get $gn D] 0] a - b t
+        set xs [expr {($a + $b) / 2}]
+        oline $xs $t $y1 -1
+        via m1 m2 [expr {$xs - 0.23}] $y1
+        mark vss $y1 [expr {$xs - 0.23}]
+        lassign [lindex [dict get $gp D] 0] a bb b -
+        oline $xs $bb $y2 -1
+        via m1 m2 [expr {$xs - 0.23}] $y2
+        mark vdd $y2 [expr {$xs - 0.23}]
+        lappend xin [list $x $xd]
+        set xlast $x
+        set x [expr {$x + 2.0}]
+    }
+    # c3, c4 and hit in metal1 at one height: c3 from the output pair to the first gate, c4 from the
+    # first drain to the second gate, hit from the second drain to its column
+    lassign $xin i1 i2
+    set hx [expr {$xlast + 1.5}]
+    rect m1 $xo [expr {$yc3 - 0.08}] [lindex $i1 0] [expr {$yc3 + 0.08}]
+    rect m1 [lindex $i1 1] [expr {$yc3 - 0.08}] [lindex $i2 0] [expr {$yc3 + 0.08}]
+    rect m1 [lindex $i2 1] [expr {$yc3 - 0.08}] $hx [expr {$yc3 + 0.08}]
     set xs1 [expr {$xlast + 1.2}]
     # source lines: t3 just under the NMOS row, vss below it on a ptap strip; vdd over the PMOS
-    # row on an ntap strip in the row's n-well
+    # rows on an ntap strip in their n-well
     set t3oY [expr {$nlow - 0.5}]
     set vssoY [expr {$t3oY - 0.9}]
     set vddoY [expr {$phigh + 0.3}]
@@ -326,26 +387,35 @@ namespace eval ::disc_cmp {
     }
     strip ptap [expr {$xs0 - 1.2}] $xs1 $vssoY
     strip ntap [expr {$xs0 - 1.2}] $xs1 $vddoY
-    set wx1 1e9; set wy1 1e9; set wx2 -1e9
-    foreach b $pbox {
-        lassign $b a b2 c -
-        set wx1 [expr {min($wx1, $a)}]; set wy1 [expr {min($wy1, $b2)}]; set wx2 [expr {max($wx2, $c)}]
-    }
-    rect nwell [expr {min($wx1, $xs0 - 1.2 - 0.62)}] $wy1 [expr {max($wx2, $xs1 + 0.62)}] [expr {$vddoY + 0.3 + 0.62}]
+    # n-wells: the OTA's PMOS row, and the output PMOS from just under their row, both up over the
+    # ntap strip (the output NMOS stand outside both)
+    set wtop [expr {$vddoY + 0.3 + 0.62}]
+    set ow1 1e9; set oy1 1e9
+    foreach b [lrange $pbox 4 end] { set ow1 [expr {min($ow1, [lindex $b 0])}]; set oy1 [expr {min($oy1, [lindex $b 1])}] }
+    rect nwell [expr {$xs0 - 1.2 - 0.62}] [expr {$pgY - 0.32}] $xw1 $wtop
+    rect nwell $xw1 [expr {$vddoY - 0.92}] $ow1 $wtop
+    rect nwell $xw1 $oy1 [expr {$xs1 + 0.62}] $wtop
     link t3 [expr {$xs0 - 0.6}] $t3Y $t3oY
 
     # ---------------------------------------------------------------- ports at the block columns
-    dict set cols hit [expr {$xs1 + 1.0}]
-    dict set ::disclay::gcols [dict get $pm hit] [dict get $cols hit]
-    port hit $hitY
+    # hit: its metal1 line ends on a via stack to its column, put here
+    dict set cols hit $hx
+    dict set ::disclay::gcols [dict get $pm hit] $hx
+    via m1 m3 $hx $yc3
+    conn hit m3 $hx $yc3
+    dict set span hit [list $yc3 $yc3]
+    port vss $y1
+    port vdd $y2
     port nb $nbY
     foreach y [list $vssY $vssoY] { port vss $y }
     foreach y [concat $rtop [list $vddoY]] { port vdd $y }
 
     # ---------------------------------------------------------------- tracks
+    # the output channel's vss and vdd lines stay 0.3 um wide (hit's via stack sits between them)
+    set narrow [list [format %.3f $y1] [format %.3f $y2]]
     dict for {k xs} $marks {
         lassign $k net y
-        set w [expr {$net in {vdd vss} ? 0.6 : 0.3}]
+        set w [expr {$net in {vdd vss} && $y ni $narrow ? 0.6 : 0.3}]
         rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - $w / 2}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + $w / 2}]
         # via pads closer than the metal2 spacing: the notch between them filled
@@ -354,5 +424,5 @@ namespace eval ::disc_cmp {
             if {$b - $a < 0.71} { rect m2 $a [expr {$y - 0.25}] $b [expr {$y + 0.25}] }
         }
     }
-    variable bbox [list 0 0 [expr {[dict get $cols hit] + 1.0}] [expr {max([tcl::mathfunc::max {*}$rtop], $vddoY) + 1.0}]]
+    variable bbox [list 0 0 [expr {$hx + 1.0}] [expr {max([tcl::mathfunc::max {*}$rtop], $vddoY) + 1.0}]]
 }
