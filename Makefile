@@ -7,13 +7,13 @@ YIELD_RUNS  ?= 40
 MC_RUNS     ?= 500
 # What `make test` signs off: the kit's own tests (KIT_STEPS) once, then DESIGN_STEPS for each design of
 # TEST_DESIGNS, in this order, every step even when one fails; each design's unmet step prints its list
-# of figures not yet met. TEST_DESIGNS: the reference channel and a foreign channel (another team's
-# xschem drawing with its own pins, run through refchan's benches by its pin map); make DESIGN=x test
-# signs off x alone. designs/disc and designs/refchan_hit (issue 14) are in progress and outside CI's
-# budget: make DESIGN=designs/disc test takes about an hour (designs/disc/MILESTONE.md).
+# of figures not yet met. TEST_DESIGNS: the reference channel, a foreign channel (another team's
+# xschem drawing with its own pins, run through refchan's benches by its pin map) and the
+# discriminator with its trim DAC and register (issue 14; its steps take about 13 min on two cores,
+# designs/disc/MILESTONE.md 'Cost'); make DESIGN=x test signs off x alone.
 KIT_STEPS    ?= kit-test phys-test
 DESIGN_STEPS ?= physical signoff-test faults yield-test datasheet-test sheetcheck unmet
-TEST_DESIGNS ?= $(if $(filter command line,$(origin DESIGN)),$(DESIGN),designs/refchan tests/cases/designs/teamb_csa)
+TEST_DESIGNS ?= $(if $(filter command line,$(origin DESIGN)),$(DESIGN),designs/refchan tests/cases/designs/teamb_csa designs/disc)
 # make DRAFT=1: a datasheet from a tree with uncommitted changes, marked DRAFT (else the kit refuses).
 DRAFT       ?=
 # Debian packages the kit needs beyond ngspice and the PDK (tcllib: csv, statistics, option parsing;

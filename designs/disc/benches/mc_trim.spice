@@ -10,10 +10,8 @@ Discriminator bench: threshold dispersion before and after trimming, Monte Carlo
 *     and one at 0.05 mV over +-1 mV round its crossing: th_nom;
 *     pre = th_nom - T.
 *  2. calibration: the guess c = 28 - round(pre / 0.48 mV); th(c) by a
-*     sweep at 0.25 mV over T +- 2 mV and one at 0.05 mV over +- 0.3 mV
-*     round its crossing (the hit's edge lies between two 0.25 mV points);
-*     if it is not within T +- 2 mV, at 1 mV over T +- 15 mV and at 0.05 mV
-*     over +- 1 mV round that; then its neighbour on T's side, c + 1 if th(c) < T, else
+*     sweep at 0.05 mV over T +- 1.5 mV (+-15 mV at 1 mV first if it is
+*     not there); then its neighbour on T's side, c + 1 if th(c) < T, else
 *     c - 1, the same way; while the neighbour is the nearer of the two the
 *     search moves on (at most 6 steps): the trim is the code whose threshold
 *     is nearest to T among its neighbours, as a calibration that scans
@@ -123,18 +121,11 @@ while run < tuvk_runs
       alter vd{$k_s} dc = $&lvl
       let k = k + 1
     end
-    let hi = vtgt + 2e-3
-    let lo = vtgt - 2e-3
+    let hi = vtgt + 1.5e-3
+    let lo = vtgt - 1.5e-3
     let vt = -1
-    dc Vin $&hi $&lo -0.25e-3
+    dc Vin $&hi $&lo -0.05e-3
     meas dc vt when v(hit)=$vh_s rise=1
-    if vt > 0
-      let hi = vt + 0.3e-3
-      let lo = vt - 0.3e-3
-      let vt = -1
-      dc Vin $&hi $&lo -0.05e-3
-      meas dc vt when v(hit)=$vh_s rise=1
-    end
     if vt < 0
       let hi = vtgt + 15e-3
       let lo = vtgt - 15e-3

@@ -101,7 +101,9 @@ Rq4 q4 0 10meg
 Rq5 q5 0 10meg
 Xd in vref ib hit d0 d1 d2 d3 d4 d5 wr rd q0 q1 q2 q3 q4 q5 vdd 0 disc
 .control
-tran 50p 300n
+* print step 0.2 ns (the largest internal step): the bench reads levels 2 ns after the read
+* strobe settles, not edges; ngspice's truncation control still resolves every edge
+tran 0.2n 300n
 let hiv = 0.8*tuvk_vdd
 let lov = 0.2*tuvk_vdd
 let errs = 0
