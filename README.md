@@ -15,15 +15,16 @@ The reference design is the timing-pixel channel in `designs/refchan/`
 layout scripts `layout/`, the milestone `MILESTONE.md` and the datasheet
 `datasheet.md`. Another design is another folder (`make DESIGN=designs/<name> …`).
 
-In progress (issue 14, not signed off, outside `make test`): the leading-edge
-discriminator with its per-pixel 6-bit threshold-trim DAC and trim register,
-`designs/disc/` (hand analysis and status in its `MILESTONE.md`: after extraction
-its delay and walk rows fail), and the channel from the sensor to the digital hit,
-refchan and disc by reference, `designs/refchan_hit/` (schematic view; its
-datasheet is to be written again against the redesigned refchan). Their planted
-faults are in `tests/cases/faults/disc/`. `make DESIGN=designs/disc test` signs
-disc off by itself (about an hour: its extracted view's decks cost 20-50x the
-schematic's).
+Issue 14: the leading-edge discriminator with its per-pixel 6-bit
+threshold-trim DAC and trim register, `designs/disc/` (hand analysis, the
+hand-routed comparator cell and what extraction changed in its `MILESTONE.md`),
+is signed off in `make test` at tt/ff/ss in both views (its steps take about
+13 min on two cores: the extracted view's Monte Carlo and transients, see its
+MILESTONE.md 'Cost'); its planted faults are in `tests/cases/faults/disc/`. The
+channel from the sensor to the digital hit, refchan and disc by reference,
+`designs/refchan_hit/`, is in progress outside `make test` (schematic view; its
+datasheet was written against refchan before issue 12's redesign and is to be
+written again when that lands).
 
 ## Two commands
 

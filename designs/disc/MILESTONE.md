@@ -31,9 +31,9 @@ channel' below).
   12 × 8 common-centroid array (layout/disc_dac.tcl). Two cascodes with their
   gates on vref keep the 89 unit drains off o1/o2 (o1 sees one drain) and every
   unit at about 0.7 V of Vds.
-- **Comparator: three continuous-time stages**, no clock: stage 2 (NMOS pair,
-  20 kΩ loads) and a symmetric OTA (1:2 mirrors) that swings rail to rail,
-  then two inverters; the first is skewed (strong NMOS) so that the hit turns
+- **Comparator: three continuous-time stages**, no clock: stage 2 (NMOS pair
+  w/l 6/0.5, 30 µA tail, 20 kΩ loads) and a symmetric OTA (35 µA tail, 1:2
+  mirrors) that swings rail to rail, then two inverters; the first is skewed (strong NMOS) so that the hit turns
   over when the OTA's output has slewed to about 1 V. **No hysteresis**: the
   DC gain at the threshold is 1.6·10⁴ (hit's edge 0.2 mV wide against 1 mV of
   channel noise) and the noisy-train benches see one hit per pulse and none
@@ -55,12 +55,15 @@ channel' below).
   **2.6 mV**.
 - RL1: σ(ΔR/R) = 0.81 % (0.63 % measured at l = 40 µm, scaled to 24 µm) times
   I_D/gm1 = 24.7 µA / 276 µS = 89 mV: **0.73 mV**.
-- Stage 2 (W·L = 5 µm²: 5.2 mV; its loads 0.4 mV) over stage 1's gain
-  gm1·RL1 = 3.37: **1.55 mV**; the OTA (about 5 mV) over 3.37 × 4.3: 0.35 mV.
+- Stage 2 (W·L = 3 µm²: 6.7 mV; its loads 0.4 mV) over stage 1's gain
+  gm1·RL1 = 3.37: **2.0 mV** (1.55 mV at the first milestone's 5 µm²: the pair
+  was narrowed to take its gate capacitance off o1/o2, 'The comparator cell');
+  the OTA (about 5 mV) over 3.37 × 4.3: 0.35 mV.
 - DAC at the 6 mV code (28 code units against 16 pedestal units, unit
   σ(I)/I = (gm/I)·σVt = 9.4 × 3.1 mV = 2.9 %): 0.09 mV.
-- Comparator: √(2.6² + 0.73² + 1.55² + 0.35² + 0.09²) = **3.1 mV**; with
-  refchan's 1.0 mV, the pixel's **3.3 mV**.
+- Comparator: √(2.6² + 0.73² + 2.0² + 0.35² + 0.09²) = **3.4 mV**; with
+  refchan's 1.0 mV, the pixel's **3.5 mV** (the trim's ±3.3σ is then ±11.6 mV,
+  inside the −13.7 / +16.6 mV the codes reach round the 6 mV target).
 
 ### Resolution and range
 - Post-trim residual = the quantisation LSB/√12 (the calibration picks the
@@ -87,7 +90,9 @@ channel' below).
   RL1·C(o1) ≈ 12.2 kΩ × 40 fF = 0.5 ns, stage 2 ≈ 20 kΩ × 25 fF = 0.5 ns; the
   OTA slews its output to the inverter (≈ 1 V at up to 60 µA into ≈ 25 fF):
   ≈ 0.6–1 ns; the inverters 0.15 ns: **≈ 2 ns** at 3 fC. The OTA is
-  slew-limited at 3 fC and not at 10 fC: **walk ≈ 0.6 ns**.
+  slew-limited at 3 fC and not at 10 fC: **walk ≈ 0.6 ns**. ngspice,
+  schematic: 1.74 / 0.43 ns at tt; with the comparator cell's wiring
+  (extracted) 2.39 / 0.69 ns ('The comparator cell').
 
 ### Noise
 - Input-referred: both pair devices (PSP's sid/gm² each, 4.6·10⁻¹⁷ V²/Hz) and
@@ -95,18 +100,28 @@ channel' below).
   bandwidth **0.25 mV rms**, 3 % of the channel's 1 mV in quadrature.
 
 ### Current
-- Tails 50 + 30 + 30 µA, the OTA's output branch at rest 60 µA (the mirror
+- Tails 50 + 30 + 35 µA, the OTA's output branch at rest 70 µA (the mirror
   side that holds the output low), references 5 + 5 + 1.25 µA, code current
-  ≤ 7.9 µA: **191 µA** at code 63.
+  ≤ 7.9 µA: **206 µA** at code 63 (191 µA with the first milestone's 30 µA OTA
+  tail; ngspice 210–218 µA over tt/ff/ss).
 
 ### Area
-- Devices about 2 500 µm² (the DAC array 1 300 µm²). The block is routed by
-  one generic scheme (`layout/disc_lib.tcl`: every net its own metal2 track
-  beside each row, one metal3 column per net): the tracks take most of the
-  133 × 453 µm bounding box. A hand-routed register and DAC array would take a
-  fraction of it; the row is a bound on the drawn block, not a pixel target.
+- Devices about 2 500 µm² (the DAC array 1 300 µm²). The DAC, the register
+  and the bias are routed by one generic scheme (`layout/disc_lib.tcl`: every
+  net its own metal2 track beside each row, one metal3 column per net): the
+  tracks take most of the 126 × 405 µm bounding box (51 100 µm²; 57 000 µm²
+  with the generic comparator). The comparator is placed and routed by hand
+  (`layout/disc_cmp.tcl`, 60 × 63 µm, most of it the two 40 µm stage-2 loads
+  standing beside the OTA). A hand-routed register and DAC array would take a
+  fraction of the rest; the row is a bound on the drawn block, not a pixel
+  target.
 
 ## The channel: sensor to hit (designs/refchan_hit)
+
+(The figures below are the first milestone's, against the refchan of that
+time; `designs/refchan_hit/datasheet.md`, written from this branch, has the
+current ones. refchan is being redesigned (issue 12): they move again when it
+lands.)
 
 refchan and disc by reference (design.tcl names both designs' netlist files and
 the layout places both designs' cells, joined in its own top cell). Rows read at
@@ -135,45 +150,123 @@ the digital hit with the trim code at 28 (a 6 mV threshold):
 
 ## What extraction changed
 
-- The first layout put every local net's column at the cell's right edge: each
-  comparator node carried 15–100 fF of track (o1 103 fF, half of it the
-  coupling to o2 on the next column; the OTA output 86 fF) and the extracted
-  comparator answered 3 fC after 85 ns. Columns now sit beside each net's own
-  devices, in/o1/vref/o2 over the input row, o1 and o2 six static lines
-  apart: o1 33 fF, in 7.5 fF.
-- Still, every comparator node keeps 15–35 fF of routing, three to five times
-  its devices' own. The same capacitances put by hand on the schematic's nodes
-  give 4.2 ns at tt: o1/o2, p1/p2, the OTA's mirrors and its output c3/c4 each
-  add 0.3–0.8 ns. A 1:2 OTA with 40 µA tails and 12 kΩ stage-2 loads (+50 µA)
-  bought only 10 % (5.6 → 5.1 ns at tt); ordering the comparator's rows so that
-  the OTA output and the inverters are joined at the rows' left ends, the load
-  resistors next to the input row, bought more (5.6 → 4.4 ns at tt; at ss the
-  3 fC pulse had turned the hit over 30 ns late, now 5.5 ns). The extracted
-  comparator's delay at 3 fC is 4.4 / 3.7 / 5.5 ns at tt / ff / ss (schematic
-  1.9 / 1.7 / 2.2) and its walk 1.6 / 1.2 / 2.3 ns (0.51 / 0.42 / 0.64). The
-  cure is a hand-routed comparator cell (nodes of a few fF), not current.
-  **The delay and walk rows FAIL in the extracted view and stay as they are**:
-  the limits come from the hand analysis of the circuit, and the layout, not
-  the circuit, misses them; the block is not signed off until that cell is
-  drawn.
-- DC rows move little: extracted LSB +0.5 %, DNL 0.09 → 0.19 LSB at tt (the
-  vss network's IR drops reach the units' sources); the trimmed Monte Carlo
-  gives 0.146 mV rms schematic, 0.145 mV extracted (pre-trim 3.5 / 3.1 mV).
-- Cost: the supply nets' resistor meshes (about 4 900 parasitic R, 3 400 of them
-  on vss) make every extracted operating point need gmin or source stepping
-  (1.5–3 s; 0.08 s in the schematic) and every DC point 50 ms (1.5 ms): the
-  extracted decks take 20–50× the schematic's. This is why disc and
-  refchan_hit are not in the default `make test` (CI budget), and why the
-  channel is simulated in the schematic view only.
+### The first layout (generic routing)
+- The first layout routed the comparator by the generic scheme: every net its own
+  metal2 track per row and a metal3 column. Each comparator node carried 15–35 fF
+  of track (o1 30 fF, o2 34 fF, hit 22 fF; the first try, with every column at
+  the cell's right edge, 103 fF on o1 and 86 fF on the OTA output), and the
+  extracted comparator took 4.4 / 3.7 / 5.5 ns at tt / ff / ss at 3 fC (schematic
+  1.9 / 1.7 / 2.2) with a walk of 1.6 / 1.2 / 2.3 ns: the delay and walk rows
+  failed. The cure was a hand-routed cell, not current.
+
+### The comparator cell (`layout/disc_cmp.tcl`)
+Placed and routed by hand, bottom up: the tails in one row; the tracks vss, t3,
+t2, t1, o2, o1 (o1 and o2 1.5 µm apart: their coupling counts twice, they move
+in opposite directions); the input pair (A B B A B A A B single fingers) in its
+closed ptap ring, drains and sources down to o1/o2/t1, gates up to in and vref;
+stage 2 beside the ring, gates down to o1/o2, drains up to p1/p2 (one height
+apart, t2 between them); the four loads standing beside stage 2 with their lower
+heads on o1, o2, p1, p2; the OTA's pair and mirrors as four stacks of an NMOS
+finger under a PMOS finger, the drains joined by a metal1 line beside the gates,
+the gate nets on metal2 lines in the channel between the rows (p1, a3, p2, a2,
+a1: one height each); the OTA output as one pair XNO (two fingers, gates at the
+bottom) under XPO (gates on top) whose shared middle diffusion is the drain c3,
+one metal1 line between them; the inverters as stacks beside it, gates joined
+straight across, c3, c4 and hit in metal1 at one height. in, o1, vref and o2 join
+the block's columns over the pair (disc.tcl), hit its own column beside the last
+inverter, so its line is 1 µm long.
+
+Where the delay went, extracted at ss (3 fC, times from the input's threshold
+crossing, the first hand-placed cell): o1 = o2 at 0.67 ns (schematic 0.48), p1 =
+p2 at 1.23 (0.83), c3 at the inverter's 1 V at 2.71 (1.76), hit at 3.37 (2.24):
+the OTA (p to c3) took half the added time. Taking one node's parasitic
+capacitance out of the extracted netlist at a time: c3 (4.3 fF) −0.45 ns, the
+OTA mirrors a1/a2/a3 (12 fF) −0.35 ns, o1/o2 (30 fF) −0.29 ns, p1/p2 (10 fF)
+−0.19 ns, c4 −0.11 ns, t3 and hit nothing: at small overdrive the OTA is only
+partly switched, so its output current is small and **c3 costs 0.1 ns per fF**.
+That is why the output pair shares one drain (c3 4.3 → 2.4 fF and a smaller
+junction) and the inverters sit beside it, and why p1 and p2 are a height apart
+(their 1.35 fF coupling counted twice).
+
+Wiring capacitance per node, hand (drawn lengths × about 0.08 fF/µm for a
+0.3 µm line among its neighbours, contact columns and via pads not counted)
+against Magic's extraction (C-only run, couplings summed):
+
+| node | drawn | hand | extracted | generic layout |
+|---|---|---|---|---|
+| o1 | 31 µm track, 30 µm column (from the DAC's cascodes), stubs | 5 fF | 13.5 fF | 30 fF |
+| o2 | 28 µm track, 28 µm column, stubs | 4.5 fF | 15.7 fF | 34 fF |
+| p1, p2 | 14 µm line each, stubs, a load head | 1.3 fF | 4.4, 4.6 fF | 15–35 fF |
+| a1, a2, a3 | 5–8 µm line, 5.6 µm drain line | 1 fF | 3.6, 3.9, 3.7 fF | 15–35 fF |
+| c3 | 1.6 µm drain line, 3 µm to the inverter, its 2.3 µm gate line | 0.5 fF | 2.4 fF | 15–35 fF |
+| c4 | 2.3 µm drain line, 2 µm, 2.3 µm gate line | 0.5 fF | 2.8 fF | 15–35 fF |
+| hit | 2.3 µm drain line, 1.5 µm to its column | 0.3 fF | 1.8 fF | 22 fF |
+
+The hand figure misses a factor of 2–4: the contact columns of the generator's
+fingers (metal1 5 µm tall on every drain), the 0.5 µm via pads, the couplings
+where lines cross, and for o1/o2 the DAC's own tracks to its cascodes and the
+o1–o2 coupling (2.75 fF, counted twice by the differential signal).
+
+Even so the extracted ss delay stayed at 3.10 ns (walk 1.04 ns) with the
+circuit of the first milestone: 0.1 ns over the limit. Two circuit changes close
+it, each with its cost written beside it:
+- **Stage-2 pair w = 6 µm** (was 10 µm): its gates are most of o1/o2's
+  capacitance, stage 1's time constant (−0.14 ns at ss); its offset over stage
+  1's gain grows from 1.55 to 2.0 mV ('Offset to trim').
+- **OTA tail 35 µA** (m = 7, was 30 µA): more current into c3 at small
+  overdrive (−0.11 ns at ss), +15 µA on the block ('Current').
+
+Measured (tuvk run -set test, -runs 40), schematic / extracted:
+
+| row | tt | ff | ss | limit |
+|---|---|---|---|---|
+| delay at 3 fC (ns) | 1.74 / 2.39 | 1.52 / 2.07 | 2.03 / 2.81 | ≤ 3 |
+| walk 3–10 fC (ns) | 0.43 / 0.69 | 0.36 / 0.56 | 0.55 / 0.88 | ≤ 1 |
+
+The extracted view adds 0.65 ns at tt and 0.78 ns at ss (was 2.5 and 3.3 ns with
+the generic routing); the ss margins are 0.19 ns on the delay and 0.12 ns on the
+walk. More would come from moving the DAC's cascodes next to the pair (o1/o2
+columns 30 µm shorter) and from a second OTA channel height less; neither was
+needed to pass.
+
+- DC rows move little: extracted LSB +0.1 %, DNL ≤ 0.18 LSB and INL ≤ 0.18 LSB
+  in both views; the trimmed Monte Carlo gives 0.150 mV rms schematic, 0.140 mV
+  extracted (pre-trim 3.7 / 3.3 mV).
+
+## Cost
+- The supply nets' resistor meshes (5254 parasitic R after reduction, about 3400
+  of them on vss: the star-mesh elimination of the non-terminal nodes leaves a
+  near-clique among the 118 kept vss nodes, from 1.2 Ω to 10¹¹ Ω) make every
+  Newton step of the extracted view a factorisation of a dense-ish 500-node
+  matrix. **KLU** (`.options klu` in every bench) factors it about four times
+  faster than ngspice's default solver (delay deck, extracted, tt: 387 → 97 s)
+  and gives the same figures to every digit ngspice prints (2.90961 ns and
+  0.92751 ns both ways).
+- Every extracted operating point still needs dynamic gmin stepping (0.8–1.2 s
+  with KLU, 3.5 s without; 0.08 s in the schematic view). Not the latches or the
+  comparator's high-gain nodes: a `.nodeset` on b0..b5, bb0..bb5, o1, o2, nbd and
+  hit (a nodeset changes no solution) still ended in gmin stepping, and more
+  Newton iterations (itl1 = 500) only doubled the time; the conditioning of the
+  mesh (conductances over eleven decades) is what the direct iteration fails on.
+  So the benches avoid operating points: the delay bench finds its threshold by a
+  1 mV sweep and a 0.05 mV one round its crossing (81 points, was 801 at 0.05 mV:
+  each extracted DC point costs about 50 ms), and a calibration code of the Monte
+  Carlo costs one sweep (a coarse-then-fine pair cost more: each sweep starts with
+  an operating point, and the kit records one before it); the register test steps
+  at 0.2 ns (extracted 69 → 26 s).
+- The 2-core time of `make DESIGN=designs/disc test` is in the README; the
+  extracted Monte Carlo (4 chunks of 10 runs, 130–190 s each) is the largest part.
+- The channel (refchan_hit) is simulated in the schematic view only: its jitter
+  deck is a 2 µs noisy transient, and on the extracted netlists of refchan and the
+  discriminator together each such deck would take the better part of an hour.
 
 ## Rows
 
-`datasheet.md` has every row at tt/ff/ss, schematic / extracted, from
-`tuvk run -set test -runs 40` and `tuvk yield -runs 40` on the committed tree
-(the main job's sf/fs corners in both views would add about an hour of
-extracted decks). In short: supply, current (195–202 µA), LSB (0.43–0.54 mV),
-range (−8.7…−6.7 mV to 20.6…25.4 mV), DNL ≤ 0.19 LSB, INL ≤ 0.19 LSB,
-monotonic (smallest step 0.81 LSB), pre-trim 3.5 / 3.1 mV and post-trim
-0.146 / 0.145 mV rms, the register's 120 checks with no error, one hit per
-pulse, and the schematic's delay (1.7–2.2 ns) and walk (0.42–0.64 ns) pass in
-every corner and view; the extracted delay and walk rows fail (above).
+`datasheet.md` has every row at tt/ff/ss/sf/fs, schematic / extracted, from
+`make DESIGN=designs/disc` (`tuvk run -set main -runs 40`, `tuvk yield -runs 40`)
+on the committed tree. In short (tt/ff/ss, schematic / extracted): supply,
+current 210–218 µA, LSB 0.43–0.54 mV, range (−8.9…−6.8 mV to 20.5…25.3 mV), DNL
+≤ 0.18 LSB, INL ≤ 0.18 LSB, monotonic (smallest step 0.82 LSB), pre-trim 3.7 /
+3.3 mV and post-trim 0.150 / 0.140 mV rms, the register's 120 checks with no
+error, one hit per pulse, delay 1.52–2.03 / 2.07–2.81 ns and walk 0.36–0.55 /
+0.56–0.88 ns: every row passes in every corner and view.
