@@ -9,8 +9,9 @@ MC_RUNS     ?= 500
 # TEST_DESIGNS, in this order, every step even when one fails; each design's unmet step prints its list
 # of figures not yet met. TEST_DESIGNS: the reference channel, a foreign channel (another team's
 # xschem drawing with its own pins, run through refchan's benches by its pin map) and the
-# discriminator with its trim DAC and register (issue 14; its steps take about 13 min on two cores,
-# designs/disc/MILESTONE.md 'Cost'); make DESIGN=x test signs off x alone.
+# discriminator with its trim DAC and register (issue 14; its steps took 18 min on two cores of a
+# loaded machine, 15 of them its decks: designs/disc/MILESTONE.md 'Cost'); make DESIGN=x test signs
+# off x alone.
 KIT_STEPS    ?= kit-test phys-test
 DESIGN_STEPS ?= physical signoff-test faults yield-test datasheet-test sheetcheck unmet
 TEST_DESIGNS ?= $(if $(filter command line,$(origin DESIGN)),$(DESIGN),designs/refchan tests/cases/designs/teamb_csa designs/disc)

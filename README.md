@@ -18,9 +18,10 @@ layout scripts `layout/`, the milestone `MILESTONE.md` and the datasheet
 Issue 14: the leading-edge discriminator with its per-pixel 6-bit
 threshold-trim DAC and trim register, `designs/disc/` (hand analysis, the
 hand-routed comparator cell and what extraction changed in its `MILESTONE.md`),
-is signed off in `make test` at tt/ff/ss in both views (its steps take about
-13 min on two cores: the extracted view's Monte Carlo and transients, see its
-MILESTONE.md 'Cost'); its planted faults are in `tests/cases/faults/disc/`. The
+is signed off in `make test` at tt/ff/ss in both views (its steps took 18 min
+on two cores of a loaded machine, 15 of them its decks, three quarters of that
+the extracted view's Monte Carlo and transients: its MILESTONE.md 'Cost'); its
+planted faults are in `tests/cases/faults/disc/`. The
 channel from the sensor to the digital hit, refchan and disc by reference,
 `designs/refchan_hit/`, is in progress outside `make test` (schematic view; its
 datasheet was written against refchan before issue 12's redesign and is to be

@@ -254,8 +254,15 @@ needed to pass.
   Carlo costs one sweep (a coarse-then-fine pair cost more: each sweep starts with
   an operating point, and the kit records one before it); the register test steps
   at 0.2 ns (extracted 69 → 26 s).
-- The 2-core time of `make DESIGN=designs/disc test` is in the README; the
-  extracted Monte Carlo (4 chunks of 10 runs, 130–190 s each) is the largest part.
+- `make DESIGN=designs/disc test`'s design steps on two cores (taskset, the
+  machine loaded by other jobs, load average about 10 on 8 cores): physical 0.6
+  min, signoff-test 14.6 min, faults 0.5 min, yield-test 1.3 min, datasheet,
+  sheetcheck and unmet 0.5 min: **18 min**. Its decks took 1748 s of core time,
+  1420 s of them extracted: the Monte Carlo's 4 chunks of 10 runs 160–250 s each,
+  the delay decks 100–140 s, transfer 50–90 s, the register test 25–36 s. The
+  target of about 8 min is not reached: that needs the extracted operating point
+  without gmin stepping (above) or fewer extracted Monte Carlo runs than
+  `YIELD_RUNS`.
 - The channel (refchan_hit) is simulated in the schematic view only: its jitter
   deck is a 2 µs noisy transient, and on the extracted netlists of refchan and the
   discriminator together each such deck would take the better part of an hour.
