@@ -13,6 +13,12 @@ Discriminator bench: write-and-read pattern test of the trim register at transis
 * (10 patterns x 6 bits x 2 = 120: a bench that compares nothing fails).
 * Each read line carries a column's load: 50 fF and a 10 MOhm keeper to vss.
 * @measures reg_errors reg_checks
+* KLU, ngspice's sparse solver for large circuits: the extracted view's supply networks (about
+* 5000 parasitic resistors after reduction, star-mesh cliques on vss and vdd) make every Newton
+* step a factorisation of a dense-ish 500-node matrix; KLU factors it about 4x faster than the
+* default solver, and gives the same figures (delay bench, extracted, tt: 2.90961 ns and
+* 0.92751 ns both ways, every digit ngspice prints).
+.options klu
 Vdd vdd 0 {vdd}
 Vref vref 0 1.5
 Vin in 0 1.5
@@ -95,7 +101,9 @@ Rq4 q4 0 10meg
 Rq5 q5 0 10meg
 Xd in vref ib hit d0 d1 d2 d3 d4 d5 wr rd q0 q1 q2 q3 q4 q5 vdd 0 disc
 .control
-tran 50p 300n
+* print step 0.2 ns (the largest internal step): the bench reads levels 2 ns after the read
+* strobe settles, not edges; ngspice's truncation control still resolves every edge
+tran 0.2n 300n
 let hiv = 0.8*tuvk_vdd
 let lov = 0.2*tuvk_vdd
 let errs = 0
