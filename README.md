@@ -15,17 +15,25 @@ The reference design is the timing-pixel channel in `designs/refchan/`
 layout scripts `layout/`, the milestone `MILESTONE.md` and the datasheet
 `datasheet.md`. Another design is another folder (`make DESIGN=designs/<name> …`).
 
-Issue 14: the leading-edge discriminator with its per-pixel 6-bit
-threshold-trim DAC and trim register, `designs/disc/` (hand analysis, the
-hand-routed comparator cell and what extraction changed in its `MILESTONE.md`),
-is signed off in `make test` at tt/ff/ss in both views (its steps took 18 min
-on two cores of a loaded machine, 15 of them its decks, three quarters of that
-the extracted view's Monte Carlo and transients: its MILESTONE.md 'Cost'); its
-planted faults are in `tests/cases/faults/disc/`. The
-channel from the sensor to the digital hit, refchan and disc by reference,
-`designs/refchan_hit/`, is in progress outside `make test` (schematic view; its
-datasheet was written against refchan before issue 12's redesign and is to be
-written again when that lands).
+The reference designs, signed off by `make` and by `make test`:
+
+- `designs/refchan/`: the channel above. Every row passes at tt/ff/ss/sf/fs in
+  both views; one figure of the brief is still listed as not yet met
+  (`unmet.tsv`: the output noise at 3.63 V and 85 °C in the PVT run, with its
+  cause), so its datasheet says NOT SIGNED OFF and no release is cut.
+- `designs/disc/`: the leading-edge discriminator with its per-pixel 6-bit
+  threshold-trim DAC and trim register (issue 14; hand analysis, the
+  hand-routed comparator cell and what extraction changed in its
+  `MILESTONE.md`), at tt/ff/ss/sf/fs in both views, planted faults in
+  `tests/cases/faults/disc/`.
+
+In progress, outside `make test` (each folder's `MILESTONE.md` says where it
+stands): `designs/refchan_hit/`, the channel from the sensor to the digital hit
+(refchan and disc by reference; schematic view, its datasheet says so);
+`designs/fasttia/`, the fast-TIA channel with a SiGe HBT input (issue 15;
+schematic view, refchan's benches through its pin map); `designs/scbase/`, the
+switched-capacitor baseline with auto-zero (issue 16; schematic view, its
+comparison with the gm-C stage in `designs/scbase/comparison.md`).
 
 ## Two commands
 
@@ -33,7 +41,7 @@ On a machine with ngspice 45, Magic 8.3, KLayout 0.30, netgen and the
 IHP-Open-PDK at `$PDK_ROOT` (default `/opt/pdk`; `$PYTHON_EXE` runs the
 kit's `run_drc.py`/`run_lvs.py`), after cloning:
 
-    make          # main job: sign off designs/refchan and write designs/refchan/datasheet.md
+    make          # main job: sign off the reference designs (refchan, disc) and write their datasheet.md
     make test     # the CI check (also what .ci/run calls)
 
 There is no separate set-up step: the first step of every make target
@@ -47,17 +55,20 @@ packages the kit needs when they are absent:
 ngspice, Magic and KLayout are run with `PDK=ihp-sg13g2` and `PDK_ROOT` set
 for every child, so a login shell that names another PDK does no harm.
 
-`make` draws the layout, runs DRC (with the guard-ring rule), LVS and the
-extraction, runs every bench at every corner of set `main` on the schematic
-and the extracted netlist and at the 20 PVT corners (every process corner at
-both supply ends and at −30 and 85 °C) on the schematic, the hand analysis,
-the per-row yield (40 Monte Carlo runs) and writes the datasheet. `make test`
+`make`, for each reference design, draws the layout, runs DRC (with the
+guard-ring rule), LVS and the extraction, runs every bench at every corner of
+set `main` on the schematic and the extracted netlist and, where the design
+has them, at the 20 PVT corners (every process corner at both supply ends and
+at −30 and 85 °C) on the schematic, the hand analysis, the per-row yield (40
+Monte Carlo runs) and writes the datasheet (`make DESIGN=designs/<name>`: one
+design). `make test`
 runs the kit's own tests, the layout pipeline's tests, the same physical
 checks, every bench at the typical and both extreme corners in both views
 (with the 40-run offset Monte Carlo), the hand analysis, the planted faults,
 the 40-run yield, a datasheet under `build/` held against the committed one,
 and the same sign-off of a foreign channel (`tests/cases/designs/teamb_csa`,
-another team's xschem drawing run through refchan's benches by its pin map);
+another team's xschem drawing run through refchan's benches by its pin map)
+and of the discriminator;
 it ends with `N passed, N failed` under `.ci/run`. How long it takes on two
 cores and on all: [BENCHMARK.md](BENCHMARK.md).
 
