@@ -70,6 +70,10 @@ proc ::tuvk::lvs::write_cdl {ckts file} {
                 puts $f "R$inst $nodes $model $params"
             } elseif {$model in {cap_cmim}} {
                 puts $f "C$inst $nodes $model $params"
+            } elseif {$model eq "npn13G2"} {
+                # the deck's fixed emitter as the process kit's xschem symbol writes it (lvs_format
+                # le=900e-9 we=70.0n), the count as Nx (KLayout's extractor counts emitter windows)
+                puts $f "Q$inst $nodes $model le=900e-9 we=70.0n Nx=[expr {[dict exists $i params nx] ? int([dict get $i params nx]) : 1}]"
             } else {
                 error "lvs: no LVS card for device model $model ($name/$inst)"
             }
@@ -93,7 +97,8 @@ proc ::tuvk::lvs::klayout_status {dir top} {
 }
 
 # Copy Magic's netlist without MOS devices whose four terminals are one net: the kit's KLayout
-# deck ignores such tied-off dummies the same way, so both opinions see the same circuit. The copy
+# deck ignores such tied-off dummies the same way, so both opinions see the same circuit; npn13g2
+# cards lose their sizes (below). The copy
 # is canonical: device cards sorted by their nets, model and sizes and renumbered, pins sorted
 # (Magic's card order follows address-keyed hash tables; netgen reads either the same).
 proc ::tuvk::lvs::drop_shorted {src dst} {
@@ -106,6 +111,9 @@ proc ::tuvk::lvs::drop_shorted {src dst} {
                 incr n
                 continue
             }
+            # an npn13g2 card has one emitter's size, w and l swapped, whatever the emitter count
+            # (Magic 8.3.629): netgen compares it without sizes, KLayout checks Nx, we and le
+            if {[lindex $w 5] eq "npn13g2"} { set w [lrange $w 0 5] }
             lappend devs [join [lrange $w 1 end]]
         } elseif {[string tolower [lindex $w 0]] eq ".subckt"} {
             lappend head [join [concat [lrange $w 0 1] [lsort [lrange $w 2 end]]]]

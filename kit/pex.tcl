@@ -27,6 +27,7 @@ proc ::tuvk::cmd::pex {args} {
     lassign [::tuvk::pex::wrap $d $raw $rawc [file join $out raw ${top}_flat.ext] \
         [file join $out raw ${top}_flat.res.ext] [file join $out $top.spice]] net stats
     set t2 [expr {([clock milliseconds] - $t0) / 1000.0}]
+    ::tuvk::pex::inner_names [file join [dict get $d build] layout netlabels.txt] [file join $out $top.spice]
     set lines [list [format "pex %s: %s (Magic %.1f s, reduction %.1f s)" $top [file join $out $top.spice] $t1 $t2] \
         [format "  Magic R+C: %d nodes, %d C, %d R (smallest %.3g ohm), %d device instances (every finger its own)" \
             [dict get $stats raw_nodes] [dict get $stats raw_caps] [dict get $stats raw_res] [dict get $stats raw_rmin] [dict get $stats raw_devs]] \
@@ -64,7 +65,7 @@ proc ::tuvk::pex::wrap {d rcfile cfile ext resext dst} {
     set ports [dict get $r ports]
     set net [dict create caps {} res {} devs {}]
     set body {}
-    foreach dv [dict get $r devs] {
+    foreach dv [::tuvk::pex::emitters $d [dict get $r devs]] {
         lassign $dv name model nodes params
         dict lappend net devs [list $model $nodes $params]
         lappend body "$name [join $nodes] $model [join $params]"
@@ -138,6 +139,51 @@ proc ::tuvk::pex::wrap {d rcfile cfile ext resext dst} {
     return [list $net [dict merge $st [dict create nodes [llength $nodes] caps [llength [dict get $net caps]] \
         res [llength [dict get $net res]] devs [llength [dict get $net devs]] split $split \
         dropped [format %.3g [expr {$dropped * 1e15}]] rmin $rmin]]]
+}
+
+# A child's inner net, labelled <inst>__<net> (kit/phys/magic_run.tcl), gets its schematic name
+# <inst>.<net> (pieces <inst>__<net>.t<k> alike) in the extracted netlist file.
+proc ::tuvk::pex::inner_names {labels file} {
+    if {![file isfile $labels]} return
+    set map {}
+    # longest names first: string map tries its keys in order at each place (Xtia__n10 before Xtia__n1)
+    foreach n [lsort -command {apply {{a b} {expr {[string length $b] - [string length $a]}}}} \
+                   [lmap line [split [::tuvk::phys::slurp $labels] \n] {lindex $line 0}]] {
+        if {[string first __ $n] > 0} { lappend map $n [string map {__ .} $n] }
+    }
+    if {![llength $map]} return
+    set text [string map $map [::tuvk::phys::slurp $file]]
+    set f [open $file w]; puts -nonewline $f $text; close $f
+}
+
+# Magic 8.3.629 extracts a multi-emitter npn13g2 as one device with the size of one emitter
+# (le=70n we=0.9u, w and l swapped) and no emitter count, which the model needs (Nx). Each such
+# card gets the count of its schematic instance: the one on the same pin-named nets (c b e s),
+# else the one left; KLayout's LVS, which counts the emitter windows, has checked that count.
+# Cards become `<nodes> npn13G2 Nx=<n>`; other devices pass unchanged. A card without a schematic
+# instance stops pex.
+proc ::tuvk::pex::emitters {d devs} {
+    set sch [lmap i [::tuvk::spice::flatten [::tuvk::spice::parse [dict get $d netlist]] [dict get $d top]] {
+        if {[lindex $i 1] ne "npn13G2"} continue
+        set i
+    }]
+    set pins [dict get $d pins]
+    lmap dv $devs {
+        lassign $dv name model nodes params
+        if {$model ne "npn13g2"} { set dv } else {
+            set en [lmap n $nodes {lindex [::tuvk::pex::nets [list $n]] 0}]
+            set best -1; set score -1
+            for {set k 0} {$k < [llength $sch]} {incr k} {
+                set sn [lindex $sch $k 2]
+                set sc [llength [lmap a $sn b $en { if {$a ni $pins || $a ne $b} continue; set a }]]
+                if {$sc > $score} { set best $k; set score $sc }
+            }
+            if {$best < 0} { error "pex: extracted npn13g2 $name ([join $en]) has no schematic npn13G2 instance left" }
+            set p [lindex $sch $best 3]
+            set sch [lreplace $sch $best $best]
+            list $name npn13G2 $nodes [list Nx=[expr {[dict exists $p nx] ? int([dict get $p nx]) : 1}]]
+        }
+    }
 }
 
 # For a resistor body node (named in the .ext device record, no device terminal in the netlist):
@@ -312,6 +358,9 @@ proc ::tuvk::pex::simulate {d dir netlist cards control measures opcheck} {
     set b [dict create file "tuvk pex" title "* tuvk pex check" pre $cards body $control post {} \
                measures $measures permeasures {} timeout "" runs ""]
     set c [dict create name tt mos mos_tt res res_typ cap cap_typ vdd 3.3 temp 27]
+    # a design with SiGe HBTs names their corner library (corners.tsv column hbt)
+    set cf [file join [dict get $d dir] corners.tsv]
+    if {[file isfile $cf] && [::tuvk::corners::has_hbt $cf]} { dict set c hbt hbt_typ }
     set deck [dict create design $d bench $b corner $c view pex netlist $netlist nodeset {} \
                   timeout 300 chunk "" seed 1 runs 1 dir $dir opcheck $opcheck]
     ::tuvk::deck::write $deck

@@ -5,6 +5,7 @@
 import pya
 
 PSD, SALBLOCK, POLYRES, EXTBLOCK = (14, 0), (28, 0), (128, 0), (111, 0)
+NBULAY, TRANS, NSDBLOCK, METAL2, METAL2_PIN, TEXT = (32, 0), (26, 0), (7, 21), (10, 0), (10, 2), (63, 0)
 TEXT_DATATYPES = (25, 2)
 
 
@@ -20,6 +21,43 @@ def add_extblock(layout):
             continue
         ext = (pya.Region(cell.shapes(li[PSD])) + pya.Region(cell.shapes(li[SALBLOCK]))).interacting(body)
         cell.shapes(li[EXTBLOCK]).insert(ext.merged())
+        count += 1
+    return count
+
+
+def finish_npn13g2(layout):
+    """What the process kit's npn13G2 PCell (klayout/python/.../npn13G2_code.py) draws and Magic's
+    npn13g2 generator does not, per generated device cell (Magic names it npn13g2_<hash>): no nBuLay
+    (Magic writes the base layer as nBuLay; KLayout's LVS excludes a device under it), one TRANS
+    polygon inside the device's own pSD ring (Magic's reaches over the ring: a second tap ring round
+    the device then puts the first one in the device for KLayout's LVS), with the TEXT "npn13G2" and
+    the emitter's Metal2 pin with TEXT "E" (how the DRC deck
+    recognises the device: without them it flags the base contacts in nSD:block, nSDB.e), and
+    nSD:block carried to the pSD edge where Magic leaves a gap below the 0.31 um of nSDB.c (the
+    PCell's nSD:block ends on the TRANS/pSD edge)."""
+    li = {k: layout.layer(*k) for k in (NBULAY, TRANS, NSDBLOCK, METAL2, METAL2_PIN, TEXT, PSD)}
+    count = 0
+    for cell in layout.each_cell():
+        if not cell.name.startswith("npn13g2_") or cell.name == "npn13g2_base":
+            continue
+        rec = {k: pya.Region(cell.begin_shapes_rec(li[k])).merged() for k in (TRANS, NSDBLOCK, METAL2, PSD)}
+        hole = rec[PSD].holes()
+        trans = (rec[TRANS] & hole).merged()
+        for ci in [cell.cell_index()] + list(cell.called_cells()):
+            layout.cell(ci).shapes(li[NBULAY]).clear()
+            layout.cell(ci).shapes(li[TRANS]).clear()
+        cell.shapes(li[TRANS]).insert(trans)
+        pin = (rec[METAL2] & trans).merged()
+        cell.shapes(li[METAL2_PIN]).insert(pin)
+        c = pin.bbox().center()
+        cell.shapes(li[TEXT]).insert(pya.Text("E", pya.Trans(c.x, c.y)))
+        c = trans.bbox().center()
+        cell.shapes(li[TEXT]).insert(pya.Text("npn13G2", pya.Trans(c.x, c.y)))
+        hole, blk = hole.bbox(), rec[NSDBLOCK].bbox()
+        gap = int(round(0.31 / layout.dbu))
+        for a, b in ((blk.top, hole.top), (hole.bottom, blk.bottom)):
+            if 0 < b - a < gap:
+                cell.shapes(li[NSDBLOCK]).insert(pya.Box(blk.left, a, blk.right, b))
         count += 1
     return count
 
@@ -47,6 +85,7 @@ def main():
     if top is None:
         raise RuntimeError(f"top cell {globals()['top']} not in {src}")
     n = add_extblock(layout)
+    q = finish_npn13g2(layout)
     check_labels_at_top(layout, top)
     for patch in patches.split():
         exec(open(patch).read(), {"pya": pya, "layout": layout, "top": top})
@@ -66,7 +105,7 @@ def main():
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, 1200, int(1200 * max(h, 1) / max(w, 1)))
-    print(f"bbox {w:.3f} x {h:.3f} um, side {max(w, h):.3f} um, area {w * h:.1f} um2; EXTBlock on {n} rppd cell(s)")
+    print(f"bbox {w:.3f} x {h:.3f} um, side {max(w, h):.3f} um, area {w * h:.1f} um2; EXTBlock on {n} rppd cell(s), {q} npn13g2 cell(s) finished")
 
 
 main()

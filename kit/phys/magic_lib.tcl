@@ -4,11 +4,13 @@
 namespace eval ::tuvk::lay {
     variable ckts      ;# parsed schematic netlist (tuvk::spice::parse)
     variable layoutdir ;# designs/<d>/layout
+    variable layoutdirs {} ;# where `draw` looks for a cell's script: layoutdir, then the layout/
+                           ;# folder beside each netlist file of another folder (a block used by reference)
     variable cell ""   ;# cell being drawn
     variable subs      ;# cell -> subckt whose instances it places (begin)
     variable grid 0.005
     variable conns     ;# cell -> connection name -> {layer x y}, for the parent to wire to
-    variable insts     ;# instance -> {cell x y} as placed in the current parent
+    variable insts {}  ;# instance -> {cell x y} as placed in the current parent
     # Metal stack: via type up to the next metal, via box size, minimum landing pad (um).
     variable metals {
         m1 {via v1 cut 0.26 pad 0.50}
@@ -67,14 +69,20 @@ proc ::tuvk::lay::subckt {} {
     return [dict get $subs $cell]
 }
 
-# Draw a child cell from layout/<child>.tcl unless it exists, then carry on in the current cell
-# (so a parent can size itself from the child before placing it).
+# Draw a child cell from layout/<child>.tcl (else from the first of layoutdirs that has it) unless
+# it exists, then carry on in the current cell (so a parent can size itself from the child before
+# placing it).
 proc ::tuvk::lay::draw {child} {
     variable cell
     variable layoutdir
     set parent $cell
     if {[cellname list exists $child] eq "0"} {   ;# returns the name if it exists
-        uplevel #0 [list source [file join $layoutdir $child.tcl]]
+        variable layoutdirs
+        set script [file join $layoutdir $child.tcl]
+        foreach dir $layoutdirs {
+            if {[file isfile [file join $dir $child.tcl]]} { set script [file join $dir $child.tcl]; break }
+        }
+        uplevel #0 [list source $script]
         set cell $parent
         load $parent
     }
@@ -144,15 +152,28 @@ proc ::tuvk::lay::genparams {model p extra} {
             set g [list w $w l $l wmax [expr {max(30.0, $w)}] lmax [expr {max(30.0, $l)}] \
                        nx 1 ny [expr {int([getdef $p m 1])}] doports 0]
         }
+        npn13G2 {
+            # A fixed emitter (0.07 x 0.9 um, the generator's own); the schematic gives the count.
+            set g [list nx [expr {int([getdef $p nx 1])}] doports 0]
+        }
         default { error "no Magic generator mapping for device model $model" }
     }
     return [dict merge $g $extra]
 }
 
+# The process kit's Magic generator of a model (its procs are named in lower case for the HBTs).
+proc ::tuvk::lay::generator {model} {
+    return [expr {$model eq "npn13G2" ? "npn13g2" : $model}]
+}
+
 # Place a primitive device from the process kit's generator, origin (centre) at x y.
 # Returns a dict: bbox, plus terminal rectangles (um, parent coordinates) read back
 # from the generated cell: mos -> S D (source and drain contact columns, left to right),
-# G (gate contacts); rppd -> heads (bottom, top); cap_cmim -> top (MIM contact) bot (metal5).
+# G (gate contacts); rppd -> heads (bottom, top); cap_cmim -> top (MIM contact) bot (metal5);
+# npn13G2 -> E (metal2 over the emitters), B and C (the metal1 bars over the base contacts, above
+# the emitters, and over the collector contacts, below them: what Magic's extraction and KLayout's
+# LVS read; the generator's own port labels name them the other way round), ring (outer box of
+# the generator's closed substrate-tap ring round the device, its metal1 contacted all round).
 # "-name n" first in args names the layout instance (e.g. one finger of a split device);
 # "-orient 90|180|270" (after -name) turns it clockwise (terminal rectangles turned alike).
 proc ::tuvk::lay::device {inst x y args} {
@@ -166,7 +187,7 @@ proc ::tuvk::lay::device {inst x y args} {
         set args [lrange $args 2 end]
     }
     box 0 0 0 0
-    magic::gencell sg13g2::$model $name {*}[genparams $model [dict get $i params] $args]
+    magic::gencell sg13g2::[generator $model] $name {*}[genparams $model [dict get $i params] $args]
     set gname [instance list celldef $name]
     select cell $name
     delete
@@ -179,6 +200,18 @@ proc ::tuvk::lay::device {inst x y args} {
     select clear
     set geo [dict create bbox [bbox $name] cell $gname]
     set mag [magrects $gname]
+    if {$model eq "npn13G2"} {
+        # the two metal1 bars span the cell's centre line; every other metal1 is the ring's
+        set bars [lsort -real -index 1 [lmap r [dict get $mag metal1] {
+            if {[lindex $r 0] < 0 && [lindex $r 2] > 0} { set r } else continue
+        }]]
+        if {[llength $bars] != 2} { error "npn13G2 $inst: [llength $bars] metal1 bars in $gname, expected base and collector" }
+        set sub [dict get $mag psubdiff]
+        dict set mag C [lrange $bars 0 0]
+        dict set mag B [lrange $bars 1 1]
+        dict set mag ring [list [list [tcl::mathfunc::min {*}[lmap r $sub {lindex $r 0}]] [tcl::mathfunc::min {*}[lmap r $sub {lindex $r 1}]] \
+                                      [tcl::mathfunc::max {*}[lmap r $sub {lindex $r 2}]] [tcl::mathfunc::max {*}[lmap r $sub {lindex $r 3}]]]]
+    }
     # Magic's orientations turn clockwise: 90 maps (x, y) to (y, -x).
     set tf [dict get {0 {$a $b $c $d} 90 {$b [expr {-$c}] $d [expr {-$a}]}
                       180 {[expr {-$c}] [expr {-$d}] [expr {-$a}] [expr {-$b}]} 270 {[expr {-$d}] $a [expr {-$b}] $c}} $orient]
@@ -203,6 +236,13 @@ proc ::tuvk::lay::device {inst x y args} {
         }
         rppd { dict set geo heads [lsort -real -index [expr {$orient % 180 ? 0 : 1}] [dict get $mag polycont]] }
         cap_cmim { dict set geo top [dict get $mag mimcapcontact]; dict set geo bot [dict get $mag metal5] }
+        npn13G2 {
+            # turned, a rectangle's transformed corners come in another order
+            foreach t {E B C ring} k {metal2 B C ring} {
+                lassign [lindex [dict get $mag $k] 0] a b c e
+                dict set geo $t [list [expr {min($a,$c)}] [expr {min($b,$e)}] [expr {max($a,$c)}] [expr {max($b,$e)}]]
+            }
+        }
     }
     return $geo
 }
@@ -456,6 +496,24 @@ proc ::tuvk::lay::resends {geo} {
         lappend out $key $p
     }
     return $out
+}
+
+# Metal2 over an npn13G2's base or collector bar (device geo, t B or C) on a via1 row along it: the
+# strip keeps 0.26 um from the emitter's wide metal2 plate (M2.e: 0.24 um beside metal2 wider than
+# 0.39 um; the bar itself is 0.23 um from it), the row stops 0.1 um short of the bar's ends (V1.c1).
+# Returns the strip {x1 y1 x2 y2}.
+proc ::tuvk::lay::npnbar {geo t} {
+    lassign [dict get $geo $t] x1 y1 x2 y2
+    lassign [dict get $geo E] e1 f1 e2 f2
+    if {$x2 - $x1 > $y2 - $y1} {
+        if {$y1 > $f2} { set y1 [expr {$y1 + 0.03}] } else { set y2 [expr {$y2 - 0.03}] }
+        rect v1 [expr {$x1 + 0.1}] $y1 [expr {$x2 - 0.1}] $y2
+    } else {
+        if {$x1 > $e2} { set x1 [expr {$x1 + 0.03}] } else { set x2 [expr {$x2 - 0.03}] }
+        rect v1 $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}]
+    }
+    rect m2 $x1 $y1 $x2 $y2
+    return [list $x1 $y1 $x2 $y2]
 }
 
 # A folded MOS terminal (mosarray dict, S D or G) brought up to metal3 by a via stack at the top or

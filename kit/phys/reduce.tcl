@@ -7,7 +7,8 @@
 # records, whose capacitance field only weights where a net's capacitance sits along its network).
 #
 # Rules, per net with a resistor network:
-#  1. Fingers: MOS instances with the same model, the same parameters other than ad/as/pd/ps and
+#  1. Fingers (MOS only: any other device, e.g. an npn13G2, is kept as one instance as is): MOS
+#     instances with the same model, the same parameters other than ad/as/pd/ps and
 #     the same nets on d, g, s, b (d/s either way round) are fingers of one device (a "group").
 #     On each net, a group's terminal nodes for one role (d, g, s or b) are tied into one node.
 #  2. The spread of resistance between the fingers that the tie removes is put back as one series

@@ -58,6 +58,47 @@ tcltest::test pex-1 {pex wraps devcell with the schematic pins, values its R and
         [regexp {value Xcsa/X3 schematic: 3\d(\.\d+)? fF} $out] [string match "*not obtained*" $out]
 } -result {0 1 {.subckt devcell inp out ina inb oa ob vdd vss} 1 1 0}
 
+# The SiGe HBT as a primitive device (tests/cases/designs/hbtcell: one npn13G2 of two emitters from
+# the process kit's Magic generator, in a second ptap ring): DRC clean with the guard ring, both
+# LVS opinions match, and the extracted view keeps the device with its emitter count, emitter on
+# its net, and the schematic's collector current at the .op check.
+proc ::pt::hbt {tag cmd args} {
+    set rc 0
+    if {[catch {exec [info nameofexecutable] kit/tuvk.tcl $cmd -design tests/cases/designs/hbtcell \
+                    -build [file join $::pt::build $tag] {*}$args 2>@1} out opts]} {
+        set rc [lindex [dict get $opts -errorcode] 2]
+    }
+    list $rc $out
+}
+tcltest::test hbt-1 {npn13G2: layout, DRC with guard ring, LVS in KLayout and netgen, PEX with Nx} -body {
+    set r {}
+    foreach s {layout drc lvs pex} {
+        lassign [::pt::hbt hbt $s] rc out
+        lappend r $rc
+        dict set o $s $out
+    }
+    set sp [::tuvk::phys::slurp [file join $::pt::build hbt hbtcell pex hbtcell.spice]]
+    regexp {extracted: c ([0-9.]+) uA} [dict get $o pex] -> ie
+    regexp {schematic: c ([0-9.]+) uA} [dict get $o pex] -> is
+    list $r [regexp {PASS 0 error} [dict get $o drc]] [regexp {PASS XQ1: closed ptap ring on net vss} [dict get $o drc]] \
+        [regexp {klayout: MATCH} [dict get $o lvs]] [regexp {netgen:  MATCH} [dict get $o lvs]] \
+        [regexp -line {^X\S+ c b e vss npn13G2 Nx=2$} $sp] [expr {abs($ie / $is - 1) < 0.01}]
+} -result {{0 0 0 0} 1 1 1 1 1 1}
+
+tcltest::test hbt-2 {npn13G2: KLayout's LVS counts emitters (schematic Nx=3 against the 2 drawn)} -body {
+    set copy [file join $::pt::build hbt-nx3 hbtcell]
+    file delete -force $copy
+    file mkdir [file dirname $copy]
+    file copy tests/cases/designs/hbtcell $copy
+    set f [open [file join $copy hbtcell.spice]]; set t [read $f]; close $f
+    set f [open [file join $copy hbtcell.spice] w]; puts -nonewline $f [string map {Nx=2 Nx=3} $t]; close $f
+    set rc 0
+    if {[catch {exec [info nameofexecutable] kit/tuvk.tcl lvs -design $copy -build [file join $::pt::build hbt] 2>@1} out opts]} {
+        set rc [lindex [dict get $opts -errorcode] 2]
+    }
+    list $rc [regexp {klayout: MISMATCH} $out]
+} -result {1 1}
+
 # Sum of w*m per model over the X cards of an extracted netlist (Magic's raw one has no m).
 proc ::pt::wsum {file} {
     set s [dict create]

@@ -497,14 +497,17 @@ transient on the full netlist did not end within 900 s (reduced: 30 s).
 One Magic Tcl script per cell, `layout/<cell>.tcl`, in its own namespace with
 `namespace path ::tuvk::lay` (do not `set` names that exist globally in Magic's
 interpreter, e.g. `top`). The top cell is `layout/<top>.tcl`; children are
-drawn when first placed. Sizes are never typed: every device comes from the
+drawn when first placed. A block used by reference brings its layout: `draw` takes a cell's script
+from the design's `layout/` if it is there, else from the `layout/` folder beside each netlist file
+the design names in another folder (designs/fasttia's `../refchan/bias.spice` → designs/refchan/layout). Sizes are never typed: every device comes from the
 schematic instance of the same name. Helpers (kit/phys/magic_lib.tcl):
 
 - `begin cell ?subckt?` — start a cell whose devices are the instances of
   `subckt` (default: the cell's own name; a leaf cell such as a matched pair
   names its block's subckt);
 - `device inst x y ?-name n? ?-orient 90|180|270? ?gencell params?` — one
-  generator device centred at x y, terminal rectangles returned;
+  generator device centred at x y, terminal rectangles returned (MOS, rppd,
+  cap_cmim, npn13G2: below);
 - `mosarray inst x y ?-maxw um? ?-rows n? ?-gate right|left? ?-left um?` — a
   multi-finger MOS folded into rows (`<inst>_r<k>`), with S/D/G spines;
   `mosring inst ptap|ntap left bottom ...` puts it in a closed tap ring;
@@ -521,6 +524,39 @@ schematic instance of the same name. Helpers (kit/phys/magic_lib.tcl):
 
 A cap_cmim larger than the Magic generator's default 30 µm clamp is drawn at its
 schematic size (the deck's only MIM size limit is the area rule Mim.g).
+
+**SiGe HBT (npn13G2).** `device` draws it with the process kit's generator
+(`sg13g2::npn13g2`, emitters 0.07 × 0.9 µm at 1.85 µm pitch, `nx` = the schematic's `Nx`) inside
+the generator's own closed ptap ring, and returns `E` (metal2 over the emitters), `B` (metal1 bar
+over the base contacts, above the emitters), `C` (metal1 bar over the collector contacts, below
+them) and `ring` (the ring's outer box). Both decks read the upper bar as the base; the generator's
+own port labels, left out (`doports 0`), say the opposite. `npnbar geo B|C` puts metal2 on a via1
+row along a bar, 0.26 µm clear of the emitter plate (M2.e). The generator's ring is part of the
+device: a guard ring for `guarded` is a second `tapring` round it (the rule wants a ring whose hole
+holds the device's active area). What the kit adds to the flow for it, each because of a gap
+between Magic 8.3.629's tech and the KLayout decks:
+
+- GDS (kit/phys/gds_post.py): in each generated cell (`npn13g2_<hash>`) no nBuLay (Magic writes
+  the base layer as nBuLay; KLayout's LVS then sees no device), TRANS clipped to the device's pSD
+  ring (Magic's reaches over the ring), the TEXT `npn13G2` and an `E` Metal2 pin by which the DRC
+  deck recognises the device, nSD:block carried to the pSD edge (a 0.04 µm gap fails nSDB.c), all as
+  the process kit's own PCell (npn13G2_code.py) draws them;
+- LVS: the schematic card is `Q<inst> c b e s npn13G2 le=900e-9 we=70.0n Nx=<Nx>` (the fixed emitter
+  as the xschem symbol's lvs_format writes it); KLayout counts the emitter windows (Nx checked).
+  Magic's card has one emitter's size with w and l swapped whatever the count, so netgen compares
+  the npn without sizes;
+- extraction: Magic's tech connects the emitter window (gemitterc) to nothing, so
+  kit/phys/magic_extract.tcl names each window's node after the metal over it (`getnode`,
+  `emitters.txt`) in every netlist it writes. In the R+C netlist that is the net's main node:
+  extresist keeps no node on the emitter's metal (no device terminal there), so **the metal's
+  resistance between the emitter and the rest of its net is not extracted** (a nearest-node rule
+  picked the substrate ring's diffusion, 89 Ω and more, on fasttia);
+- PEX: the device instance is kept as is (finger merging is for MOS only) and written
+  `npn13G2 Nx=<n>`, the count of its schematic instance (matched by its pin-named nets), since
+  Magic's card has none; KLayout's LVS checked that count. The `.op` check loads cornerHBT.lib
+  (hbt_typ) for a design whose corners.tsv has the hbt column.
+
+`tests/phys/run.tcl` (hbt-1, hbt-2) runs this on tests/cases/designs/hbtcell (two emitters).
 
 ## Planted faults (`faults`, kit/faults.tcl)
 
