@@ -5,6 +5,13 @@ pins     {in out vref ibias vdd vss}
 # refchan's bias block and gm-C stage by reference (the same files, not copies)
 netlist  {../refchan/bias.spice tia.spice ../refchan/gmc.spice channel.spice}
 ground   vss
+# the TIA's input device, enclosed by a guard ring round its own (instance path in the layout)
+guarded  {Xtia/XQ1}
+# pex .op check: every pin held at a DC voltage (V); in floats to its self-bias through Rf
+pex_bias {vdd 3.3 vss 0 vref 1.5}
+# pex .op check: DC currents into pins (A): the 10 uA reference, else every bias is off
+pex_isrc {ibias 10e-6}
+views    {extracted pex/fasttia.spice}
 # our own benches first (the hand bench probes this topology's devices), then refchan's by role
 benches  {benches ../../designs/refchan/benches}
 hand_model ../../topologies/fasttia/hand.tcl
@@ -27,7 +34,7 @@ nodeset  {in 0.79 out 1.5}
 # tuvk yield: the cheap rows per Monte Carlo run; jitter (3-8 min per deck) and CFD walk (4 ps against 100) from the main run
 yield_rows    {current gain rise noise enc highpass undershoot psrr offset}
 yield_typical tt
-# tuvk datasheet: refchan's plots (no layout plot: no layout yet)
+# tuvk datasheet: refchan's plots
 datasheet_plots {
     waveform wave   {walk wave_3e-15.txt "3 fC" gain wave_9e-15.txt "9 fC" gain wave_10e-15.txt "10 fC"}
     noise    noise  {noise onoise.txt}
@@ -35,4 +42,5 @@ datasheet_plots {
     walk     walk   {walk walk_q.txt}
     ac       ac     {ac ac.txt f_hp}
     offset   hist   offset
+    layout   layout {}
 }
