@@ -1,15 +1,20 @@
-# fasttia, issue 15: a fast-TIA reference channel through refchan's pin map (schematic milestone)
+# fasttia, issue 15: a fast-TIA reference channel through refchan's pin map (schematic milestone, layout)
 
 Every figure here was printed in this worktree by the committed tree's runs:
 `tclsh kit/tuvk.tcl run -design designs/fasttia -set test -views schematic -runs 40` (tt/ff/ss and
 the 40-run offset Monte Carlo at mc/mcff/mcss), `tclsh kit/tuvk.tcl hand -design designs/fasttia`,
-`tclsh kit/tuvk.tcl faults -design designs/fasttia`. refchan's figures are its committed
+`tclsh kit/tuvk.tcl faults -design designs/fasttia`; the layout's (issue 15 step 4) by `make
+DESIGN=designs/fasttia physical` and `tclsh kit/tuvk.tcl run -design designs/fasttia -corners tt
+-views extracted` (then `-corners ff,ss`). refchan's figures are its committed
 `designs/refchan/datasheet.md` (schematic / extracted).
 
-**Status: schematic view signed off at tt/ff/ss (every row PASS) but for the brief's area row, which
-is an ERROR until the layout exists. Not done: layout, DRC/LVS/PEX, the extracted view, the
-layout faults, the jitter rows at PVT, yield, datasheet (below, "Not done"). The PVT run of the other
-rows passes every brief figure at 20 corners; our own damping row fails at six hot ones (below).**
+**Status: schematic view signed off at tt/ff/ss (every row PASS); layout drawn (issue 15 step 4):
+`make DESIGN=designs/fasttia physical` passes (DRC 0 on the full deck, guard ring closed, LVS match
+in KLayout and netgen, PEX .op check), 144.5 x 143.5 um; extracted view at tt/ff/ss: every row PASS (23 at tt, 45 at
+ff/ss); jitter at 3 fC 37.56 / 30.10 / 47.76 ps against refchan's extracted 67.23 / 54.43 / 83.58.
+Not done: the layout faults, the jitter rows at PVT, yield in the extracted view, datasheet (below,
+"Not done"). The PVT run of the other rows passes every brief figure at 20 corners; our own damping
+row fails at six hot ones (below).**
 The design is not in TEST_DESIGNS.
 
 ## The channel
@@ -112,7 +117,7 @@ Changed or added at this milestone:
   (one fixed 6 mV threshold, ours <= 700 ps).
 - area (brief <= 150 x 150 um, producer step `layout`): kept; an ERROR until the layout exists.
 
-## Schematic sign-off, tt / ff / ss (all PASS; area ERROR: no layout)
+## Schematic sign-off, tt / ff / ss (all PASS; area ERROR before the layout, PASS since: 144.5 um)
 
 | row | limit | fasttia tt / ff / ss | refchan schematic tt / ff / ss (extracted) |
 |---|---|---|---|
@@ -186,19 +191,101 @@ netlist faults judged in the schematic view; the layout faults (guard ring, shie
 the layout. The kit's fault copy now sits at the design's own path under src/ beside links to the
 rest of the tree, so a design that names another folder's files runs its faults.
 
+## Layout (issue 15 step 4; `make DESIGN=designs/fasttia physical`)
+
+One Magic Tcl file per cell: `layout/fasttia.tcl` (top: refchan's top plan, designs/refchan/layout/
+refchan.tcl, with this TIA in place of refchan's CSA) and `layout/fasttia_tia.tcl` (the TIA: refchan_csa's
+plan with the HBT in place of its NMOS input). refchan's bias block and gm-C stage are refchan's own
+cells (refchan_bias, refchan_bias_res, refchan_bias_cpt, refchan_gmc, refchan_gmc_pair), drawn from
+designs/refchan/layout by reference: the kit's `draw` takes a cell's script from the layout/ folder
+beside a netlist file the design names in another folder (../refchan/bias.spice, ../refchan/gmc.spice).
+Kit support for the HBT (kit/README.md, "SiGe HBT"; commit b90caa6): `device` draws XQ1 with the
+process kit's Magic generator `sg13g2::npn13g2` (nx = 10 from the netlist) and returns its terminals.
+
+- **XQ1** as the generator draws it (the emitter windows upright: KLayout's LVS reads an emitter's
+  width and length from its bounding box, so a device turned by 90 degrees came out we=900n le=70n
+  and failed LVS), base bar above the emitter plate, collector bar below, in the generator's own
+  substrate ring and a second closed ptap **guard ring** 1 um round it (`guarded {Xtia/XQ1}`: the
+  rule wants a ring whose hole holds the device's whole active area, the generator's ring included).
+  Both rings are joined on metal1 and the guard ring's top side rises on cut arrays to a TopMetal1
+  plate over the device, which takes the emitter plate's cut arrays (metal2..TopMetal1 all along it:
+  XQ1's 0.9 mA) and joins the input's guards and the vss pin.
+- **Input shield**: the base strip (metal2 on the base bar, kit `npnbar`) lies between the grounded
+  generator ring and the grounded emitter plate under a grounded metal3 plate tied to the emitter
+  plate; its metal2 lead runs left over both rings to a collector (metal2..metal5, cut arrays) and a
+  4 um metal5 run to the left edge (pin in), between grounded metal5 guards under the grounded
+  TopMetal1 cover (kit `shield`), as in refchan_csa; the guard above the run, 4 um wide, carries the
+  vss pin (the detector's return runs beside its input into the emitter). Parasitic C of the in net
+  in the extraction: 31.05 fF.
+- XQ1's collector (n1, 0.9 mA) leaves the collector bar by a 0.6 um metal2 lead down to the n1 track
+  on cut arrays. XM2 in one row (32 fingers: two rows made the TIA 5 um taller and the channel 155 um
+  high). XR3's vdd riser stops 0.3 um short of XM3's gate spine (its pbias stub rose through it:
+  pbias-vdd short caught by both LVS). XRT's vss return rises to the channel's vss track itself
+  (refchan's track order put that track lowest, where the return's via met the bias block's vss stub).
+- XCPT (refchan_bias_cpt) over the TIA's load, its right edge 0.5 um inside the TIA's.
+
+| check | result |
+|---|---|
+| size | 144.46 x 143.54 um (side 144.46 um <= 150: area row PASS) |
+| DRC (full deck, --no_density --antenna, nothing waived) | 0 errors; guard ring PASS (Xtia/XQ1: closed ptap ring on net vss) |
+| LVS | KLayout MATCH (pins and sizes; XQ1 npn13G2 we=70n le=900n Nx=10), netgen MATCH (no property errors) |
+| PEX | Magic R+C 1162 nodes, 1220 R, 250 device instances -> 159 nodes, 833 R, 393 C, 42 devices (XQ1 `npn13G2 Nx=10` kept as is); .op check PASS: in 0.787 V (schematic 0.7873), vdd 1215 uA (1231), out 1.500 V |
+
+Limit of the extracted view (kit, README "SiGe HBT"): Magic's tech connects the emitter window to no
+layer, so the kit joins the emitter to its metal's net at that net's main node; the metal resistance
+between XQ1's emitter and the vss pin (emitter plate, its cut arrays, TopMetal1) is not in the
+netlist. A nearest-node rule picked the substrate ring's diffusion (89 ohm and more) and moved the
+input by 53 mV, so it was dropped.
+
+## Extracted view (`tclsh kit/tuvk.tcl run -design designs/fasttia -corners tt -views extracted`, then ff,ss)
+
+Every row PASS: 23 at tt (`build/fasttia/verdicts.tsv`, 740 s on two cores), 45 at ff/ss (its own
+build root from the same pex netlist, `-build /tmp/h15l/bffss`, 918 s); 180 operating points inside
+op_sane, none re-solved. The windows of op_sane (written for "room for the extracted view") held:
+XQ1's collector `v(xtia.n1)` and the gain node `v(xtia.n2)` are labelled in the extracted netlist
+(the TIA cell gives their connection points; the kit names them `Xtia.n1`, `Xtia.n2`).
+
+| row | limit | fasttia extracted tt / ff / ss | fasttia schematic tt / ff / ss | refchan extracted tt / ff / ss |
+|---|---|---|---|---|
+| current | <= 1.5 mA | 1.225 / 1.244 / 1.204 | 1.241 / 1.262 / 1.217 | 1.371 / 1.393 / 1.346 |
+| gain | >= 4 mV/fC | 4.892 / 5.055 / 4.534 | 5.318 / 5.524 / 4.910 | 4.901 / 4.825 / 4.616 |
+| rise | <= 1.5 ns | 0.868 / 0.780 / 0.980 | 0.828 / 0.744 / 0.935 | 1.19 / 1.087 / 1.325 |
+| noise | <= 1 mV | 0.724 / 0.653 / 0.758 | 0.800 / 0.728 / 0.830 | 0.883 / 0.780 / 0.921 |
+| enc | <= 0.25 fC | 0.148 / 0.129 / 0.167 | 0.150 / 0.132 / 0.169 | 0.180 / 0.162 / 0.200 |
+| jitter9 | <= 60 ps | 13.34 / 10.51 / 17.05 | 12.95 / 10.32 / 16.42 | 23.49 / 18.94 / 29.32 |
+| **jitter3** | <= 200 ps | **37.56 / 30.10 / 47.76** | 37.12 / 30.20 / 46.53 | **67.23 / 54.43 / 83.58** |
+| walk (CFD) | <= 100 ps | 5.3 / 5.1 / 5.2 | 4.2 / 3.8 / 4.2 | |
+| walk_le (6 mV) | <= 700 ps | 327.9 / 292.1 / 379.9 | 297.9 / 264.5 / 345.5 | |
+| jitter9_le / jitter3_le | <= 60 / 200 ps | 23.28 / 17.30 / 25.98 ; 38.03 / 30.88 / 47.94 | 21.99 / 18.73 / 28.19 ; 38.45 / 30.87 / 47.16 | |
+| highpass | 1..3 MHz | 1.249 / 1.468 / 1.033 | 1.423 / 1.689 / 1.166 | 1.183 / 1.356 / 1.011 |
+| undershoot | <= 2 % | 1.431 / 1.458 / 1.399 | 1.49 / 1.523 / 1.45 | 1.76 / 1.866 / 1.768 |
+| offset (the offset bench at tt/ff/ss, not the mc sets) | <= 2 mV | 0.412 / 0.377 / 0.453 | | |
+| psrr | >= 40 dB | 47.01 / 44.16 / 55.91 | 56.01 / 58.98 / 43.8 | 52.29 / 47.89 / 47.84 |
+| damping | 1.45..2.4 | 1.597 / 1.553 / 1.631 | 1.581 / 1.555 / 1.605 | |
+| recovery | <= 300 ns | 138.2 / 122.7 / 158.5 | 126.5 / 113.5 / 144.9 | |
+| linearity | <= 1 % | 0.0076 / 0.0124 / 0.0161 | 0.019 / 0.025 / 0.004 | |
+| headroom (MOS) | >= 0.1 V | 0.463 / 0.485 / 0.214 | 0.463 / 0.485 / 0.213 | |
+| jitter3_ref | <= 67.2 ps | 37.56 / 30.10 / 47.76 | 37.12 / 30.20 / 46.53 | |
+| current_ref | <= 1.37 mA | 1.225 / 1.244 / 1.204 | 1.241 / 1.262 / 1.217 | |
+| area | <= 150 um side | 144.5 (layout) | | 148.2 |
+
+**Jitter at 3 fC against refchan's extracted 67.2 ps (tt): 37.56 ps, x0.56** (ff x0.55, ss x0.57),
+with 11 % less current (1.225 against 1.371 mA). The extracted view moved this channel's jitter by
++1 % at tt (refchan's by +15 %): the gain fell 8 % (refchan's 9 %), the output noise fell 9 % with it.
+The schematic-based estimate above (x1.15: 43 ps at tt) did not happen. What moved most: PSRR at
+tt 56.0 -> 47.0 dB and at ff 59.0 -> 44.2 dB (ss 43.8 -> 55.9), still >= 40 dB; not analysed here
+(refchan's moved 53.7 -> 52.3 at tt). Caveat (above): the metal resistance between XQ1's emitter and
+the vss pin is not in the extracted netlist, which makes the extracted gm a little too high.
+
 ## Not done
 
-- **Layout, DRC, LVS, PEX, extracted view.** The kit's layout helpers (kit/phys/magic_lib.tcl
-  `device`/`genparams`) draw MOS, rppd and cap_cmim only; an npn13G2 needs the generator's
-  parameters and terminals in the kit, LVS of the HBT in KLayout and netgen, and the PEX reduction
-  of a Q card, before the channel's cells (refchan's bias and gm-C layouts placed from the other
-  design folder, the TIA in its guard ring with a shielded input) can be drawn. Until then the brief's
-  area row is an ERROR and the jitter comparison stands in the schematic view only.
-- The jitter, walk and linearity rows at the PVT corners (not run; the rest above), the datasheet
-  (NOT SIGNED OFF while area is an ERROR).
+- The layout faults (guard ring broken, shield cut, LVS) for `tuvk faults`; the netlist faults above
+  are judged in the schematic view only.
+- The jitter, walk and linearity rows at the PVT corners (not run; the rest above), the per-row yield
+  in the extracted view, the datasheet.
 - The side-by-side page `compare.md` (step 5) is written from this run by `tclsh
   designs/fasttia/compare.tcl`, in the schematic view only (refchan's cells from its committed
-  datasheet, both views).
+  datasheet, both views); not rewritten with the extracted view here.
 
 ## CI cost on two cores (taskset -c 5,6; the machine's load average was 15-19 on 8 cores throughout)
 
@@ -208,5 +295,9 @@ lighter moments). Per deck this channel costs what refchan does: refchan's gain 
 11.9 s here at the same moment; the tt jitter deck took 162 s here with one other deck beside it,
 refchan's schematic jitter decks 98-113 s in BENCHMARK.md (unloaded). The HBT's self-heating node
 costs little (gain deck 11.9 s with it, 10.6 s without). So the schematic sign-off should take about
-5-6 min unloaded; the extracted view, when it exists, will add refchan-like extracted jitter decks
-(478-535 s each there).
+5-6 min unloaded; the extracted view adds refchan-like extracted jitter decks (478-535 s each there):
+here the tt extracted run took 740 s on two cores (13 decks, the jitter deck most of it, with the
+ff/ss run's two jitter decks started beside it for its last 6 min). `make DESIGN=designs/fasttia
+physical` (layout, DRC, LVS, PEX): 68 s on two cores while the kit's tests ran beside it. The kit's
+HBT tests (tests/phys/run.tcl hbt-1, hbt-2 on tests/cases/designs/hbtcell) add 25 s to `make
+phys-test`.
