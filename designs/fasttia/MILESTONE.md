@@ -12,7 +12,7 @@ DESIGN=designs/fasttia physical` and `tclsh kit/tuvk.tcl run -design designs/fas
 `make DESIGN=designs/fasttia physical` passes (DRC 0 on the full deck, guard ring closed, LVS match
 in KLayout and netgen, PEX .op check), 144.5 x 143.5 um; extracted view at tt/ff/ss: every row PASS (23 at tt, 45 at
 ff/ss); jitter at 3 fC 37.56 / 30.10 / 47.76 ps against refchan's extracted 67.23 / 54.43 / 83.58.
-Not done: the layout faults, the jitter rows at PVT, yield in the extracted view, datasheet (below,
+Not done: the jitter rows at PVT, yield in the extracted view, datasheet (below,
 "Not done"). The PVT run of the other rows passes every brief figure at 20 corners; our own damping
 row fails at six hot ones (below).**
 The design is not in TEST_DESIGNS.
@@ -183,12 +183,15 @@ jitter bench (20 decks of 3-8 min) was not run.
 sigma 0.585 mV: refchan's gm-C pair, refchan's own schematic yield 90 %). The area row is an ERROR
 there too (no layout).
 
-## Planted faults (tests/cases/faults/fasttia, `tuvk faults`: 3 caught, 26-29 s)
+## Planted faults (tests/cases/faults/fasttia, `tuvk faults`: 6 caught, 62 s on two cores)
 
 cf_small (Cf 13.5 x 6 um): undershoot 23.8 / 24.9 / 21.1 % FAIL; rf_half (Rf 12 um): damping 1.036 /
-1.017 / 1.056 FAIL; q1_one_emitter (Nx 10 -> 1): noise 1.332 / 1.223 / 1.272 mV FAIL. All three are
-netlist faults judged in the schematic view; the layout faults (guard ring, shield, LVS) wait for
-the layout. The kit's fault copy now sits at the design's own path under src/ beside links to the
+1.017 / 1.056 FAIL; q1_one_emitter (Nx 10 -> 1): noise 1.332 / 1.223 / 1.272 mV FAIL: netlist faults
+judged in the schematic view. Layout faults (Magic patches, as refchan's): ring_deleted (XQ1's guard
+ring's diffusion and contacts erased: guard-ring rule FAIL Xtia/XQ1, the generator's own ring does
+not count), short_out_in (metal2 strap over Rf: KLayout LVS mismatch), open_n1 (the n1 track cut
+between XQ1's collector and XM2: KLayout LVS mismatch). No check of the kit sees the input's shield,
+so no fault plants its removal. The kit's fault copy now sits at the design's own path under src/ beside links to the
 rest of the tree, so a design that names another folder's files runs its faults.
 
 ## Layout (issue 15 step 4; `make DESIGN=designs/fasttia physical`)
@@ -279,8 +282,7 @@ the vss pin is not in the extracted netlist, which makes the extracted gm a litt
 
 ## Not done
 
-- The layout faults (guard ring broken, shield cut, LVS) for `tuvk faults`; the netlist faults above
-  are judged in the schematic view only.
+- A check of the input's shield (no kit rule sees it, so no planted fault of it).
 - The jitter, walk and linearity rows at the PVT corners (not run; the rest above), the per-row yield
   in the extracted view, the datasheet.
 - The side-by-side page `compare.md` (step 5) is written from this run by `tclsh
