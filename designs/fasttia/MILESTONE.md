@@ -300,6 +300,7 @@ costs little (gain deck 11.9 s with it, 10.6 s without). So the schematic sign-o
 5-6 min unloaded; the extracted view adds refchan-like extracted jitter decks (478-535 s each there):
 here the tt extracted run took 740 s on two cores (13 decks, the jitter deck most of it, with the
 ff/ss run's two jitter decks started beside it for its last 6 min). `make DESIGN=designs/fasttia
-physical` (layout, DRC, LVS, PEX): 68 s on two cores while the kit's tests ran beside it. The kit's
+physical` (layout, DRC, LVS, PEX): 53 s on two cores (68 s with the kit's tests beside it). The kit's
 HBT tests (tests/phys/run.tcl hbt-1, hbt-2 on tests/cases/designs/hbtcell) add 25 s to `make
-phys-test`.
+phys-test`. `tuvk faults` with the three layout faults: 62 s on two cores (the three netlist faults
+alone: 18 s at the same moment).
