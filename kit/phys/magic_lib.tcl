@@ -186,6 +186,9 @@ proc ::tuvk::lay::device {inst x y args} {
         set [string range [lindex $args 0] 1 end] [lindex $args 1]
         set args [lrange $args 2 end]
     }
+    # KLayout's LVS reads an npn13G2 emitter's width and length from its bounding box: turned by
+    # 90 degrees the device reads as we=0.9u le=0.07u and fails LVS
+    if {$model eq "npn13G2" && $orient % 180} { error "npn13G2 $inst: -orient $orient swaps its emitters' width and length for KLayout's LVS (use 0 or 180)" }
     box 0 0 0 0
     magic::gencell sg13g2::[generator $model] $name {*}[genparams $model [dict get $i params] $args]
     set gname [instance list celldef $name]

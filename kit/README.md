@@ -529,7 +529,8 @@ schematic size (the deck's only MIM size limit is the area rule Mim.g).
 (`sg13g2::npn13g2`, emitters 0.07 × 0.9 µm at 1.85 µm pitch, `nx` = the schematic's `Nx`) inside
 the generator's own closed ptap ring, and returns `E` (metal2 over the emitters), `B` (metal1 bar
 over the base contacts, above the emitters), `C` (metal1 bar over the collector contacts, below
-them) and `ring` (the ring's outer box). Both decks read the upper bar as the base; the generator's
+them) and `ring` (the ring's outer box); `-orient` 0 or 180 only (KLayout's LVS reads an emitter's
+width and length from its bounding box, so a quarter turn reads as another size). Both decks read the upper bar as the base; the generator's
 own port labels, left out (`doports 0`), say the opposite. `npnbar geo B|C` puts metal2 on a via1
 row along a bar, 0.26 µm clear of the emitter plate (M2.e). The generator's ring is part of the
 device: a guard ring for `guarded` is a second `tapring` round it (the rule wants a ring whose hole
