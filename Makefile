@@ -15,6 +15,8 @@ MC_RUNS     ?= 500
 KIT_STEPS    ?= kit-test phys-test
 DESIGN_STEPS ?= physical signoff-test faults yield-test datasheet-test sheetcheck unmet
 TEST_DESIGNS ?= $(if $(filter command line,$(origin DESIGN)),$(DESIGN),designs/refchan tests/cases/designs/teamb_csa designs/disc)
+# What `make` signs off, each with its datasheet: the reference designs (make DESIGN=x signs off x alone).
+MAIN_DESIGNS ?= $(if $(filter command line,$(origin DESIGN)),$(DESIGN),designs/refchan designs/disc)
 # make DRAFT=1: a datasheet from a tree with uncommitted changes, marked DRAFT (else the kit refuses).
 DRAFT       ?=
 # Debian packages the kit needs beyond ngspice and the PDK (tcllib: csv, statistics, option parsing;
@@ -30,7 +32,7 @@ HAS_PVT     := awk -F'\t' '$$7 ~ /(^|,)pvt(,|$$)/ {f=1} END {exit !f}' $(DESIGN)
 HAS_HAND    := grep -q '^hand_model' $(DESIGN)/design.tcl
 HAS_FAULTS  := test -d tests/cases/faults/$(notdir $(DESIGN))
 
-.PHONY: all main test kit-test phys-test physical signoff-test yield-test datasheet-test sheetcheck unmet \
+.PHONY: all main signoff-main test kit-test phys-test physical signoff-test yield-test datasheet-test sheetcheck unmet \
         mc-full release deps layout drc lvs pex faults hand clean
 
 all: main
@@ -45,12 +47,18 @@ deps:
 	  $$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
 	fi
 
-# Main job: draw and check the layout, extract it, run every bench at every corner of set main in
+# Main job, for each design of MAIN_DESIGNS (signoff-main): draw and check the layout, extract it, run every bench at every corner of set main in
 # every view the design declares (schematic and extracted) and at every corner of set pvt (every
 # process corner at both supply and both temperature ends) in the schematic view, in its own build
 # root, the hand analysis, the per-row yield in both views, then write designs/<name>/datasheet.md
 # (from a clean tree only; DRAFT=1 writes one marked DRAFT) and print the list of figures not yet met.
 main: deps
+	@status=0; for d in $(MAIN_DESIGNS); do \
+	  $(MAKE) --no-print-directory DESIGN=$$d signoff-main || { status=1; echo "check: $$d signoff-main FAIL"; }; \
+	done; exit $$status
+
+# The main job for one design (DESIGN).
+signoff-main: deps
 	@status=0; $(MAKE) --no-print-directory physical || status=1; \
 	$(TUVK) run -design $(DESIGN) -set main -runs $(YIELD_RUNS) || status=1; \
 	pvt=; if $(HAS_PVT); then pvt="-pvt $(PVT_BUILD)"; \
