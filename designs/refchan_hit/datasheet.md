@@ -11,16 +11,16 @@ Values in the row's unit, `schematic / extracted` per corner (`n/r`: view not ru
 | row | quantity | brief | our limit | tt | ff | ss | sf | fs | worst margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
 | supply | supply voltage | 3.3 V ±10 % | 2.97..3.63 V | 3.3 | 3.63 | 2.97 | 3.3 | 3.3 | 0 | PASS |
-| current | pixel current, sensor to hit (refchan and the discriminator at trim code 63, both bias currents) | – (ours: ours: the brief's 1.5 mA is refchan's row (signed off in designs/refchan, 1.29-1.36 mA); the discriminator adds its own 0.2 mA (designs/disc row current)) | <=1.75 mA | 1.604 | 1.633 | 1.574 | 1.604 | 1.605 | 0.117 | PASS |
-| q_nom | threshold in charge at trim code 28 (the 6 mV target) | – (ours: ours: 6 mV through refchan's gain (4.4-6.0 mV/fC over corners and views) is 1.0-1.4 fC; the window adds the discriminator's LSB spread (0.43-0.54 mV); at most 2 fC keeps the brief's smallest charge, 3 fC, 50 % above the threshold) | 0.6..2 fC | 1.609 | 1.516 | 1.828 | 1.641 | 1.578 | 0.172 | PASS |
-| q_hi | threshold in charge at trim code 63 (the top of the trim range) | – (ours: ours: the trim range reaches the brief's smallest charge, so a noisy pixel can be lifted out of the noise up to 3 fC) | >=3 fC | 5.453 | 5.047 | 6.328 | 5.516 | 5.391 | 2.05 | PASS |
-| lsb_q | threshold LSB in charge, (q_hi - q_nom)/35 | – (ours: ours: the block's 0.35-0.75 mV (designs/disc row lsb) through refchan's gain; below 0.15 fC the quantisation (LSB/sqrt 12 = 0.04 fC) is a fifth of the channel's 0.19 fC ENC) | 0.05..0.15 fC | 0.1098 | 0.1009 | 0.1286 | 0.1107 | 0.1089 | 0.0214 | PASS |
-| walk_hit | leading-edge walk at the digital hit over 3–10 fC (trim code 28) | – (ours: ours: refchan's analogue leading-edge walk at 6 mV (its row walk_le, 700 ps) and the discriminator's own (designs/disc row delay_walk, 1 ns); the hit's time over threshold corrects it off line (seed 000, sec. 5)) | <=1.7 ns | 0.7441 | 0.6354 | 0.9421 | 0.7587 | 0.7328 | 0.758 | PASS |
-| latency | sensor to hit at 3 fC | – (ours: ours: the pulse's rise to 6 mV (about 1.5 ns at 3 fC) and the comparator's delay (designs/disc row delay, 3 ns); bounds a slow corner) | <=6 ns | 3.026 | 2.672 | 3.561 | 3.046 | 3.019 | 2.44 | PASS |
-| nfire | hits at 3, 4, 6, 8, 10 fC (noiseless) | – (ours: ours: every charge of the brief's range fires at the 6 mV code) | 5..5 1 | 5 | 5 | 5 | 5 | 5 | 0 | PASS |
-| jitter9 | jitter at the digital hit at 9 fC (trim code 28) | ≤ 60 ps at 9 fC | <=60 ps | 35.3 | 27.17 | 43.23 | 35.09 | 35.54 | 16.8 | PASS |
-| jitter3 | jitter at the digital hit at 3 fC (trim code 28) | ≤ 200 ps at 3 fC | <=200 ps | 89.99 | 67.98 | 130.1 | 89.73 | 89.99 | 69.9 | PASS |
-| nhit | hits over the noisy train of 20 pulses: one per pulse | – (ours: ours: no hit from the channel's noise at the 6 mV code (6 sigma), none missed at 3 fC) | 20..20 1 | 20 | 20 | 20 | 20 | 20 | 0 | PASS |
+| current | pixel current, sensor to hit (refchan and the discriminator at trim code 63, both bias currents) | – (ours: the brief's 1.5 mA is refchan's row (signed off in designs/refchan, 1.29-1.36 mA); the discriminator adds its own 0.2 mA (designs/disc row current)) | <=1.75 mA | 1.605 | 1.633 | 1.574 | 1.604 | 1.605 | 0.117 | PASS |
+| q_nom | threshold in charge at trim code 28 (the 6 mV target) | – (ours: 6 mV through refchan's gain (4.4-6.0 mV/fC over corners and views) is 1.0-1.4 fC; the window adds the discriminator's LSB spread (0.43-0.54 mV); at most 2 fC keeps the brief's smallest charge, 3 fC, 50 % above the threshold) | 0.6..2 fC | 1.609 | 1.516 | 1.859 | 1.641 | 1.609 | 0.141 | PASS |
+| q_hi | threshold in charge at trim code 63 (the top of the trim range) | – (ours: the trim range reaches the brief's smallest charge, so a noisy pixel can be lifted out of the noise up to 3 fC) | >=3 fC | 5.453 | 5.016 | 6.422 | 5.516 | 5.391 | 2.02 | PASS |
+| lsb_q | threshold LSB in charge, (q_hi - q_nom)/35 | – (ours: the block's 0.35-0.75 mV (designs/disc row lsb) through refchan's gain; below 0.15 fC the quantisation (LSB/sqrt 12 = 0.04 fC) is a fifth of the channel's 0.19 fC ENC) | 0.05..0.15 fC | 0.1098 | 0.1 | 0.1304 | 0.1107 | 0.108 | 0.0196 | PASS |
+| walk_hit | leading-edge walk at the digital hit over 3–10 fC (trim code 28) | – (ours: refchan's analogue leading-edge walk at 6 mV (its row walk_le, 700 ps) and the discriminator's own (designs/disc row delay_walk, 1 ns); the hit's time over threshold corrects it off line (seed 000, sec. 5)) | <=1.7 ns | 0.7401 | 0.6297 | 0.9451 | 0.7553 | 0.7282 | 0.755 | PASS |
+| latency | sensor to hit at 3 fC | – (ours: the pulse's rise to 6 mV (about 1.5 ns at 3 fC) and the comparator's delay (designs/disc row delay, 3 ns); bounds a slow corner) | <=6 ns | 3.007 | 2.652 | 3.551 | 3.027 | 3 | 2.45 | PASS |
+| nfire | hits at 3, 4, 6, 8, 10 fC (noiseless) | – (ours: every charge of the brief's range fires at the 6 mV code) | 5..5 | 5 | 5 | 5 | 5 | 5 | 0 | PASS |
+| jitter9 | jitter at the digital hit at 9 fC (trim code 28) | ≤ 60 ps at 9 fC | <=60 ps | 34.31 | 26.89 | 42.27 | 34.59 | 34.58 | 17.7 | PASS |
+| jitter3 | jitter at the digital hit at 3 fC (trim code 28) | ≤ 200 ps at 3 fC | <=200 ps | 90.39 | 68.56 | 130.4 | 91.28 | 89.95 | 69.6 | PASS |
+| nhit | hits over the noisy train of 20 pulses: one per pulse | – (ours: no hit from the channel's noise at the 6 mV code (6 sigma), none missed at 3 fC) | 20..20 | 20 | 20 | 20 | 20 | 20 | 0 | PASS |
 
 
 ## Yield (Monte Carlo, process and mismatch)
@@ -34,12 +34,12 @@ Pass fraction per row with its 95 % Wilson interval; mean and sigma in the row's
 | q_nom | schematic | threshold in charge at trim code 28 (the 6 mV target) | 0.6..2 fC | 1 | 100.0 | - | 1.609 | - | - | main run at tt, no Monte Carlo |
 | q_hi | schematic | threshold in charge at trim code 63 (the top of the trim range) | >=3 fC | 1 | 100.0 | - | 5.453 | - | - | main run at tt, no Monte Carlo |
 | lsb_q | schematic | threshold LSB in charge, (q_hi - q_nom)/35 | 0.05..0.15 fC | 1 | 100.0 | - | 0.1098 | - | - | main run at tt, no Monte Carlo |
-| walk_hit | schematic | leading-edge walk at the digital hit over 3–10 fC (trim code 28) | <=1.7 ns | 1 | 100.0 | - | 0.7441 | - | - | main run at tt, no Monte Carlo |
-| latency | schematic | sensor to hit at 3 fC | <=6 ns | 1 | 100.0 | - | 3.026 | - | - | main run at tt, no Monte Carlo |
-| nfire | schematic | hits at 3, 4, 6, 8, 10 fC (noiseless) | 5..5 1 | 1 | 100.0 | - | 5 | - | - | main run at tt, no Monte Carlo |
-| jitter9 | schematic | jitter at the digital hit at 9 fC (trim code 28) | <=60 ps | 1 | 100.0 | - | 35.3 | - | - | main run at tt, no Monte Carlo |
-| jitter3 | schematic | jitter at the digital hit at 3 fC (trim code 28) | <=200 ps | 1 | 100.0 | - | 89.99 | - | - | main run at tt, no Monte Carlo |
-| nhit | schematic | hits over the noisy train of 20 pulses: one per pulse | 20..20 1 | 1 | 100.0 | - | 20 | - | - | main run at tt, no Monte Carlo |
+| walk_hit | schematic | leading-edge walk at the digital hit over 3–10 fC (trim code 28) | <=1.7 ns | 1 | 100.0 | - | 0.7401 | - | - | main run at tt, no Monte Carlo |
+| latency | schematic | sensor to hit at 3 fC | <=6 ns | 1 | 100.0 | - | 3.007 | - | - | main run at tt, no Monte Carlo |
+| nfire | schematic | hits at 3, 4, 6, 8, 10 fC (noiseless) | 5..5 | 1 | 100.0 | - | 5 | - | - | main run at tt, no Monte Carlo |
+| jitter9 | schematic | jitter at the digital hit at 9 fC (trim code 28) | <=60 ps | 1 | 100.0 | - | 34.31 | - | - | main run at tt, no Monte Carlo |
+| jitter3 | schematic | jitter at the digital hit at 3 fC (trim code 28) | <=200 ps | 1 | 100.0 | - | 90.39 | - | - | main run at tt, no Monte Carlo |
+| nhit | schematic | hits over the noisy train of 20 pulses: one per pulse | 20..20 | 1 | 100.0 | - | 20 | - | - | main run at tt, no Monte Carlo |
 
 ## Plots
 
@@ -51,9 +51,9 @@ Layout of refchan_hit (Magic, drawn by tuvk layout on 2026-12-17).
 
 ## Provenance
 
-- git revision: 2d09bb2628baed12f07f09dcf2a6b6d09738a477 (clean)
+- git revision: ed3bf4f07008b439e3e537f485fc384ae9ed318b (clean)
 - ngspice 45; Magic 8.3.629; KLayout 0.30.8; netgen 1.5.321; gnuplot 6.0 patchlevel 2
 - process kit: IHP-Open-PDK ihp-sg13g2 at /opt/pdk/ihp-sg13g2, CHANGELOG head '[Unreleased] - 2024-10-14', models sha256 3f27113981511015 (over 32 files in libs.tech/ngspice/models)
-- main run: started 2026-12-17 00:15:16 UTC, 20 decks, wall time 493 s (decks written to verdicts.tsv); Monte Carlo deck seeds: none
-- yield: 40 runs per bench and view (schematic) at corner mcpm, base seed 1 (chunk k: seed+k; looped benches draw run r of chunk seed s with seed 1000*s+r), 2 jobs, wall time 19 s
-- datasheet written 2026-12-17 00:23:49 UTC in 1.0 s by tuvk datasheet
+- main run: started 2026-12-17 00:45:02 UTC, 20 decks, wall time 848 s (decks written to verdicts.tsv); Monte Carlo deck seeds: none
+- yield: 40 runs per bench and view (schematic) at corner mcpm, base seed 1 (chunk k: seed+k; looped benches draw run r of chunk seed s with seed 1000*s+r), 2 jobs, wall time 42 s
+- datasheet written 2026-12-17 00:59:54 UTC in 1.6 s by tuvk datasheet
