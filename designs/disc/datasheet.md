@@ -11,21 +11,21 @@ Values in the row's unit, `schematic / extracted` per corner (`n/r`: view not ru
 | row | quantity | brief | our limit | tt | ff | ss | sf | fs | mc | step | worst margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | supply | supply voltage | 3.3 V ±10 % | 2.97..3.63 V | 3.3 / 3.3 | 3.63 / 3.63 | 2.97 / 2.97 | 3.3 / 3.3 | 3.3 / 3.3 |  |  | 0 | PASS |
-| current | block current at trim code 63 (from vdd, and the bias current into ibias) | – (ours: ours: hand 206 uA (tails 50 + 30 + 35, the OTA output branch at rest 70, references 11.3, code 63 at most 7.9; MILESTONE.md 'Current'); 230 uA leaves 12 % for the corners and keeps the discriminator under a fifth of refchan's 1.3 mA) | <=230 uA | 213.8 / 213.3 | 217.9 / 217.2 | 210.5 / 210 | 213.3 / 212.8 | 214.4 / 213.9 |  |  | 12.1 | PASS |
-| lsb | threshold LSB (end points of the transfer, codes 0 and 63) | – (ours: ours: hand LSB = I_unit/gm1 = 125 nA / 260 uS = 0.48 mV; above 0.75 mV the quantisation alone (LSB/sqrt 12 = 0.22 mV) eats the post-trim row; below 0.35 mV the 63 codes no longer span +-3.3 sigma of the 3.35 mV pre-trim spread (MILESTONE.md 'Resolution and range')) | 0.35..0.75 mV | 0.481 / 0.4814 | 0.4346 / 0.4351 | 0.5411 / 0.5419 | 0.4862 / 0.4871 | 0.4753 / 0.4763 |  |  | 0.0846 | PASS |
-| th_lo | threshold at code 0 (distance below vref) | – (ours: ours: the pedestal (16 units) puts code 0 below the baseline, so a pixel whose offsets raise its threshold by 11 mV (3.3 sigma) still trims down to the 6 mV target (MILESTONE.md 'Resolution and range')) | <=-5 mV | -7.617 / -7.743 | -6.752 / -6.903 | -8.803 / -8.9 | -7.692 / -7.803 | -7.556 / -7.673 |  |  | 1.75 | PASS |
-| th_hi | threshold at code 63 (distance below vref) | – (ours: ours: a pixel whose offsets lower its threshold by 12 mV (3.6 sigma) still trims up to the 6 mV target (MILESTONE.md 'Resolution and range')) | >=18 mV | 22.68 / 22.59 | 20.63 / 20.51 | 25.28 / 25.24 | 22.94 / 22.89 | 22.39 / 22.34 |  |  | 2.51 | PASS |
-| dnl | DNL, largest over the 63 steps (LSB) | – (ours: ours: a step of 0.5 LSB either way leaves the trim's residual within 0.75 LSB = 0.36 mV in the worst pixel; hand: the pair's nonlinearity alone gives a few hundredths (MILESTONE.md 'Linearity')) | <=0.5 1 | 0.09779 / 0.04451 | 0.1279 / 0.1424 | 0.1221 / 0.1787 | 0.1251 / 0.1598 | 0.08058 / 0.1127 |  |  | 0.321 | PASS |
-| inl | INL against the end-point line (LSB) | – (ours: ours: the calibration trims each pixel by its measured transfer, so INL only bends the code-to-threshold map; 1 LSB keeps a global threshold scan in even steps; hand: the pair's square law over +-7.6 uA of 50 uA gives about 0.2 LSB (MILESTONE.md 'Linearity')) | <=1 1 | 0.09779 / 0.04451 | 0.1289 / 0.1758 | 0.1112 / 0.1244 | 0.1631 / 0.1783 | 0.08639 / 0.1211 |  |  | 0.822 | PASS |
-| mono | monotonicity: smallest step of the transfer (LSB) | – (ours: ours: every code above the one below it by a fifth of an LSB at least, so the calibration's search converges (MILESTONE.md 'Linearity')) | >=0.2 1 | 0.9959 / 0.9555 | 0.8721 / 0.9861 | 0.8779 / 0.8213 | 0.9647 / 0.9853 | 0.9194 / 0.9867 |  |  | 0.621 | PASS |
-| pretrim | threshold dispersion before trimming: rms over Monte Carlo at the nominal code of a 6 mV target | – (ours: ours: the codes reach 13 mV below and 17 mV above the 6 mV target, so the spread they can trim is at most 13 mV / 3 = 4.3 mV rms; hand 3.4 mV (pair 2.6, RL 0.7, stage 2 2.0; MILESTONE.md 'Offset to trim')) | <=4.5 mV |  |  |  |  |  | 3.719 / 3.264 |  | 0.781 | PASS |
-| posttrim | threshold dispersion after trimming: each run trimmed to 6 mV by the bench's calibration, rms over Monte Carlo | – (ours: ours: the issue's 'well below today's 1 mV rms': a quarter of it; hand: the quantisation LSB/sqrt 12 = 0.14 mV (MILESTONE.md 'Resolution and range')) | <=0.25 mV |  |  |  |  |  | 0.1497 / 0.1401 |  | 0.1 | PASS |
-| delay | comparator delay at 3 fC (a 15 mV pulse with a 1 ns linear edge, 5 mV/fC), threshold crossing to hit | – (ours: ours: hand 2.2 ns (stage 1 and 2 time constants 0.5 ns each on a ramp, the OTA's slew to the inverter 1.1 ns, inverters 0.15 ns; MILESTONE.md 'Delay'); a fixed delay costs nothing in timing, 3 ns bounds a slow corner or a loaded node) | <=3 ns | 1.74 / 2.386 | 1.523 / 2.069 | 2.028 / 2.806 | 1.751 / 2.409 | 1.743 / 2.379 |  |  | 0.194 | PASS |
-| delay_walk | comparator delay spread over 3–10 fC at one threshold (the walk the block adds to the pulse's own) | – (ours: ours: hand 0.6 ns (the OTA is slew-limited at 3 fC and not at 10 fC; MILESTONE.md 'Delay'); with refchan's analogue leading-edge walk (row walk_le, 700 ps) the hit's walk stays within 1.7 ns, which the hit's time-over-threshold corrects off line) | <=1 ns | 0.4322 / 0.6906 | 0.3553 / 0.5571 | 0.5472 / 0.8838 | 0.4457 / 0.7121 | 0.4238 / 0.6751 |  |  | 0.116 | PASS |
-| hits | hits over five pulses of 3–10 fC: one clean edge each | – (ours: ours: one rising edge of hit per pulse, no chatter on the slow edge at 3 fC, none missed) | 5..5 1 | 5 / 5 | 5 / 5 | 5 / 5 | 5 / 5 | 5 / 5 |  |  | 0 | PASS |
-| reg | trim register pattern test: bits read back or held wrong (write and read, 10 patterns) | – (ours: ours: the issue's transistor-level pattern test (all zeros, all ones, checkerboard both ways, walking one)) | <=0 1 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |  |  | 0 | PASS |
-| reg_checks | trim register pattern test: bits compared | – (ours: ours: 10 patterns x 6 bits on the read lines and on the DAC's switch gates; fewer means the test compared less than it claims) | >=120 1 | 120 / 120 | 120 / 120 | 120 / 120 | 120 / 120 | 120 / 120 |  |  | 0 | PASS |
-| area | block area (bounding box of the drawn layout) | – (ours: ours: MILESTONE.md 'Area': the devices take about 4 000 um2, the generic routing of the DAC, register and bias (every net its own metal2 track along each row, one metal3 column per net) most of the rest (the comparator is placed by hand); 65 000 um2 bounds the block as drawn, not a pixel target) | <=65000 um2 |  |  |  |  |  |  | 5.114e+04 | 13900.0 | PASS |
+| current | block current at trim code 63 (from vdd, and the bias current into ibias) | – (ours: hand 206 uA (tails 50 + 30 + 35, the OTA output branch at rest 70, references 11.3, code 63 at most 7.9; MILESTONE.md 'Current'); 230 uA leaves 12 % for the corners and keeps the discriminator under a fifth of refchan's 1.3 mA) | <=230 uA | 213.8 / 213.3 | 217.9 / 217.2 | 210.5 / 210 | 213.3 / 212.8 | 214.4 / 213.8 |  |  | 12.1 | PASS |
+| lsb | threshold LSB (end points of the transfer, codes 0 and 63) | – (ours: hand LSB = I_unit/gm1 = 125 nA / 260 uS = 0.48 mV; above 0.75 mV the quantisation alone (LSB/sqrt 12 = 0.22 mV) eats the post-trim row; below 0.35 mV the 63 codes no longer span +-3.3 sigma of the 3.35 mV pre-trim spread (MILESTONE.md 'Resolution and range')) | 0.35..0.75 mV | 0.481 / 0.4814 | 0.4346 / 0.4351 | 0.5411 / 0.5419 | 0.4862 / 0.4871 | 0.4753 / 0.4763 |  |  | 0.0846 | PASS |
+| th_lo | threshold at code 0 (distance below vref) | – (ours: the pedestal (16 units) puts code 0 below the baseline, so a pixel whose offsets raise its threshold by 11 mV (3.3 sigma) still trims down to the 6 mV target (MILESTONE.md 'Resolution and range')) | <=-5 mV | -7.617 / -7.743 | -6.752 / -6.903 | -8.803 / -8.9 | -7.692 / -7.803 | -7.556 / -7.673 |  |  | 1.75 | PASS |
+| th_hi | threshold at code 63 (distance below vref) | – (ours: a pixel whose offsets lower its threshold by 12 mV (3.6 sigma) still trims up to the 6 mV target (MILESTONE.md 'Resolution and range')) | >=18 mV | 22.68 / 22.59 | 20.63 / 20.51 | 25.28 / 25.24 | 22.94 / 22.89 | 22.39 / 22.34 |  |  | 2.51 | PASS |
+| dnl | DNL, largest over the 63 steps (LSB) | – (ours: a step of 0.5 LSB either way leaves the trim's residual within 0.75 LSB = 0.36 mV in the worst pixel; hand: the pair's nonlinearity alone gives a few hundredths (MILESTONE.md 'Linearity')) | <=0.5 | 0.09779 / 0.06531 | 0.1279 / 0.09869 | 0.1221 / 0.1806 | 0.1251 / 0.1578 | 0.08058 / 0.07484 |  |  | 0.319 | PASS |
+| inl | INL against the end-point line (LSB) | – (ours: the calibration trims each pixel by its measured transfer, so INL only bends the code-to-threshold map; 1 LSB keeps a global threshold scan in even steps; hand: the pair's square law over +-7.6 uA of 50 uA gives about 0.2 LSB (MILESTONE.md 'Linearity')) | <=1 | 0.09779 / 0.04339 | 0.1289 / 0.1045 | 0.1112 / 0.1254 | 0.1631 / 0.1762 | 0.08639 / 0.08274 |  |  | 0.824 | PASS |
+| mono | monotonicity: smallest step of the transfer (LSB) | – (ours: every code above the one below it by a fifth of an LSB at least, so the calibration's search converges (MILESTONE.md 'Linearity')) | >=0.2 | 0.9959 / 0.9347 | 0.8721 / 0.9861 | 0.8779 / 0.8194 | 0.9647 / 0.9853 | 0.9194 / 0.9867 |  |  | 0.619 | PASS |
+| pretrim | threshold dispersion before trimming: rms over Monte Carlo at the nominal code of a 6 mV target | – (ours: the codes reach 13 mV below and 17 mV above the 6 mV target, so the spread they can trim is at most 13 mV / 3 = 4.3 mV rms; hand 3.4 mV (pair 2.6, RL 0.7, stage 2 2.0; MILESTONE.md 'Offset to trim')) | <=4.5 mV |  |  |  |  |  | 3.719 / 3.265 |  | 0.781 | PASS |
+| posttrim | threshold dispersion after trimming: each run trimmed to 6 mV by the bench's calibration, rms over Monte Carlo | – (ours: the issue's 'well below today's 1 mV rms': a quarter of it; hand: the quantisation LSB/sqrt 12 = 0.14 mV (MILESTONE.md 'Resolution and range')) | <=0.25 mV |  |  |  |  |  | 0.1497 / 0.1393 |  | 0.1 | PASS |
+| delay | comparator delay at 3 fC (a 15 mV pulse with a 1 ns linear edge, 5 mV/fC), threshold crossing to hit | – (ours: hand 2.2 ns (stage 1 and 2 time constants 0.5 ns each on a ramp, the OTA's slew to the inverter 1.1 ns, inverters 0.15 ns; MILESTONE.md 'Delay'); a fixed delay costs nothing in timing, 3 ns bounds a slow corner or a loaded node) | <=3 ns | 1.74 / 2.386 | 1.523 / 2.069 | 2.028 / 2.807 | 1.751 / 2.406 | 1.743 / 2.38 |  |  | 0.193 | PASS |
+| delay_walk | comparator delay spread over 3–10 fC at one threshold (the walk the block adds to the pulse's own) | – (ours: hand 0.6 ns (the OTA is slew-limited at 3 fC and not at 10 fC; MILESTONE.md 'Delay'); with refchan's analogue leading-edge walk (row walk_le, 700 ps) the hit's walk stays within 1.7 ns, which the hit's time-over-threshold corrects off line) | <=1 ns | 0.4322 / 0.6908 | 0.3553 / 0.5573 | 0.5472 / 0.8841 | 0.4457 / 0.7098 | 0.4238 / 0.6752 |  |  | 0.116 | PASS |
+| hits | hits over five pulses of 3–10 fC: one clean edge each | – (ours: one rising edge of hit per pulse, no chatter on the slow edge at 3 fC, none missed) | 5..5 | 5 / 5 | 5 / 5 | 5 / 5 | 5 / 5 | 5 / 5 |  |  | 0 | PASS |
+| reg | trim register pattern test: bits read back or held wrong (write and read, 10 patterns) | – (ours: the issue's transistor-level pattern test (all zeros, all ones, checkerboard both ways, walking one)) | <=0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |  |  | 0 | PASS |
+| reg_checks | trim register pattern test: bits compared | – (ours: 10 patterns x 6 bits on the read lines and on the DAC's switch gates; fewer means the test compared less than it claims) | >=120 | 120 / 120 | 120 / 120 | 120 / 120 | 120 / 120 | 120 / 120 |  |  | 0 | PASS |
+| area | block area (bounding box of the drawn layout) | – (ours: MILESTONE.md 'Area': the devices take about 4 000 um2, the generic routing of the DAC, register and bias (every net its own metal2 track along each row, one metal3 column per net) most of the rest (the comparator is placed by hand); 65 000 um2 bounds the block as drawn, not a pixel target) | <=65000 um2 |  |  |  |  |  |  | 5.114e+04 | 13900.0 | PASS |
 
 
 ## Yield (Monte Carlo, process and mismatch)
@@ -39,32 +39,32 @@ Pass fraction per row with its 95 % Wilson interval; mean and sigma in the row's
 | lsb | schematic | threshold LSB (end points of the transfer, codes 0 and 63) | 0.35..0.75 mV | 1 | 100.0 | - | 0.481 | - | - | main run at tt, no Monte Carlo |
 | th_lo | schematic | threshold at code 0 (distance below vref) | <=-5 mV | 1 | 100.0 | - | -7.617 | - | - | main run at tt, no Monte Carlo |
 | th_hi | schematic | threshold at code 63 (distance below vref) | >=18 mV | 1 | 100.0 | - | 22.68 | - | - | main run at tt, no Monte Carlo |
-| dnl | schematic | DNL, largest over the 63 steps (LSB) | <=0.5 1 | 1 | 100.0 | - | 0.09779 | - | - | main run at tt, no Monte Carlo |
-| inl | schematic | INL against the end-point line (LSB) | <=1 1 | 1 | 100.0 | - | 0.09779 | - | - | main run at tt, no Monte Carlo |
-| mono | schematic | monotonicity: smallest step of the transfer (LSB) | >=0.2 1 | 1 | 100.0 | - | 0.9959 | - | - | main run at tt, no Monte Carlo |
+| dnl | schematic | DNL, largest over the 63 steps (LSB) | <=0.5 | 1 | 100.0 | - | 0.09779 | - | - | main run at tt, no Monte Carlo |
+| inl | schematic | INL against the end-point line (LSB) | <=1 | 1 | 100.0 | - | 0.09779 | - | - | main run at tt, no Monte Carlo |
+| mono | schematic | monotonicity: smallest step of the transfer (LSB) | >=0.2 | 1 | 100.0 | - | 0.9959 | - | - | main run at tt, no Monte Carlo |
 | pretrim | schematic | threshold dispersion before trimming: rms over Monte Carlo at the nominal code of a 6 mV target | <=4.5 mV | 40 | 85.0 | 70.9–92.9 % | 2.558 | 2.1 | 0.31 | Monte Carlo at mcpm |
 | posttrim | schematic | threshold dispersion after trimming: each run trimmed to 6 mV by the bench's calibration, rms over Monte Carlo | <=0.25 mV | 40 | 100.0 | 91.2–100.0 % | 0.1003 | 0.0699 | 0.71 | Monte Carlo at mcpm |
 | delay | schematic | comparator delay at 3 fC (a 15 mV pulse with a 1 ns linear edge, 5 mV/fC), threshold crossing to hit | <=3 ns | 1 | 100.0 | - | 1.74 | - | - | main run at tt, no Monte Carlo |
 | delay_walk | schematic | comparator delay spread over 3–10 fC at one threshold (the walk the block adds to the pulse's own) | <=1 ns | 1 | 100.0 | - | 0.4322 | - | - | main run at tt, no Monte Carlo |
-| hits | schematic | hits over five pulses of 3–10 fC: one clean edge each | 5..5 1 | 1 | 100.0 | - | 5 | - | - | main run at tt, no Monte Carlo |
-| reg | schematic | trim register pattern test: bits read back or held wrong (write and read, 10 patterns) | <=0 1 | 1 | 100.0 | - | 0 | - | - | main run at tt, no Monte Carlo |
-| reg_checks | schematic | trim register pattern test: bits compared | >=120 1 | 1 | 100.0 | - | 120 | - | - | main run at tt, no Monte Carlo |
+| hits | schematic | hits over five pulses of 3–10 fC: one clean edge each | 5..5 | 1 | 100.0 | - | 5 | - | - | main run at tt, no Monte Carlo |
+| reg | schematic | trim register pattern test: bits read back or held wrong (write and read, 10 patterns) | <=0 | 1 | 100.0 | - | 0 | - | - | main run at tt, no Monte Carlo |
+| reg_checks | schematic | trim register pattern test: bits compared | >=120 | 1 | 100.0 | - | 120 | - | - | main run at tt, no Monte Carlo |
 | area | schematic | block area (bounding box of the drawn layout) | <=65000 um2 | 1 | 100.0 | - | 5.114e+04 | - | - | main run (step layout) |
 | supply | extracted | supply voltage | 2.97..3.63 V | 1 | 100.0 | - | 3.3 | - | - | main run at tt, no Monte Carlo |
 | current | extracted | block current at trim code 63 (from vdd, and the bias current into ibias) | <=230 uA | 40 | 100.0 | 91.2–100.0 % | 212.9 | 3.91 | 1.46 | Monte Carlo at mcpm |
 | lsb | extracted | threshold LSB (end points of the transfer, codes 0 and 63) | 0.35..0.75 mV | 1 | 100.0 | - | 0.4814 | - | - | main run at tt, no Monte Carlo |
 | th_lo | extracted | threshold at code 0 (distance below vref) | <=-5 mV | 1 | 100.0 | - | -7.743 | - | - | main run at tt, no Monte Carlo |
 | th_hi | extracted | threshold at code 63 (distance below vref) | >=18 mV | 1 | 100.0 | - | 22.59 | - | - | main run at tt, no Monte Carlo |
-| dnl | extracted | DNL, largest over the 63 steps (LSB) | <=0.5 1 | 1 | 100.0 | - | 0.04451 | - | - | main run at tt, no Monte Carlo |
-| inl | extracted | INL against the end-point line (LSB) | <=1 1 | 1 | 100.0 | - | 0.04451 | - | - | main run at tt, no Monte Carlo |
-| mono | extracted | monotonicity: smallest step of the transfer (LSB) | >=0.2 1 | 1 | 100.0 | - | 0.9555 | - | - | main run at tt, no Monte Carlo |
-| pretrim | extracted | threshold dispersion before trimming: rms over Monte Carlo at the nominal code of a 6 mV target | <=4.5 mV | 40 | 72.5 | 57.2–83.9 % | 2.727 | 2.23 | 0.26 | Monte Carlo at mcpm |
-| posttrim | extracted | threshold dispersion after trimming: each run trimmed to 6 mV by the bench's calibration, rms over Monte Carlo | <=0.25 mV | 40 | 100.0 | 91.2–100.0 % | 0.1251 | 0.072 | 0.58 | Monte Carlo at mcpm |
+| dnl | extracted | DNL, largest over the 63 steps (LSB) | <=0.5 | 1 | 100.0 | - | 0.06531 | - | - | main run at tt, no Monte Carlo |
+| inl | extracted | INL against the end-point line (LSB) | <=1 | 1 | 100.0 | - | 0.04339 | - | - | main run at tt, no Monte Carlo |
+| mono | extracted | monotonicity: smallest step of the transfer (LSB) | >=0.2 | 1 | 100.0 | - | 0.9347 | - | - | main run at tt, no Monte Carlo |
+| pretrim | extracted | threshold dispersion before trimming: rms over Monte Carlo at the nominal code of a 6 mV target | <=4.5 mV | 40 | 72.5 | 57.2–83.9 % | 2.728 | 2.23 | 0.26 | Monte Carlo at mcpm |
+| posttrim | extracted | threshold dispersion after trimming: each run trimmed to 6 mV by the bench's calibration, rms over Monte Carlo | <=0.25 mV | 40 | 100.0 | 91.2–100.0 % | 0.1251 | 0.0721 | 0.58 | Monte Carlo at mcpm |
 | delay | extracted | comparator delay at 3 fC (a 15 mV pulse with a 1 ns linear edge, 5 mV/fC), threshold crossing to hit | <=3 ns | 1 | 100.0 | - | 2.386 | - | - | main run at tt, no Monte Carlo |
-| delay_walk | extracted | comparator delay spread over 3–10 fC at one threshold (the walk the block adds to the pulse's own) | <=1 ns | 1 | 100.0 | - | 0.6906 | - | - | main run at tt, no Monte Carlo |
-| hits | extracted | hits over five pulses of 3–10 fC: one clean edge each | 5..5 1 | 1 | 100.0 | - | 5 | - | - | main run at tt, no Monte Carlo |
-| reg | extracted | trim register pattern test: bits read back or held wrong (write and read, 10 patterns) | <=0 1 | 1 | 100.0 | - | 0 | - | - | main run at tt, no Monte Carlo |
-| reg_checks | extracted | trim register pattern test: bits compared | >=120 1 | 1 | 100.0 | - | 120 | - | - | main run at tt, no Monte Carlo |
+| delay_walk | extracted | comparator delay spread over 3–10 fC at one threshold (the walk the block adds to the pulse's own) | <=1 ns | 1 | 100.0 | - | 0.6908 | - | - | main run at tt, no Monte Carlo |
+| hits | extracted | hits over five pulses of 3–10 fC: one clean edge each | 5..5 | 1 | 100.0 | - | 5 | - | - | main run at tt, no Monte Carlo |
+| reg | extracted | trim register pattern test: bits read back or held wrong (write and read, 10 patterns) | <=0 | 1 | 100.0 | - | 0 | - | - | main run at tt, no Monte Carlo |
+| reg_checks | extracted | trim register pattern test: bits compared | >=120 | 1 | 100.0 | - | 120 | - | - | main run at tt, no Monte Carlo |
 | area | extracted | block area (bounding box of the drawn layout) | <=65000 um2 | 1 | 100.0 | - | 5.114e+04 | - | - | main run (step layout) |
 
 ## Plots
@@ -79,13 +79,13 @@ Output v(out) for sensor charges in: the delay bench's five pulses of 3-10 fC (5
 
 ![layout](datasheet/layout.png)
 
-Layout of disc (Magic, drawn by tuvk layout on 2026-12-16).
+Layout of disc (Magic, drawn by tuvk layout on 2026-12-17).
 
 ## Provenance
 
-- git revision: 5e235c79cd38521ce1f7a4780b93bb60b57af376 (clean)
+- git revision: 6c627d5db6ca038f9c7f8ae2f72ecfb6dbcfa91c (clean)
 - ngspice 45; Magic 8.3.629; KLayout 0.30.8; netgen 1.5.321; gnuplot 6.0 patchlevel 2
 - process kit: IHP-Open-PDK ihp-sg13g2 at /opt/pdk/ihp-sg13g2, CHANGELOG head '[Unreleased] - 2024-10-14', models sha256 3f27113981511015 (over 32 files in libs.tech/ngspice/models)
-- main run: started 2026-12-16 23:30:24 UTC, 48 decks, wall time 931 s (decks written to verdicts.tsv); Monte Carlo deck seeds: 1,2,3,4
-- yield: 40 runs per bench and view (schematic,extracted) at corner mcpm, base seed 1 (chunk k: seed+k; looped benches draw run r of chunk seed s with seed 1000*s+r), 2 jobs, wall time 309 s
-- datasheet written 2026-12-16 23:51:05 UTC in 1.1 s by tuvk datasheet
+- main run: started 2026-12-17 00:43:57 UTC, 48 decks, wall time 1068 s (decks written to verdicts.tsv); Monte Carlo deck seeds: 1,2,3,4
+- yield: 40 runs per bench and view (schematic,extracted) at corner mcpm, base seed 1 (chunk k: seed+k; looped benches draw run r of chunk seed s with seed 1000*s+r), 2 jobs, wall time 276 s
+- datasheet written 2026-12-17 01:14:04 UTC in 1.1 s by tuvk datasheet
