@@ -263,6 +263,16 @@ needed to pass.
   target of about 8 min is not reached: that needs the extracted operating point
   without gmin stepping (above) or fewer extracted Monte Carlo runs than
   `YIELD_RUNS`.
+- **Since then: the kit keeps a supply net's extraction sparse** (kit/README.md,
+  PEX rule 4: on a net with more than 16 kept nodes only series nodes are
+  eliminated and only resistances below 0.1 Ω shorted). disc's reduced netlist
+  went from 495 nodes and 5254 R to 818 nodes and 1492 R; the extracted decks at tt
+  (KLU both ways, the same loaded machine): transfer 92 → 30 s, delay 99 → 61 s,
+  register test 27 → 13 s. The figures moved by the supply path's ohms that the
+  old rule shorted (tt extracted DNL 0.045 → 0.065 LSB, smallest step 0.956 →
+  0.935 LSB; every other row to the printed digit). In CI on two cores (a fresh
+  clone, BENCHMARK.md) disc's steps took about 10 min: signoff-test's decks 431 s,
+  faults 44 s, yield-test 82 s.
 - The channel (refchan_hit) is simulated in the schematic view only: its jitter
   deck is a 2 µs noisy transient, and on the extracted netlists of refchan and the
   discriminator together each such deck would take the better part of an hour.

@@ -1,6 +1,6 @@
 # refchan, issue 12: the brief's figures as limits, headroom, the rows a critically damped channel implies
 
-Sections, newest first: this one (XM1 at 80 fingers: the undershoot met at every PVT corner; the
+Sections, newest first: the datasheet's run (two kit changes, no circuit change), then XM1 at 80 fingers (the undershoot met at every PVT corner; the
 noise still not), then the PVT analysis that led to it (why noise and undershoot missed, the levers
 measured), then the rows added and the earlier circuit changes, the layout and the extracted view, the
 schematic redesign, and the first milestone (history: its two revised rows are no longer revised;
@@ -9,6 +9,24 @@ spec.tsv carries the brief's figures). The figures of the first section were pri
 extracted), `-corners sf,fs` (both views), the PVT run `-set pvt -views schematic -producers 0 -build
 build/pvt` (20 corners) and `make DESIGN=designs/refchan faults`; the older sections' figures are
 those of their own commits.
+
+## The datasheet's run: the kit's sparse supply extraction and the faster jitter bench
+
+`datasheet.md` was written by `make` after two kit changes that came with this circuit (no circuit
+change): (1) the extraction keeps a supply net's inner nodes of degree 3 and more and shorts its
+resistances only below 0.1 Ω (kit/README.md, PEX rule 4): the netlist went from 163 nodes and 921 R to 294
+and 419, every extracted transient about 1.3–1.5× faster, and the figures closer to the unreduced netlist
+(measured on the previous circuit, XM1 at 96 fingers, tt extracted, old rule → new rule, unreduced:
+high-pass 1.183 → 1.184 MHz, 1.186; PSRR 52.29 → 52.21 dB, 52.21; headroom 0.3728 → 0.3720 V, 0.3698;
+noise 0.883 → 0.888 mV from the supply path's ohms); on this circuit tt extracted noise 0.891 → 0.895 mV; (2) the jitter bench's pairs come every 50 ns instead of 100 (benches/jitter.spice):
+its deck time about halved. The jitter rows moved by their statistics, not by the bench: an 80-pair
+sigma has an 8 % spread, and the same seed now draws another noise sequence. At ss in the schematic over
+seeds 1–4, jitter at 3 fC was 73.0 / 81.8 / 78.3 / 85.2 ps with the old bench and 83.1 / 80.7 / 77.9 /
+81.8 ps with the new one; leading-edge jitter at 9 fC 40.7 / 44.0 / 45.3 / 44.7 and 46.3 / 46.2 / 39.6 /
+45.4 ps: the committed seed-1 figures had been on the low side. In the datasheet (tt / ff / ss,
+schematic ; extracted): jitter at 3 fC 64.6 / 51.1 / 82.9 ; 76.2 / 60.5 / 96.2 ps (limit 200),
+leading-edge jitter at 9 fC 40.2 / 33.3 / 46.0 ; 43.0 / 34.5 / 48.1 ps (limit 60; PVT worst 47.3 ps at
+ss_hi_hot, schematic), at 3 fC 65.8 / 52.1 / 82.9 ; 76.5 / 60.6 / 96.0 ps.
 
 ## XM1 at 80 fingers: the undershoot met at every PVT corner (the noise not yet)
 
