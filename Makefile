@@ -27,8 +27,10 @@ TUVK        := tclsh kit/tuvk.tcl
 TEST_SHEET  := build/test-datasheet/$(notdir $(DESIGN))
 # Build root of make's PVT run (its own verdicts.tsv, beside the main run's; the datasheet adds its worst cells).
 PVT_BUILD   := build/pvt
-# What the design has (shell tests): corners of set pvt, a hand model, planted faults.
-HAS_PVT     := awk -F'\t' '$$7 ~ /(^|,)pvt(,|$$)/ {f=1} END {exit !f}' $(DESIGN)/corners.tsv
+# What the design has (shell tests): corners of set pvt (the column headed sets: a corners.tsv may carry
+# an hbt column before it), a hand model, planted faults.
+HAS_PVT     := awk -F'\t' '/^\#/ {next} !c {for (i = 1; i <= NF; i++) if ($$i == "sets") c = i; next} \
+               $$c ~ /(^|,)pvt(,|$$)/ {f = 1} END {exit !f}' $(DESIGN)/corners.tsv
 HAS_HAND    := grep -q '^hand_model' $(DESIGN)/design.tcl
 HAS_FAULTS  := test -d tests/cases/faults/$(notdir $(DESIGN))
 
