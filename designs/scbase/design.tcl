@@ -4,6 +4,14 @@ top      scbase
 pins     {in out vref ibias clk vdd vss}
 netlist  {../refchan/bias.spice ../refchan/csa.spice sc.spice channel.spice}
 ground   vss
+# the CSA input device (refchan's), enclosed by the guard ring (instance path in the layout)
+guarded  {Xcsa/XM1}
+# pex .op check: every pin held at a DC voltage (V), clk high (the auto-zero phase, as every
+# bench's operating point); in floats to its self-bias through Rf
+pex_bias {vdd 3.3 vss 0 vref 1.5 clk 3.3}
+# pex .op check: DC currents into pins (A): the 10 uA reference, else every bias is off
+pex_isrc {ibias 10e-6}
+views    {extracted pex/scbase.spice}
 # benches: the switched-capacitor kind's own (benches/), then refchan's CSA-channel benches, which
 # serve where a clocked stage is judged as they are (kit/README.md: pin map, role clock)
 benches  {benches ../refchan/benches}
