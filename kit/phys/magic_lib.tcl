@@ -292,8 +292,6 @@ proc ::tuvk::lay::wire {layer w args} {
 # Options: -maxw um (row width limit, default 40), -rows n (fixed row count), -gate right|left,
 # -left um (rows left-aligned with the outer spine's left edge there; x is then ignored),
 # -rowgap um (extra space between rows, default 0: room for wider gate bars and S buses),
-# -gen {k v ...} (extra generator parameters, e.g. diffcov 60: shorter contact columns, which a
-# finger under 0.6 um wide needs to keep its gate contact's metal1 0.18 um away),
 # -dlines 1 (for many short rows of long fingers, where per-row D bars crossing every gate would
 # load the drain: the drain takes the inner columns, the source the outer ones with the bus, and
 # instead of the bars and the D spine one metal2 line per D column runs up through all rows, on
@@ -304,13 +302,13 @@ proc ::tuvk::lay::wire {layer w args} {
 # lowest and highest via1 on the line). Also gbars and sbars: each row's gate bar (metal1, from the
 # G spine across the gate contacts) and S bus (metal1) as drawn, {x1 y1 x2 y2}, bottom row first.
 proc ::tuvk::lay::mosarray {inst x y args} {
-    set o [dict merge {-maxw 40 -rows 0 -gate right -left "" -dlines 0 -rowgap 0 -gen {}} $args]
+    set o [dict merge {-maxw 40 -rows 0 -gate right -left "" -dlines 0 -rowgap 0} $args]
     set dl [dict get $o -dlines]
     set p [params $inst]
     set total [expr {int([getdef $p ng 1]) * int([getdef $p m 1])}]
     set model [dict get [::tuvk::spice::inst $::tuvk::lay::ckts [subckt] $inst] model]
     set well [expr {[string match *pmos $model] ? 0.62 : 0.0}]
-    set opt [concat {m 1 topc 1 botc 0} [dict get $o -gen]]
+    set opt {m 1 topc 1 botc 0}
 
     # Trial row of two fingers (one if only one exists) to learn finger pitch and row height.
     set n0 [expr {min($total, 2)}]

@@ -46,7 +46,7 @@ namespace eval ::scbase {
     set rx [dict create]
     foreach net {out m spr sr} { dict set rx $net [lindex [at Xsc $net] 1] }
     set ::scbase_sc_res::spec [dict create XRR [list 0 r [dict get $rx out] [dict get $rx m]] \
-        XRPR [list 1 l 10.0 [dict get $rx spr]] XRRs [list 2 l 16.0 [dict get $rx sr]]]
+        XRPR [list 1 l 7.0 [dict get $rx spr]] XRRs [list 2 l 16.0 [dict get $rx sr]]]
     place scbase_sc_res Xscr 0 [expr {$ych + 0.4 + [lindex $::refchan_bias_res::bbox 3] + 0.3}]
     # XCPT (ptat filter, bottom plate vdd) over the CSA's load, above its n2 track: its bottom
     # plate by a via4 in its left margin onto the CSA's vdd track (metal4), its top plate by a
@@ -113,7 +113,6 @@ namespace eval ::scbase {
             if {$inst eq "Xcsa"} { lappend below [list $net $x $y [expr {$net eq "vdd" ? "wide" : ""}]] } else { lappend above [list $net $x $y] }
         }
     }
-    puts "TOPDBG below $below"; puts "TOPDBG above $above"; puts "TOPDBG risers $risers"
     set after [dict create]   ;# net -> nets whose track must lie under it
     foreach b $below {
         lassign $b n1 x1 - k1
@@ -185,6 +184,8 @@ namespace eval ::scbase {
         set h [expr {[tw $net] / 2}]
         set lo [expr {$net eq "ibias" ? 0 : [tcl::mathfunc::min {*}$xs] - 0.3}]
         set hi [expr {$net eq "vdd" ? $xright : [tcl::mathfunc::max {*}$xs] + 0.3}]
+        # ptat's track (the bias block's stub alone, no stage takes ptat here) runs on to XCPT's stack
+        if {$net eq "ptat"} { set hi [expr {max($hi, $cptx + 0.3)}] }
         rect m4 $lo [expr {$ty - $h}] $hi [expr {$ty + $h}]
         if {$net eq "ibias"} { pin $net m4 0 [expr {$ty - $h}] 0.5 [expr {$ty + $h}] }
         if {$net eq "vdd"} { pin $net m4 [expr {$hi - 0.5}] [expr {$ty - $h}] $hi [expr {$ty + $h}] }

@@ -8,9 +8,9 @@
 # amp_out, bottom out) lie side by side over the N row, C and the P row; Cs (sz, vss) and Clp
 # (amp_out, vss) over the clock generator, whose bottom plate (vss) screens it. Under Cc's plate
 # (g) and Co's (out) only the analog nets run; the clock lines stay out of both: the four switch
-# phases leave the generator at its left edge and run down a column left of Cc (x < 3.2) to the
-# switches at the N row's left end, whose gate spines face that column, so a phase's track under
-# Cc's edge is a few um long. Cc's and Co's top plates come down by TopMetal1 to via stacks under
+# phases leave the generator at its left edge and run down a column left of Cc (x < 3.2) to a
+# band of four metal4 tracks under the N row, below Cc's and Co's bottom edge, into which the
+# switches' gate spines come down: no phase runs under a hold plate. Cc's and Co's top plates come down by TopMetal1 to via stacks under
 # their bottom edge: csa_out straight down to the cell's bottom edge, amp_out up into C. The nets
 # the top cell joins end as metal3 stubs on the bottom edge (y = 0) in the gaps of the N row:
 # csa_out pbias vref vdd vss (the top cell's channel) and spr sr m out (its strip of long rppd:
@@ -18,7 +18,7 @@
 # (pins).
 namespace eval ::scbase_sc {
     namespace path ::tuvk::lay
-    variable ntr 11    ;# tracks of channel C (checked)
+    variable ntr 7    ;# tracks of channel C (checked)
     begin scbase_sc
 
     # A channel of metal4 tracks from y0 upward (pitch 0.9, 0.5 wide), for the nets of stubs
@@ -141,20 +141,47 @@ namespace eval ::scbase_sc {
 
     # N row (ptap rings from y = nb): the switch pairs, gate spines on the left (the phases'
     # column), then XM6 with its gate spine facing XDG (g), then XRz and XRs flat.
-    set nb 3.0
+    set nb 4.8          ;# under the N row (and Cc, Co) a band of the four phases' tracks
+    set bstubs {}       ;# {net x yend} for the band
     set x $x0
+    # A dummy switch (0.4 / 0.5 um: too narrow for mosarray's drain via beside its gate contact)
+    # in its own ptap ring from x, nb: the gate contact at the bottom (down to the band), shorter
+    # contact columns (generator diffcov 60: metal1 0.18 um from the gate contact), source and
+    # drain (one net) joined by a metal1 bar over them with a stack to metal3. Returns ring, sd and
+    # g (the stacks' centres).
+    proc dummy {inst x nb} {
+        set d [device $inst 0 0 m 1 topc 0 botc 1 nf 1 diffcov 60]
+        lassign [dict get $d bbox] bx1 by1 bx2 by2
+        select cell $inst; delete
+        set cx [expr {$x + 1.6 - $bx1}]
+        set gy1 [lindex [dict get $d G] 0 1]
+        set cy [expr {$nb + 1.85 + 0.6 - $gy1}]
+        set d [device $inst $cx $cy m 1 topc 0 botc 1 nf 1 diffcov 60]
+        set cols [concat [dict get $d S] [dict get $d D]]
+        set ct [tcl::mathfunc::max {*}[lmap c $cols {lindex $c 3}]]
+        set yb [expr {$ct + 0.3}]
+        foreach c $cols {
+            set xc [expr {([lindex $c 0] + [lindex $c 2]) / 2}]
+            rect m1 [expr {$xc - 0.13}] [lindex $c 1] [expr {$xc + 0.13}] [expr {$yb + 0.3}]
+        }
+        set xs [lmap c $cols {expr {([lindex $c 0] + [lindex $c 2]) / 2}}]
+        rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] $yb [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$yb + 0.3}]
+        via m1 m3 $cx [expr {$yb + 0.15}]
+        lassign [lindex [dict get $d G] 0] g1 gb g2 -
+        set gx [expr {($g1 + $g2) / 2}]
+        set gy [expr {$gb - 0.6}]
+        rect m1 [expr {$gx - 0.13}] $gy [expr {$gx + 0.13}] $gb
+        via m1 m3 $gx $gy
+        lassign [dict get $d bbox] dx1 - dx2 -
+        set ring [list $x $nb [expr {$dx2 + 1.6}] [expr {$yb + 0.3 + 0.25 + 1.6}]]
+        tapring ptap {*}$ring
+        return [dict create ring $ring sd [list $cx [expr {$yb + 0.15}]] g [list $gx $gy]]
+    }
     foreach {i side} {XSO left XDO left XSG left XDG left XM6 left} {
-        # the dummies (0.4 and 0.5 um): shorter contact columns and a bare via1 on the drain
-        # column (kit mosarray -gen, -dlines), which a finger that narrow needs for metal1 spacing
-        # to its gate contact; the drain line joins the source spine (the same net) above the row
-        set ex [expr {$i in {XDO XDG} ? {-gen {diffcov 60} -dlines 1} : {}}]
-        set a($i) [mosring $i ptap $x $nb -maxw 10 -gate $side {*}$ex]
-        if {$ex ne ""} {
-            lassign [lindex [dict get $a($i) dlines] 0] dx - dy2
-            lassign [dict get $a($i) S] sx1 - sx2 sy2
-            set yj [expr {$sy2 - 0.3}]
-            rect m2 [expr {$dx - 0.15}] $dy2 [expr {$dx + 0.15}] [expr {$yj + 0.15}]
-            rect m2 [expr {$dx - 0.15}] [expr {$yj - 0.15}] [expr {($sx1 + $sx2) / 2}] [expr {$yj + 0.15}]
+        if {$i in {XDO XDG}} {
+            set a($i) [dummy $i $x $nb]
+        } else {
+            set a($i) [mosring $i ptap $x $nb -maxw 10 -gate $side]
         }
         lassign [dict get $a($i) ring] - - rx ry
         lappend gaps [expr {$rx + $gap / 2}]
@@ -166,13 +193,19 @@ namespace eval ::scbase_sc {
     lappend gaps [expr {$x - 0.4}]
     set rs [flatres XRs $x [expr {$ntop - 1.5}]]
     set nright [dict get $rs right]
-    foreach {i t net} {XSO D m XSO G az2 XSO S vref XDO G az2b XDO S m
-                       XSG D g XSG G az1 XSG S vgr XDG G az1b XDG S g
-                       XM6 D amp_out XM6 G g XM6 S s6} {
+    foreach {i t net} {XSO D m XSO S vref XSG D g XSG S vgr XM6 D amp_out XM6 G g XM6 S s6} {
         lappend stubs [list $net {*}[term $a($i) $t top]]
     }
+    lappend stubs [list m {*}[dict get $a(XDO) sd]] [list g {*}[dict get $a(XDG) sd]]
+    # the switches' gates leave at the bottom, into the band (not under Cc's plate: g)
+    foreach {i net} {XSO az2 XSG az1} {
+        lappend bstubs [list $net {*}[term $a($i) G bottom]]
+    }
+    lappend bstubs [list az2b {*}[dict get $a(XDO) g]] [list az1b {*}[dict get $a(XDG) g]]
     foreach i {XSO XDO XSG XDG XM6} {
-        lappend stubs [list vss {*}[ringvia [dict get $a($i) ring] top [ringmid $a($i)]]]
+        # (a dummy's stack sits at its ring's middle: its tie at the ring's left end)
+        set t [expr {$i in {XDO XDG} ? [lindex [dict get $a($i) ring] 0] + 0.6 : [ringmid $a($i)]}]
+        lappend stubs [list vss {*}[ringvia [dict get $a($i) ring] top $t]]
     }
     foreach {r end net} [list $rz bot s6 $rz top sz $rs bot s6 $rs top vss] {
         lappend stubs [list $net {*}[rend $r $end]]
@@ -180,7 +213,7 @@ namespace eval ::scbase_sc {
 
     # Bottom-edge stacks of Cc's and Co's top plates (TopMetal1 down from the plate), the
     # capacitors from y = cy1.
-    set cy1 3.0
+    set cy1 $nb
     set ys 1.2
     set hc [expr {([dict get [params XCc] w] * 1e6 + 1.2) / 2}]
     set ccx [expr {$x0 + $hc}]
@@ -192,7 +225,7 @@ namespace eval ::scbase_sc {
         lassign [dict get $cap bbox] - y1 - -
         rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y1 + 3.0}]
     }
-    set xcs [expr {$ccx - $hc + 12.0}]   ;# csa_out: under Cc, clear of the N row's gaps
+    set xcs [expr {[lindex [dict get $a(XM6) ring] 0] + 3.0}]   ;# csa_out: under Cc, past the band's tracks
     set xas [expr {$nright + 2.0}]      ;# amp_out: under Co, right of the N row
     topdown $cc $xcs $ys
     topdown $co $xas $ys
@@ -256,20 +289,22 @@ namespace eval ::scbase_sc {
     # onto the vss riser (below)
     rect m5 [expr {$lpx + $hl - 0.5}] $csy1 [expr {[lindex [dict get $cs bbox] 0] + 0.5}] [expr {$csy1 + 2 * $hl}]
 
+    if {$ysz - 0.82 < $ptop + 0.3} { error "scbase_sc: Cs's stack ($ysz) reaches the P row ($ptop)" }
     # the clock generator above the P row, left edge at the column
     lassign $::scbase_clk::bbox kx1 ky1 kx2 ky2
     set kx [expr {$x0 + 0.4 - $kx1}]
-    set ky [expr {$ptop + 1.0 - $ky1}]
+    set ky [expr {max($ptop + 1.0, $ysz + 1.9) - $ky1}]   ;# clear of Cs's stack (metal4) below it
     place scbase_clk Xck $kx $ky
-    # phases down the column left of Cc
+    # phases down the column left of Cc to the band under the N row
     set col 0.4
     foreach n {az2b az2 az1b az1} {
         lassign [at Xck $n] - cx cy
         rect m4 [expr {$col - 0.25}] [expr {$cy - 0.25}] $cx [expr {$cy + 0.25}]
         via m3 m4 $col $cy
-        lappend stubs [list $n $col $cy]
+        lappend bstubs [list $n $col $cy]
         set col [expr {$col + 0.8}]
     }
+    channel 0.0 $bstubs {az2b az2 az1b az1} {} 1
     # vdd and vss from the generator's right end down into C right of everything (vss on past Cs's
     # bottom plate: a via4 in its right margin)
     set xv [expr {$W - 1.0}]
@@ -287,7 +322,6 @@ namespace eval ::scbase_sc {
     rect m4 $cx [expr {$cy - 0.25}] $W [expr {$cy + 0.25}]
     conn clk m4 $W $cy
 
-    puts "SCDBG nright $nright xas $xas W $W rp [dict get $rp bbox] rl [dict get $rl bbox] xmp [dict get $a(XMP) ring] ptop $ptop clk $::scbase_clk::bbox"
     # channel C
     set spans [dict create out [list $W $W] vref [list $W $W]]
     set order {vss m vref az2 az2b vgr az1 az1b g s6 sz amp_out out sp spr sr pbias vdd}

@@ -519,7 +519,7 @@ schematic instance of the same name. Helpers (kit/phys/magic_lib.tcl):
   names its block's subckt);
 - `device inst x y ?-name n? ?-orient 90|180|270? ?gencell params?` — one
   generator device centred at x y, terminal rectangles returned;
-- `mosarray inst x y ?-maxw um? ?-rows n? ?-gate right|left? ?-left um? ?-gen {k v}?` — a
+- `mosarray inst x y ?-maxw um? ?-rows n? ?-gate right|left? ?-left um?` — a
   multi-finger MOS folded into rows (`<inst>_r<k>`), with S/D/G spines;
   `mosring inst ptap|ntap left bottom ...` puts it in a closed tap ring;
   `tie arr S` straps a spine to the ring, `term arr S|D|G top|bottom` brings a
