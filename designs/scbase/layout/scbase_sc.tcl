@@ -162,10 +162,10 @@ namespace eval ::scbase_sc {
         set yb [expr {$ct + 0.3}]
         foreach c $cols {
             set xc [expr {([lindex $c 0] + [lindex $c 2]) / 2}]
-            rect m1 [expr {$xc - 0.13}] [lindex $c 1] [expr {$xc + 0.13}] [expr {$yb + 0.3}]
+            rect m1 [expr {$xc - 0.2}] [lindex $c 1] [expr {$xc + 0.2}] [expr {$yb + 0.3}]   ;# (over the generator's column metal: no notch)
         }
         set xs [lmap c $cols {expr {([lindex $c 0] + [lindex $c 2]) / 2}}]
-        rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] $yb [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$yb + 0.3}]
+        rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] $yb [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yb + 0.3}]
         via m1 m3 $cx [expr {$yb + 0.15}]
         lassign [lindex [dict get $d G] 0] g1 gb g2 -
         set gx [expr {($g1 + $g2) / 2}]
