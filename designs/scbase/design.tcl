@@ -33,11 +33,12 @@ nodeset  {in 0.68 out 1.5}
 yield_rows    {current noise enc ktc highpass psrr offset offset_az offset_raw inject feed}
 yield_typical tt
 # tuvk datasheet: as teamb_csa's (no jitter plot: it draws kit/hand.tcl's CS-TIA model from refchan's
-# hand bench; no layout plot: no layout yet). noise: the continuous density at amp_out.
+# hand bench), with the layout. noise: the continuous density at amp_out.
 datasheet_plots {
     waveform wave   {walk wave_3e-15.txt "3 fC" gain wave_9e-15.txt "9 fC" gain wave_10e-15.txt "10 fC"}
     noise    noise  {noise onoise.txt}
     walk     walk   {walk walk_q.txt}
     ac       ac     {ac ac.txt f_hp}
     offset   hist   offset
+    layout   layout {}
 }

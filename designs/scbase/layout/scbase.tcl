@@ -107,8 +107,10 @@ namespace eval ::scbase {
             }
             continue
         }
-        foreach net $nets_ {
+        # (the stage's clock generator has its own supply stubs, vdd_k and vss_k)
+        foreach net [expr {$inst eq "Xsc" ? [concat $nets_ vdd_k vss_k] : $nets_}] {
             lassign [at $inst $net] layer x y
+            set net [string map {_k ""} $net]
             # the CSA's vdd stub (XM3's 1 mA through XR3) 2 um wide, on a cut array into its track
             if {$inst eq "Xcsa"} { lappend below [list $net $x $y [expr {$net eq "vdd" ? "wide" : ""}]] } else { lappend above [list $net $x $y] }
         }
@@ -133,6 +135,8 @@ namespace eval ::scbase {
         if {$pick eq ""} { error "refchan: channel stubs cross both ways, no track order fits" }
         lappend order $pick
     }
+    # (XRT's metal2 return meets the bias block's vss stub at the lowest track's height)
+    if {[lindex $order 0] ne "vss"} { error "scbase: the vss track is not the lowest ($order)" }
     set tracks [dict create]
     set y [expr {$ych + 0.7}]
     foreach net $order {

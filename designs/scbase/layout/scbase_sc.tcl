@@ -238,7 +238,7 @@ namespace eval ::scbase_sc {
 
     # Exits through the N row to the bottom edge: in its ring gaps and right of it.
     set exits [dict create m [lindex $gaps 0] spr [lindex $gaps 1] sr [lindex $gaps 2] \
-                   vss [lindex $gaps 3] pbias [lindex $gaps 4] vref [lindex $gaps 5] \
+                   pbias [lindex $gaps 3] vss [lindex $gaps 4] vref [lindex $gaps 5] \
                    vdd [expr {$xas + 3.0}] out [expr {$xas + 6.0}]]
     dict for {net ex} $exits {
         lappend stubs [list $net $ex 0]
@@ -305,19 +305,24 @@ namespace eval ::scbase_sc {
         set col [expr {$col + 0.8}]
     }
     channel 0.0 $bstubs {az2b az2 az1b az1} {} 1
-    # vdd and vss from the generator's right end down into C right of everything (vss on past Cs's
-    # bottom plate: a via4 in its right margin)
-    set xv [expr {$W - 1.0}]
+    # The generator's vdd and vss (its switching current: mA for a fraction of a ns at each edge)
+    # share no metal with the stage's: from its right end straight down past C to the bottom edge
+    # (conns vdd_k, vss_k), the top cell's supply tracks. (Through the stage's vss, on which Cs and
+    # Clp sit, a few mV of bounce reached the output as a 40 mV glitch in the first extraction.)
+    set xv [expr {$W - 3.0}]   ;# (clear of the CSA's stubs below the top cell's channel)
     foreach {n xr} [list vss $xv vdd [expr {$xv - 1.0}]] {
         lassign [at Xck $n] - cx cy
         rect m4 $cx [expr {$cy - 0.25}] [expr {$xr + 0.25}] [expr {$cy + 0.25}]
         via m3 m4 $xr $cy
-        lappend stubs [list $n $xr $cy]
+        rect m3 [expr {$xr - 0.15}] 0 [expr {$xr + 0.15}] $cy
+        conn ${n}_k m3 $xr 0
     }
-    set ycs [expr {[lindex [dict get $cs bbox] 1] + 1.0}]
-    lassign [at Xck vss] - - cyv
-    via m3 m5 $xv $ycs
-    rect m3 [expr {$xv - 0.15}] $cyv [expr {$xv + 0.15}] $ycs
+    # Cs's bottom plate (vss, and Clp's with it) by a via4 in its right margin, metal3 into C's vss
+    # track (the stage's own vss: XRs's end, the N row's rings)
+    set xcv [expr {$xv - 2.0}]
+    set ycs [expr {[lindex [dict get $cs bbox] 3] - 3.0}]   ;# (above the generator's metal4 lines to its right)
+    via m3 m5 $xcv $ycs
+    lappend stubs [list vss $xcv $ycs]
     lassign [at Xck clk] - cx cy
     rect m4 $cx [expr {$cy - 0.25}] $W [expr {$cy + 0.25}]
     conn clk m4 $W $cy
