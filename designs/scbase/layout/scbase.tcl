@@ -23,8 +23,10 @@ namespace eval ::scbase {
     # about 1 mA); their order is chosen below.
     # pbias and ptat (PMOS gates: they must follow vdd) on either side of the vdd track, pbias
     # 1.5 um from the track below it
-    set nets {vss csa_out vcas ibias vref pbias vdd ptat}
-    set width [dict create vss 3.0 vdd 3.0]
+    # vssk: the stage's clock generator's own return to the vss pin (its switching current through
+    # the vss track reached XM1's source, 0.8 mV at each clock edge: 5 fC at the 6 pF detector)
+    set nets {vss vssk csa_out vcas ibias vref pbias vdd ptat}
+    set width [dict create vss 3.0 vdd 3.0 vssk 1.0]
     proc tw {net} { upvar width width; expr {[dict exists $width $net] ? [dict get $width $net] : 0.5} }
     set yb [expr {$ych + 0.7 * ([llength $nets] + 1) + [tcl::mathop::+ {*}[lmap n $nets {tw $n}]] + 0.3 + 0.8 + 0.5}]   ;# blocks above start here
 
@@ -110,7 +112,7 @@ namespace eval ::scbase {
         # (the stage's clock generator has its own supply stubs, vdd_k and vss_k)
         foreach net [expr {$inst eq "Xsc" ? [concat $nets_ vdd_k vss_k] : $nets_}] {
             lassign [at $inst $net] layer x y
-            set net [string map {_k ""} $net]
+            set net [string map {vss_k vssk vdd_k vdd} $net]
             # the CSA's vdd stub (XM3's 1 mA through XR3) 2 um wide, on a cut array into its track
             if {$inst eq "Xcsa"} { lappend below [list $net $x $y [expr {$net eq "vdd" ? "wide" : ""}]] } else { lappend above [list $net $x $y] }
         }
@@ -186,7 +188,7 @@ namespace eval ::scbase {
             }
         }
         set h [expr {[tw $net] / 2}]
-        set lo [expr {$net eq "ibias" ? 0 : [tcl::mathfunc::min {*}$xs] - 0.3}]
+        set lo [expr {$net in {ibias vssk} ? 0 : [tcl::mathfunc::min {*}$xs] - 0.3}]
         set hi [expr {$net eq "vdd" ? $xright : [tcl::mathfunc::max {*}$xs] + 0.3}]
         # ptat's track (the bias block's stub alone, no stage takes ptat here) runs on to XCPT's stack
         if {$net eq "ptat"} { set hi [expr {max($hi, $cptx + 0.3)}] }
@@ -205,6 +207,11 @@ namespace eval ::scbase {
     lassign [at Xcsa in] layer
     pin in $layer {*}$::refchan_csa::inpin
     pin vss m5 {*}$::refchan_csa::vsspin
+    # vssk: from its track's left end a metal5 strap down the left edge onto the vss pin's guard
+    lassign $::refchan_csa::vsspin - - - vtop
+    set yk [dict get $tracks vssk]
+    via m4 m5 0.25 $yk
+    rect m5 0 $vtop 0.5 $yk
     # out, vref, clk: the stage's metal4 lines end on its right edge, the cell's right edge.
     foreach {net c} {out out_pin vref vref_pin clk clk} {
         lassign [at Xsc $c] layer x y

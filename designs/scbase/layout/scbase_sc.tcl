@@ -309,8 +309,10 @@ namespace eval ::scbase_sc {
     # share no metal with the stage's: from its right end straight down past C to the bottom edge
     # (conns vdd_k, vss_k), the top cell's supply tracks. (Through the stage's vss, on which Cs and
     # Clp sit, a few mV of bounce reached the output as a 40 mV glitch in the first extraction.)
-    set xv [expr {$W - 3.0}]   ;# (clear of the CSA's stubs below the top cell's channel)
-    foreach {n xr} [list vss $xv vdd [expr {$xv - 1.0}]] {
+    # (vdd at the right edge: the top cell's vdd pin is at its track's right end, so the generator's
+    # current shares the fewest um of track with the CSA's load; vss to the top cell's own vssk track)
+    set xv [expr {$W - 2.0}]
+    foreach {n xr} [list vss $xv vdd [expr {$W - 0.5}]] {
         lassign [at Xck $n] - cx cy
         rect m4 $cx [expr {$cy - 0.25}] [expr {$xr + 0.25}] [expr {$cy + 0.25}]
         via m3 m4 $xr $cy
