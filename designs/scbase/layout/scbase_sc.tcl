@@ -296,15 +296,25 @@ namespace eval ::scbase_sc {
     set ky [expr {max($ptop + 1.0, $ysz + 1.9) - $ky1}]   ;# clear of Cs's stack (metal4) below it
     place scbase_clk Xck $kx $ky
     # phases down the column left of Cc to the band under the N row
-    set col 0.4
+    # (a vss line between them and Cc's left edge: the innermost phase beside the plate's edge was
+    # 0.6 fF more on g than its complement, a 1 mV step on g when the phases switch)
+    set col 0.3
+    set ytop 0
     foreach n {az2b az2 az1b az1} {
         lassign [at Xck $n] - cx cy
         rect m4 [expr {$col - 0.25}] [expr {$cy - 0.25}] $cx [expr {$cy + 0.25}]
         via m3 m4 $col $cy
         lappend bstubs [list $n $col $cy]
-        set col [expr {$col + 0.8}]
+        set col [expr {$col + 0.72}]
+        set ytop [expr {max($ytop, $cy)}]
     }
-    channel 0.0 $bstubs {az2b az2 az1b az1} {} 1
+    lappend bstubs [list vss $col [expr {$ytop + 0.6}]]
+    # the band's top track is vss, between the phases and Cc's bottom edge (g), tied to the rings of
+    # XSO and XSG (metal1 -> metal3 at their bottom sides)
+    foreach i {XSO XSG} {
+        lappend bstubs [list vss {*}[ringvia [dict get $a($i) ring] bottom [expr {[lindex [dict get $a($i) ring] 2] - 0.6}]]]
+    }
+    channel 0.0 $bstubs {az2b az2 az1b az1 vss} [dict create vss [list 0.4 [lindex [dict get $a(XDG) ring] 2]]] 1
     # The generator's vdd and vss (its switching current: mA for a fraction of a ns at each edge)
     # share no metal with the stage's: from its right end straight down past C to the bottom edge
     # (conns vdd_k, vss_k), the top cell's supply tracks. (Through the stage's vss, on which Cs and
