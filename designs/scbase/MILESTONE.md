@@ -149,7 +149,7 @@ figures beside them (refchan MILESTONE.md).
 | linearity | ≤ 1 % | - | 0.038 / 0.045 / 0.003 | 0.037 / 0.042 / 0.002 |
 | jitter9 | ≤ 60 ps | ≤ 60 ps at 9 fC | 21.3 / 17.4 / 26.2 (40 crossings: ±11 %) | 20.4 / 16.2 / 25.5 |
 | jitter3 | ≤ 200 ps | ≤ 200 ps at 3 fC | 48.3 / 38.4 / 62.3 (slope estimate 61 ps at tt) | 58.4 / 47.0 / 73.0 |
-| area | ≤ 150 µm side | ≤ 150 × 150 µm | no layout yet: ERROR in every run | 148.2 |
+| area | ≤ 150 µm side | ≤ 150 × 150 µm | 149.37 (layout: 148.42 x 149.37 µm) | 148.2 |
 
 sf / fs (`-corners sf,fs`, schematic, build root build/sffs): current 1.385 / 1.386 mA, gain 4.90 /
 4.89 mV/fC, rise 1.107 / 1.101 ns, noise 0.867 / 0.862 mV, ENC 0.177 / 0.176 fC, held 0.096 / 0.095
@@ -196,10 +196,95 @@ are cut (the jitter rows are the CSA's and the shaper's, which refchan already s
 - `half_hold`: Co at half area (w 36 -> 18 um): the auto-zero phase's corner at ff 2.24 -> 3.3 MHz,
   the highpass row FAILs at ff (and the held noise rises x1.2).
 
+## Layout and the extracted view (issue 16, step 4)
+
+Every figure here was printed in this worktree by `taskset -c 7 make DESIGN=designs/scbase physical`
+and `taskset -c 7 tclsh kit/tuvk.tcl run -design designs/scbase -corners tt -views extracted`
+(inject and feed at ff / ss: `-corners ff,ss -rows inject,feed -producers 0`, build root of its own).
+
+**148.42 x 149.37 um** (area row: 149.37 um side, the brief's 150 um); DRC 0 errors (full deck,
+nothing waived), guard ring closed on vss round Xcsa/XM1, LVS match in KLayout (pins and sizes) and
+netgen, PEX pass (.op: vdd 1357 uA extracted, 1376 uA schematic). Magic Tcl, one file per cell
+(layout/):
+
+- `scbase` (top): refchan's floor plan. refchan's cells (CSA, bias, its strip of long rppd, XCPT)
+  are drawn by refchan's own scripts: `layout/refchan_*.tcl` source `../../refchan/layout/` (the kit
+  draws a child from the design's layout/ only; refchan's netlists are included unchanged, so the
+  cells and their devices are the same). The SC stage takes the gm-C stage's place, above the
+  channel of metal4 tracks; one more track, **vssk**, takes the clock generator's vss to the vss pin
+  on its own (below, 2.).
+- `scbase_sc_res`: the stage's three long rppd (XRPR 118 um, XRRs 100 um, XRR 118 um: no room for
+  them upright) flat under the channel's tracks above refchan's strip, 1.3 um apart (EXTBlock
+  spacing 0.31 um); XRR's out end and metal2 returns of the far ends (m, spr, sr) rise in metal3
+  straight into the stage's bottom-edge stubs.
+- `scbase_sc`: bottom up, a band of the four switch phases' tracks (metal4, vss on its top
+  track), the N row (ptap rings: **the pairs XSO|XDO and XSG|XDG side by side**, XM6 with its gate
+  spine facing XDG, XRz and XRs flat), channel C (metal4 tracks, one stub per spine end), the P row
+  (XMR; XMPR and XMP in ntap rings; XRP and XRL flat) and the clock generator. **All four
+  capacitors are MIMs**: Cc (top plate csa_out, bottom g) and Co (top amp_out, bottom out) side by
+  side over the N row, C and the P row; Cs and Clp over the clock generator, whose bottom plates
+  (vss) screen it. Under Cc's plate (g) and Co's (out) only analog nets run: **no clock line
+  crosses a hold plate**. The phases leave the generator at its left edge, run down a column left
+  of Cc (a vss line between them and Cc's edge) to the band below Cc's and Co's bottom edge, and
+  the switches' gate spines come down into the band. Extracted coupling to the hold nodes: out to
+  any phase or clk under 0.05 fF; g to az1 / az1b / az2 / az2b 0.92 / 0.35 / 0.17 / 0.25 fF before
+  the shield (the shield's figures: the run below).
+- `scbase_clk`, `scbase_inv`, `scbase_nor`: the clock generator in standard-cell style, every gate
+  one or two columns at a 4 um pitch, all NMOS in one ptap ring, all PMOS in one ntap ring, metal3
+  links between the two rows, a channel of shared metal4 tracks under it.
+- The dummies XDO and XDG (0.5 and 0.4 um) are drawn in their own rings with the gate contact
+  down and shorter contact columns (generator diffcov 60): at that width mosarray's drain via sits
+  0.14 um from the gate contact (M1.b).
+
+What the first extractions showed, and what was done (tt, extracted, `feed` and `inject` rows):
+
+1. **Clock generator on the stage's vss: 41 mV glitch.** The generator's vdd and vss first joined
+   channel C's tracks, and Cs's bottom plate sat on the generator's vss riser: each edge's supply
+   current (mA for a fraction of a ns) moved the pole-zero network's ground, +41 / -26 mV at out
+   within 3 ns of the edge (the gain bench's 10-90 % rise then read 15 ns: it starts at t = 0 and
+   caught the glitch). The generator's supply now goes straight down to the top cell's tracks,
+   Cs's plate to the stage's own vss.
+2. **The same current through XM1's source: feed 14.5 mV.** Through the top cell's vss track the
+   generator's current still crossed the TopMetal1 band over XM1 on its way to the vss pin: 0.83 mV
+   at XM1's source, +0.56 mV at in, csa_out +15 mV, out -11.7 mV (ngspice probes of the extracted
+   netlist; a 0.8 mV step at the 6 pF detector is 5 fC). Now: its own track, vssk, to the vss pin
+   (a metal5 strap down the left edge onto the pin's guard), and its vdd at the vdd pin's end of the
+   vdd track: **feed 4.8 mV** (XM1's source 0.11 mV).
+3. **az1 beside Cc's edge: inject 1.1 mV.** The innermost line of the phases' column ran 0.65 um
+   from Cc's plate edge over 40 um: az1 coupled 0.92 fF to g, its complement az1b 0.35 fF, a
+   -0.9 mV step held on g when the phases switch (out +1.1 mV). A vss line between the column and
+   the plate, and vss on the band's top track: **inject 0.36 mV, feed 2.9 mV** (tt).
+
+Extracted at tt (this layout): current 1.367 mA, gain **4.019 mV/fC** (schematic 4.90: -18 %,
+the limit 4 by 0.5 %), rise 1.28 ns, noise 0.735 mV (ENC 0.183 fC, held 0.114 mV), walk 2 ps,
+walk_le 517 ps, linearity 0.030 %, high-pass 1.70 MHz, undershoot 0.114 %, recovery 11.0 ns,
+offset / offset_az 0.362 mV (one run at tt: the systematic injection), offset_raw 70.0 mV, inject
+0.364 mV, feed 2.92 mV, **PSRR 38.42 dB: FAIL** (the brief's 40 dB; schematic 44.4 dB: in
+unmet.tsv), rate 10.2 MHz, droop 0.027 mV, damping 1.039, area 149.4 um: 22 PASS, 1 FAIL, 2 ERROR:
+**jitter9 and jitter3 ERROR**, the jitter deck timed out after the kit's 1200 s (ngspice at 4.25 of
+its 4.3 us last transient, one core shared with three sessions). The 14 extracted decks at tt took
+2075 s on one core. Gain: refchan's CSA loses 9 % in its extraction; the rest is the stage's,
+and the first suspect is the resistance in series with Rz (309 ohm) on s6 and sz (single via stacks,
+20 ohm each in this extraction, refchan's MILESTONE: its cut arrays took it from 112-127 ohm down):
+it lowers the pole-zero's high-frequency gain. At ss (schematic 4.55 mV/fC) the same -18 % would
+put the gain under 4: the next step before ff / ss are run extracted.
+
+Extracted at ff / ss, the switch rows only (`-rows inject,feed`): inject 0.705 / 0.188 mV, feed
+3.99 / 2.34 mV: **inject and feed FAIL at ff** (schematic 0.26 and 1.13 mV). Rows of ours, not the
+brief's, so not in unmet.tsv; what is left is the charge the phases put on g and the glitch through
+the stage's high-frequency gain, larger at ff (faster edges, more current). The rest of ff and ss
+is not run (one core, the deadline): see Not done.
+
 ## Not done (issue 16's list)
 
-- Layout (Magic Tcl), DRC / LVS / PEX and the extracted view: not started. The area row is an ERROR
-  until then, and the design is not in TEST_DESIGNS.
+- jitter9 / jitter3 extracted (the deck timed out at the kit's 1200 s); PSRR 38.4 dB at tt extracted
+  (unmet.tsv); gain at tt extracted 4.02 mV/fC, 0.5 % over its limit (s6 / sz cut arrays: above).
+- Extracted view at ff and ss for every row but inject and feed, sf / fs, and the Monte Carlo rows
+  (offset, offset_az, offset_raw at mc / mcff / mcss) extracted: not run. inject and feed FAIL at ff
+  extracted (above); what would take them back: a grounded shield under the phases' gate spines and
+  terms (they still pass under Cc's bottom edge), or a dummy sized for the layout's coupling.
+- The design is not in TEST_DESIGNS; with the extracted view declared, `make DESIGN=designs/scbase
+  test` now runs both views (the extracted decks: 2075 s on one core at tt, the jitter deck alone over 1200 s).
 - The comparison from the runs is `comparison.md` (with `comparison.png`, both designs' offsets per
   Monte Carlo run on one histogram), written by the kit's new `tuvk compare` from refchan's and this
   design's runs (`-set test -views schematic -runs 40`, one build root); schematic view only.
