@@ -4,6 +4,14 @@ top      scbase
 pins     {in out vref ibias clk vdd vss}
 netlist  {../refchan/bias.spice ../refchan/csa.spice sc.spice channel.spice}
 ground   vss
+# the CSA input device (refchan's), enclosed by the guard ring (instance path in the layout)
+guarded  {Xcsa/XM1}
+# pex .op check: every pin held at a DC voltage (V), clk high (the auto-zero phase, as every
+# bench's operating point); in floats to its self-bias through Rf
+pex_bias {vdd 3.3 vss 0 vref 1.5 clk 3.3}
+# pex .op check: DC currents into pins (A): the 10 uA reference, else every bias is off
+pex_isrc {ibias 10e-6}
+views    {extracted pex/scbase.spice}
 # benches: the switched-capacitor kind's own (benches/), then refchan's CSA-channel benches, which
 # serve where a clocked stage is judged as they are (kit/README.md: pin map, role clock)
 benches  {benches ../refchan/benches}
@@ -25,11 +33,12 @@ nodeset  {in 0.68 out 1.5}
 yield_rows    {current noise enc ktc highpass psrr offset offset_az offset_raw inject feed}
 yield_typical tt
 # tuvk datasheet: as teamb_csa's (no jitter plot: it draws kit/hand.tcl's CS-TIA model from refchan's
-# hand bench; no layout plot: no layout yet). noise: the continuous density at amp_out.
+# hand bench), with the layout. noise: the continuous density at amp_out.
 datasheet_plots {
     waveform wave   {walk wave_3e-15.txt "3 fC" gain wave_9e-15.txt "9 fC" gain wave_10e-15.txt "10 fC"}
     noise    noise  {noise onoise.txt}
     walk     walk   {walk walk_q.txt}
     ac       ac     {ac ac.txt f_hp}
     offset   hist   offset
+    layout   layout {}
 }
