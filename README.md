@@ -31,9 +31,13 @@ In progress, outside `make test` (each folder's `MILESTONE.md` says where it
 stands): `designs/refchan_hit/`, the channel from the sensor to the digital hit
 (refchan and disc by reference; schematic view, its datasheet says so);
 `designs/fasttia/`, the fast-TIA channel with a SiGe HBT input (issue 15;
-schematic view, refchan's benches through its pin map); `designs/scbase/`, the
-switched-capacitor baseline with auto-zero (issue 16; schematic view, its
-comparison with the gm-C stage in `designs/scbase/comparison.md`).
+refchan's benches through its pin map; layout drawn, DRC, LVS and PEX clean,
+every row passing at tt/ff/ss in both views; outside CI for its time, and its
+damping row, ours, fails at six hot PVT corners); `designs/scbase/`, the
+switched-capacitor baseline with auto-zero (issue 16; layout drawn, DRC, LVS
+and PEX clean; extracted at tt only so far, where its PSRR misses the brief,
+listed in its `unmet.tsv`; its comparison with the gm-C stage, schematic view,
+in `designs/scbase/comparison.md`).
 
 ## Two commands
 
