@@ -18,8 +18,8 @@ Values in the row's unit, `schematic / extracted` per corner (`n/r`: view not ru
 | dnl | DNL, largest over the 63 steps (LSB) | – (ours: a step of 0.5 LSB either way leaves the trim's residual within 0.75 LSB = 0.36 mV in the worst pixel; hand: the pair's nonlinearity alone gives a few hundredths (MILESTONE.md 'Linearity')) | <=0.5 | 0.09779 / 0.06531 | 0.1279 / 0.09869 | 0.1221 / 0.1806 | 0.1251 / 0.1578 | 0.08058 / 0.07484 |  |  | 0.319 | PASS |
 | inl | INL against the end-point line (LSB) | – (ours: the calibration trims each pixel by its measured transfer, so INL only bends the code-to-threshold map; 1 LSB keeps a global threshold scan in even steps; hand: the pair's square law over +-7.6 uA of 50 uA gives about 0.2 LSB (MILESTONE.md 'Linearity')) | <=1 | 0.09779 / 0.04339 | 0.1289 / 0.1045 | 0.1112 / 0.1254 | 0.1631 / 0.1762 | 0.08639 / 0.08274 |  |  | 0.824 | PASS |
 | mono | monotonicity: smallest step of the transfer (LSB) | – (ours: every code above the one below it by a fifth of an LSB at least, so the calibration's search converges (MILESTONE.md 'Linearity')) | >=0.2 | 0.9959 / 0.9347 | 0.8721 / 0.9861 | 0.8779 / 0.8194 | 0.9647 / 0.9853 | 0.9194 / 0.9867 |  |  | 0.619 | PASS |
-| pretrim | threshold dispersion before trimming: rms over Monte Carlo at the nominal code of a 6 mV target | – (ours: the codes reach 13 mV below and 17 mV above the 6 mV target, so the spread they can trim is at most 13 mV / 3 = 4.3 mV rms; hand 3.4 mV (pair 2.6, RL 0.7, stage 2 2.0; MILESTONE.md 'Offset to trim')) | <=4.5 mV |  |  |  |  |  | 3.719 / 3.265 |  | 0.781 | PASS |
-| posttrim | threshold dispersion after trimming: each run trimmed to 6 mV by the bench's calibration, rms over Monte Carlo | – (ours: the issue's 'well below today's 1 mV rms': a quarter of it; hand: the quantisation LSB/sqrt 12 = 0.14 mV (MILESTONE.md 'Resolution and range')) | <=0.25 mV |  |  |  |  |  | 0.1497 / 0.1393 |  | 0.1 | PASS |
+| pretrim | threshold dispersion before trimming: rms over Monte Carlo at the nominal code of a 6 mV target | – (ours: the codes reach 13 mV below and 17 mV above the 6 mV target, so the spread they can trim is at most 13 mV / 3 = 4.3 mV rms; hand 3.4 mV (pair 2.6, RL 0.7, stage 2 2.0; MILESTONE.md 'Offset to trim')) | <=4.5 mV |  |  |  |  |  | 3.719 / 3.253 |  | 0.781 | PASS |
+| posttrim | threshold dispersion after trimming: each run trimmed to 6 mV by the bench's calibration, rms over Monte Carlo | – (ours: the issue's 'well below today's 1 mV rms': a quarter of it; hand: the quantisation LSB/sqrt 12 = 0.14 mV (MILESTONE.md 'Resolution and range')) | <=0.25 mV |  |  |  |  |  | 0.1497 / 0.1332 |  | 0.1 | PASS |
 | delay | comparator delay at 3 fC (a 15 mV pulse with a 1 ns linear edge, 5 mV/fC), threshold crossing to hit | – (ours: hand 2.2 ns (stage 1 and 2 time constants 0.5 ns each on a ramp, the OTA's slew to the inverter 1.1 ns, inverters 0.15 ns; MILESTONE.md 'Delay'); a fixed delay costs nothing in timing, 3 ns bounds a slow corner or a loaded node) | <=3 ns | 1.74 / 2.386 | 1.523 / 2.069 | 2.028 / 2.807 | 1.751 / 2.406 | 1.743 / 2.38 |  |  | 0.193 | PASS |
 | delay_walk | comparator delay spread over 3–10 fC at one threshold (the walk the block adds to the pulse's own) | – (ours: hand 0.6 ns (the OTA is slew-limited at 3 fC and not at 10 fC; MILESTONE.md 'Delay'); with refchan's analogue leading-edge walk (row walk_le, 700 ps) the hit's walk stays within 1.7 ns, which the hit's time-over-threshold corrects off line) | <=1 ns | 0.4322 / 0.6908 | 0.3553 / 0.5573 | 0.5472 / 0.8841 | 0.4457 / 0.7098 | 0.4238 / 0.6752 |  |  | 0.116 | PASS |
 | hits | hits over five pulses of 3–10 fC: one clean edge each | – (ours: one rising edge of hit per pulse, no chatter on the slow edge at 3 fC, none missed) | 5..5 | 5 / 5 | 5 / 5 | 5 / 5 | 5 / 5 | 5 / 5 |  |  | 0 | PASS |
@@ -51,15 +51,15 @@ Pass fraction per row with its 95 % Wilson interval; mean and sigma in the row's
 | reg_checks | schematic | trim register pattern test: bits compared | >=120 | 1 | 100.0 | - | 120 | - | - | main run at tt, no Monte Carlo |
 | area | schematic | block area (bounding box of the drawn layout) | <=65000 um2 | 1 | 100.0 | - | 5.114e+04 | - | - | main run (step layout) |
 | supply | extracted | supply voltage | 2.97..3.63 V | 1 | 100.0 | - | 3.3 | - | - | main run at tt, no Monte Carlo |
-| current | extracted | block current at trim code 63 (from vdd, and the bias current into ibias) | <=230 uA | 40 | 100.0 | 91.2–100.0 % | 212.9 | 3.91 | 1.46 | Monte Carlo at mcpm |
+| current | extracted | block current at trim code 63 (from vdd, and the bias current into ibias) | <=230 uA | 40 | 100.0 | 91.2–100.0 % | 212.7 | 3.41 | 1.69 | Monte Carlo at mcpm |
 | lsb | extracted | threshold LSB (end points of the transfer, codes 0 and 63) | 0.35..0.75 mV | 1 | 100.0 | - | 0.4814 | - | - | main run at tt, no Monte Carlo |
 | th_lo | extracted | threshold at code 0 (distance below vref) | <=-5 mV | 1 | 100.0 | - | -7.743 | - | - | main run at tt, no Monte Carlo |
 | th_hi | extracted | threshold at code 63 (distance below vref) | >=18 mV | 1 | 100.0 | - | 22.59 | - | - | main run at tt, no Monte Carlo |
 | dnl | extracted | DNL, largest over the 63 steps (LSB) | <=0.5 | 1 | 100.0 | - | 0.06531 | - | - | main run at tt, no Monte Carlo |
 | inl | extracted | INL against the end-point line (LSB) | <=1 | 1 | 100.0 | - | 0.04339 | - | - | main run at tt, no Monte Carlo |
 | mono | extracted | monotonicity: smallest step of the transfer (LSB) | >=0.2 | 1 | 100.0 | - | 0.9347 | - | - | main run at tt, no Monte Carlo |
-| pretrim | extracted | threshold dispersion before trimming: rms over Monte Carlo at the nominal code of a 6 mV target | <=4.5 mV | 40 | 72.5 | 57.2–83.9 % | 2.728 | 2.23 | 0.26 | Monte Carlo at mcpm |
-| posttrim | extracted | threshold dispersion after trimming: each run trimmed to 6 mV by the bench's calibration, rms over Monte Carlo | <=0.25 mV | 40 | 100.0 | 91.2–100.0 % | 0.1251 | 0.0721 | 0.58 | Monte Carlo at mcpm |
+| pretrim | extracted | threshold dispersion before trimming: rms over Monte Carlo at the nominal code of a 6 mV target | <=4.5 mV | 40 | 77.5 | 62.5–87.7 % | 2.879 | 1.68 | 0.32 | Monte Carlo at mcpm |
+| posttrim | extracted | threshold dispersion after trimming: each run trimmed to 6 mV by the bench's calibration, rms over Monte Carlo | <=0.25 mV | 40 | 100.0 | 91.2–100.0 % | 0.1279 | 0.0715 | 0.57 | Monte Carlo at mcpm |
 | delay | extracted | comparator delay at 3 fC (a 15 mV pulse with a 1 ns linear edge, 5 mV/fC), threshold crossing to hit | <=3 ns | 1 | 100.0 | - | 2.386 | - | - | main run at tt, no Monte Carlo |
 | delay_walk | extracted | comparator delay spread over 3–10 fC at one threshold (the walk the block adds to the pulse's own) | <=1 ns | 1 | 100.0 | - | 0.6908 | - | - | main run at tt, no Monte Carlo |
 | hits | extracted | hits over five pulses of 3–10 fC: one clean edge each | 5..5 | 1 | 100.0 | - | 5 | - | - | main run at tt, no Monte Carlo |
@@ -83,9 +83,9 @@ Layout of disc (Magic, drawn by tuvk layout on 2026-12-17).
 
 ## Provenance
 
-- git revision: 6c627d5db6ca038f9c7f8ae2f72ecfb6dbcfa91c (clean)
+- git revision: 519588502e56bfadf6abc1483009c33fda3c5bbf (clean)
 - ngspice 45; Magic 8.3.629; KLayout 0.30.8; netgen 1.5.321; gnuplot 6.0 patchlevel 2
 - process kit: IHP-Open-PDK ihp-sg13g2 at /opt/pdk/ihp-sg13g2, CHANGELOG head '[Unreleased] - 2024-10-14', models sha256 3f27113981511015 (over 32 files in libs.tech/ngspice/models)
-- main run: started 2026-12-17 00:43:57 UTC, 48 decks, wall time 1068 s (decks written to verdicts.tsv); Monte Carlo deck seeds: 1,2,3,4
-- yield: 40 runs per bench and view (schematic,extracted) at corner mcpm, base seed 1 (chunk k: seed+k; looped benches draw run r of chunk seed s with seed 1000*s+r), 2 jobs, wall time 276 s
-- datasheet written 2026-12-17 01:14:04 UTC in 1.1 s by tuvk datasheet
+- main run: started 2026-12-17 02:09:04 UTC, 48 decks, wall time 155 s (decks written to verdicts.tsv); Monte Carlo deck seeds: 1,2,3,4
+- yield: 40 runs per bench and view (schematic,extracted) at corner mcpm, base seed 1 (chunk k: seed+k; looped benches draw run r of chunk seed s with seed 1000*s+r), 6 jobs, wall time 58 s
+- datasheet written 2026-12-17 02:12:39 UTC in 1.1 s by tuvk datasheet
